@@ -1,0 +1,40 @@
+* Glenlo amplifier: tailless pseudo-differential npn13G2 cascode
+.subckt glenlo_amp xp xn bp bn vb vcas colp coln outp outn vcc vss cow=16u csw=8u
+
+* lower common-emitter pair, two Nx=10 per side, 4.5 mA per side at full scale;
+* low density keeps Vbe and re small (re about 1.4 ohm per side)
+xq1pa mp bp vss vss npn13G2 Nx=10
+xq1pb mp bp vss vss npn13G2 Nx=10
+xq1na mn bn vss vss npn13G2 Nx=10
+xq1nb mn bn vss vss npn13G2 Nx=10
+
+* upper common-base devices, 0.45 mA per emitter at full scale
+xq2p colp vcasi mp vss npn13G2 Nx=10
+xq2n coln vcasi mn vss npn13G2 Nx=10
+
+* cascode base: small series rppd damps the base resonance, MIM makes it an AC ground
+xrcas vcas vcasi vss rppd w=2u l=1u
+xccas vcasi vss cap_cmim w=20u l=20u
+
+* bias mirror reference: one Nx=1 per side, 1:20 to the lower pair. It takes
+* the LO from the shared network through a 1:20 copy of the DC block and
+* base feed, so its fixed collector current sets the driven base voltage and
+* the pair's DC current stays put under drive.
+xqrp vb rbp vss vss npn13G2 Nx=1
+xqrn vb rbn vss vss npn13G2 Nx=1
+xrrp vb rbp vss rppd w=0.5u l=35u
+xrrn vb rbn vss rppd w=0.5u l=35u
+xcrp xp rbp cap_cmim w=4.4u l=4.4u
+xcrn xn rbn cap_cmim w=4.4u l=4.4u
+xcvb vb vss cap_cmim w=10u l=10u
+
+* output network: shunt MIM with the coil forms the tank and shorts the
+* harmonics, so the collector swing stays close to the port swing; series
+* MIM to the port, shunt rppd across the load for Q
+xcshp colp vcc cap_cmim w={csw} l={csw}
+xcshn coln vcc cap_cmim w={csw} l={csw}
+xcop colp outp cap_cmim w={cow} l={cow}
+xcon coln outn cap_cmim w={cow} l={cow}
+xrqp colp vcc vss rppd w=2u l=12u
+xrqn coln vcc vss rppd w=2u l=12u
+.ends glenlo_amp

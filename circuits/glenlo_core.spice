@@ -1,0 +1,34 @@
+* Glenlo core: both amplifiers, their DACs, the bias reference and the detector
+.subckt glenlo_core xp xn tx_bp tx_bn rx_bp rx_bn tx_vb rx_vb tx_colp tx_coln rx_colp rx_coln
++ tx_outp tx_outn rx_outp rx_outn code_tx2 code_tx1 code_tx0 en_tx code_rx2 code_rx1 code_rx0 en_rx
++ iref vlevel det ref vcc_tx vcc_rx vcc_bias vss
+
+xref iref itx irx idet vcc_bias vss glenlo_bias_ref
+
+xdactx code_tx2 code_tx1 code_tx0 en_tx itx tx_vb tx_vcas vcc_tx vss glenlo_bias_dac
+xdacrx code_rx2 code_rx1 code_rx0 en_rx irx rx_vb rx_vcas vcc_rx vss glenlo_bias_dac
+
+xamptx xp xn tx_bp tx_bn tx_vb tx_vcas tx_colp tx_coln tx_outp tx_outn vcc_tx vss glenlo_amp
+xamprx xp xn rx_bp rx_bn rx_vb rx_vcas rx_colp rx_coln rx_outp rx_outn vcc_rx vss glenlo_amp
+
+xdet tx_outp tx_outn rx_outp rx_outn vlevel idet det ref vcc_bias vss glenlo_detector
+
+* estimated wire loads until the core is drawn: about 0.1 fF/um of Metal5 to
+* substrate on the RF nets, a few fF on the bias nets
+cwtbp tx_bp vss 6f
+cwtbn tx_bn vss 6f
+cwrbp rx_bp vss 6f
+cwrbn rx_bn vss 6f
+cwtcp tx_colp vss 8f
+cwtcn tx_coln vss 8f
+cwrcp rx_colp vss 8f
+cwrcn rx_coln vss 8f
+cwtop tx_outp vss 8f
+cwton tx_outn vss 8f
+cwrop rx_outp vss 8f
+cwron rx_outn vss 8f
+cwtvb tx_vb vss 5f
+cwrvb rx_vb vss 5f
+cwdet det vss 5f
+cwref ref vss 5f
+.ends glenlo_core
