@@ -3,29 +3,8 @@ Glenlo gain over the code at 32 GHz
 .include "$ROOT/circuits/glenlo.spice"
 
 .param code=7 sel=0
-.param b2={floor(code/4)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 
-* supplies and bench references
-vcctx vcc_tx 0 {vdd}
-vccrx vcc_rx 0 {vdd}
-vccb vcc_bias 0 {vdd}
-vdd12 vdig 0 {vdig}
-iref vcc_bias iref 50u
-vlev vlev0 0 1.3
-rlev vlev0 vlevel 1k
-
-* code and enables from 1.2 V CMOS levels through 1k
-vc2 c2s 0 {vdig*b2}
-vc1 c1s 0 {vdig*b1}
-vc0 c0s 0 {vdig*b0}
-vetx etxs 0 {vdig*(1-sel)}
-verx erxs 0 {vdig*sel}
-rc2 c2s c2 1k
-rc1 c1s c1 1k
-rc0 c0s c0 1k
-retx etxs etx 1k
-rerx erxs erx 1k
-vclk clk 0 0
+.include "$ROOT/benches/fixture_dc.inc"
 
 * LO port: differential, 50 ohm a side
 vsp sp 0 dc 0 ac 1
@@ -38,9 +17,6 @@ rtxp tx_outp 0 50
 rtxn tx_outn 0 50
 rrxp rx_outp 0 50
 rrxn rx_outn 0 50
-
-xdut lo_inp lo_inn tx_outp tx_outn rx_outp rx_outn vcc_tx vcc_rx vcc_bias vdig 0
-+ iref vlevel c2 c1 c0 etx c2 c1 c0 erx clk cmp glenlo
 
 .control
 set num_threads=1

@@ -9,16 +9,13 @@
 + code_tx2 code_tx1 code_tx0 en_tx code_rx2 code_rx1 code_rx0 en_rx busy done
 + vdig vss
 
-* Inputs enter through kit buffers, so the driving nets see real gate loads
-xin_clk clk_b clk vdig vss sg13g2_buf_1
-xin_rst_n rst_n_b rst_n vdig vss sg13g2_buf_1
-xin_sel sel_b sel vdig vss sg13g2_buf_1
-xin_cal cal_b cal vdig vss sg13g2_buf_1
+* cmp enters through a kit buffer, so the comparator drives a real gate load.
+* The bench's own controls go to the bridge directly.
 xin_cmp cmp_b cmp vdig vss sg13g2_buf_1
 
 * One threshold at half the rail. A band between in_low and in_high would
 * pass through 'x', and Verilog counts 0->x and x->1 as two rising edges.
-ain [%vd(clk_b vss) %vd(rst_n_b vss) %vd(sel_b vss) %vd(cal_b vss) %vd(cmp_b vss)]
+ain [%vd(clk vss) %vd(rst_n vss) %vd(sel vss) %vd(cal vss) %vd(cmp_b vss)]
 + [clk_d rst_n_d sel_d cal_d cmp_d] glenlo_logic_in
 .model glenlo_logic_in adc_bridge in_low={vdig/2} in_high={vdig/2}
 + rise_delay=20p fall_delay=20p
@@ -51,7 +48,8 @@ xout_code_rx2 code_rx2 code_rx2_a vdig vss sg13g2_buf_2
 xout_code_rx1 code_rx1 code_rx1_a vdig vss sg13g2_buf_2
 xout_code_rx0 code_rx0 code_rx0_a vdig vss sg13g2_buf_2
 xout_en_rx en_rx en_rx_a vdig vss sg13g2_buf_2
-xout_busy busy busy_a vdig vss sg13g2_buf_2
-xout_done done done_a vdig vss sg13g2_buf_2
+* busy and done only report to the bench
+rout_busy busy_a busy 1
+rout_done done_a done 1
 
 .ends glenlo_logic

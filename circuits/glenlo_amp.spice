@@ -1,5 +1,5 @@
 * Glenlo amplifier: tailless pseudo-differential npn13G2 cascode
-.subckt glenlo_amp xp xn bp bn vb vcas colp coln outp outn vcc vss cow=16u csw=8u
+.subckt glenlo_amp xp xn bp bn vb vcas colp coln outp outn vcc vss cow=16u csw=5.3u
 
 * lower common-emitter pair, two Nx=10 per side, 4.5 mA per side at full scale;
 * low density keeps Vbe and re small (re about 1.4 ohm per side)
@@ -28,11 +28,11 @@ xcrp xp rbp cap_cmim w=4.4u l=4.4u
 xcrn xn rbn cap_cmim w=4.4u l=4.4u
 xcvb vb vss cap_cmim w=10u l=10u
 
-* output network: shunt MIM with the coil forms the tank and shorts the
-* harmonics, so the collector swing stays close to the port swing; series
-* MIM to the port, shunt rppd across the load for Q
-xcshp colp vcc cap_cmim w={csw} l={csw}
-xcshn coln vcc cap_cmim w={csw} l={csw}
+* output network: the MIM across the collectors tunes the coil in differential
+* mode only. A grounded pair would tune the coil's common mode near the
+* second harmonic and let it swing the collectors far below the rail.
+* Series MIM to the port, shunt rppd across the load for Q.
+xcsh colp coln cap_cmim w={csw} l={csw}
 xcop colp outp cap_cmim w={cow} l={cow}
 xcon coln outn cap_cmim w={cow} l={cow}
 xrqp colp vcc vss rppd w=2u l=12u

@@ -161,7 +161,7 @@ after the code edge, a three-period wait, a plain binary search, and ``done``
 left out of reset), and synthesises the module with Yosys (``read_slang``,
 ``synth``), which must give no warning and no latch.
 
-``tests/cases/logic_cosim.sp`` drives the include through kit resistors with
+``benches/logic_cosim.sp`` drives the include through kit resistors with
 ``cmp`` from a PWL source, runs one TX search to code 5 and, with ``cal`` still
 high, a switch to RX and a search to code 2. It checks eleven sampled states of
 the codes, enables, ``busy`` and ``done``, that every output swings to within

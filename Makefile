@@ -1,0 +1,31 @@
+# Glenlo: build the logic, run the whole circuit at typical, and sign off
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl deps top test pytest signoff clean
+
+all: top
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+rtl: build/rtl/glenlo_sar.vvp
+
+build/rtl/glenlo_sar.vvp: rtl/glenlo_sar.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# Whole circuit at tt: TX search, switch to RX, RX search at -2 dBm
+top: deps rtl
+	signoff sim signoff/glenlo.toml top_switch --corner tt
+
+pytest: deps rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

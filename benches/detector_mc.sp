@@ -1,0 +1,118 @@
+Glenlo detector threshold error, one mismatch sample
+.param level_db=0 amp={0.2570*10^(level_db/20)}
+
+* supplies
+vccsrc vccsrc 0 {vdd}
+rcc vccsrc vcc 0.5
+cdeccc vcc 0 20p
+vdigsrc vdigsrc 0 {vdig}
+rdig vdigsrc vdig 0.5
+cdecdig vdig 0 10p
+
+* level and reference current
+vlevsrc vlevsrc 0 1.3
+rlev vlevsrc vlevel 100
+iref pref 0 50u
+xmrefd pref pref vcc vcc sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmrefo ibias pref vcc vcc sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* TX output on, 50 ohm source and 50 ohm load per side
+vtxp srctp 0 dc 0 sin(0 {2*amp} 32e9 0 0 0)
+vtxn srctn 0 dc 0 sin(0 {2*amp} 32e9 0 0 180)
+rsrctp srctp txp 50
+rsrctn srctn txn 50
+rloadtp txp 0 50
+rloadtn txn 0 50
+
+* RX output off, load and amplifier output in parallel
+rloadrp rxp 0 25
+rloadrn rxn 0 25
+
+* estimated wire load
+cwtp txp 0 5f
+cwtn txn 0 5f
+cwrp rxp 0 5f
+cwrn rxn 0 5f
+cwdet det 0 10f
+cwref ref 0 10f
+cwcmp cmp 0 3f
+
+xdet txp txn rxp rxn vlevel ibias det ref vcc 0 glenlo_detector
+xcmp det ref clk cmp vdig 0 glenlo_comparator
+xload loadout cmp vdig 0 sg13g2_buf_1
+
+* clock falls at 3.5 ns, once det has settled, and cmp is read at the rising edge
+vclock clocksrc 0 pulse({vdig} 0 3.5n 50p 50p 2.45n 5n)
+rclock clocksrc clk 50
+
+.option method=gear reltol=1e-4
+.tran 1p 6n
+
+.control
+set num_threads=1
+
+* bisection over -2.5 to +2.5 dB, eight runs
+set low = -2.5
+set high = 2.5
+set amplow = 0
+set amphigh = 0
+set failed = 0
+repeat 8
+  let midpoint = ($low + $high)/2
+  set level = "$&midpoint"
+  alterparam level_db = $level
+  reset
+  run
+
+  * port amplitude, fundamental over 64 periods
+  let phase = 2*pi*32e9*time
+  let vport = (v(txp) - v(txn))/2
+  let vcos = vport*cos(phase)
+  let vsin = vport*sin(phase)
+  let icos = 0
+  let isin = 0
+  let vsupply = -1
+  let cmpread = -10
+  let vref = -1
+  meas tran icos integ vcos from=1.5n to=3.5n
+  meas tran isin integ vsin from=1.5n to=3.5n
+  meas tran vsupply avg v(vdig) from=1n to=2n
+  meas tran cmpread find v(cmp) at=5.95n
+  meas tran vref avg v(ref) from=1.5n to=3.5n
+  set decision_cm = "$&vref"
+  let aport = sqrt(icos^2 + isin^2)/1e-9
+  let measured = (vsupply gt 0) and (cmpread gt -1) and (vref gt 0) and (aport gt 0)
+  if measured eq 0
+    echo "detector_mc: a measure failed at $level dB"
+    set failed = 1
+  end
+  set aport = "$&aport"
+  let tripped = cmpread gt vsupply/2
+  if tripped
+    set high = $level
+    set amphigh = $aport
+  else
+    set low = $level
+    set amplow = $aport
+  end
+  echo "level $level dB, port $aport V, cmp $&tripped"
+end
+
+* a limit never moved means the trip lies outside the range
+let reached = ($amplow gt 0) and ($amphigh gt 0)
+if reached eq 0
+  echo "detector_mc: no trip within -2.5 to +2.5 dB"
+  set failed = 1
+end
+
+if $failed eq 0
+  let atrip = sqrt($amplow*$amphigh)
+  let error_db = 20*log10(atrip/0.2570)
+  let trip_dbm = 10*log10((2*atrip)^2/100/2/1e-3)
+  echo "threshold_error_db = $&error_db"
+  echo "trip_dbm = $&trip_dbm"
+  echo "trip_amplitude_v = $&atrip"
+  echo "decision_cm_v = $decision_cm"
+end
+.endc
+.end

@@ -1,0 +1,41 @@
+* Glenlo large-signal fixture: rails ramp up from zero, bench references,
+* fixed code and enables through 1k, LO through 50 ohm a side at pin_dbm,
+* 50 ohm mixer loads. Set code, sel and pin_dbm; code_next and tstep give a
+* code step with 50 ps edges.
+.param b2={floor(code/4)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+.param n2={floor(code_next/4)} n1={floor(code_next/2)-2*floor(code_next/4)} n0={code_next-2*floor(code_next/2)}
+* open-circuit amplitude a side for the available power into 100 ohm differential
+.param vside={0.5*sqrt(8*100*1e-3*pwr(10,pin_dbm/10))}
+
+vcctx vcc_tx 0 pwl(0 0 1n {vdd})
+vccrx vcc_rx 0 pwl(0 0 1n {vdd})
+vccb vcc_bias 0 pwl(0 0 1n {vdd})
+vdd12 vdig 0 pwl(0 0 1n {vdig})
+iref vcc_bias iref pwl(0 0 1n 50u)
+vlev vlev0 0 pwl(0 0 1n 1.3)
+rlev vlev0 vlevel 100
+
+vc2 c2s 0 pwl(0 0 1n {vdig*b2} {tstep} {vdig*b2} {tstep+50p} {vdig*n2})
+vc1 c1s 0 pwl(0 0 1n {vdig*b1} {tstep} {vdig*b1} {tstep+50p} {vdig*n1})
+vc0 c0s 0 pwl(0 0 1n {vdig*b0} {tstep} {vdig*b0} {tstep+50p} {vdig*n0})
+vetx etxs 0 pwl(0 0 1n {vdig*(1-sel)})
+verx erxs 0 pwl(0 0 1n {vdig*sel})
+rc2 c2s c2 1k
+rc1 c1s c1 1k
+rc0 c0s c0 1k
+retx etxs etx 1k
+rerx erxs erx 1k
+vclk clk 0 0
+
+vsp sp 0 sin(0 {vside} 32g)
+vsn sn 0 sin(0 {-vside} 32g)
+rsp sp lo_inp 50
+rsn sn lo_inn 50
+
+rtxp tx_outp 0 50
+rtxn tx_outn 0 50
+rrxp rx_outp 0 50
+rrxn rx_outn 0 50
+
+xdut lo_inp lo_inn tx_outp tx_outn rx_outp rx_outn vcc_tx vcc_rx vcc_bias vdig 0
++ iref vlevel c2 c1 c0 etx c2 c1 c0 erx clk cmp glenlo

@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it by hand from the kit's npn13G2 model and
+ran no simulation. A second reading of the plan added cases S1 to S4. Each
+finding below is kept with its severity, the fix and the bench or row that
+covers it. The last column names what covers the case; whether that bench
+meets its limit is in the results table of the README and in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold, 1.4 V and -40 C the cascode base left its feed no room, and
+       the two headroom rows allowed no common Vcas with a dense upper device.
+     - serious
+     - Low current density (upper Nx = 10, lower two Nx = 10 a side), Vcas
+       from one Vbe at the upper device's density plus a fixed offset, swing
+       kept near 0.35 V.
+     - headroom bench (rows headroom_vce, headroom_vbc) at tt, ss_cold and
+       ff_cold moved to -40 C and 1.4 V; it prints Vcas and the feed's margin
+       to the rail.
+   * - R2
+     - A stiff base bias lets the DC current grow to about 14 mA a side under
+       drive, breaking the swing and current budgets.
+     - serious
+     - Bases fed through rppd from a mirror node whose reference device sees
+       the same LO, so the DC current stays put under drive; off-path bases
+       held low.
+     - pout bench (rows pout, current_on, current_off) and headroom bench.
+   * - R3
+     - A 30 % to 100 % current range gives only 6.2 dB of gain range with
+       emitter degeneration.
+     - serious
+     - Lower device of two Nx = 10 a side, code 0 at 25 % of full scale.
+     - gain_code bench (rows gain_range, gain_monotonic) at every corner.
+   * - R4
+     - A search target above the saturated output keeps cmp at 0, so every
+       search ends at code 7 while the window rows still pass.
+     - serious
+     - Target about 1.2 dBm, the search keeps the smallest code that reaches
+       it, final codes printed.
+     - top and top_switch benches print the final code; rows top_loop_code
+       and top_switch_loop_code require it below 7.
+   * - R5
+     - At 1.08 V the detector's decision common mode is too low for an NMOS
+       pair and too high for a PMOS pair with a high base bias.
+     - serious
+     - PMOS-input StrongARM, detector base bias set from vlevel so that the
+       decision common mode suits it.
+     - comparator bench (rows comparator_decision_low_cm and
+       comparator_decision_high_cm, 1 mV either way) at every corner, and
+       detector_mc.
+   * - R6
+     - K and mu from the differential two-port alone miss the common-mode
+       resonance of the centre-tapped load.
+     - serious
+     - K and mu over the differential and common-mode two-ports, both paths,
+       every code; mode conversion reported.
+     - stability bench (rows rollett_k, mu) and the unit test of the
+       measurement code with a four-port that is stable in differential mode
+       and unstable in common mode.
+   * - R7
+     - The S21 budget held only at 32 GHz; a high loaded Q lost 2.5 dB at the
+       band edges at ss_hot.
+     - serious
+     - Loaded Q kept low (output tank of about 46 ohm with a coil of 57 ohm
+       differential half reactance), S21 budgeted at the band edges.
+     - sparams bench (rows s21, s11, onoff, flatness_stretch) at every corner.
+   * - R8
+     - The settle row is timed from the code edge, so bias settling adds to
+       the detector's settling.
+     - serious
+     - Base feed of about 1 kohm against the DC block, Vcas offset from a low
+       resistance, short PMOS mirrors.
+     - settle bench (row detector_settle) at every corner.
+   * - R9
+     - A Vcas diode at the core's own density would draw about 1 mA.
+     - minor
+     - One Nx = 1 diode at the upper device's density, fed from the DAC so it
+       tracks the code.
+     - pout bench (row current_on).
+   * - R10
+     - Linear DAC legs give a first step of about 5 dB at the low codes where
+       strong inputs land.
+     - serious
+     - Geometric current steps of 1.22 (1.72 dB) at every code, decoded to
+       thermometer legs with NMOS switches.
+     - gain_code bench prints every step (row gain_monotonic); the planted
+       fault dac_leg4_wrong_bit must fail it.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A comparator stuck low ends every search at code 7, which at -2 dBm
+       still lands inside the 0 to 4 dBm window, so the whole-circuit rows
+       pass with a loop that never acts.
+     - serious
+     - The whole-circuit benches print whether cmp was seen both high and low
+       during each search and the final code, and the target sits below the
+       output of code 6 at -2 dBm.
+     - rows top_loop_toggles, top_loop_code, top_switch_loop_toggles and
+       top_switch_loop_code.
+   * - S2
+     - A base feed stiff enough to settle in 1.5 ns cannot hold the DC
+       current under drive, and one that holds it is too slow.
+     - serious
+     - The mirror's reference devices take the LO through a 1:20 copy of the
+       DC block and feed, so their fixed current sets the driven base voltage
+       and the amplifier bases are fed from it through about 0.9 kohm.
+     - pout bench (row current_on) and settle bench.
+   * - S3
+     - The decision common mode omitted the rectified signal of about 0.2 V,
+       so it sat above what the PMOS pair takes at 1.08 V, and the replica
+       base could not be divided from vlevel.
+     - serious
+     - Detector bases divided from vlevel well below the replica's, both from
+       one rppd string, with the decision common mode computed at the target.
+     - comparator bench at both common-mode ends, detector_mc.
+   * - S4
+     - The calibration row assumes a 0.8 dB threshold error that nothing
+       enforces; a larger measured error still passes the model row.
+     - serious
+     - The model bench must apply the larger of 0.8 dB and the error that
+       detector_mc measures at the same corner. The model is not built yet,
+       and this rule is written into its pending row.
+     - model bench (row calibration), pending.

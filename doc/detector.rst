@@ -1,0 +1,164 @@
+Detector and comparator
+=======================
+
+The detector tells the gain search whether the output that is on has reached the target of 1.2 dBm
+at 32 GHz into 100 ohm differential, which is 0.257 V peak per side at the port. It is a peak
+detector built from four npn13G2 emitter followers, one on each output side (txp, txn, rxp, rxn),
+whose emitters share the hold node ``det``. A replica made of the same four devices, bleed and hold
+gives ``ref`` with no RF applied. A StrongARM comparator on vdig compares the two once per clock
+and sets ``cmp`` when ``det`` is above ``ref``. The threshold comes only from a ratio of rppd
+resistors in a divider from ``vlevel``, so neither supply nor any absolute current or resistance
+sets it.
+
+Both blocks are schematics so far. Every figure below comes from schematic simulation in ngspice
+with the kit models, junction areas on every MOS and estimated wire loads in the testbenches.
+
+Detector
+--------
+
+Each port drives its base through a 97 fF MIM capacitor, and each base is biased from ``tapdet``
+(about 1.0 V) through 10 kOhm. Only the path that is on carries signal. Its two devices then
+conduct near the peaks and pull ``det`` up by the rectified swing, while the two devices of the
+off path sit one rectified swing below conduction and carry almost nothing. The bleed of 0.25 mA
+discharges the 2 pF hold between peaks. The bleeds are mirrored from the 50 uA ``ibias`` by an
+NMOS mirror with five 50 uA units a side.
+
+The replica has one device with its base at ``tapref`` (about 1.19 V) and three with their bases
+at ``tapdet``, where the detector's off path sits. With no RF the lone device carries the whole
+bleed, so it runs at twice the current of an on detector device. This choice, rather than putting
+all four replica bases at ``tapref``, cancels most of the detector's temperature drift, as the
+arithmetic below shows.
+
+=================== ========================== ==================================================
+Device              Size                       Reason
+=================== ========================== ==================================================
+detector, replica   npn13G2 Nx = 1, 8 devices  least base capacitance, so the port load stays small
+coupling            cap_cmim 8 um x 8 um       97 fF against about 6 fF at the base, 94 % of the
+                    (97 fF), 4 devices         swing reaches the base
+base bias           rppd 1 um x 38.2 um        loads a port with only 0.15 mS
+                    (10 kOhm), 7 devices
+replica base        rppd 1 um x 39 um          half a detector base resistor plus the difference
+                    (10.2 kOhm)                of the tap resistances (5.2 kOhm), so base
+                                               currents move both sides alike
+divider             rppd 6 um wide, 16.5, 29.3 8.7 kOhm draws 150 uA from vlevel; each tap is
+                    and 153.4 um long          about 1.5 kOhm, so the detector's base current
+                                               at large swings does not move it; one width
+                                               keeps the ratio over the rppd corners
+tap decoupling      cap_cmim 18 um x 18 um     10 ohm at 32 GHz
+                    (0.49 pF), 2 devices
+hold                cap_cmim 36.5 um x 36.5 um about 1 mV of ripple, slews a full gain step
+                    (2 pF), 2 devices          in 1.6 ns
+bleed units         sg13_lv_nmos 10 um x       Vdsat of 0.13 V at ss_cold, below ref (0.30 V)
+                    0.5 um, 11 devices
+=================== ========================== ==================================================
+
+The bleed NMOS are sg13_lv because no pair of their terminals sees more than about 0.6 V.
+
+Threshold
+---------
+
+Let ``A`` be the amplitude at a detector base and ``Vt`` the thermal voltage times the emitter
+ideality (1.018). At the trip ``det`` equals ``ref``, and both carry the same bleed:
+
+* detector: ``Is exp((Vdet_base - Ve)/Vt) (2 I0(A/Vt) + 2) = Ibleed``
+* replica: ``Is exp((Vref_base - Ve)/Vt) + 3 Is exp((Vdet_base - Ve)/Vt) = Ibleed``
+
+so the base levels must differ by ``dV = Vt ln(2 I0(A/Vt) - 1)``. The target puts 0.242 V at the
+base, which gives dV = 0.212, 0.207 and 0.202 V at -40, 27 and 105 C. That drift of 10 mV is about
+0.4 dB from end to end. Had all four replica bases been at ``tapref``, the condition would have
+been ``dV = Vt ln((I0(A/Vt) + 1)/2)``, which gives 0.184, 0.170 and 0.156 V, about 1.2 dB from end
+to end.
+
+The simulated detector rectifies about 17 mV less than this formula predicts, which we put down
+to base and emitter resistance and high injection at the current peaks. We therefore set the ratio by simulation at tt, so that
+``tapref - tapdet = 0.147 vlevel`` (191 mV at 1.3 V). The slope at ``det`` near the target is
+about 24 mV/dB (22.1 mV/dB at ss_hot, 24.6 mV/dB at ff_cold). The threshold follows ``vlevel``
+by about 0.08 dB per percent, and the 150 uA that the divider draws drops 15 mV across a 100 ohm
+source (0.09 dB), which the middle resistor's length takes into account.
+
+Comparator
+----------
+
+The comparator is a StrongARM latch with a PMOS input pair, all sg13_lv on vdig. It evaluates
+while ``clk`` is low, so it decides at the falling edge, and it pulls both latch outputs and the
+input pair's drains to ground while ``clk`` is high. A pair of inverters follows the latch outputs and drives a NAND set-reset
+latch, so ``cmp`` holds through reset and is read by the logic at the next rising edge. ``cmp`` is
+1 when ``inp`` (det) is above ``inn`` (ref).
+
+At the trip the common mode is 0.30 V at ss_cold and 0.41 V at ss_hot (``decision_cm_v`` in
+detector_mc), so the comparator bench decides at 0.29 V and 0.43 V. The PMOS pair still has 0.65 V
+of gate drive at the high end with vdig at 1.08 V.
+
+=================== ========================== ==================================================
+Device              Size (W x L)               Reason
+=================== ========================== ==================================================
+input pair          48 um x 0.5 um, ng = 24    0.45 mV threshold mismatch each, and 0.5 um halves
+                                               the relative length spread of 0.25 um
+tail switch         8 um x 0.13 um             small drop at 1.08 V
+cross-coupled PMOS  8 um x 0.25 um             offset
+cross-coupled NMOS  8 um x 0.5 um              offset, since 4 um x 0.25 um gave 3 mV sigma alone
+reset switches      1 um x 0.13 um             four of them
+inverters, latch    1 um and 0.5 um x 0.13 um  small, equal loads on both latch outputs
+clock buffer        two inverters              one small gate on the pin
+=================== ========================== ==================================================
+
+The comparator's own offset is 1.8 mV sigma (30 mismatch samples at tt and 0.36 V common mode,
+found by bisection with a scratch deck). Its worst decision with 1 mV of overdrive is 1.65 ns, at
+ss_hot.
+
+Results
+-------
+
+The benches run in the project's configuration, for example::
+
+    signoff sim signoff/glenlo.toml comparator --corner ss_cold
+    signoff sim signoff/glenlo.toml detector_mc --corner ss_cold --samples 0
+    signoff sim signoff/glenlo.toml detector_mc --corner tt -j 2
+
+The first two run without mismatch. The third runs the 30 fixed-seed samples of the
+detector_error row.
+
+The table below was made with the first divider (52 kOhm, 25 uA) and a 3 pF hold. After the
+divider was widened and the hold reduced to 2 pF, ``detector_mc --samples 0`` gave a threshold
+error of -0.02 dB at tt and -0.21 dB at ff_cold (trip at 1.19 and 1.00 dBm). The other rows of
+the table were not run again; the whole-circuit settle bench (row detector_settle) covers the
+settling with the amplifier and DAC driving the detector.
+
+========================================= ======= ======= ======= =======
+Figure                                    tt      ss_cold ss_hot  ff_cold
+========================================= ======= ======= ======= =======
+decision_ns_cm_low (0.29 V), ns           1.05    1.52    1.60    0.70
+decision_ns_cm_high (0.43 V), ns          1.05    1.64    1.65    0.69
+threshold_error_db, no mismatch           0.00    -0.10   +0.29   -0.23
+trip_dbm                                  1.21    1.11    1.49    0.98
+decision_cm_v, V                          0.365   0.302   0.415   0.319
+det settling after a 6 dB step down, ns   2.20    2.53    2.53    1.87
+ripple on det, mV peak to peak            0.69    0.71    0.90    0.69
+on-path port capacitance at target, fF    7.1     7.6     7.7     6.5
+========================================= ======= ======= ======= =======
+
+With mismatch at tt (30 samples) the threshold error has a mean of +0.05 dB and a sigma of
+0.18 dB, so mean plus and minus three sigma is -0.49 to +0.58 dB against the limit of 1 dB. The
+samples spread from -0.39 to +0.35 dB, and ``ref`` alone varies by 2.8 mV sigma, which shows that
+the mismatch draw reaches the devices.
+
+The settling, ripple and port figures come from a scratch transient deck that is not kept in
+``benches/``. It drives the TX side at the target, steps the amplitude 6 dB down at 4 ns on a zero
+crossing, and takes the last time ``det`` crosses its final value plus 5 % of the step. The port
+capacitance is the imaginary part of the fundamental admittance at txp, less the 5 fF wire load.
+A small-signal AC run at tt with no drive gives 7.2 fF and 0.14 to 0.16 mS at txp from 29.15 to
+34.4 GHz. The four ports are built alike.
+
+One run of comparator takes about 4 s. One sample of detector_mc takes about 42 s of CPU, eight
+transients of 6 ns at a 1 ps step. A 2 ps step moved ``det`` by 0.8 mV, so the step was kept at
+1 ps.
+
+Not run
+-------
+
+* Layout, extraction and the wire loads that they would replace.
+* The RX path as the on path (the detector is symmetric, but only TX was driven).
+* Mismatch at corners other than tt, noise of any kind, and sweeps of vlevel, ibias or the clock
+  phase against the RF.
+* Supply ramps and power-up of the detector alone (the whole-circuit benches start from a supply
+  ramp with the detector in place).
