@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl deps top test pytest signoff clean
+.PHONY: all rtl deps top test pytest signoff plots clean
 
 all: top
 
@@ -26,6 +26,11 @@ signoff: rtl
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: pytest signoff
+
+# Datasheet plots from the last full sign-off run (not part of CI)
+plots: deps
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -6,7 +6,8 @@ Glenlo gain over the code at 32 GHz
 
 .include "$ROOT/benches/fixture_dc.inc"
 
-* LO port: differential, 50 ohm a side
+* LO port: differential, 50 ohm a side; the source is 2 V differential, so
+* S21 is the differential output voltage itself
 vsp sp 0 dc 0 ac 1
 vsn sn 0 dc 0 ac -1
 rsp sp lo_inp 50
@@ -30,9 +31,9 @@ foreach path 0 1
     reset
     ac lin 1 32g 32g
     if $path = 0
-      let g = db(2*(v(tx_outp)-v(tx_outn)))
+      let g = db(v(tx_outp)-v(tx_outn))
     else
-      let g = db(2*(v(rx_outp)-v(rx_outn)))
+      let g = db(v(rx_outp)-v(rx_outn))
     end
     let const.gain[const.k] = g
     echo "path $path code $c s21_db = $&g"

@@ -3,8 +3,8 @@
 + iref vlevel code_tx2 code_tx1 code_tx0 en_tx code_rx2 code_rx1 code_rx0 en_rx clk cmp
 + lin=70p lout=120p
 
-xin lo_inp lo_inn xp xn indp indn tx_bp tx_bn rx_bp rx_bn tx_vb rx_vb vss glenlo_input_net
-xlin indp indn vss glenlo_inductor lhalf={lin}
+xin lo_inp lo_inn xp xn tx_bp tx_bn rx_bp rx_bn tx_vb rx_vb vss glenlo_input_net
+xlin xp xn vss glenlo_inductor lhalf={lin}
 
 xcore xp xn tx_bp tx_bn rx_bp rx_bn tx_vb rx_vb tx_colp tx_coln rx_colp rx_coln
 + tx_outp tx_outn rx_outp rx_outn code_tx2 code_tx1 code_tx0 en_tx code_rx2 code_rx1 code_rx0 en_rx

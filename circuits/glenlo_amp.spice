@@ -1,14 +1,14 @@
 * Glenlo amplifier: tailless pseudo-differential npn13G2 cascode
 .subckt glenlo_amp xp xn bp bn vb vcas colp coln outp outn vcc vss cow=16u csw=5.3u
 
-* lower common-emitter pair, two Nx=10 per side, 4.5 mA per side at full scale;
-* low density keeps Vbe and re small (re about 1.4 ohm per side)
+* lower common-emitter pair, two Nx=10 per side, about 5.9 mA per side at
+* full scale (tt); the low density keeps Vbe and re small
 xq1pa mp bp vss vss npn13G2 Nx=10
 xq1pb mp bp vss vss npn13G2 Nx=10
 xq1na mn bn vss vss npn13G2 Nx=10
 xq1nb mn bn vss vss npn13G2 Nx=10
 
-* upper common-base devices, 0.45 mA per emitter at full scale
+* upper common-base devices, about 0.6 mA per emitter at full scale
 xq2p colp vcasi mp vss npn13G2 Nx=10
 xq2n coln vcasi mn vss npn13G2 Nx=10
 

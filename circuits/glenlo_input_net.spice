@@ -1,15 +1,14 @@
 * Glenlo shared input network
-.subckt glenlo_input_net lo_inp lo_inn xp xn indp indn tx_bp tx_bn rx_bp rx_bn tx_vb rx_vb vss
+.subckt glenlo_input_net lo_inp lo_inn xp xn tx_bp tx_bn rx_bp rx_bn tx_vb rx_vb vss
 
 * series MIM from the port
 xcsp lo_inp xp cap_cmim w=14u l=14u
 xcsn lo_inn xn cap_cmim w=14u l=14u
 
-* shunt rppd sets the real part, the lumped coil (pins indp, indn) tunes out the bases
+* shunt rppd sets the real part; the lumped coil, on pins xp and xn outside
+* the core, tunes out the bases
 xrsp xp vss vss rppd w=2u l=4u
 xrsn xn vss vss rppd w=2u l=4u
-rwp xp indp 0.1
-rwn xn indn 0.1
 
 * DC blocks, one per amplifier
 xctp xp tx_bp cap_cmim w=20u l=20u
@@ -17,7 +16,8 @@ xctn xn tx_bn cap_cmim w=20u l=20u
 xcrp xp rx_bp cap_cmim w=20u l=20u
 xcrn xn rx_bn cap_cmim w=20u l=20u
 
-* base feeds: 1k against the DC block and base keeps the gain step near 0.5 ns
+* base feeds, about 0.9 kohm: against the DC block and base, the gain step
+* settles in about 0.5 ns
 xrftp tx_vb tx_bp vss rppd w=0.5u l=1.5u
 xrftn tx_vb tx_bn vss rppd w=0.5u l=1.5u
 xrfrp rx_vb rx_bp vss rppd w=0.5u l=1.5u

@@ -120,9 +120,11 @@ of the output. Three attempts were made and recorded; none met both rows.
    harmonic: lower Vce 0.17 V, upper Vbc 0.26 V at tt, but the output (and
    the swing) rose by about 1 dB.
 3. Vcas offset from 200 uA in 1.9 kohm with base-current compensation, and
-   the bias current spread cut from +/-20 % to +/-12 %: lower Vce 0.18 to
-   0.19 V at all three corners, upper Vbc 0.23 V at ss_cold, 0.33 V at tt and
-   0.43 V at ff_cold, where the output at -1 dBm reaches 7.5 dBm.
+   the bias current spread cut from +/-20 % to +/-12 %: in the last full run
+   the lower Vce is 0.174, 0.181 and 0.184 V and the upper Vbc 0.219, 0.318
+   and 0.418 V at ss_cold, tt and ff_cold (all at -40 C and 1.4 V). At
+   ff_cold the collector swings 0.60 V and the port 0.53 V (7.5 dBm) with
+   -1 dBm in.
 
 What is left is the output spread over the corners (2.1 dBm at ss_hot with
 -2 dBm in, against 7.5 dBm at ff_cold with -1 dBm in), which comes from the

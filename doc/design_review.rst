@@ -75,8 +75,9 @@ First review
      - The S21 budget held only at 32 GHz; a high loaded Q lost 2.5 dB at the
        band edges at ss_hot.
      - serious
-     - Loaded Q kept low (output tank of about 46 ohm with a coil of 57 ohm
-       differential half reactance), S21 budgeted at the band edges.
+     - Loaded Q kept low (an output tank of about 46 ohm against 36 ohm of
+       coil reactance a half at 32 GHz, loaded Q near 1.3), S21 budgeted at
+       the band edges.
      - sparams bench (rows s21, s11, onoff, flatness_stretch) at every corner.
    * - R8
      - The settle row is timed from the code edge, so bias settling adds to

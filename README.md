@@ -26,7 +26,54 @@ between 0 and 4 dBm.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one `make test` run (`signoff run signoff/glenlo.toml`)
+on the transistor schematics with estimated wire loads, at the corners of the
+locked limits: tt (1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot
+(1.4 V, 1.08 V, 105 C) and ff_cold (1.6 V, 1.32 V, -40 C). Nothing is
+extracted yet, because the core is not drawn, and the model does not exist
+yet. Rows that the specification wants extracted are therefore shown on the
+schematic. The verdict of that run was SIGNOFF OPEN, with the open rows listed
+in `signoff/pending`.
+
+| Row | Limit | tt | Worst corner | Source | State |
+|---|---|---|---|---|---|
+| s21, S21 at code 7, band, both paths | at least 9 dB | 15.7 dB | 10.6 dB (ss_hot) | schematic | met on schematic, extraction pending |
+| onoff, ON/OFF ratio | at least 40 dB | 72.0 dB | 64.3 dB (ss_hot) | schematic | met on schematic, extraction pending |
+| onoff_stretch | at least 50 dB | 72.0 dB | 64.3 dB (ss_hot) | schematic | met (stretch) |
+| s11, either path on | at most -6 dB | -8.0 dB | -6.9 dB (ss_hot) | schematic | met on schematic, extraction pending |
+| flatness_stretch | at most 2 dB | 1.04 dB | 2.09 dB (ss_hot) | schematic | missed (stretch, gates nothing) |
+| rollett_k, 1 to 100 GHz, DM and CM, all codes | at least 1 | 1.91 | 1.14 (ff_cold) | schematic | met on schematic |
+| mu, same sweep | at least 1 | 1.0005 | 1.0004 (ff_cold, common mode at 1 GHz) | schematic | met on schematic |
+| pout, 32 GHz, -2 dBm in, code 7 | at least 2 dBm | 5.10 dBm | 2.10 dBm (ss_hot) | schematic | met |
+| gain_range, code 7 less code 0 | at least 8 dB | 8.94 dB | 8.15 dB (ss_cold) | schematic | met |
+| gain_monotonic, smallest step | at least 0 dB | 1.03 dB | 0.91 dB (ss_cold) | schematic | met |
+| headroom_vce, -40 C, 1.4 V, -1 dBm | at least 0.3 V | 0.181 V | 0.174 V (ss_cold) | schematic | open, three attempts recorded |
+| headroom_vbc, -40 C, 1.4 V, -1 dBm | at most 0.3 V | 0.318 V | 0.418 V (ff_cold) | schematic | open, three attempts recorded |
+| current_on, all 1.5 V rails | at most 28 mA | 13.7 mA | (tt only) | schematic | met |
+| current_off, off path | at most 0.5 mA | 0.0007 mA | (tt only) | schematic | met |
+| detector_settle, code 7 to 0 | at most 5 ns | 2.91 ns | 3.26 ns (ss_cold) | schematic | met |
+| detector_error, 30 mismatch samples, mean and 3 sigma | -1 to 1 dB | -0.51 to +0.56 dB | (tt only) | schematic | met (stretch, reported) |
+| calibration, -5 to -1 dBm | 0 to 4 dBm | | | model | open, model not built |
+| model_match | at most 1 dB | | | model | open, model not built |
+| main_typical, TX then RX searched, -2 dBm | 0 to 4 dBm | 2.46 dBm (TX, code 5), 2.56 dBm (RX, code 5) | (tt only) | schematic | met |
+| main_corners, TX searched, -2 dBm | 0 to 4 dBm | 2.46 dBm (code 5) | 0.78 dBm (ss_cold, code 5) | schematic | met |
+| logic_bench | 0 failures | | | model | open, bench around the model not built |
+| logic_reset, Icarus | 0 unknown outputs | 0 | (no corner) | RTL | met |
+| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | | | flow | open, flow not run |
+
+The project adds its own rows. The whole-circuit searches end below code 7
+with cmp seen both high and low at every corner (final TX codes 5, 5, 6 and 3
+at tt, ss_cold, ss_hot and ff_cold). The comparator decides 1 mV either way
+within 1.05 ns at tt and 1.65 ns at worst (ss_hot), at both ends of the
+decision common mode (0.29 and 0.43 V). The logic through d_cosim and its kit
+buffers passes its scripted searches at all four corners.
+
+![S-parameters at tt](doc/sparams_tt.png)
+
+![Gain over the code](doc/gain_code.png)
+
+The plots are made by `make plots` (`doc/plots.py`) from the S-parameter files
+of that run and from `gain_code` runs of the same schematic.
 
 ## Blocks
 
