@@ -117,13 +117,17 @@ It runs the module in Icarus through the XSPICE ``d_cosim`` model with
 The include names it as ``$ROOT/build/rtl/glenlo_sar.vvp``, and signoff
 replaces ``$ROOT`` with the project root when it prepares a deck (it links the
 file into the run folder). A deck run by plain ngspice would need the path
-written out. Every input enters through a kit ``sg13g2_buf_1`` powered from
-``vdig``, so the driving net sees a real gate load, and then through an
-``adc_bridge`` with one threshold at half the ``vdig`` parameter. A band between
+written out. ``cmp`` enters through a kit ``sg13g2_buf_1`` powered from
+``vdig``, so the comparator drives a real gate load, and every input then
+passes an ``adc_bridge`` with one threshold at half the ``vdig`` parameter.
+The bench's own controls (``clk``, ``rst_n``, ``sel``, ``cal``) go to the
+bridge directly. A band between
 two thresholds would pass through ``x``, which Verilog counts as a rising edge.
 The outputs leave through a ``dac_bridge`` whose high level is the ``vdig``
-parameter and then through kit ``sg13g2_buf_2`` cells powered from ``vdig`` and
-``vss``, so the nets leaving the subcircuit are driven by kit transistors.
+parameter. The codes and enables then pass kit ``sg13g2_buf_2`` cells powered
+from ``vdig`` and ``vss``, so the nets that reach the DAC switches are driven by
+kit transistors. ``busy`` and ``done`` only report to the bench and leave the
+bridge through 1 ohm.
 Every bridge and the ``d_cosim`` output are set to 20 ps of delay and edge,
 because XSPICE defaults to 1 ns.
 

@@ -2,9 +2,9 @@
 """Datasheet plots from a finished sign-off run (make plots).
 
 Reads the S-parameter files and the gain_code logs that `signoff run
-signoff/glenlo.toml` leaves in build/signoff/glenlo/spec (or the gain_code
-logs under another folder given as the argument), and writes
-doc/sparams_tt.png and doc/gain_code.png.
+signoff/glenlo.toml` leaves in build/signoff/glenlo/spec (or in another run's
+spec folder given as the argument), and writes doc/sparams_tt.png and
+doc/gain_code.png.
 """
 
 import re
@@ -25,10 +25,10 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 PAIR = {"tx": 1, "rx": 2}
 
 
-def sparams_plot(corner="tt"):
+def sparams_plot(folder=RUN, corner="tt"):
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)
     for state in ("tx", "rx"):
-        net = rf.read_touchstone(RUN / "sparams" / corner / f"sp_{state}.s6p", ports=6)
+        net = rf.read_touchstone(folder / "sparams" / corner / f"sp_{state}.s6p", ports=6)
         mixed = rf.mixed_mode(net)
         ghz = net.frequency.f / 1e9
         other = "rx" if state == "tx" else "tx"
@@ -69,5 +69,6 @@ def gain_plot(folder=RUN):
 
 
 if __name__ == "__main__":
-    sparams_plot()
-    gain_plot(Path(sys.argv[1]) if len(sys.argv) > 1 else RUN)
+    run = Path(sys.argv[1]) if len(sys.argv) > 1 else RUN
+    sparams_plot(run)
+    gain_plot(run)

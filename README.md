@@ -26,8 +26,9 @@ between 0 and 4 dBm.
 
 ## Results
 
-All figures come from one `make test` run (`signoff run signoff/glenlo.toml`)
-on the transistor schematics with estimated wire loads, at the corners of the
+All figures come from one `.ci/run` on a clean clone (`make test`, which runs
+`signoff run signoff/glenlo.toml`) with the circuits and benches of this
+revision, on the transistor schematics with estimated wire loads, at the corners of the
 locked limits: tt (1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot
 (1.4 V, 1.08 V, 105 C) and ff_cold (1.6 V, 1.32 V, -40 C). Nothing is
 extracted yet, because the core is not drawn, and the model does not exist
@@ -40,11 +41,11 @@ in `signoff/pending`.
 | s21, S21 at code 7, band, both paths | at least 9 dB | 15.7 dB | 10.6 dB (ss_hot) | schematic | met on schematic, extraction pending |
 | onoff, ON/OFF ratio | at least 40 dB | 72.0 dB | 64.3 dB (ss_hot) | schematic | met on schematic, extraction pending |
 | onoff_stretch | at least 50 dB | 72.0 dB | 64.3 dB (ss_hot) | schematic | met (stretch) |
-| s11, either path on | at most -6 dB | -8.0 dB | -6.9 dB (ss_hot) | schematic | met on schematic, extraction pending |
-| flatness_stretch | at most 2 dB | 1.04 dB | 2.09 dB (ss_hot) | schematic | missed (stretch, gates nothing) |
-| rollett_k, 1 to 100 GHz, DM and CM, all codes | at least 1 | 1.91 | 1.14 (ff_cold) | schematic | met on schematic |
+| s11, either path on | at most -6 dB | -7.9 dB | -6.8 dB (ss_hot) | schematic | met on schematic, extraction pending |
+| flatness_stretch | at most 2 dB | 1.06 dB | 2.12 dB (ss_hot) | schematic | missed (stretch, gates nothing) |
+| rollett_k, 1 to 100 GHz, DM and CM, all codes | at least 1 | 1.90 | 1.14 (ff_cold) | schematic | met on schematic |
 | mu, same sweep | at least 1 | 1.0005 | 1.0004 (ff_cold, common mode at 1 GHz) | schematic | met on schematic |
-| pout, 32 GHz, -2 dBm in, code 7 | at least 2 dBm | 5.10 dBm | 2.10 dBm (ss_hot) | schematic | met |
+| pout, 32 GHz, -2 dBm in, code 7 | at least 2 dBm | 5.11 dBm | 2.10 dBm (ss_hot) | schematic | met |
 | gain_range, code 7 less code 0 | at least 8 dB | 8.94 dB | 8.15 dB (ss_cold) | schematic | met |
 | gain_monotonic, smallest step | at least 0 dB | 1.03 dB | 0.91 dB (ss_cold) | schematic | met |
 | headroom_vce, -40 C, 1.4 V, -1 dBm | at least 0.3 V | 0.181 V | 0.174 V (ss_cold) | schematic | open, three attempts recorded |
@@ -55,15 +56,17 @@ in `signoff/pending`.
 | detector_error, 30 mismatch samples, mean and 3 sigma | -1 to 1 dB | -0.51 to +0.56 dB | (tt only) | schematic | met (stretch, reported) |
 | calibration, -5 to -1 dBm | 0 to 4 dBm | | | model | open, model not built |
 | model_match | at most 1 dB | | | model | open, model not built |
-| main_typical, TX then RX searched, -2 dBm | 0 to 4 dBm | 2.46 dBm (TX, code 5), 2.56 dBm (RX, code 5) | (tt only) | schematic | met |
-| main_corners, TX searched, -2 dBm | 0 to 4 dBm | 2.46 dBm (code 5) | 0.78 dBm (ss_cold, code 5) | schematic | met |
+| main_typical, TX then RX searched, -2 dBm | 0 to 4 dBm | 2.47 dBm (TX, code 5), 2.57 dBm (RX, code 5) | (tt only) | schematic | met |
+| main_corners, TX searched, -2 dBm | 0 to 4 dBm | 2.47 dBm (code 5) | 0.78 dBm (ss_cold, code 5) | schematic | met |
 | logic_bench | 0 failures | | | model | open, bench around the model not built |
 | logic_reset, Icarus | 0 unknown outputs | 0 | (no corner) | RTL | met |
 | flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | | | flow | open, flow not run |
 
 The project adds its own rows. The whole-circuit searches end below code 7
 with cmp seen both high and low at every corner (final TX codes 5, 5, 6 and 3
-at tt, ss_cold, ss_hot and ff_cold). The comparator decides 1 mV either way
+at tt, ss_cold, ss_hot and ff_cold, with 2.47, 0.78, 1.08 and 1.22 dBm). The
+whole run took 34 minutes on 8 cores (116 CPU minutes), most of it in the two
+whole-circuit benches. The comparator decides 1 mV either way
 within 1.05 ns at tt and 1.65 ns at worst (ss_hot), at both ends of the
 decision common mode (0.29 and 0.43 V). The logic through d_cosim and its kit
 buffers passes its scripted searches at all four corners.
@@ -73,7 +76,7 @@ buffers passes its scripted searches at all four corners.
 ![Gain over the code](doc/gain_code.png)
 
 The plots are made by `make plots` (`doc/plots.py`) from the S-parameter files
-of that run and from `gain_code` runs of the same schematic.
+and `gain_code` logs of that run.
 
 ## Blocks
 
