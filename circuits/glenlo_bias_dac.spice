@@ -4,7 +4,8 @@
 * reference diode, 67 uA from the bias reference
 xmn0 iin iin vss vss sg13_lv_nmos w=16.00u l=2u ng=4 ad=2.72p as=4.08p pd=9.36u ps=14.04u
 
-* geometric legs, 1.22x (1.72 dB) per code from 70 uA at code 0 to 280 uA at code 7;
+* geometric legs, 1.22x (1.72 dB) per code from 70 uA at code 0 (xmlb, always on,
+* straight into sum) to 280 uA at code 7;
 * widths follow the current, 16u per 67 uA. Wide, because at ss_cold the
 * PMOS diode leaves them about 0.35 V. L=2u halves the pull of their drain
 * voltage, which sits 0.2 V above the diode.
@@ -44,9 +45,6 @@ xd6b d6 code1 s6 vss sg13_lv_nmos w={wsw} l=0.13u ad=1.36p as=1.36p pd=8.68u ps=
 xd7a sum code2 d7a vss sg13_lv_nmos w={wsw} l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xd7b d7a code1 d7b vss sg13_lv_nmos w={wsw} l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xd7c d7b code0 s7 vss sg13_lv_nmos w={wsw} l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* base leg, always on while the mirror runs
-
-
 * PMOS mirror, 1:2 to the base feed and 1:1.74 to the Vcas diode. Short, and
 * with a diode that carries half the output current, so that its gate settles
 * within 1 ns of a code change even at code 0 and ss_hot.
@@ -60,7 +58,7 @@ xmpd dcas sum vcc vcc sg13_hv_pmos w=160u l=0.5u ng=32 ad=27.2p as=28.05p pd=179
 xqd dcas dcas vss vss npn13G2 Nx=1
 xmnf pf0 iin vss vss sg13_lv_nmos w=4.15u l=2u ad=1.41p as=1.41p pd=8.98u ps=8.98u
 xmpf0 pf0 pf0 vcc vcc sg13_hv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* wide, because at 1.4 V and -40 C it has about 0.1 V across it
+* wide, because at 1.4 V and -40 C it has only about 0.2 V across it
 xmpf vcas pf0 vcc vcc sg13_hv_pmos w=40u l=0.5u ng=8 ad=6.8p as=7.65p pd=46.7u ps=52.5u
 xroff vcas dcas vss rppd w=2u l=14u
 * the upper bases draw about 2.7 % of the base feed current; this leg supplies
