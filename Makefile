@@ -1,8 +1,9 @@
 # Glenlo: build the logic, run the whole circuit at typical, and sign off
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl deps top test pytest signoff plots clean
+.PHONY: all rtl deps top test pytest signoff layout plots clean
 
 all: top
 
@@ -26,6 +27,10 @@ signoff: rtl
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: pytest signoff
+
+# Core layout into build/layout (the detector so far); needs the klayout module
+layout:
+	$(PYTHON_EXE) layout/glenlo_core.py
 
 # Datasheet plots from the last full sign-off run (not part of CI)
 plots: deps

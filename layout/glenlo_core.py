@@ -1,0 +1,423 @@
+#!/usr/bin/env python3
+# Glenlo core layout, drawn from the kit's PCells with hand-drawn wires.
+# Run with $PYTHON_EXE (klayout module) or klayout -zz -r; with --png it also redraws
+# doc/layout_detector.png.
+
+import os
+import sys
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT_KLAYOUT = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/klayout")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+sys.path.insert(0, os.path.join(KIT_KLAYOUT, "python"))
+sys.path.insert(0, os.path.join(KIT_KLAYOUT, "python/pycell4klayout-api/source/python"))
+
+try:
+    import pya as db
+except ImportError:
+    import klayout.db as db
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
+    "TopMetal1.pin": (126, 2),
+}
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+# Via1 to Via4 are laid on a 0.48 um pitch, which also meets the wider spacing of large arrays
+VIA_SIZE = 0.19
+VIA_PITCH = 0.48
+VIA_ENCLOSURE = 0.05
+TOP_VIA_SIZE = 0.42
+TOP_VIA_PITCH = 0.84
+TOP_VIA_ENCLOSURE = 0.42
+
+
+def load_kit():
+    if not db.Technology.has_technology("sg13g2"):
+        tech = db.Technology.create_technology("sg13g2")
+        tech.load(os.path.join(KIT_KLAYOUT, "tech/sg13g2.lyt"))
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+
+class Drawing:
+    """Shapes in um on one cell, with the kit's devices placed one at a time."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.layer_index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+        self.device_cells = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.layer_index[layer]).insert(box)
+
+    def label(self, layer, text, x, y, size=1.0):
+        pin = layer + ".pin"
+        half = size / 2
+        self.box(pin, x - half, y - half, x + half, y + half)
+        self.cell.shapes(self.layer_index[pin]).insert(db.DText(text, db.DTrans(x, y)))
+
+    def device(self, name, params, x, y, rotation=0, mirror=False):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.device_cells:
+            self.device_cells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        trans = db.DCplxTrans(1.0, rotation, mirror, x, y)
+        self.cell.insert(db.DCellInstArray(self.device_cells[key].cell_index(), trans))
+
+    def via_array(self, via, x1, y1, x2, y2):
+        size, pitch, enclosure = VIA_SIZE, VIA_PITCH, VIA_ENCLOSURE
+        if via == "TopVia1":
+            size, pitch, enclosure = TOP_VIA_SIZE, TOP_VIA_PITCH, TOP_VIA_ENCLOSURE
+        columns = max(1, int((x2 - x1 - 2 * enclosure - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y2 - y1 - 2 * enclosure - size) / pitch + 1e-6) + 1)
+        x0 = (x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2
+        y0 = (y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2
+        for column in range(columns):
+            for row in range(rows):
+                vx = round(x0 + column * pitch, 3)
+                vy = round(y0 + row * pitch, 3)
+                self.box(via, vx, vy, vx + size, vy + size)
+
+    def stack(self, bottom, top, x1, y1, x2, y2):
+        """Metal pads from bottom to top metal over one rectangle, with the vias between."""
+        first, last = METALS.index(bottom), METALS.index(top)
+        for level in range(first, last + 1):
+            metal = METALS[level]
+            if metal == "TopMetal1":
+                cx, cy = (x1 + x2) / 2, (y1 + y2) / 2
+                half_x, half_y = max((x2 - x1) / 2, 0.82), max((y2 - y1) / 2, 0.82)
+                self.box(metal, cx - half_x, cy - half_y, cx + half_x, cy + half_y)
+            else:
+                self.box(metal, x1, y1, x2, y2)
+            if level < last:
+                self.via_array(VIAS[level], x1, y1, x2, y2)
+
+
+# Detector floorplan, in um
+COLUMN_PITCH = 8.0
+ROW = ["tp", "tn", "dummy", "on", "off1", "off2", "off3", "dummy", "rn", "rp"]
+ROW_CENTRE = COLUMN_PITCH * (len(ROW) - 1) / 2
+
+NPN = {"Nx": 1}
+BASE_RESISTOR = {"w": "1u", "l": "38.2u"}
+REPLICA_ON_RESISTOR = {"w": "1u", "l": "39u"}
+COUPLING_CAP = {"w": "8u", "l": "8u"}
+HOLD_CAP = {"w": "36.5u", "l": "36.5u"}
+TAP_CAP = {"w": "18u", "l": "18u"}
+BLEED = {"w": "10u", "l": "0.5u", "ng": "2"}
+DIVIDER_TOP = {"w": "6u", "l": "16.5u"}
+DIVIDER_MID = {"w": "6u", "l": "29.3u"}
+# xrdbot is drawn as five 30.68 um segments in series, so the divider fits under the row
+DIVIDER_BOT_SEGMENT = {"w": "6u", "l": "30.68u"}
+DIVIDER_BOT_SEGMENTS = 5
+
+VCC_BUS = (4.4, 5.4)
+REF_BUS = (6.0, 7.0)
+DET_BUS = (7.6, 8.6)
+BLEED_VSS = (9.4, 10.4)
+BLEED_Y = 11.0
+IBIAS_BUS = (16.9, 17.5)
+HOLD_CAP_Y = 19.6
+TAPDET_BUS = (-46.2, -45.2)
+TAPREF_BUS = (-48.0, -47.0)
+RESISTOR_TOP = -4.28
+DIVIDER_TOP_Y = -51.0
+BOTTOM_VSS = (-88.0, -87.0)
+SHIELD_X = (12.5, 59.5)
+SHIELD_Y = (-44.5, 3.8)
+FEED_LENGTH = 5.4
+
+
+def column_x(index):
+    return COLUMN_PITCH * index
+
+
+def mirror_x(x, side):
+    return x if side > 0 else 2 * ROW_CENTRE - x
+
+
+def draw_npn_row(drawing):
+    for index, role in enumerate(ROW):
+        x = column_x(index)
+        drawing.device("npn13G2", NPN, x, 0.0)
+
+        if role == "dummy":
+            # collector, base and emitter tied on Metal1, then to the shield and a substrate tap
+            drawing.box("Metal1", x - 0.975, -1.26, x + 0.975, 1.25)
+            drawing.stack("Metal2", "Metal4", x - 0.5, -0.5, x + 0.5, 0.5)
+            drawing.box("Metal1", x - 0.3, -4.5, x + 0.3, -1.26)
+            drawing.device("ptap1", {"w": "1u", "l": "1u"}, x - 0.5, -5.0)
+            continue
+
+        # collector to vcc
+        drawing.box("Metal1", x - 0.4, 1.01, x + 0.4, VCC_BUS[0])
+
+        # emitter to det or ref
+        bus = REF_BUS if role in ("on", "off1", "off2", "off3") else DET_BUS
+        drawing.box("Metal2", x - 0.4, 0.0, x + 0.4, bus[1])
+        drawing.via_array("Via2", x - 0.4, bus[0], x + 0.4, bus[1])
+
+        # base resistor below, its far end to tapdet or tapref
+        params = REPLICA_ON_RESISTOR if role == "on" else BASE_RESISTOR
+        length = float(params["l"][:-1])
+        origin_y = RESISTOR_TOP - 0.43 - length
+        drawing.device("rppd", params, x - 0.5, origin_y)
+        drawing.box("Metal1", x - 0.3, RESISTOR_TOP - 0.3, x + 0.3, -1.1)
+        bottom_contact = origin_y - 0.13
+        if role == "on":
+            drawing.box("Metal1", x - 0.3, TAPREF_BUS[0], x + 0.3, bottom_contact)
+            drawing.stack("Metal1", "Metal3", x - 0.3, TAPREF_BUS[0], x + 0.3, TAPREF_BUS[1])
+        else:
+            drawing.box("Metal1", x - 0.3, TAPDET_BUS[0], x + 0.3, bottom_contact)
+            drawing.via_array("Via1", x - 0.3, TAPDET_BUS[0], x + 0.3, TAPDET_BUS[1])
+
+    drawing.box("Metal1", column_x(0) - 3.5, VCC_BUS[0], column_x(len(ROW) - 1) + 3.5, VCC_BUS[1])
+    drawing.box("Metal3", column_x(2) - 1.0, REF_BUS[0], column_x(7) + 1.0, REF_BUS[1])
+    drawing.box("Metal3", column_x(0) - 1.0, DET_BUS[0], column_x(len(ROW) - 1) + 1.0, DET_BUS[1])
+    drawing.box("Metal2", column_x(0) - 0.5, TAPDET_BUS[0], column_x(len(ROW) - 1) + 0.5, TAPDET_BUS[1])
+
+
+def draw_coupling(drawing, side):
+    """Coupling caps of one path: side +1 is TX at the left end, -1 is RX at the right end."""
+    # outer device (p) and inner device (n) of the path, by column
+    outer = column_x(0) if side > 0 else column_x(len(ROW) - 1)
+    inner = column_x(1) if side > 0 else column_x(len(ROW) - 2)
+    cap_near = -6.8  # MIM edge nearest the row, left of column 0
+    tops = {"p": 5.6, "n": -4.6}
+    for polarity, device_x in (("p", outer), ("n", inner)):
+        mim_top = tops[polarity]
+        left = mirror_x(cap_near - 8.0, side)
+        right = mirror_x(cap_near, side)
+        origin_x = min(left, right)
+        drawing.device("cmim", COUPLING_CAP, origin_x, mim_top - 8.0)
+
+        # port feed on TopMetal1 from the outer edge
+        feed_y = mim_top - 4.0
+        edge = mirror_x(cap_near - 8.0 - FEED_LENGTH, side)
+        plate = mirror_x(cap_near - 8.0 + 0.6, side)
+        drawing.box("TopMetal1", edge, feed_y - 1.0, plate, feed_y + 1.0)
+
+        # bottom plate to the base, on Metal5 then down a via stack on the base wire
+        plate_edge = mirror_x(cap_near + 0.6, side)
+        tab_y = (-3.0, -2.5) if polarity == "p" else (-4.5, -4.0)
+        drawing.box("Metal5", plate_edge, tab_y[0], device_x + 0.3 * side, tab_y[1])
+        drawing.stack("Metal1", "Metal5", device_x - 0.3, tab_y[0], device_x + 0.3, tab_y[1])
+
+
+def draw_bleeds(drawing):
+    """Eleven bleed and mirror units in one row above the hold buses."""
+    ref_units = [25.0, 28.0, 34.0, 37.0, 42.0]
+    bias_unit = 45.0
+    det_units = [50.0, 53.0, 56.0, 59.0, 62.0]
+    for x in ref_units + [bias_unit] + det_units:
+        drawing.device("nmos", BLEED, x, BLEED_Y)
+
+        # sources down to the vss rail
+        for strip in (0.07, 1.83):
+            drawing.box("Metal1", x + strip, BLEED_VSS[1] - 0.1, x + strip + 0.16, BLEED_Y + 0.2)
+
+        # both gate fingers joined above the device, up to ibias
+        drawing.box("GatPoly", x + 0.34, BLEED_Y + 5.18, x + 1.72, BLEED_Y + 5.62)
+        for finger in (0.51, 1.39):
+            drawing.box("Cont", x + finger, BLEED_Y + 5.32, x + finger + 0.16, BLEED_Y + 5.48)
+        drawing.box("Metal1", x + 0.3, BLEED_Y + 5.27, x + 1.76, IBIAS_BUS[1])
+
+        if x == bias_unit:
+            drawing.box("Metal1", x + 0.95, BLEED_Y + 4.8, x + 1.11, BLEED_Y + 5.3)
+            continue
+
+        # drain down to its hold bus
+        bus = REF_BUS if x in ref_units else DET_BUS
+        drawing.box("Metal1", x + 0.83, BLEED_Y + 0.2, x + 1.23, BLEED_Y + 0.7)
+        drawing.via_array("Via1", x + 0.83, BLEED_Y + 0.2, x + 1.23, BLEED_Y + 0.7)
+        drawing.box("Metal2", x + 0.83, bus[0], x + 1.23, BLEED_Y + 0.7)
+        drawing.via_array("Via2", x + 0.83, bus[0], x + 1.23, bus[1])
+
+    drawing.box("Metal1", ref_units[0] - 4.5, BLEED_VSS[0], det_units[-1] + 6.5, BLEED_VSS[1])
+    drawing.box("Metal1", ref_units[0], IBIAS_BUS[0], det_units[-1] + 2.06, IBIAS_BUS[1])
+
+    # substrate taps within the latch-up distance of every unit
+    for x in (ref_units[0] - 3.0, bias_unit + 2.8, det_units[-1] + 4.0):
+        drawing.device("ptap1", {"w": "1u", "l": "1u"}, x, BLEED_VSS[0])
+
+
+def draw_hold(drawing):
+    """Hold caps side by side, same orientation, with their plates to det and ref."""
+    det_left, ref_left = -3.0, 35.5
+    drawing.device("cmim", HOLD_CAP, det_left, HOLD_CAP_Y)
+    drawing.device("cmim", HOLD_CAP, ref_left, HOLD_CAP_Y)
+
+    # top plates down to the hold buses
+    for x, bus in ((14.0, DET_BUS), (44.5, REF_BUS)):
+        drawing.stack("Metal3", "TopMetal1", x - 0.5, bus[0], x + 0.5, bus[1])
+        drawing.box("TopMetal1", x - 1.0, bus[0], x + 1.0, HOLD_CAP_Y + 1.0)
+
+    # bottom plates down to the bleeds' vss rail
+    for x in (20.0, 66.0):
+        drawing.box("Metal5", x, BLEED_VSS[0], x + 2.0, HOLD_CAP_Y)
+        drawing.stack("Metal1", "Metal5", x, BLEED_VSS[0], x + 2.0, BLEED_VSS[1])
+
+
+def draw_shield(drawing):
+    """Ground plane on Metal4 over the replica and dummies, tied to both vss rails."""
+    # two plates joined at the bottom, because Metal4 wider than 30 um needs a slit
+    middle = sum(SHIELD_X) / 2
+    drawing.box("Metal4", SHIELD_X[0], SHIELD_Y[0], middle - 0.5, SHIELD_Y[1])
+    drawing.box("Metal4", middle + 0.5, SHIELD_Y[0], SHIELD_X[1], SHIELD_Y[1])
+    drawing.box("Metal4", middle - 0.5, SHIELD_Y[0], middle + 0.5, SHIELD_Y[0] + 2.0)
+    drawing.box("Metal4", 20.0, SHIELD_Y[1], 22.0, BLEED_VSS[1])
+    drawing.box("Metal4", 13.0, SHIELD_Y[0], 16.0, -52.0)
+
+
+def draw_divider(drawing):
+    """Threshold divider and tap decoupling below the tap buses."""
+    # decoupling, top plates up to tapref and tapdet
+    decap_top = DIVIDER_TOP_Y - 0.4
+    for left, x, bus_layer, bus in ((-14.8, -2.0, "Metal3", TAPREF_BUS),
+                                    (5.4, 10.0, "Metal2", TAPDET_BUS)):
+        drawing.device("cmim", TAP_CAP, left, decap_top - 18.0)
+        drawing.stack(bus_layer, "TopMetal1", x - 0.5, bus[0], x + 0.5, bus[1])
+        drawing.box("TopMetal1", x - 1.0, bus[0], x + 1.0, decap_top - 1.0)
+        # bottom plate down to the vss rail
+        drawing.box("Metal5", left + 2.0, BOTTOM_VSS[0], left + 4.0, decap_top - 17.4)
+        drawing.stack("Metal1", "Metal5", left + 2.0, BOTTOM_VSS[0], left + 4.0, BOTTOM_VSS[1])
+    # the shield's strip lands on the tapdet decap's bottom plate
+    drawing.via_array("Via4", 13.0, -53.5, 16.0, -52.0)
+    drawing.box("Metal4", 13.0, -53.5, 16.0, -52.0)
+
+    drawing.box("Metal3", -3.0, TAPREF_BUS[0], 38.5, TAPREF_BUS[1])
+
+    pitch = 8.0
+    first = 27.0
+    resistors = [DIVIDER_TOP, DIVIDER_MID] + [DIVIDER_BOT_SEGMENT] * DIVIDER_BOT_SEGMENTS
+    contacts = []
+    for number, params in enumerate(resistors):
+        length = float(params["l"][:-1])
+        x = first + pitch * number
+        origin_y = DIVIDER_TOP_Y - length
+        drawing.device("rppd", params, x, origin_y)
+        # top and bottom contact rows, Metal1
+        contacts.append((x, DIVIDER_TOP_Y + 0.13, DIVIDER_TOP_Y + 0.43, origin_y - 0.43, origin_y - 0.13))
+
+    # xrdtop: top to tapref, bottom to vlevel
+    x, top_low, top_high, bottom_low, bottom_high = contacts[0]
+    drawing.box("Metal1", x + 2.7, top_low, x + 3.3, TAPREF_BUS[1])
+    drawing.stack("Metal1", "Metal3", x + 2.7, TAPREF_BUS[0], x + 3.3, TAPREF_BUS[1])
+    drawing.box("Metal1", x + 2.7, bottom_low - 0.6, x + 3.3, bottom_high)
+    drawing.via_array("Via1", x + 2.7, bottom_low - 0.6, x + 3.3, bottom_low)
+    drawing.box("Metal2", x + 2.7, BOTTOM_VSS[0] - 1.5, x + 3.3, bottom_low)
+    drawing.label("Metal2", "vlevel", x + 3.0, BOTTOM_VSS[0] - 1.0, 0.6)
+
+    # xrdmid: top to tapref, bottom back up to tapdet beside it
+    x, top_low, top_high, bottom_low, bottom_high = contacts[1]
+    drawing.box("Metal1", x + 2.7, top_low, x + 3.3, TAPREF_BUS[1])
+    drawing.stack("Metal1", "Metal3", x + 2.7, TAPREF_BUS[0], x + 3.3, TAPREF_BUS[1])
+    drawing.box("Metal1", x + 0.02, bottom_low - 0.6, x + 7.5, bottom_high)
+    drawing.via_array("Via1", x + 6.7, bottom_low - 0.6, x + 7.5, bottom_high)
+    drawing.box("Metal2", x + 6.7, bottom_low - 0.6, x + 7.5, TAPDET_BUS[1])
+
+    # xrdbot: first segment's top to tapdet, then folded through the segments to vss
+    x, top_low, top_high, bottom_low, bottom_high = contacts[2]
+    drawing.box("Metal1", x + 2.7, top_low, x + 3.3, TAPDET_BUS[1])
+    drawing.via_array("Via1", x + 2.7, TAPDET_BUS[0], x + 3.3, TAPDET_BUS[1])
+    for number in range(2, 2 + DIVIDER_BOT_SEGMENTS - 1):
+        x, top_low, top_high, bottom_low, bottom_high = contacts[number]
+        at_bottom = (number - 2) % 2 == 0
+        low, high = (bottom_low, bottom_high) if at_bottom else (top_low, top_high)
+        drawing.box("Metal1", x + 0.02, low, x + pitch + 5.98, high)
+    x, top_low, top_high, bottom_low, bottom_high = contacts[-1]
+    drawing.box("Metal1", x + 2.7, BOTTOM_VSS[1], x + 3.3, bottom_high)
+
+    # bottom vss rail with substrate taps
+    rail_left, rail_right = -15.4, x + 6.2
+    drawing.box("Metal1", rail_left, BOTTOM_VSS[0], rail_right, BOTTOM_VSS[1])
+    for tap_x in (-8.0, 12.0, 25.0, 50.0, 74.0):
+        drawing.device("ptap1", {"w": "1u", "l": "1u"}, tap_x, BOTTOM_VSS[0])
+
+
+def draw_pins(drawing):
+    top_feed = 5.6 - 4.0
+    bottom_feed = -4.6 - 4.0
+    left = -6.8 - 8.0 - FEED_LENGTH + 1.0
+    right = 2 * ROW_CENTRE - left
+    drawing.label("TopMetal1", "txp", left, top_feed, 1.64)
+    drawing.label("TopMetal1", "txn", left, bottom_feed, 1.64)
+    drawing.label("TopMetal1", "rxp", right, top_feed, 1.64)
+    drawing.label("TopMetal1", "rxn", right, bottom_feed, 1.64)
+    drawing.label("Metal1", "vcc", column_x(0) - 2.5, sum(VCC_BUS) / 2, 0.8)
+    drawing.label("Metal3", "det", column_x(0) - 0.5, sum(DET_BUS) / 2, 0.8)
+    drawing.label("Metal3", "ref", column_x(2) - 0.5, sum(REF_BUS) / 2, 0.8)
+    drawing.label("Metal1", "ibias", 25.5, sum(IBIAS_BUS) / 2, 0.5)
+    drawing.label("Metal1", "vss", -14.5, sum(BOTTOM_VSS) / 2, 0.8)
+
+
+def draw_detector(layout):
+    """Draw glenlo_detector as its own cell and return it."""
+    cell = layout.create_cell("glenlo_detector")
+    drawing = Drawing(layout, cell)
+    draw_npn_row(drawing)
+    draw_coupling(drawing, +1)
+    draw_coupling(drawing, -1)
+    draw_bleeds(drawing)
+    draw_hold(drawing)
+    draw_shield(drawing)
+    draw_divider(drawing)
+    draw_pins(drawing)
+    return cell
+
+
+def new_layout():
+    load_kit()
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    return layout
+
+
+def write_gds(layout, cell, path):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    options.select_all_cells()
+    options.format = "GDS2"
+    # only the cell and what it places, with the PCells frozen
+    options.clear_cells()
+    options.add_cell(cell.cell_index())
+    layout.write(path, options)
+
+
+def write_png(gds_path, png_path, width=560):
+    try:
+        from pya import LayoutView
+    except ImportError:
+        from klayout.lay import LayoutView
+    view = LayoutView()
+    view.set_config("text-visible", "false")
+    view.load_layout(gds_path, True)
+    view.load_layer_props(os.path.join(KIT_KLAYOUT, "tech/sg13g2.lyp"))
+    view.max_hier()
+    box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
+    height = int(width * box.height() / box.width())
+    view.save_image_with_options(png_path, width, height, 0, 0, 0, box, True)
+
+
+def main():
+    layout = new_layout()
+    detector = draw_detector(layout)
+    gds_path = os.path.join(ROOT, "build/layout/glenlo_detector.gds")
+    write_gds(layout, detector, gds_path)
+    print("glenlo_detector: %.2f um x %.2f um" % (detector.dbbox().width(), detector.dbbox().height()))
+    if "--png" in sys.argv[1:]:
+        write_png(gds_path, os.path.join(ROOT, "doc/layout_detector.png"))
+
+
+if __name__ == "__main__":
+    main()
