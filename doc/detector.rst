@@ -10,8 +10,9 @@ and sets ``cmp`` when ``det`` is above ``ref``. The threshold comes only from a 
 resistors in a divider from ``vlevel``, so neither supply nor any absolute current or resistance
 sets it.
 
-Both blocks are schematics so far. Every figure below comes from schematic simulation in ngspice
-with the kit models, junction areas on every MOS and estimated wire loads in the testbenches.
+The detector is drawn (see Layout) and the comparator is still a schematic. Every figure outside
+the Layout section comes from schematic simulation in ngspice with the kit models, junction areas
+on every MOS and estimated wire loads in the testbenches.
 
 Detector
 --------
@@ -153,10 +154,60 @@ One run of comparator takes about 4 s. One sample of detector_mc takes about 42 
 transients of 6 ns at a 1 ps step. A 2 ps step moved ``det`` by 0.8 mV, so the step was kept at
 1 ps.
 
+Layout
+------
+
+The detector is drawn as the cell ``glenlo_detector`` by ``layout/glenlo_core.py`` (``make
+layout`` writes ``build/layout/glenlo_detector.gds``). The script places the kit's KLayout PCells,
+npn13G2 included, and draws every wire by hand, so that the core can later place the cell between
+the two amplifier outputs. The cell is 112.4 um wide and 146.2 um tall.
+
+.. image:: layout_detector.png
+
+The ten npn13G2 devices stand in one row at an 8 um pitch, each with its base resistor straight
+below it. From left to right the row holds qtp, qtn, a dummy, qon, qoff1 to qoff3, a second dummy,
+qrn and qrp, so the nearest TX and RX devices are 56 um apart. The TX coupling capacitors are
+stacked at the left end and txp and txn come in on TopMetal1 from the left edge. The RX side
+mirrors this at the right end. Each coupling capacitor's bottom plate reaches its base on Metal5
+and a via stack. The dummies have collector, base and emitter on vss. A Metal4 plate on vss covers
+the replica, the dummies and their resistors, and the substrate rings of these six devices are
+contacted and tied to it. The replica's devices and resistors have the same orientation as the
+detector's, and so do the two hold capacitors, which sit side by side above the row.
+
+Between the row and the hold capacitors are the vcc bus, the ref and det buses on Metal3 and the
+eleven bleed units. Below the base resistors are the tapdet and tapref buses, the tap decoupling
+capacitors and the divider. The 153.4 um bottom resistor of the divider is drawn as five 30.68 um
+segments in series, which LVS merges back into one device.
+
+=========== =========== ==========================================
+Port        Layer       Place
+=========== =========== ==========================================
+txp, txn    TopMetal1   left edge, txp above txn
+rxp, rxn    TopMetal1   right edge, rxp above rxn
+vcc         Metal1      bus above the row, left end
+det         Metal3      bus above the row, left end
+ref         Metal3      bus above the row, over the left dummy
+ibias       Metal1      bus above the bleed units, left end
+vlevel      Metal2      bottom edge, below the divider
+vss         Metal1      bottom rail, left end
+=========== =========== ==========================================
+
+The cell has no DRC errors in the kit's KLayout deck and matches the schematic in LVS (Magic and
+netgen). Both were run by ``signoff run`` on an analog configuration for the detector alone, which
+is not in ``signoff/`` yet, and ``signoff extract`` wrote the extracted netlist. The extraction
+holds 331 fF of wiring capacitance, of which 141 fF is on the circuit's nets and the rest on the
+resistor bodies. Each detector base has 2.2 fF (p) or 2.7 fF (n) to vss, 0.68 fF to its own port
+beside the 97 fF coupling capacitor, 0.86 fF to the other base of its pair and about 0.2 fF to det.
+The n side carries more because its Metal5 tab runs past the p device. No capacitance between a TX
+base and an RX base appears in the extraction, whose smallest element is 0.002 fF. A short deck on
+the extracted cell with 50 uA into ibias draws 472 uA from vcc at tt (424 uA at ss_cold and
+457 uA at ff_cold).
+
 Not run
 -------
 
-* Layout, extraction and the wire loads that they would replace.
+* The extracted detector in the benches, which still simulate the schematic with estimated wire
+  loads, and the detector placed in the core.
 * The RX path as the on path (the detector is symmetric, but only TX was driven).
 * Mismatch at corners other than tt, noise of any kind, and sweeps of vlevel, ibias or the clock
   phase against the RF.

@@ -149,6 +149,17 @@ def draw_npn_row(drawing):
         x = column_x(index)
         drawing.device("npn13G2", NPN, x, 0.0)
 
+        # The replica's and dummies' substrate rings are contacted and tied to the shield,
+        # which puts a grounded guard between the TX and RX devices
+        if role not in ("tp", "tn", "rn", "rp"):
+            for side in (-1, 1):
+                ring_x = x + 2.9 * side
+                for number in range(15):
+                    contact_y = -2.5 + 0.36 * number
+                    drawing.box("Cont", ring_x - 0.08, contact_y, ring_x + 0.08, contact_y + 0.16)
+                drawing.box("Metal1", ring_x - 0.25, -2.6, ring_x + 0.25, 2.88)
+                drawing.stack("Metal1", "Metal4", ring_x - 0.25, -2.4, ring_x + 0.25, 2.7)
+
         if role == "dummy":
             # collector, base and emitter tied on Metal1, then to the shield and a substrate tap
             drawing.box("Metal1", x - 0.975, -1.26, x + 0.975, 1.25)
