@@ -91,6 +91,7 @@ and `gain_code` logs of that run.
 | `circuits/glenlo_inductor.spice` | lumped centre-tapped coil, Q = 15 at 32 GHz (the kit has no inductor model in ngspice) |
 | `circuits/glenlo_core.spice`, `circuits/glenlo.spice` | hierarchy only |
 | `rtl/glenlo_sar.sv` | path select and 3-bit gain search |
+| `layout/glenlo_core.py` | KLayout script of the core layout, of which only the detector is drawn so far |
 
 The design reasons are in `doc/design_review.rst` (the review of the plan and
 the bench that covers each finding), `doc/design_notes.rst` (every failure met
@@ -104,7 +105,8 @@ each search and the final codes. `make test` runs the unit tests and then
 `signoff run` on every configuration in `signoff/`. The first call of either
 installs the Python packages in `requirements.txt` (scikit-rf, numpy, pytest).
 Other tools come with the machine: ngspice 45, Icarus Verilog, the IHP SG13G2
-kit under `$PDK_ROOT`, and `signoff`.
+kit under `$PDK_ROOT`, and `signoff`. `make layout` writes the drawn cells to
+`build/layout` with `$PYTHON_EXE`, a Python that has the klayout module.
 
 ## Sign-off
 
