@@ -4,33 +4,87 @@ Glenlo cascode headroom at full swing, -1 dBm in, maximum code
 .param sel=0 pin_dbm=-1 code=7 code_next=7 tstep=1u
 .include "$ROOT/benches/fixture_rf.inc"
 
-* lower Vce and upper Vbc of the TX amplifier, both sides
+* TX amplifier, both sides: lower Vce, upper Vbe, Vce and Vbc
 bvcep vcep 0 v={v(xdut.xcore.xamptx.mp)}
 bvcen vcen 0 v={v(xdut.xcore.xamptx.mn)}
+bvbep vbep 0 v={v(xdut.xcore.xamptx.vcasi)-v(xdut.xcore.xamptx.mp)}
+bvben vben 0 v={v(xdut.xcore.xamptx.vcasi)-v(xdut.xcore.xamptx.mn)}
+bvcup vcup 0 v={v(xdut.tx_colp)-v(xdut.xcore.xamptx.mp)}
+bvcun vcun 0 v={v(xdut.tx_coln)-v(xdut.xcore.xamptx.mn)}
 bvbcp vbcp 0 v={v(xdut.xcore.xamptx.vcasi)-v(xdut.tx_colp)}
 bvbcn vbcn 0 v={v(xdut.xcore.xamptx.vcasi)-v(xdut.tx_coln)}
+
+* fundamentals of the collector and the port, one side, by correlation
+bcolc colc 0 v={v(xdut.tx_colp)*cos(2*pi*32e9*time)}
+bcols cols 0 v={v(xdut.tx_colp)*sin(2*pi*32e9*time)}
+boutc outc 0 v={v(tx_outp)*cos(2*pi*32e9*time)}
+bouts outs 0 v={v(tx_outp)*sin(2*pi*32e9*time)}
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
+save vcep vcen vbep vben vcup vcun vbcp vbcn colc cols outc outs v(vcc_tx) v(xdut.tx_colp)
++ v(xdut.xcore.tx_vcas) v(xdut.xcore.xdactx.gb)
++ @q.xdut.xcore.xamptx.xq2pa.qnpn13g2[ic] @q.xdut.xcore.xamptx.xq2pb.qnpn13g2[ic]
++ @n.xdut.xcore.xdactx.xmpv.nsg13_hv_pmos[ids]
 tran 1p 25n 0 1p
+
+* headroom rows
 meas tran vcepmin min v(vcep) from=23n to=25n
 meas tran vcenmin min v(vcen) from=23n to=25n
 meas tran vbcpmax max v(vbcp) from=23n to=25n
 meas tran vbcnmax max v(vbcn) from=23n to=25n
-meas tran vcas avg v(xdut.xcore.tx_vcas) from=23n to=25n
-meas tran vccnow avg v(vcc_tx) from=23n to=25n
-meas tran colmax max v(xdut.tx_colp) from=23n to=25n
-meas tran colmin min v(xdut.tx_colp) from=23n to=25n
-meas tran outmax max v(tx_outp) from=23n to=25n
-meas tran outmin min v(tx_outp) from=23n to=25n
 let vcemin = min(vcepmin, vcenmin)
 let vbcmax = max(vbcpmax, vbcnmax)
-let margin = vccnow - vcas
-let colswing = (colmax-colmin)/2
-let outswing = (outmax-outmin)/2
-echo "cascode base $&vcas V, feed margin to the rail $&margin V"
-echo "collector swing $&colswing V peak, port swing $&outswing V peak"
+
+* Vcas generator
+meas tran vcas avg v(xdut.xcore.tx_vcas) from=23n to=25n
+meas tran vbeg avg v(xdut.xcore.xdactx.gb) from=23n to=25n
+meas tran ifeed avg @n.xdut.xcore.xdactx.xmpv.nsg13_hv_pmos[ids] from=23n to=25n
+meas tran vccnow avg v(vcc_tx) from=23n to=25n
+let offset = vcas - vbeg
+let feed_v = vccnow - vcas
+let feed_ma = abs(1000*ifeed)
+
+* upper device at the peak
+let iup = @q.xdut.xcore.xamptx.xq2pa.qnpn13g2[ic] + @q.xdut.xcore.xamptx.xq2pb.qnpn13g2[ic]
+meas tran iupmax max iup from=23n to=25n
+meas tran iupavg avg iup from=23n to=25n
+meas tran vbepmax max v(vbep) from=23n to=25n
+meas tran vbenmax max v(vben) from=23n to=25n
+meas tran vcupmax max v(vcup) from=23n to=25n
+meas tran vcunmax max v(vcun) from=23n to=25n
+let ipeak_emitter_ma = 1000*iupmax/20
+let iavg_emitter_ma = 1000*iupavg/20
+let vbe_upper_peak = max(vbepmax, vbenmax)
+let vce_upper_max = max(vcupmax, vcunmax)
+
+* collector trough against its fundamental, and the port
+meas tran coldc avg v(xdut.tx_colp) from=23n to=25n
+meas tran colmin min v(xdut.tx_colp) from=23n to=25n
+meas tran colci integ v(colc) from=23n to=25n
+meas tran colsi integ v(cols) from=23n to=25n
+meas tran outci integ v(outc) from=23n to=25n
+meas tran outsi integ v(outs) from=23n to=25n
+let trough = coldc - colmin
+let colfund = 2/2n*sqrt(colci^2+colsi^2)
+let portfund = 2/2n*sqrt(outci^2+outsi^2)
+let trough_ratio = trough/colfund
+let port_ratio = portfund/colfund
+
+echo "vcas_v = $&vcas"
+echo "generator_vbe_v = $&vbeg"
+echo "generator_offset_v = $&offset"
+echo "feed_v = $&feed_v"
+echo "feed_ma = $&feed_ma"
+echo "upper_peak_ma_per_emitter = $&ipeak_emitter_ma"
+echo "upper_avg_ma_per_emitter = $&iavg_emitter_ma"
+echo "upper_peak_vbe_v = $&vbe_upper_peak"
+echo "upper_vce_max_v = $&vce_upper_max"
+echo "collector_trough_v = $&trough"
+echo "collector_fundamental_v = $&colfund"
+echo "trough_over_fundamental = $&trough_ratio"
+echo "port_over_collector = $&port_ratio"
 echo "vce_lower_min_v = $&vcemin"
 echo "vbc_upper_max_v = $&vbcmax"
 .endc

@@ -1,7 +1,7 @@
 * Glenlo LO switch amplifier, top level
 .subckt glenlo lo_inp lo_inn tx_outp tx_outn rx_outp rx_outn vcc_tx vcc_rx vcc_bias vdig vss
 + iref vlevel code_tx2 code_tx1 code_tx0 en_tx code_rx2 code_rx1 code_rx0 en_rx clk cmp
-+ lin=70p lout=120p
++ lin=68p lout=97p kout=0.85
 
 xin lo_inp lo_inn xp xn tx_bp tx_bn rx_bp rx_bn tx_vb rx_vb vss glenlo_input_net
 xlin xp xn vss glenlo_inductor lhalf={lin}
@@ -11,8 +11,8 @@ xcore xp xn tx_bp tx_bn rx_bp rx_bn tx_vb rx_vb tx_colp tx_coln rx_colp rx_coln
 + iref vlevel det ref vcc_tx vcc_rx vcc_bias vss glenlo_core
 
 * output coils, centre taps to each path's own rail
-xltx tx_colp tx_coln vcc_tx glenlo_inductor lhalf={lout}
-xlrx rx_colp rx_coln vcc_rx glenlo_inductor lhalf={lout}
+xltx tx_colp tx_coln vcc_tx glenlo_inductor lhalf={lout} kc={kout}
+xlrx rx_colp rx_coln vcc_rx glenlo_inductor lhalf={lout} kc={kout}
 
 xcmp det ref clk cmp vdig vss glenlo_comparator
 .ends glenlo

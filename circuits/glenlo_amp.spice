@@ -1,5 +1,5 @@
 * Glenlo amplifier: tailless pseudo-differential npn13G2 cascode
-.subckt glenlo_amp xp xn bp bn vb vcas colp coln outp outn vcc vss cow=16u csw=5.3u
+.subckt glenlo_amp xp xn bp bn vb vcas colp coln outp outn vcc vss cow=16u csw=4u
 
 * lower common-emitter pair, two Nx=10 per side, about 5.9 mA per side at
 * full scale (tt); the low density keeps Vbe and re small
@@ -8,9 +8,12 @@ xq1pb mp bp vss vss npn13G2 Nx=10
 xq1na mn bn vss vss npn13G2 Nx=10
 xq1nb mn bn vss vss npn13G2 Nx=10
 
-* upper common-base devices, about 0.6 mA per emitter at full scale
-xq2p colp vcasi mp vss npn13G2 Nx=10
-xq2n coln vcasi mn vss npn13G2 Nx=10
+* upper common-base devices, two Nx=10 per side, about 1 mA per emitter at
+* the peak of a full-scale swing, so their peak Vbe stays out of high injection
+xq2pa colp vcasi mp vss npn13G2 Nx=10
+xq2pb colp vcasi mp vss npn13G2 Nx=10
+xq2na coln vcasi mn vss npn13G2 Nx=10
+xq2nb coln vcasi mn vss npn13G2 Nx=10
 
 * cascode base: small series rppd damps the base resonance, MIM makes it an AC ground
 xrcas vcas vcasi vss rppd w=2u l=1u
@@ -27,6 +30,7 @@ xrrn vb rbn vss rppd w=0.5u l=35u
 xcrp xp rbp cap_cmim w=4.4u l=4.4u
 xcrn xn rbn cap_cmim w=4.4u l=4.4u
 xcvb vb vss cap_cmim w=10u l=10u
+
 
 * output network: the MIM across the collectors tunes the coil in differential
 * mode only. A grounded pair would tune the coil's common mode near the

@@ -3,10 +3,10 @@
 + tx_outp tx_outn rx_outp rx_outn code_tx2 code_tx1 code_tx0 en_tx code_rx2 code_rx1 code_rx0 en_rx
 + iref vlevel det ref vcc_tx vcc_rx vcc_bias vss
 
-xref iref itx irx idet vcc_bias vss glenlo_bias_ref
+xref iref ngate idet vcc_bias vss glenlo_bias_ref
 
-xdactx code_tx2 code_tx1 code_tx0 en_tx itx tx_vb tx_vcas vcc_tx vss glenlo_bias_dac
-xdacrx code_rx2 code_rx1 code_rx0 en_rx irx rx_vb rx_vcas vcc_rx vss glenlo_bias_dac
+xdactx code_tx2 code_tx1 code_tx0 en_tx ngate iref tx_vb tx_vcas vcc_tx vss glenlo_bias_dac
+xdacrx code_rx2 code_rx1 code_rx0 en_rx ngate iref rx_vb rx_vcas vcc_rx vss glenlo_bias_dac
 
 xamptx xp xn tx_bp tx_bn tx_vb tx_vcas tx_colp tx_coln tx_outp tx_outn vcc_tx vss glenlo_amp
 xamprx xp xn rx_bp rx_bn rx_vb rx_vcas rx_colp rx_coln rx_outp rx_outn vcc_rx vss glenlo_amp

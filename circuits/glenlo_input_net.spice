@@ -7,8 +7,8 @@ xcsn lo_inn xn cap_cmim w=14u l=14u
 
 * shunt rppd sets the real part; the lumped coil, on pins xp and xn outside
 * the core, tunes out the bases
-xrsp xp vss vss rppd w=2u l=4u
-xrsn xn vss vss rppd w=2u l=4u
+xrsp xp vss vss rppd w=2u l=3.4u
+xrsn xn vss vss rppd w=2u l=3.4u
 
 * DC blocks, one per amplifier
 xctp xp tx_bp cap_cmim w=20u l=20u
