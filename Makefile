@@ -1,14 +1,23 @@
 # Glenlo: build the logic, run the whole circuit at typical, and sign off
-PYTHON ?= python3
+SYSTEM_PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# One virtual environment for make and CI; the bench scripts find it on PATH
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all rtl deps top test pytest signoff layout plots clean
 
 all: top
 
-deps:
+deps: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	test -x $(PYTHON) || $(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 rtl: build/rtl/glenlo_sar.vvp
 
@@ -23,7 +32,7 @@ top: deps rtl
 pytest: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: deps rtl
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: pytest signoff

@@ -102,8 +102,8 @@ bridges around the co-simulated logic hold ngspice's time step to about
 where it is the comparator's real load, and the bench timeline was cut from
 68 to 58 ns (TX) and from 143 to 126 ns (switch).
 
-Cascode headroom at -40 C and 1.4 V
------------------------------------
+Cascode headroom at -40 C and 1.4 V, first bias scheme
+-------------------------------------------------------
 
 The headroom rows ask at once for every lower Vce above 0.3 V and every upper
 base-collector junction below 0.3 V forward, at maximum code with a -1 dBm
@@ -130,3 +130,62 @@ What is left is the output spread over the corners (2.1 dBm at ss_hot with
 -2 dBm in, against 7.5 dBm at ff_cold with -1 dBm in), which comes from the
 bias current spread and from the gain still rising at the cold corners. Both
 rows stay open in ``signoff/pending`` with their best figures.
+
+Bias current spread, second scheme
+----------------------------------
+
+The first scheme copied the pin current four times (NMOS, PMOS, the DAC's own
+NMOS diode, the legs), and every copy saw a drain voltage that moved with the
+rail or the process. Over -40 C we measured 4.9 mA a side at ss and 1.4 V
+against 6.5 mA at ff and 1.6 V (op runs at code 7, no drive). Removing the
+PMOS stage and putting the legs straight on the reference diode's gate line
+cut that to +/-5 %, but the lines of both DACs then load the diode with
+several pF. Three ways of charging them were tried and dropped:
+
+- A source follower on the gate line (beta helper) started in 5 ns, but it
+  only pulls up, so the start-up overshoot bled away through its bias with a
+  time constant of about 1 us, and the pair drew 30 % more current 25 ns
+  after start-up. A stronger pull-down made the loop ring for 20 ns, and the
+  follower's Vgs put the iref pin above the 1.4 V rail at ss_cold.
+- A kick that drove the line until an inverter on it switched ended too early,
+  because the inverter's threshold sits 100 mV below the operating point.
+- Long legs (L = 4 and 8 um) spread less, but their gate area made the
+  start-up 50 to 100 ns long.
+
+The scheme kept stacks a short cascode diode on the reference diode and
+gives every DAC one cascode on its leg sum, with its gate on the pin node. The
+leg drains then sit near the reference diode's drain whatever the rail, the
+legs are 1 um long, and the pin current alone charges both lines in about
+15 ns. In op runs at code 7 with no drive the full-scale current is 4.30 to
+4.89 mA a side at -40 C (ss at 1.4 V to ff at 1.6 V) and 4.46 to 5.00 mA at
+27 C, so about +/-6 % against the +/-5 % budgeted, and 4.5 to 5.0 mA at
+105 C. The rest of the spread is the cascode
+running out of room at ss and 1.4 V, where the PMOS diode leaves the leg sum
+only 0.4 V.
+
+Temperature rise of the bias current
+------------------------------------
+
+We tried a rise of 25 % from -40 C to 105 C as a ratio of like rppd: the
+amplifier's base feeds were taken from a tap 1.4 % below the mirror
+reference's collector, so the pair ran at exp(-k Vbe / Vt) of the mirror
+ratio, which rises with temperature. At zero drive the op runs showed +24 %
+(4.6 to 5.7 mA at tt). Under a -1 dBm drive the rise was gone (5.40 mA at
+-40 C against 5.49 mA at 105 C in the pout bench's conditions), because the
+average current of a device driven 11 Vt deep is set by its peaks, where re
+and high injection dominate, not by a few mV of DC offset. The tap also
+moved the base-current balance between the pair and its reference, and the
+current rose by 38 % under drive at -40 C. It was taken out, and the current
+is flat over temperature within about +10 %.
+
+Input match over the corners
+----------------------------
+
+The input match is a high-pass L network whose centre moves about 6 % between
+ss_cold and ff_cold, mostly with the bases' diffusion capacitance. With the
+coil at 68 pH a half and the shunt rppd at 2 by 3.4 um, S11 is -8.9 dB at tt
+and -6.5 dB at ff_cold (29.15 GHz), against the -8.5 dB aimed at on the
+schematic. A lower shunt resistance widens the match but costs S21 at ss_hot,
+which is already at 11.4 dB against the 11.5 dB aimed at: 2.8 um with 70 pH
+gave -7.4 dB at ff_cold and 11.24 dB at ss_hot (ac sweeps at the four
+corners). The locked row (-6 dB) is met.

@@ -147,3 +147,96 @@ Second review
        detector_mc measures at the same corner. The model is not built yet,
        and this rule is written into its pending row.
      - model bench (row calibration), pending.
+
+Third review: the bias scheme after the first whole-circuit run
+---------------------------------------------------------------
+
+The first whole-circuit run missed both headroom rows, and the plan was revised
+with a budget for the bias current's spread, a new Vcas generator and a window
+for the collector swing. That revision was read again against the
+specification by hand from the kit's npn13G2 card and the first run's figures.
+The last column names the bench or row that covers each case; whether it is
+met is in the README's results table and in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - At -40 C and 1.4 V a Vcas of 1.28 to 1.33 V leaves a PMOS current feed
+       70 to 120 mV, below its saturation voltage, so Vcas falls back near
+       1.18 V.
+     - serious
+     - The PMOS feed is gone. Vcas is held by a shunt Vbe multiplier fed from
+       the rail through a 400 um hv PMOS switch and rppd, which carries 0.9
+       to 1.9 mA with 0.07 to 0.11 V across it, and draws nothing when the
+       path is off.
+     - headroom bench (prints feed_v and feed_ma, Vcas), pout bench (row
+       current_off).
+   * - B2
+     - About 1 mA per emitter does not hold the upper device's peak Vbe rise
+       to 40 mV, and an offset made by an absolute current in rppd moves with
+       the res corners.
+     - serious
+     - The generator's device runs at 1.0 to 1.6 mA at -40 C and 1.4 V, near
+       the upper devices' peak of 1.0 to 1.3 mA per emitter, and the offset is
+       Vbe R1/R2 of like rppd.
+     - headroom bench (row headroom_vce; prints the generator's Vbe and
+       offset and the upper device's peak Vbe and current per emitter).
+   * - B3
+     - One "swing" stood for both the collector's trough, which the
+       base-collector row sees, and its fundamental, which the output rows
+       see; the trough was 1.1 to 1.35 times the fundamental.
+     - serious
+     - The output coil's coupling was raised from 0.5 to 0.85 (common-mode
+       inductance from 60 to 15 pH a side), and the headroom bench prints the
+       trough, the fundamental and their ratio.
+     - headroom bench (row headroom_vbc), pout bench (row pout).
+   * - B4
+     - At ss_hot, cutting the cold current to meet the trough cap with a flat
+       current over temperature leaves too little output, and a delta-Vbe
+       over rppd rise carries rppd's spread into the current.
+     - serious
+     - Not fixed. A rise made by offsetting the amplifier's base feed from
+       its mirror reference (a ratio of like rppd) gave +24 % at zero drive
+       but vanished under drive, and was taken out. The current is flat over
+       temperature within +10 % (see the design notes).
+     - pout and sparams benches at ss_hot (rows pout, s21), headroom rows,
+       pending.
+   * - B5
+     - The detector's TX and RX bases side by side couple the RX port into
+       the TX port, and 0.4 fF costs the 10 dB of ON/OFF ratio allowed to
+       layout.
+     - serious
+     - The detector is drawn with its TX devices at one end of the row and
+       its RX devices at the other, the replica and grounded dummies between
+       them under a Metal4 shield, and the port feeds from opposite sides.
+     - sparams bench on the extracted core (rows onoff, onoff_stretch), not
+       run yet, because the core is not assembled.
+   * - B6
+     - The model's compression fitted and compared at the same codes and
+       drive only shows the fit's residual.
+     - minor
+     - The model is to be fitted from the small-signal gain and the outputs
+       at -5 and -1 dBm, and compared at -2 dBm. The model is not built yet.
+     - model bench (row model_match), pending.
+   * - B7
+     - With the target 1 dB below the saturated output, code 6 can stay under
+       it at -2 dBm at ss_cold, so the search ends at code 7.
+     - minor
+     - The detector's trip level is printed at every corner with no mismatch
+       and held between 0.8 and 1.5 dBm, below the output of code 6.
+     - detector_threshold bench (row threshold_trip), rows top_loop_code and
+       top_switch_loop_code.
+   * - B8
+     - The gain range rests on the same 4 to 1 current ratio that gave only
+       8.15 to 8.94 dB in the first cut.
+     - minor
+     - The gain range is now 9.2 to 10.4 dB over the corners, because the
+       DAC's ratio no longer moves with the rail.
+     - gain_code bench (rows gain_range, gain_monotonic) at every corner.
