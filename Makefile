@@ -28,7 +28,7 @@ signoff: rtl
 
 test: pytest signoff
 
-# Core layout into build/layout (the detector so far); needs the klayout module
+# Core cells into build/layout, each on its own; needs the klayout module
 layout:
 	$(PYTHON_EXE) layout/glenlo_core.py
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # Glenlo core layout, drawn from the kit's PCells with hand-drawn wires.
-# Run with $PYTHON_EXE (klayout module) or klayout -zz -r; with --png it also redraws
-# doc/layout_detector.png.
+# Run with $PYTHON_EXE (klayout module) or klayout -zz -r, optionally naming the cells to draw;
+# with --png it also redraws each cell's picture under doc/.
 
 import os
 import sys
@@ -23,8 +23,9 @@ LAYERS = {
     "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "NWell": (31, 0), "EXTBlock": (111, 0),
     "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
-    "TopMetal1.pin": (126, 2),
+    "Metal4.pin": (50, 2), "Metal5.pin": (67, 2), "TopMetal1.pin": (126, 2),
 }
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
@@ -99,6 +100,61 @@ class Drawing:
                 self.box(metal, x1, y1, x2, y2)
             if level < last:
                 self.via_array(VIAS[level], x1, y1, x2, y2)
+
+
+class Mos:
+    """One kit MOS PCell with its gate contacts drawn above the fingers."""
+
+    def __init__(self, drawing, name, width, length, fingers, x, y):
+        self.drawing = drawing
+        self.length = length
+        self.fingers = fingers
+        self.pitch = round(length + 0.38, 3)
+        self.x, self.y = x, y
+        self.top = round(y + width / fingers, 3)
+        params = {"w": "%gu" % width, "l": "%gu" % length, "ng": str(fingers)}
+        drawing.device(name, params, x, y)
+
+    def strip(self, index):
+        """Metal1 source or drain strip, strips counted from the left from 0."""
+        left = self.x + 0.07 + index * self.pitch
+        return round(left, 3), round(left + 0.16, 3)
+
+    def centre(self, index):
+        left, right = self.strip(index)
+        return (left + right) / 2
+
+    def gate_pad(self, left=None, right=None):
+        """Poly bar over every finger with one contact each; returns the Metal1 pad."""
+        centres = [self.x + 0.34 + self.length / 2 + finger * self.pitch for finger in range(self.fingers)]
+        poly_left = min(self.x + 0.34, centres[0] - 0.15)
+        poly_right = max(self.x + 0.34 + self.length + (self.fingers - 1) * self.pitch, centres[-1] + 0.15)
+        self.drawing.box("GatPoly", poly_left, self.top + 0.18, poly_right, self.top + 0.62)
+        for centre in centres:
+            self.drawing.box("Cont", centre - 0.08, self.top + 0.32, centre + 0.08, self.top + 0.48)
+        pad = [centres[0] - 0.13 if left is None else left, self.top + 0.25,
+               centres[-1] + 0.13 if right is None else right, self.top + 0.55]
+        self.drawing.box("Metal1", *pad)
+        return pad
+
+    def strips_to(self, indices, y):
+        """Strips extended on Metal1 to y, below or above the device."""
+        for index in indices:
+            left, right = self.strip(index)
+            if y < self.y:
+                self.drawing.box("Metal1", left, y, right, self.y)
+            else:
+                self.drawing.box("Metal1", left, self.top, right, y)
+
+    def strip_via(self, index, top=None, bottom=None):
+        """Via1 column on one strip with a Metal2 strip over it, up to top or down to bottom."""
+        centre = self.centre(index)
+        x1, x2 = centre - 0.145, centre + 0.145
+        y1, y2 = self.y + 0.1, self.top - 0.1
+        self.drawing.box("Metal1", x1, y1, x2, y2)
+        self.drawing.via_array("Via1", x1, y1, x2, y2)
+        self.drawing.box("Metal2", x1, y1 if bottom is None else bottom, x2, y2 if top is None else top)
+        return x1, x2
 
 
 # Detector floorplan, in um
@@ -385,6 +441,69 @@ def draw_detector(layout):
     return cell
 
 
+def well_tap(drawing, x, y):
+    """ntap1 whose Metal1 lands on a rail at y to y + 1."""
+    drawing.device("ntap1", {"w": "1u", "l": "1u"}, x, y)
+
+
+def draw_bias_ref(layout):
+    """Draw glenlo_bias_ref as its own cell and return it."""
+    cell = layout.create_cell("glenlo_bias_ref")
+    drawing = Drawing(layout, cell)
+
+    # NMOS row: cascode diode, gate-line diode, bleed mirror
+    mc0 = Mos(drawing, "nmos", 3.0, 0.5, 1, -3.0, 0.0)
+    mn0 = Mos(drawing, "nmos", 6.0, 1.0, 1, 0.0, 0.0)
+    mn1 = Mos(drawing, "nmos", 6.0, 1.0, 1, 4.0, 0.0)
+
+    # vss rail with substrate taps
+    drawing.box("Metal1", -4.5, -1.5, 7.0, -0.5)
+    for x in (-4.5, 6.0):
+        drawing.device("ptap1", {"w": "1u", "l": "1u"}, x, -1.5)
+    mn0.strips_to([0], -0.5)
+    mn1.strips_to([0], -0.5)
+
+    # ngate: mn0 diode, both gates and mc0's source
+    mn0.gate_pad()
+    mn1.gate_pad()
+    ngate = (-3.1, 6.25, 5.0, 6.55)
+    drawing.box("Metal1", *ngate)
+    mn0.strips_to([1], 6.3)
+    left, right = mc0.strip_via(0, top=6.55)
+    drawing.box("Metal1", left, 6.25, right, 6.55)
+    drawing.via_array("Via1", left, 6.25, right, 6.55)
+
+    # iref: mc0 diode
+    mc0.gate_pad(right=mc0.strip(1)[1])
+    mc0.strips_to([1], 3.3)
+
+    # PMOS pair in one well, sources down to the vcc rail
+    mp0 = Mos(drawing, "pmosHV", 16.0, 1.0, 2, 4.0, 10.0)
+    mpdt = Mos(drawing, "pmosHV", 16.0, 1.0, 2, 8.0, 10.0)
+    drawing.box("NWell", 3.38, 7.6, 15.0, 18.62)
+    drawing.box("Metal1", 3.5, 9.0, 13.5, 9.7)
+    well_tap(drawing, 12.4, 8.9)
+    mp0.strips_to([0, 2], 9.5)
+    mpdt.strips_to([0, 2], 9.5)
+
+    # pref: mp0 diode, both gates and mn1's drain
+    mp0.gate_pad()
+    mpdt.gate_pad(left=mp0.x + 2.0)
+    mp0.strips_to([1], 18.3)
+    mn1.strip_via(1, top=mp0.top - 0.1)
+    mp0.strip_via(1)
+
+    # idet up past the gates
+    mpdt.strip_via(1, top=20.0)
+
+    drawing.label("Metal1", "iref", mc0.centre(1) - 0.2, 3.4, 0.2)
+    drawing.label("Metal1", "ngate", -1.0, 6.4, 0.2)
+    drawing.label("Metal2", "idet", mpdt.centre(1), 19.7, 0.2)
+    drawing.label("Metal1", "vcc", 4.0, 9.35, 0.5)
+    drawing.label("Metal1", "vss", 0.0, -1.0, 0.5)
+    return cell
+
+
 def new_layout():
     load_kit()
     layout = db.Layout()
@@ -420,14 +539,24 @@ def write_png(gds_path, png_path, width=560):
     view.save_image_with_options(png_path, width, height, 0, 0, 0, box, True)
 
 
+CELLS = [
+    ("glenlo_detector", draw_detector, "doc/layout_detector.png"),
+    ("glenlo_bias_ref", draw_bias_ref, "doc/layout_bias_ref.png"),
+]
+
+
 def main():
+    chosen = [argument for argument in sys.argv[1:] if not argument.startswith("--")]
     layout = new_layout()
-    detector = draw_detector(layout)
-    gds_path = os.path.join(ROOT, "build/layout/glenlo_detector.gds")
-    write_gds(layout, detector, gds_path)
-    print("glenlo_detector: %.2f um x %.2f um" % (detector.dbbox().width(), detector.dbbox().height()))
-    if "--png" in sys.argv[1:]:
-        write_png(gds_path, os.path.join(ROOT, "doc/layout_detector.png"))
+    for name, draw, picture in CELLS:
+        if chosen and name not in chosen:
+            continue
+        cell = draw(layout)
+        gds_path = os.path.join(ROOT, "build/layout/%s.gds" % name)
+        write_gds(layout, cell, gds_path)
+        print("%s: %.2f um x %.2f um" % (name, cell.dbbox().width(), cell.dbbox().height()))
+        if "--png" in sys.argv[1:]:
+            write_png(gds_path, os.path.join(ROOT, picture))
 
 
 if __name__ == "__main__":
