@@ -441,6 +441,226 @@ def draw_detector(layout):
     return cell
 
 
+def ring_contacts(drawing, x, y, emitters=1):
+    """Contact both sides of an npn13G2's substrate ring, Metal1 strips on each."""
+    for ring_x in (x - 2.9, x + 1.85 * (emitters - 1) + 2.9):
+        for number in range(15):
+            contact_y = y - 2.5 + 0.36 * number
+            drawing.box("Cont", ring_x - 0.08, contact_y, ring_x + 0.08, contact_y + 0.16)
+        drawing.box("Metal1", ring_x - 0.25, y - 2.6, ring_x + 0.25, y + 2.88)
+        yield ring_x
+
+
+# Amplifier floorplan, in um. Both rows cross the sides (A B B A), with the p devices outside.
+AMP_PITCH = 25.0
+AMP_ROW = ["p", "n", "n", "p"]
+AMP_CENTRE = AMP_PITCH * 1.5 + 8.325
+AMP_UPPER_Y = 10.0
+AMP_REF_X = -10.0
+AMP_LEFT = -36.0
+AMP_PAIR = {"Nx": 10}
+AMP_REF = {"Nx": 1}
+AMP_REF_RESISTOR = {"w": "0.5u", "l": "17.5u"}
+AMP_REF_RESISTOR_TOP = -4.0
+AMP_VSS = (-0.7, 0.7)
+AMP_MID = {"p": (4.6, 5.4), "n": (6.0, 6.8)}
+AMP_VCASI = (7.8, 8.4)
+AMP_COLLECTOR = {"p": (16.0, 17.5), "n": (18.5, 20.0)}
+AMP_BASE = {"p": (-6.0, -5.0), "n": (-8.0, -7.0)}
+AMP_VB_BUS = (-26.0, -25.0)
+AMP_VCC = (42.0, 43.0)
+AMP_OUTPUT_Y = 24.0
+AMP_PORT_Y = (34.0, 36.0)
+LOWER_STRAPS = (1.5, 5.0, 11.65, 15.15)
+UPPER_STRAPS = (2.5, 8.3, 14.0)
+
+
+def amp_mirror(x, side):
+    return x if side > 0 else 2 * AMP_CENTRE - x
+
+
+def amp_box(drawing, layer, side, x1, y1, x2, y2):
+    drawing.box(layer, amp_mirror(x1, side), y1, amp_mirror(x2, side), y2)
+
+
+def amp_stack(drawing, bottom, top, side, x1, y1, x2, y2):
+    x1, x2 = sorted((amp_mirror(x1, side), amp_mirror(x2, side)))
+    drawing.stack(bottom, top, x1, y1, x2, y2)
+
+
+def draw_amp_pair(drawing):
+    """Lower and upper rows, the midpoint links, the bases and the collector buses."""
+    for index, polarity in enumerate(AMP_ROW):
+        x = AMP_PITCH * index
+        drawing.device("npn13G2", AMP_PAIR, x, 0.0)
+        drawing.device("npn13G2", AMP_PAIR, x, AMP_UPPER_Y)
+
+        # lower emitters and substrate ring to the vss bus
+        drawing.via_array("Via2", x - 0.9, AMP_VSS[0], x + 17.55, AMP_VSS[1])
+        for ring_x in ring_contacts(drawing, x, 0.0, 10):
+            drawing.stack("Metal1", "Metal3", ring_x - 0.25, AMP_VSS[0], ring_x + 0.25, AMP_VSS[1])
+
+        # lower collectors straight up to the upper emitters, linked on Metal3 per side
+        mid = AMP_MID[polarity]
+        for strap in LOWER_STRAPS:
+            left, right = x + strap - 0.5, x + strap + 0.5
+            drawing.via_array("Via1", left, 1.02, right, 1.46)
+            drawing.box("Metal2", left, 1.02, right, AMP_UPPER_Y)
+            drawing.via_array("Via2", left, mid[0], right, mid[1])
+
+        # lower base down to its side's bus
+        base = AMP_BASE[polarity]
+        centre = x + 8.325
+        drawing.box("Metal1", centre - 0.3, base[0], centre + 0.3, -1.02)
+        drawing.via_array("Via1", centre - 0.3, base[0], centre + 0.3, base[1])
+
+        # upper base down to the vcasi line
+        drawing.box("Metal1", centre - 0.3, AMP_VCASI[0], centre + 0.3, AMP_UPPER_Y - 1.02)
+        drawing.stack("Metal1", "Metal3", centre - 0.3, AMP_VCASI[0], centre + 0.3, AMP_VCASI[1])
+
+        # upper collectors up to their side's bus
+        bus = AMP_COLLECTOR[polarity]
+        for strap in UPPER_STRAPS:
+            left, right = x + strap - 0.5, x + strap + 0.5
+            drawing.via_array("Via1", left, AMP_UPPER_Y + 1.02, right, AMP_UPPER_Y + 1.46)
+            drawing.box("Metal2", left, AMP_UPPER_Y + 1.02, right, bus[1])
+            drawing.via_array("Via2", left, bus[0], right, bus[1])
+
+    last = AMP_PITCH * 3
+    drawing.box("Metal3", 1.0, AMP_MID["p"][0], last + 15.65, AMP_MID["p"][1])
+    drawing.box("Metal3", AMP_PITCH + 1.0, AMP_MID["n"][0], 2 * AMP_PITCH + 15.65, AMP_MID["n"][1])
+    drawing.box("Metal3", -15.0, AMP_VCASI[0], last + 8.625, AMP_VCASI[1])
+    drawing.box("Metal2", 8.0, AMP_BASE["p"][0], last + 8.65, AMP_BASE["p"][1])
+    drawing.box("Metal2", AMP_PITCH + 8.0, AMP_BASE["n"][0], 2 * AMP_PITCH + 8.65, AMP_BASE["n"][1])
+    drawing.box("Metal3", 0.0, AMP_COLLECTOR["p"][0], last + 17.0, AMP_COLLECTOR["p"][1])
+    drawing.box("Metal3", AMP_PITCH, AMP_COLLECTOR["n"][0], last + 17.0, AMP_COLLECTOR["n"][1])
+
+    # ground plane between the bases below and the collectors above
+    drawing.box("Metal4", -3.0, AMP_VSS[0], last + 20.0, 8.0)
+    drawing.via_array("Via3", -3.0, AMP_VSS[0], last + 20.0, AMP_VSS[1])
+
+
+def draw_amp_reference(drawing, side):
+    """Mirror reference of one side: device, split base resistor, coupling MIM and vb."""
+    x = amp_mirror(AMP_REF_X, side)
+    drawing.device("npn13G2", AMP_REF, x, 0.0)
+    drawing.via_array("Via2", x - 0.9, AMP_VSS[0], x + 0.9, AMP_VSS[1])
+    for ring_x in ring_contacts(drawing, x, 0.0):
+        drawing.stack("Metal1", "Metal3", ring_x - 0.25, AMP_VSS[0], ring_x + 0.25, AMP_VSS[1])
+
+    # base resistor as two 17.5 um segments in series, joined at the bottom
+    length = float(AMP_REF_RESISTOR["l"][:-1])
+    origin_y = AMP_REF_RESISTOR_TOP - 0.43 - length
+    for segment_x in (-10.25, -12.3):
+        amp_box(drawing, "Metal1", side, segment_x + 0.02, origin_y - 0.43, segment_x + 0.48, origin_y - 0.13)
+        left = min(amp_mirror(segment_x, side), amp_mirror(segment_x + 0.5, side))
+        drawing.device("rppd", AMP_REF_RESISTOR, left, origin_y)
+    amp_box(drawing, "Metal1", side, -12.28, origin_y - 0.43, -9.77, origin_y - 0.13)
+
+    # rbp: base down to the inner segment, then to the coupling MIM's bottom plate
+    amp_box(drawing, "Metal1", side, -10.3, AMP_REF_RESISTOR_TOP - 0.3, -9.7, -1.02)
+    amp_stack(drawing, "Metal1", "Metal5", side, -10.3, -3.5, -9.7, -2.5)
+    amp_box(drawing, "Metal5", side, -17.0, -3.5, -9.7, -2.5)
+    amp_box(drawing, "Metal5", side, -17.0, -6.0, -16.0, -2.5)
+    cap_x = -21.0 if side > 0 else amp_mirror(-21.0, side) - 4.4
+    drawing.device("cmim", {"w": "4.4u", "l": "4.4u"}, cap_x, -10.4)
+
+    # xp or xn on TopMetal1 from the edge
+    amp_box(drawing, "TopMetal1", side, AMP_LEFT, -9.2, -20.3, -7.2)
+
+    # vb: collector round the device to the outer segment, and down to the vb bus
+    amp_box(drawing, "Metal1", side, -12.3, 1.01, -10.9, 1.25)
+    amp_box(drawing, "Metal1", side, -12.3, AMP_REF_RESISTOR_TOP - 0.3, -11.8, 1.9)
+    amp_box(drawing, "Metal2", side, -14.0, 1.3, -11.8, 1.9)
+    amp_box(drawing, "Via1", side, -12.2, 1.505, -12.01, 1.695)
+    amp_box(drawing, "Metal2", side, -14.0, AMP_VB_BUS[0], -13.4, 1.9)
+    amp_stack(drawing, "Metal2", "Metal3", side, -14.0, AMP_VB_BUS[0], -13.4, AMP_VB_BUS[1])
+
+
+def draw_amp_bias(drawing):
+    """vb decoupling, cascode base resistor and MIM, all at the left end."""
+    # vb MIM top plate from the vb line, bottom plate to vss
+    drawing.device("cmim", {"w": "10u", "l": "10u"}, -34.0, -4.0)
+    drawing.box("Metal2", -22.4, 1.3, -14.0, 1.9)
+    drawing.stack("Metal2", "TopMetal1", -22.4, 1.0, -21.0, 2.4)
+    drawing.box("TopMetal1", -24.5, 0.88, -20.88, 2.52)
+    drawing.stack("Metal3", "Metal5", -30.0, AMP_VSS[0], -28.6, AMP_VSS[1])
+
+    # cascode base MIM above it, bottom plate joined to the vb MIM's
+    drawing.device("cmim", {"w": "20u", "l": "20u"}, -32.0, 10.0)
+    drawing.box("Metal5", -30.0, 6.0, -28.0, 10.0)
+    drawing.stack("Metal1", "Metal3", -8.4, 7.5, -7.0, 8.9)
+    drawing.stack("Metal3", "TopMetal1", -15.0, 7.6, -13.6, 9.0)
+    drawing.box("TopMetal1", -15.12, 7.48, -13.48, 11.2)
+
+    # xrcas between the vcas pin line and vcasi
+    drawing.device("rppd", {"w": "2u", "l": "1u"}, -8.0, 5.0)
+    drawing.box("Metal1", -8.0, 6.13, -6.0, 7.5)
+    drawing.box("Metal1", AMP_LEFT, 4.57, -6.02, 4.87)
+    drawing.box("Metal3", AMP_LEFT, AMP_VSS[0], amp_mirror(AMP_REF_X, -1) + 3.2, AMP_VSS[1])
+    drawing.box("Metal3", -14.0, AMP_VB_BUS[0], amp_mirror(-14.0, -1), AMP_VB_BUS[1])
+
+
+def draw_amp_output(drawing):
+    """Output MIMs, the MIM across the collectors and the rppd loads."""
+    width = 16.0
+    for side, polarity in ((1, "p"), (-1, "n")):
+        bus = AMP_COLLECTOR[polarity]
+        cap_x = 0.0 if side > 0 else amp_mirror(0.0, side) - width
+        drawing.device("cmim", {"w": "16u", "l": "16u"}, cap_x, AMP_OUTPUT_Y)
+
+        # collector to the top plate
+        amp_stack(drawing, "Metal3", "TopMetal1", side, 6.0, bus[0], 7.4, bus[1])
+        amp_box(drawing, "TopMetal1", side, 5.88, bus[0], 7.52, AMP_OUTPUT_Y + 1.2)
+
+        # bottom plate out to the edge
+        amp_box(drawing, "Metal5", side, AMP_LEFT, AMP_PORT_Y[0], 0.0, AMP_PORT_Y[1])
+
+        # load from the collector bus up to the vcc rail
+        resistor_x = 20.0 if side > 0 else amp_mirror(20.0, side) - 2.0
+        drawing.device("rppd", {"w": "2u", "l": "12u"}, resistor_x, 22.0)
+        amp_stack(drawing, "Metal1", "Metal3", side, 20.3, bus[0], 21.7, bus[1])
+        amp_box(drawing, "Metal1", side, 20.3, bus[1], 21.7, 21.87)
+        amp_box(drawing, "Metal1", side, 20.3, 34.13, 21.7, AMP_VCC[1])
+
+    # csw: colp on the top plate, coln on the bottom plate
+    drawing.device("cmim", {"w": "4u", "l": "4u"}, AMP_CENTRE - 2.0, AMP_OUTPUT_Y)
+    drawing.stack("Metal3", "TopMetal1", AMP_CENTRE - 0.7, AMP_COLLECTOR["p"][0],
+                  AMP_CENTRE + 0.7, AMP_COLLECTOR["p"][1])
+    drawing.box("TopMetal1", AMP_CENTRE - 0.82, AMP_COLLECTOR["p"][0], AMP_CENTRE + 0.82, AMP_OUTPUT_Y + 1.2)
+    drawing.stack("Metal3", "Metal5", 52.0, AMP_COLLECTOR["n"][0], 53.4, AMP_COLLECTOR["n"][1])
+    drawing.box("Metal5", 52.0, AMP_COLLECTOR["n"][0], 53.4, 26.0)
+    drawing.box("Metal5", AMP_CENTRE + 2.2, 25.0, 53.4, 26.0)
+
+    drawing.box("Metal1", AMP_LEFT, AMP_VCC[0], amp_mirror(AMP_LEFT, -1), AMP_VCC[1])
+
+
+def draw_amp(layout):
+    """Draw glenlo_amp as its own cell and return it."""
+    cell = layout.create_cell("glenlo_amp")
+    drawing = Drawing(layout, cell)
+    draw_amp_pair(drawing)
+    draw_amp_reference(drawing, +1)
+    draw_amp_reference(drawing, -1)
+    draw_amp_bias(drawing)
+    draw_amp_output(drawing)
+
+    right = amp_mirror(AMP_LEFT, -1)
+    drawing.label("TopMetal1", "xp", AMP_LEFT + 1.0, -8.2, 1.64)
+    drawing.label("TopMetal1", "xn", right - 1.0, -8.2, 1.64)
+    drawing.label("Metal2", "bp", 9.0, sum(AMP_BASE["p"]) / 2, 0.6)
+    drawing.label("Metal2", "bn", AMP_PITCH + 9.0, sum(AMP_BASE["n"]) / 2, 0.6)
+    drawing.label("Metal3", "vb", 0.0, sum(AMP_VB_BUS) / 2, 0.8)
+    drawing.label("Metal1", "vcas", AMP_LEFT + 0.5, 4.72, 0.2)
+    drawing.label("Metal3", "colp", 1.0, sum(AMP_COLLECTOR["p"]) / 2, 1.0)
+    drawing.label("Metal3", "coln", AMP_PITCH + 1.0, sum(AMP_COLLECTOR["n"]) / 2, 1.0)
+    drawing.label("Metal5", "outp", AMP_LEFT + 1.0, sum(AMP_PORT_Y) / 2, 1.6)
+    drawing.label("Metal5", "outn", right - 1.0, sum(AMP_PORT_Y) / 2, 1.6)
+    drawing.label("Metal1", "vcc", AMP_LEFT + 1.0, sum(AMP_VCC) / 2, 0.8)
+    drawing.label("Metal3", "vss", AMP_LEFT + 1.0, 0.0, 1.0)
+    return cell
+
+
 def well_tap(drawing, x, y):
     """ntap1 whose Metal1 lands on a rail at y to y + 1."""
     drawing.device("ntap1", {"w": "1u", "l": "1u"}, x, y)
@@ -541,6 +761,7 @@ def write_png(gds_path, png_path, width=560):
 
 CELLS = [
     ("glenlo_detector", draw_detector, "doc/layout_detector.png"),
+    ("glenlo_amp", draw_amp, "doc/layout_amp.png"),
     ("glenlo_bias_ref", draw_bias_ref, "doc/layout_bias_ref.png"),
 ]
 
