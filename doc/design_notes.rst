@@ -131,6 +131,46 @@ What is left is the output spread over the corners (2.1 dBm at ss_hot with
 bias current spread and from the gain still rising at the cold corners. Both
 rows stay open in ``signoff/pending`` with their best figures.
 
+Cascode headroom on the second bias scheme
+------------------------------------------
+
+The second scheme keeps the window that the two headroom rows leave at -40 C
+and 1.4 V with a -1 dBm input: Vcas at least 0.3 V above the upper devices'
+peak Vbe (about 0.94 V with two Nx = 10 a side), and the collector's lowest
+point at most 0.3 V below Vcas. With the collector's DC level at 1.39 V, that
+caps the trough at about 1.69 V less Vcas, near 0.40 V. Vcas now comes from a
+shunt Vbe multiplier fed through a switch and rppd with about 0.1 V across
+them, and the bias current no longer moves with the rail (see the next
+section). Three attempts were made on it and recorded; the Vce row is met and
+the Vbc row is not.
+
+1. Gate-line DAC with a cascode, Vbe multiplier with a 0.41 V offset (Vcas
+   1.33 V), upper devices two Nx = 10 a side, coil coupling 0.8, MIM across
+   the collectors 5.3 um: lower Vce 0.363, 0.361 and 0.365 V and upper Vbc
+   0.353, 0.279 and 0.430 V at tt, ss and ff (the headroom deck run by hand
+   in ngspice with the kit's corner libraries, not through signoff); pout
+   2.06 dBm at ss_hot.
+2. As 1, with the base feeds taken from a tap 1.4 % below the mirror
+   reference for a rising current over temperature, the PMOS ratio raised by
+   1.37 to match, and the offset at 0.36 V: Vce 0.328, 0.327 and 0.328 V, Vbc 0.442,
+   0.373 and 0.508 V, because the DC current rose by 38 % under drive (next
+   sections). Taken out.
+3. As 1, with the collector MIM at 4 um (tank centred at 32 GHz), coil
+   coupling 0.85, the input match retuned, the current cut by 7 % and the
+   offset at 0.35 V (Vcas 1.28 to 1.30 V): ``signoff sim signoff/glenlo.toml
+   headroom`` gives Vce 0.332, 0.332 and 0.331 V and Vbc 0.326, 0.273 and
+   0.376 V at tt, ss_cold and ff_cold (all at -40 C and 1.4 V). The trough is
+   0.44, 0.38 and 0.50 V, 1.10 to 1.14 times the fundamental, with the feed
+   at 0.10 to 0.12 V and 1.4 to 2.1 mA.
+
+What is left is the spread of the saturated output at one temperature: at
+-40 C and 1.4 V the collector fundamental at ff is 2.3 dB above ss for 0.9 dB
+more current, and most of the rest follows the HBT corner (single-corner
+swaps of the headroom run at ff moved it by 0.6 dB for the HBT, 0.3 dB for
+the MOS and -0.45 dB for the resistors). Lowering the output until the ff
+trough fits costs ss_hot its 2 dBm at -2 dBm, so the Vbc row stays open in
+``signoff/pending`` with its best figure (0.376 V at ff_cold).
+
 Bias current spread, second scheme
 ----------------------------------
 
