@@ -23,7 +23,7 @@ LAYERS = {
     "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0), "EXTBlock": (111, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0), "EXTBlock": (111, 0),
     "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
     "Metal4.pin": (50, 2), "Metal5.pin": (67, 2), "TopMetal1.pin": (126, 2),
 }
@@ -724,6 +724,244 @@ def draw_bias_ref(layout):
     return cell
 
 
+# Bias DAC floorplan, in um. The NMOS row and the PMOS row face a channel of Metal3 tracks, one
+# a net. NMOS terminals rise to it on Metal2 and PMOS terminals drop to it on Metal4, so the two
+# rows' columns never meet.
+DAC_VSS = (-2.2, -0.5)
+DAC_CHANNEL_Y = 27.0
+DAC_TRACK_PITCH = 1.0
+DAC_TRACK_HALF = 0.25
+DAC_TRACKS = ["code0", "code1", "code2", "en", "ngate", "ncas", "sumn", "s1", "s2", "s3", "s4",
+              "s5", "s6", "s7", "d3", "d5", "d6", "d7a", "d7b", "sumc", "sum", "vb", "vf", "vcas",
+              "gb", "pdn", "pu", "pds"]
+DAC_VCC_Y = DAC_CHANNEL_Y + DAC_TRACK_PITCH * len(DAC_TRACKS) + 0.5
+DAC_VCC = (DAC_VCC_Y, DAC_VCC_Y + 1.7)
+DAC_PMOS_Y = DAC_VCC[1] + 0.5
+DAC_GAP = 0.6
+
+# name, PCell, w, l, ng, strip nets from the left, gate
+DAC_LEGS = [
+    ("xmlb", "nmos", 9.0, 1.0, 2, ["vss", "sumn", "vss"], "ngate"),
+    ("xml1", "nmos", 1.98, 1.0, 1, ["vss", "s1"], "ngate"),
+    ("xml2", "nmos", 2.4, 1.0, 1, ["vss", "s2"], "ngate"),
+    ("xml3", "nmos", 2.92, 1.0, 1, ["vss", "s3"], "ngate"),
+    ("xml4", "nmos", 3.56, 1.0, 1, ["vss", "s4"], "ngate"),
+    ("xml5", "nmos", 4.36, 1.0, 1, ["vss", "s5"], "ngate"),
+    ("xml6", "nmos", 5.32, 1.0, 1, ["vss", "s6"], "ngate"),
+    ("xml7", "nmos", 6.46, 1.0, 2, ["vss", "s7", "vss"], "ngate"),
+]
+DAC_SWITCHES = [
+    ("s1", "code0", "sumn"), ("s1", "code1", "sumn"), ("s1", "code2", "sumn"),
+    ("s2", "code1", "sumn"), ("s2", "code2", "sumn"),
+    ("s3", "code2", "sumn"), ("d3", "code1", "sumn"), ("s3", "code0", "d3"),
+    ("s4", "code2", "sumn"),
+    ("d5", "code2", "sumn"), ("s5", "code1", "d5"), ("s5", "code0", "d5"),
+    ("d6", "code2", "sumn"), ("s6", "code1", "d6"),
+    ("d7a", "code2", "sumn"), ("d7b", "code1", "d7a"), ("s7", "code0", "d7b"),
+]
+DAC_CASCODE = [
+    ("xmcs", "nmos", 16.5, 0.5, 2, ["sumn", "sumc", "sumn"], "ncas"),
+    ("xmen", "nmos", 40.0, 0.13, 8, ["sumc", "sum"] * 4 + ["sumc"], "en"),
+]
+DAC_POWER_DOWN = [
+    ("xmpd1", "nmosHV", 2.0, 0.45, 1, ["vss", "pdn"], "en"),
+    ("xmi1n", "nmosHV", 2.0, 0.45, 1, ["vss", "pu"], "pdn"),
+    ("xmi2n", "nmosHV", 8.0, 0.45, 2, ["vss", "pds", "vss"], "pu"),
+    ("xmcb", "nmosHV", 4.0, 0.45, 1, ["vss", "vb"], "pdn"),
+    ("xmcc", "nmosHV", 4.0, 0.45, 1, ["vss", "vcas"], "pdn"),
+]
+DAC_PMOS = [
+    ("xmp0", 92.0, 0.5, 16, "sum", "sum"),
+    ("xmpb", 171.0, 0.5, 30, "vb", "sum"),
+    ("xmpv", 400.0, 0.45, 20, "vf", "pds"),
+    ("xmi1p", 4.0, 0.45, 1, "pu", "pdn"),
+    ("xmi2p", 16.0, 0.45, 4, "pds", "pu"),
+]
+
+
+class DacRouter:
+    """Columns from the two rows to the channel tracks; tracks are drawn last, over their columns."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.spans = {}
+
+    def track_y(self, net):
+        return DAC_CHANNEL_Y + DAC_TRACK_PITCH * DAC_TRACKS.index(net)
+
+    def extend(self, net, x1, x2):
+        low, high = self.spans.get(net, (x1, x2))
+        self.spans[net] = (min(low, x1), max(high, x2))
+
+    def rise(self, net, x1, y1, x2, y2):
+        """Metal1 pad with Via1, then Metal2 up to the net's track or to the vcc rail."""
+        self.drawing.stack("Metal1", "Metal2", x1, y1, x2, y2)
+        if net == "vcc":
+            self.drawing.box("Metal2", x1, y1, x2, DAC_VCC[1])
+            self.drawing.via_array("Via1", x1, DAC_VCC[0], x2, DAC_VCC[1])
+            return
+        y = self.track_y(net)
+        self.drawing.box("Metal2", x1, y1, x2, y + DAC_TRACK_HALF)
+        self.drawing.via_array("Via2", x1, y - DAC_TRACK_HALF, x2, y + DAC_TRACK_HALF)
+        self.extend(net, x1, x2)
+
+    def drop(self, net, x1, y1, x2, y2):
+        """Stack from Metal1 to Metal4 on the pad, then Metal4 down to the net's track."""
+        self.drawing.stack("Metal1", "Metal4", x1, y1, x2, y2)
+        y = self.track_y(net)
+        self.drawing.box("Metal4", x1, y - DAC_TRACK_HALF, x2, y2)
+        self.drawing.via_array("Via3", x1, y - DAC_TRACK_HALF, x2, y + DAC_TRACK_HALF)
+        self.extend(net, x1, x2)
+
+    def draw_tracks(self):
+        for net, (x1, x2) in self.spans.items():
+            y = self.track_y(net)
+            self.drawing.box("Metal3", x1 - 0.1, y - DAC_TRACK_HALF, max(x2 + 0.1, x1 + 1.0), y + DAC_TRACK_HALF)
+
+
+def dac_nmos(router, x, pcell, width, length, fingers, nets, gate):
+    """One NMOS with its vss strips down to the rail and every other terminal up; returns the next x."""
+    drawing = router.drawing
+    mos = Mos(drawing, pcell, width, length, fingers, x, 0.0)
+    for index, net in enumerate(nets):
+        if net == "vss":
+            mos.strips_to([index], DAC_VSS[1])
+        else:
+            centre = mos.centre(index)
+            router.rise(net, centre - 0.145, 0.1, centre + 0.145, mos.top - 0.1)
+    column = mos.strip(fingers)[1] + 0.45
+    mos.gate_pad(right=column + 0.145)
+    router.rise(gate, column - 0.145, mos.top + 0.2, column + 0.145, mos.top + 0.6)
+    return round(column + 0.145 + DAC_GAP, 3)
+
+
+def draw_dac_nmos_row(router):
+    """Legs, switches, cascode and enable, then the hv power-down NMOS; returns the row's end."""
+    drawing = router.drawing
+    x = 0.0
+    for name, pcell, width, length, fingers, nets, gate in DAC_LEGS:
+        x = dac_nmos(router, x, pcell, width, length, fingers, nets, gate)
+    x += 0.4
+    for drain, gate, source in DAC_SWITCHES:
+        x = dac_nmos(router, x, "nmos", 4.0, 0.13, 1, [source, drain], gate)
+    x += 0.4
+    for name, pcell, width, length, fingers, nets, gate in DAC_CASCODE:
+        x = dac_nmos(router, x, pcell, width, length, fingers, nets, gate)
+
+    # thick-oxide devices kept apart from the thin ones, under one ThickGateOx (TGO.e)
+    x += 2.0
+    left = x
+    for name, pcell, width, length, fingers, nets, gate in DAC_POWER_DOWN:
+        x = dac_nmos(router, x, pcell, width, length, fingers, nets, gate)
+    drawing.box("ThickGateOx", left - 0.27, -0.52, x - DAC_GAP, 5.0)
+    return x + 2.0
+
+
+def draw_dac_generator(router, x):
+    """Pull-up, Vbe multiplier resistors, feed resistor and xqg; returns the right end."""
+    drawing = router.drawing
+
+    # xrpu: vcc at the top, pdn out sideways from the bottom contact
+    y = 0.5
+    drawing.device("rhigh", {"w": "0.5u", "l": "25u"}, x, y)
+    router.rise("vcc", x + 0.105, y + 25.15, x + 0.395, y + 25.41)
+    drawing.box("Metal1", x + 0.02, y - 0.41, x + 1.3, y - 0.15)
+    router.rise("pdn", x + 1.0, y - 0.41, x + 1.29, y + 0.2)
+    x += 2.5
+
+    # xrg1 from vcas down to gb, xrg2 from gb down to vss
+    drawing.device("rppd", {"w": "2u", "l": "8.5u"}, x, y)
+    router.rise("vcas", x + 1.4, y + 8.63, x + 1.69, y + 8.93)
+    router.rise("gb", x + 0.3, y - 0.43, x + 0.59, y - 0.13)
+    x += 3.0
+    drawing.device("rppd", {"w": "2u", "l": "23.8u"}, x, y)
+    router.rise("gb", x + 0.85, y + 23.93, x + 1.14, y + 24.23)
+    drawing.box("Metal1", x + 0.7, DAC_VSS[1], x + 1.3, y - 0.13)
+    x += 3.0
+
+    # xrfeed from vf down to vcas, two columns a terminal for the feed current
+    drawing.device("rppd", {"w": "10u", "l": "1u"}, x, y)
+    for offset in (5.5, 7.5):
+        router.rise("vf", x + offset, y + 1.13, x + offset + 0.29, y + 1.43)
+    for offset in (1.5, 3.5):
+        router.rise("vcas", x + offset, y - 0.43, x + offset + 0.29, y - 0.13)
+    x += 14.0
+
+    # xqg: collector up to vcas, base out to the right, emitter and ring to vss
+    y = 4.0
+    drawing.device("npn13G2", NPN, x, y)
+    for ring_x in ring_contacts(drawing, x, y):
+        drawing.box("Metal1", ring_x - 0.25, DAC_VSS[1], ring_x + 0.25, y - 2.6)
+    drawing.box("Metal2", x - 3.05, y - 0.2, x - 0.9, y + 0.2)
+    drawing.via_array("Via1", x - 3.05, y - 0.2, x - 2.75, y + 0.2)
+    drawing.box("Metal1", x - 0.4, y + 1.01, x + 0.4, y + 3.6)
+    router.rise("vcas", x - 0.145, y + 3.0, x + 0.145, y + 3.6)
+    drawing.box("Metal1", x + 0.9, y - 1.26, x + 1.9, y - 1.02)
+    router.rise("gb", x + 1.455, y - 1.3, x + 1.745, y - 0.9)
+    return x + 4.0
+
+
+def draw_dac_pmos_row(router, x, right):
+    """hv PMOS in one well over the vcc rail, sources down to the rail; returns the row's end."""
+    drawing = router.drawing
+    left = x
+    for name, width, length, fingers, drain, gate in DAC_PMOS:
+        mos = Mos(drawing, "pmosHV", width, length, fingers, x, DAC_PMOS_Y)
+        for index in range(fingers + 1):
+            if index % 2 == 0:
+                mos.strips_to([index], DAC_VCC[1] - 0.1)
+            else:
+                centre = mos.centre(index)
+                router.drop(drain, centre - 0.145, DAC_PMOS_Y + 0.1, centre + 0.145, mos.top - 0.1)
+        column = mos.strip(fingers)[1] + 0.45
+        mos.gate_pad(right=column + 0.145)
+        router.drop(gate, column - 0.145, mos.top + 0.2, column + 0.145, mos.top + 0.9)
+        x = round(column + 0.145 + 1.5, 3)
+
+    # Taps on rails below and above the row, because xmpv is 20 um tall (LU.a). The rails are
+    # joined at the left end, and the lower one runs on to the generator's pull-up.
+    upper = (DAC_PMOS_Y + 21.2, DAC_PMOS_Y + 22.2)
+    drawing.box("Metal1", left - 1.0, DAC_VCC[0], right, DAC_VCC[1])
+    drawing.box("Metal1", left - 1.0, upper[0], x, upper[1])
+    drawing.box("Metal1", left - 1.0, DAC_VCC[0], left - 0.5, upper[1])
+    tap_x = left - 0.5
+    while tap_x < x - 1.0:
+        well_tap(drawing, tap_x, DAC_VCC[0] + 0.1)
+        well_tap(drawing, tap_x, upper[0])
+        tap_x += 10.0
+
+    # one well round the row and its taps, 1 um clear of the devices for NBL.a, and one ThickGateOx
+    drawing.box("NWell", left - 2.0, DAC_VCC[0] - 1.0, x + 1.0, upper[1] + 1.0)
+    drawing.box("ThickGateOx", left - 0.62, DAC_PMOS_Y - 0.62, x - 1.25, DAC_PMOS_Y + 20.62)
+    return x
+
+
+def draw_bias_dac(layout):
+    """Draw glenlo_bias_dac as its own cell and return it."""
+    cell = layout.create_cell("glenlo_bias_dac")
+    drawing = Drawing(layout, cell)
+    router = DacRouter(drawing)
+
+    right = draw_dac_nmos_row(router)
+    right = draw_dac_generator(router, right)
+    draw_dac_pmos_row(router, 2.0, right)
+
+    # vss rail with substrate taps every 10 um
+    drawing.box("Metal1", -1.0, DAC_VSS[0], right, DAC_VSS[1])
+    tap_x = -0.5
+    while tap_x < right - 1.0:
+        drawing.device("ptap1", {"w": "1u", "l": "1u"}, tap_x, DAC_VSS[0])
+        tap_x += 10.0
+
+    router.draw_tracks()
+    for net in ("code2", "code1", "code0", "en", "ngate", "ncas", "vb", "vcas"):
+        x1, x2 = router.spans[net]
+        drawing.label("Metal3", net, x1 + 0.2, router.track_y(net), 0.4)
+    drawing.label("Metal1", "vcc", 3.0, sum(DAC_VCC) / 2, 0.8)
+    drawing.label("Metal1", "vss", 0.0, sum(DAC_VSS) / 2, 0.8)
+    return cell
+
+
 def new_layout():
     load_kit()
     layout = db.Layout()
@@ -763,6 +1001,7 @@ CELLS = [
     ("glenlo_detector", draw_detector, "doc/layout_detector.png"),
     ("glenlo_amp", draw_amp, "doc/layout_amp.png"),
     ("glenlo_bias_ref", draw_bias_ref, "doc/layout_bias_ref.png"),
+    ("glenlo_bias_dac", draw_bias_dac, "doc/layout_bias_dac.png"),
 ]
 
 
