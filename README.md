@@ -91,7 +91,7 @@ and `gain_code` logs of that run.
 | `circuits/glenlo_inductor.spice` | lumped centre-tapped coil, Q = 15 at 32 GHz (the kit has no inductor model in ngspice) |
 | `circuits/glenlo_core.spice`, `circuits/glenlo.spice` | hierarchy only |
 | `rtl/glenlo_sar.sv` | path select and 3-bit gain search |
-| `layout/glenlo_core.py` | KLayout script of the core cells: the detector, the amplifier and the bias reference are drawn so far |
+| `layout/glenlo_core.py` | KLayout script of the core cells: the detector, the amplifier, the bias reference and the bias DAC are drawn so far |
 
 The design reasons are in `doc/design_review.rst` (the review of the plan and
 the bench that covers each finding), `doc/design_notes.rst` (every failure met
