@@ -11,7 +11,6 @@ bvs vs 0 v={v(vd)*sin(2*pi*32e9*time)}
 
 .control
 set num_threads=1
-save vc vs vcctx#branch vccrx#branch vccb#branch @q.xdut.xcore.xamptx.xq1pa.qnpn13g2[ic] @q.xdut.xcore.xamptx.xq1pb.qnpn13g2[ic] @q.xdut.xcore.xamprx.xq1pa.qnpn13g2[ic] @q.xdut.xcore.xamprx.xq1pb.qnpn13g2[ic]
 option method=gear reltol=1e-4
 let pmin = 100
 let ionmax = 0
@@ -19,6 +18,8 @@ let ioffmax = 0
 foreach path 0 1
   alterparam sel=$path
   reset
+  * reset drops the save list, so it is given again for each run
+  save vc vs i(vcctx) i(vccrx) i(vccb) @q.xdut.xcore.xamptx.xq1pa.qnpn13g2[ic] @q.xdut.xcore.xamptx.xq1pb.qnpn13g2[ic] @q.xdut.xcore.xamprx.xq1pa.qnpn13g2[ic] @q.xdut.xcore.xamprx.xq1pb.qnpn13g2[ic]
   * the rails ramp over 1 ns and the bias settles in about 15 ns;
   * the last nanosecond (32 periods) is measured
   tran 1p 25n 0 1p
