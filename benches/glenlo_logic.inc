@@ -53,3 +53,10 @@ rout_busy busy_a busy 1
 rout_done done_a done 1
 
 .ends glenlo_logic
+
+* Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole
+* circuit, which halves the analog time step. We set it back to the default
+* that every bench without the logic runs with.
+.control
+set xtrtol=7
+.endc
