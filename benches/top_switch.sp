@@ -3,7 +3,7 @@ Glenlo whole circuit: TX search, switch to RX, RX search at -2 dBm
 .include "$ROOT/circuits/glenlo.spice"
 .include "$ROOT/benches/glenlo_logic.inc"
 .param pin_dbm=-2
-vsel sel_s 0 pwl(0 0 58n 0 58.1n {vdig})
+vsel sel_s 0 pwl(0 0 48n 0 48.1n {vdig})
 .include "$ROOT/benches/fixture_top.inc"
 
 .control
@@ -12,9 +12,10 @@ option method=gear reltol=1e-4
 save v(tx_outp) v(tx_outn) v(rx_outp) v(rx_outn) v(vctx) v(vstx) v(vcrx) v(vsrx) v(cmp) v(busy) v(done)
 + v(code_tx2) v(code_tx1) v(code_tx0) v(code_rx2) v(code_rx1) v(code_rx0) v(en_tx) v(en_rx)
 * TX: reset ends at 6 ns, search from about 26 to 53 ns, measured at 56 to 58 ns.
-* RX: sel rises at 58 ns, the enables swap about 12 ns later, and the search
-* runs from about 90 to 121 ns, measured at 124 to 126 ns.
-tran 1p 126n 0 1p
+* RX: sel rises at 48 ns and the logic changes path on the third clock edge
+* (62.5 ns), after the TX window. The RX search sets its codes from 82.5 to
+* 112.5 ns and is measured at 114 to 116 ns.
+tran 1p 116n 0 1p
 
 meas tran cmptxmax max v(cmp) from=26n to=54n
 meas tran cmptxmin min v(cmp) from=26n to=54n
@@ -23,15 +24,16 @@ meas tran t1 avg v(code_tx1) from=56n to=58n
 meas tran t0 avg v(code_tx0) from=56n to=58n
 meas tran ictx integ v(vctx) from=56n to=58n
 meas tran istx integ v(vstx) from=56n to=58n
-meas tran cmprxmax max v(cmp) from=90n to=122n
-meas tran cmprxmin min v(cmp) from=90n to=122n
-meas tran r2 avg v(code_rx2) from=124n to=126n
-meas tran r1 avg v(code_rx1) from=124n to=126n
-meas tran r0 avg v(code_rx0) from=124n to=126n
-meas tran icrx integ v(vcrx) from=124n to=126n
-meas tran isrx integ v(vsrx) from=124n to=126n
-meas tran enrx avg v(en_rx) from=124n to=126n
-meas tran entx avg v(en_tx) from=124n to=126n
+meas tran trx when v(en_rx)=0.6 rise=1
+meas tran cmprxmax max v(cmp) from=80n to=112n
+meas tran cmprxmin min v(cmp) from=80n to=112n
+meas tran r2 avg v(code_rx2) from=114n to=116n
+meas tran r1 avg v(code_rx1) from=114n to=116n
+meas tran r0 avg v(code_rx0) from=114n to=116n
+meas tran icrx integ v(vcrx) from=114n to=116n
+meas tran isrx integ v(vsrx) from=114n to=116n
+meas tran enrx avg v(en_rx) from=114n to=116n
+meas tran entx avg v(en_tx) from=114n to=116n
 let codetx = 4*(t2 gt 0.6) + 2*(t1 gt 0.6) + (t0 gt 0.6)
 let coderx = 4*(r2 gt 0.6) + 2*(r1 gt 0.6) + (r0 gt 0.6)
 let bothtx = (cmptxmax gt 0.6) * (cmptxmin lt 0.6)
@@ -42,6 +44,7 @@ echo "final_code = $&codetx"
 echo "final_code = $&coderx"
 echo "cmp_both = $&bothtx"
 echo "cmp_both = $&bothrx"
+echo "RX enabled at $&trx s"
 echo "pout_cal_dbm = $&ptx"
 echo "pout_cal_dbm = $&prx"
 .endc
