@@ -130,6 +130,11 @@ kit transistors. ``busy`` and ``done`` only report to the bench and leave the
 bridge through 1 ohm.
 Every bridge and the ``d_cosim`` output are set to 20 ps of delay and edge,
 because XSPICE defaults to 1 ns.
+The include ends with a ``.control`` block that sets ``xtrtol`` to 7. Any
+XSPICE device makes ngspice lower ``trtol`` from 7 to 1 for the whole circuit,
+which halves the analog time step (see "Whole-circuit run time" in the design
+notes). The control variable puts back the default, so the analog blocks are
+integrated as in the benches without the logic.
 
 Two things differ from the silicon. The Icarus shim sets the inputs at time
 zero without an event, so the asynchronous reset is only seen with the first
