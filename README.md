@@ -83,9 +83,9 @@ and `gain_code` logs of that run.
 | File | Contents |
 |---|---|
 | `circuits/glenlo_input_net.spice` | series MIM, shunt rppd, pins for the lumped input coil, one DC block and base feed per amplifier |
-| `circuits/glenlo_amp.spice` | lower pair of two Nx = 10 a side, upper Nx = 10, cascode base decoupling, bias mirror reference with its own LO coupling, R-C output network |
-| `circuits/glenlo_bias_dac.spice` | 3-bit DAC with geometric legs decoded by NMOS switches, Vcas generator, power-down |
-| `circuits/glenlo_bias_ref.spice` | splits the 50 uA pin current to both DACs and the detector |
+| `circuits/glenlo_amp.spice` | lower pair of two Nx = 10 a side, upper two Nx = 10 a side, cascode base decoupling, bias mirror reference with its own LO coupling, R-C output network |
+| `circuits/glenlo_bias_dac.spice` | 3-bit DAC with geometric NMOS legs on the reference's gate line, decoded by NMOS switches under one cascode, PMOS mirror to the base feed, shunt Vbe-multiplier Vcas generator, power-down |
+| `circuits/glenlo_bias_ref.spice` | stacked diodes on the 50 uA pin current whose gates are the DACs' leg and cascode lines, and the detector's bleed reference |
 | `circuits/glenlo_detector.spice` | npn13G2 peak detector on both outputs, matched replica, threshold divider from vlevel |
 | `circuits/glenlo_comparator.spice` | PMOS-input StrongARM latch and SR latch on 1.2 V |
 | `circuits/glenlo_inductor.spice` | lumped centre-tapped coil, Q = 15 at 32 GHz (the kit has no inductor model in ngspice) |
@@ -103,9 +103,12 @@ on the way), `doc/detector.rst`, `doc/layout.rst`, `doc/logic.rst` and `doc/rf_m
 search, switch to RX, RX search at -2 dBm), printing the output power after
 each search and the final codes. `make test` runs the unit tests and then
 `signoff run` on every configuration in `signoff/`. The first call of either
-installs the Python packages in `requirements.txt` (scikit-rf, numpy, pytest).
-Other tools come with the machine: ngspice 45, Icarus Verilog, the IHP SG13G2
-kit under `$PDK_ROOT`, and `signoff`. `make layout` writes the drawn cells to
+makes a virtual environment in `build/venv` (about 30 s) and installs the
+Python packages of `requirements.txt` into it (scikit-rf, numpy, pytest);
+`.ci/run` uses the same one. Other tools come with the machine: ngspice 45,
+Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
+`make crossed` runs the crossed corners of `doc/crossed_corners.rst`, which
+are not part of the sign-off. `make layout` writes the drawn cells to
 `build/layout` with `$PYTHON_EXE`, a Python that has the klayout module.
 
 ## Sign-off
