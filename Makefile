@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl deps top test pytest signoff layout plots clean
+.PHONY: all rtl deps top test pytest signoff crossed layout plots clean
 
 all: top
 
@@ -27,6 +27,21 @@ signoff: rtl
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: pytest signoff
+
+# Crossed corners, outside CI. make -j3 crossed runs three at a time and keeps
+# every log, failed runs too, so remove build/crossed to run the set again
+CROSSED_CONFIG := signoff/crossed/glenlo_crossed.toml
+CROSSED_CORNERS := sf fs ss_bcs_rc ff_wcs_rc ff_hot_low ss_cold
+CROSSED_BENCHES := sparams gain_code pout detector_threshold comparator logic_cosim
+CROSSED_LOGS := $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(corner)/$(bench).log))
+
+crossed: deps rtl
+	$(MAKE) -k $(CROSSED_LOGS)
+
+build/crossed/%.log: | build/rtl/glenlo_sar.vvp
+	mkdir -p $(dir $@)
+	signoff sim $(CROSSED_CONFIG) $(notdir $*) --corner $(notdir $(patsubst %/,%,$(dir $*))) -j 1 --out build/crossed/$* > $@ 2>&1 || { cat $@; exit 1; }
+	cat $@
 
 # Core layout into build/layout (the detector so far); needs the klayout module
 layout:

@@ -102,8 +102,11 @@ on the way), `doc/detector.rst`, `doc/logic.rst` and `doc/rf_measure.rst`.
 `make` builds the logic and runs the whole circuit at the typical corner (TX
 search, switch to RX, RX search at -2 dBm), printing the output power after
 each search and the final codes. `make test` runs the unit tests and then
-`signoff run` on every configuration in `signoff/`. The first call of either
-installs the Python packages in `requirements.txt` (scikit-rf, numpy, pytest).
+`signoff run` on every configuration in `signoff/`. `make -j3 crossed` runs
+the shortest bench of each block at crossed corners, outside CI, with the
+configuration in `signoff/crossed` (results in `doc/crossed_corners.rst`).
+The first call of any of them installs the Python packages in
+`requirements.txt` (scikit-rf, numpy, pytest).
 Other tools come with the machine: ngspice 45, Icarus Verilog, the IHP SG13G2
 kit under `$PDK_ROOT`, and `signoff`. `make layout` writes the drawn cells to
 `build/layout` with `$PYTHON_EXE`, a Python that has the klayout module.
