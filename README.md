@@ -107,8 +107,9 @@ makes a virtual environment in `build/venv` (about 30 s) and installs the
 Python packages of `requirements.txt` into it (scikit-rf, numpy, pytest);
 `.ci/run` uses the same one. Other tools come with the machine: ngspice 45,
 Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
-`make crossed` runs the crossed corners of `doc/crossed_corners.rst`, which
-are not part of the sign-off. `make layout` writes the drawn cells to
+`make -j3 crossed` runs the shortest bench of each block at crossed corners,
+outside CI, with the configuration in `signoff/crossed` (results in
+`doc/crossed_corners.rst`). `make layout` writes the drawn cells to
 `build/layout` with `$PYTHON_EXE`, a Python that has the klayout module.
 
 ## Sign-off
