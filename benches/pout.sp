@@ -39,9 +39,9 @@ foreach path 0 1
   let p = 10*log10(amp^2/200/1e-3)
   let ion = -1000*(itx+irx+ib)
   if $path = 0
-    let ioff = -1000*irx
+    let ioff = abs(1000*irx)
   else
-    let ioff = -1000*itx
+    let ioff = abs(1000*itx)
   end
   let iside = 1000*iqside
   echo "full_scale_ma = $&iside"

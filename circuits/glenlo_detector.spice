@@ -2,13 +2,13 @@
 .subckt glenlo_detector txp txn rxp rxn vlevel ibias det ref vcc vss
 
 * threshold divider, 8.7 kOhm, 150 uA from vlevel
-* tapref less tapdet sets the threshold at 0.147 of vlevel (191 mV). One width throughout, so the
+* tapref less tapdet sets the threshold at 0.144 of vlevel (187 mV). One width throughout, so the
 * ratio holds over the rppd corners. tapdet sits near 1.0 V and tapref near 1.19 V.
 * Wide, so each tap is about 1.5 kOhm: at large swings the detector devices run into high
 * injection and draw several uA of base current, and the first 9 kOhm taps sagged by 0.1 V
 * and took about 10 ns to recover after a step down in gain.
 xrdtop vlevel tapref vss rppd w=6u l=16.5u
-xrdmid tapref tapdet vss rppd w=6u l=29.3u
+xrdmid tapref tapdet vss rppd w=6u l=28.55u
 xrdbot tapdet vss vss rppd w=6u l=153.4u
 
 * tap decoupling, 0.49 pF (10 ohm at 32 GHz) so the on path's common mode stays off the other bases

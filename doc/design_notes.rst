@@ -163,6 +163,18 @@ the Vbc row is not.
    0.44, 0.38 and 0.50 V, 1.10 to 1.14 times the fundamental, with the feed
    at 0.10 to 0.12 V and 1.4 to 2.1 mA.
 
+Attempt 3 then cost the loop its action at ss_hot. With -2 dBm in, code 7
+gave 2.31 dBm there and code 6 only 0.77 dBm, below the detector's trip level
+of 1.34 dBm, so the whole-circuit search saw cmp low throughout and ended at
+code 7 (``signoff sim signoff/glenlo.toml top``, rows top_loop_toggles and
+top_loop_code). The current was put back up by 7.6 % (PMOS mirror 1:2) and the
+trip level lowered by 0.18 dB (divider middle resistor 28.55 um), which gives
+2.94 dBm at ss_hot and a trip level of 0.82 to 1.16 dBm over the corners. In
+the same headroom run the Vce row stays met (0.327 V) and the Vbc row reads
+0.300, 0.369 and 0.409 V at ss_cold, tt and ff_cold. Attempt 3's 0.376 V at
+ff_cold is the best figure reached with the loop still acting at every
+corner but ss_hot.
+
 What is left is the spread of the saturated output at one temperature: at
 -40 C and 1.4 V the collector fundamental at ff is 2.3 dB above ss for 0.9 dB
 more current, and most of the rest follows the HBT corner (single-corner
