@@ -234,10 +234,12 @@ Input match over the corners
 ----------------------------
 
 The input match is a high-pass L network whose centre moves about 6 % between
-ss_cold and ff_cold, mostly with the bases' diffusion capacitance. With the
-coil at 68 pH a half and the shunt rppd at 2 by 3.4 um, S11 is -8.9 dB at tt
-and -6.5 dB at ff_cold (29.15 GHz), against the -8.5 dB aimed at on the
-schematic. A lower shunt resistance widens the match but costs S21 at ss_hot,
-which is already at 11.4 dB against the 11.5 dB aimed at: 2.8 um with 70 pH
-gave -7.4 dB at ff_cold and 11.24 dB at ss_hot (ac sweeps at the four
-corners). The locked row (-6 dB) is met.
+ss_cold and ff_cold. We take the bases' diffusion capacitance to be the cause,
+but no run separated it from the other terms. With the
+coil at 68 pH a half and the shunt rppd at 2 by 3.4 um, S11 is -9.0 dB at tt
+and -6.6 dB at ff_cold (29.15 GHz), against the -8.5 dB aimed at on the
+schematic. A lower shunt resistance widens the match but costs S21 at
+ss_hot, the lowest corner (11.85 dB in the sparams bench, against 11.5 dB
+aimed at): at the previous current, 2.8 um with 70 pH moved ff_cold from -6.5
+to -7.4 dB and S21 at ss_hot down by 0.2 dB (ac sweeps at the four corners).
+The locked row (-6 dB) is met.

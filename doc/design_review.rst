@@ -237,6 +237,6 @@ met is in the README's results table and in ``signoff/pending``.
      - The gain range rests on the same 4 to 1 current ratio that gave only
        8.15 to 8.94 dB in the first cut.
      - minor
-     - The gain range is now 9.2 to 10.4 dB over the corners, because the
+     - The gain range is now 8.9 to 10.2 dB over the corners, because the
        DAC's ratio no longer moves with the rail.
      - gain_code bench (rows gain_range, gain_monotonic) at every corner.
