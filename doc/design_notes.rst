@@ -102,6 +102,56 @@ bridges around the co-simulated logic hold ngspice's time step to about
 where it is the comparator's real load, and the bench timeline was cut from
 68 to 58 ns (TX) and from 143 to 126 ns (switch).
 
+The bridges themselves were not what held the step. With any XSPICE device
+in a deck, ngspice 45 lowers the truncation-error tolerance ``trtol`` from its
+default of 7 to 1 for the whole circuit, and the log says so ("Reducing trtol
+to 1 for xspice 'A' devices"). We counted accepted time points over the first
+10 ns of the switching deck at tt (``tran 1p 10n 0 1p``, scratch copies of the
+deck that ``signoff sim`` writes):
+
+==============================================  =====  ========  ========
+Deck                                            trtol  Accepted  Rejected
+==============================================  =====  ========  ========
+Logic through the bridges, as before            1      20,506    6,222
+Same, bridges and d_cosim at 100 ps             1      20,513    6,240
+Same, maximum step 2 ps                         1      20,506    6,222
+Codes from sources through the kit buffers      7      10,762    1,259
+Same, with ``option trtol=1``                   1      20,502    6,209
+Logic through the bridges, ``set xtrtol=7``     7      10,764    1,251
+==============================================  =====  ========  ========
+
+The logic include now ends with a ``.control`` block that sets the control
+variable ``xtrtol`` to 7, so the whole circuit is integrated with the same
+tolerance as every bench without the logic. Over the whole top bench (its
+deck with ``rusage`` added) this took the accepted points from 165,884 to
+80,452 and the Newton iterations from 751,600 to 379,198, and pout_cal_dbm
+moved from 2.4702 to 2.4408 dBm.
+During the searches the truncation error still holds the step near 0.7 ps,
+below the 1 ps maximum. A 2 ps maximum gave 80,179 points with more rejected
+ones and 6 % more CPU time, so the maximum stays at 1 ps.
+
+The switching bench now raises ``sel`` at 48 ns. The logic changes path on
+the third clock edge after it (62.5 ns), which is after the TX window, and
+every later event comes 10 ns earlier, so the run ends at 116 ns instead of
+126 ns. With both changes its deck took 165,132 accepted points and 799,614
+iterations, against 374,561 and 1,725,666 before. The machine was shared with other runs, so CPU times below vary by
+about a quarter from run to run. Runs named pair were started together, and
+after_top_switch ran the 126 ns timeline with ``xtrtol`` alone. Every run
+printed cmp_both = 1.
+
+==========================  ===========  =========  ==========  ================
+``signoff sim`` run at tt   CPU minutes  Wall time  final_code  pout_cal_dbm
+==========================  ===========  =========  ==========  ================
+before_top                  15.0         15:39      5           2.4702
+after_top                   8.7          8:50       5           2.4408
+pair_before_top             20.2         21:16      5           2.4702
+pair_after_top              10.8         11:40      5           2.4408
+before_top_switch           35.4         36:15      5, 5        2.4702, 2.5706
+after_top_switch            20.9         21:10      5, 5        2.4408, 2.5403
+pair_before_top_switch      42.8         45:26      5, 5        2.4702, 2.5706
+pair_after_top_switch       19.3         21:28      5, 5        2.4410, 2.5394
+==========================  ===========  =========  ==========  ================
+
 Cascode headroom at -40 C and 1.4 V
 -----------------------------------
 
