@@ -222,7 +222,7 @@ top_loop_code). The current was put back up by 7.6 % (PMOS mirror 1:2) and the
 trip level lowered by 0.18 dB (divider middle resistor 28.55 um), which gives
 2.94 dBm at ss_hot and a trip level of 0.82 to 1.16 dBm over the corners. In
 the same headroom run the Vce row stays met (0.327 V) and the Vbc row reads
-0.300, 0.369 and 0.409 V at ss_cold, tt and ff_cold. Attempt 3's 0.376 V at
+0.300, 0.356 and 0.409 V at ss_cold, tt and ff_cold. Attempt 3's 0.376 V at
 ff_cold is the best figure reached with the loop still acting at every
 corner but ss_hot.
 
