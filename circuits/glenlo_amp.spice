@@ -1,8 +1,8 @@
 * Glenlo amplifier: tailless pseudo-differential npn13G2 cascode
 .subckt glenlo_amp xp xn bp bn vb vcas colp coln outp outn vcc vss cow=16u csw=4u
 
-* lower common-emitter pair, two Nx=10 per side, about 5.9 mA per side at
-* full scale (tt); the low density keeps Vbe and re small
+* lower common-emitter pair, two Nx=10 per side, about 5.3 mA per side at
+* full scale under drive (tt); the low density keeps Vbe and re small
 xq1pa mp bp vss vss npn13G2 Nx=10
 xq1pb mp bp vss vss npn13G2 Nx=10
 xq1na mn bn vss vss npn13G2 Nx=10

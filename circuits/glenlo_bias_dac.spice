@@ -54,7 +54,7 @@ xmpb vb sum vcc vcc sg13_hv_pmos w=184u l=0.5u ng=32 ad=31.3p as=32.2p pd=196u p
 * Vcas generator: a shunt Vbe multiplier, Vcas = Vbe (1 + R1/R2). Its device
 * runs at 1.0 to 1.6 mA at -40 C and 1.4 V, near the upper devices' peak
 * current per emitter, so its Vbe carries the same rise, and the offset is a
-* ratio of like rppd. The feed (a wide switch and rppd) works with 0.07 V.
+* ratio of like rppd. The feed (a wide switch and rppd) has about 0.1 V across it.
 xmpv vf pds vcc vcc sg13_hv_pmos w=400u l=0.45u ng=20 ad=68p as=74.8p pd=206.8u ps=227.5u
 xrfeed vf vcas vss rppd w=10u l=1u
 xqg vcas gb vss vss npn13G2 Nx=1

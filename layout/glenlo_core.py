@@ -170,7 +170,7 @@ HOLD_CAP = {"w": "36.5u", "l": "36.5u"}
 TAP_CAP = {"w": "18u", "l": "18u"}
 BLEED = {"w": "10u", "l": "0.5u", "ng": "2"}
 DIVIDER_TOP = {"w": "6u", "l": "16.5u"}
-DIVIDER_MID = {"w": "6u", "l": "29.3u"}
+DIVIDER_MID = {"w": "6u", "l": "28.55u"}
 # xrdbot is drawn as five 30.68 um segments in series, so the divider fits under the row
 DIVIDER_BOT_SEGMENT = {"w": "6u", "l": "30.68u"}
 DIVIDER_BOT_SEGMENTS = 5
@@ -772,7 +772,7 @@ DAC_POWER_DOWN = [
 ]
 DAC_PMOS = [
     ("xmp0", 92.0, 0.5, 16, "sum", "sum"),
-    ("xmpb", 171.0, 0.5, 30, "vb", "sum"),
+    ("xmpb", 184.0, 0.5, 32, "vb", "sum"),
     ("xmpv", 400.0, 0.45, 20, "vf", "pds"),
     ("xmi1p", 4.0, 0.45, 1, "pu", "pdn"),
     ("xmi2p", 16.0, 0.45, 4, "pds", "pu"),
