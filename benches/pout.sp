@@ -28,21 +28,19 @@ foreach path 0 1
   meas tran itx avg i(vcctx) from=24n to=25n
   meas tran irx avg i(vccrx) from=24n to=25n
   meas tran ib avg i(vccb) from=24n to=25n
-  * full-scale current, one side of the on path's lower pair
+  * off path's current, and the full-scale current of one side of the on
+  * path's lower pair
   if $path = 0
+    let ioff = abs(1000*irx)
     let iq = @q.xdut.xcore.xamptx.xq1pa.qnpn13g2[ic] + @q.xdut.xcore.xamptx.xq1pb.qnpn13g2[ic]
   else
+    let ioff = abs(1000*itx)
     let iq = @q.xdut.xcore.xamprx.xq1pa.qnpn13g2[ic] + @q.xdut.xcore.xamprx.xq1pb.qnpn13g2[ic]
   end
   meas tran iqside avg iq from=24n to=25n
   let amp = 2/1n*sqrt(ic^2+is^2)
   let p = 10*log10(amp^2/200/1e-3)
   let ion = -1000*(itx+irx+ib)
-  if $path = 0
-    let ioff = abs(1000*irx)
-  else
-    let ioff = abs(1000*itx)
-  end
   let iside = 1000*iqside
   echo "full_scale_ma = $&iside"
 
