@@ -28,8 +28,9 @@ between 0 and 4 dBm.
 
 All figures come from one `.ci/run` on a clean clone of commit 8cdfcfa (`make
 test`, which runs `signoff run signoff/glenlo.toml`). The commits after it
-change only comments, documents, the layout script and the structure of the
-pout deck, which gave the same figures at tt. The runs are on the transistor
+change only comments, documents, the layout script, the order of the benches
+in `signoff/glenlo.toml` and the structure of the pout deck, which gave the
+same figures at tt. The runs are on the transistor
 schematics with estimated wire loads, at the corners of the locked limits: tt
 (1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot (1.4 V, 1.08 V,
 105 C) and ff_cold (1.6 V, 1.32 V, -40 C). Nothing is extracted yet: the
