@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl deps top test pytest signoff crossed layout plots clean
+.PHONY: all rtl deps top test pytest signoff crossed layout layout-png extracted plots clean
 
 all: top
 
@@ -26,13 +26,14 @@ build/rtl/glenlo_sar.vvp: rtl/glenlo_sar.sv
 	iverilog -g2012 -o $@ $<
 
 # Whole circuit at tt: TX search, switch to RX, RX search at -2 dBm
-top: deps rtl
+top: deps rtl extracted
 	signoff sim signoff/glenlo.toml top_switch --corner tt
 
 pytest: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps rtl
+# the benches simulate the core as extracted from its layout, so the core is drawn and extracted first
+signoff: deps rtl extracted
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: pytest signoff
@@ -44,7 +45,7 @@ CROSSED_CORNERS := sf fs ss_bcs_rc ff_wcs_rc ff_hot_low ss_cold
 CROSSED_BENCHES := sparams gain_code pout detector_threshold comparator logic_cosim
 CROSSED_LOGS := $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(corner)/$(bench).log))
 
-crossed: deps rtl
+crossed: deps rtl extracted
 	$(MAKE) -k $(CROSSED_LOGS)
 
 build/crossed/%.log: | build/rtl/glenlo_sar.vvp
@@ -52,9 +53,19 @@ build/crossed/%.log: | build/rtl/glenlo_sar.vvp
 	signoff sim $(CROSSED_CONFIG) $(notdir $*) --corner $(notdir $(patsubst %/,%,$(dir $*))) -j 1 --out build/crossed/$* > $@ 2>&1 || { cat $@; exit 1; }
 	cat $@
 
-# Core cells into build/layout, each on its own; needs the klayout module
+# Core and its cells into build/layout, each on its own; needs the klayout module.
+# make layout-png redraws the layout pictures under doc/ as well.
 layout:
 	$(PYTHON_EXE) layout/glenlo_core.py
+
+layout-png:
+	$(PYTHON_EXE) layout/glenlo_core.py --png
+
+# The core's extracted netlist that the benches simulate: Magic's extraction by signoff, with
+# each MOS's parallel fingers merged into one instance
+extracted: layout
+	signoff extract signoff/extract/glenlo_core.toml glenlo_core
+	python3 layout/merge_parallel.py build/extracted/glenlo_core.spice build/extracted/glenlo_core.merged.spice
 
 # Datasheet plots from the last full sign-off run (not part of CI)
 plots: deps

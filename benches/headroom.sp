@@ -4,19 +4,27 @@ Glenlo cascode headroom at full swing, -1 dBm in, maximum code
 .param sel=0 pin_dbm=-1 code=7 code_next=7 tstep=1u
 .include "$ROOT/benches/fixture_rf.inc"
 
-* TX amplifier, both sides: lower Vce, upper Vbe, Vce and Vbc
-bvcep vcep 0 v={v(xdut.xcore.xamptx.mp)}
-bvcen vcen 0 v={v(xdut.xcore.xamptx.mn)}
-bvbep vbep 0 v={v(xdut.xcore.xamptx.vcasi)-v(xdut.xcore.xamptx.mp)}
-bvben vben 0 v={v(xdut.xcore.xamptx.vcasi)-v(xdut.xcore.xamptx.mn)}
-bvcup vcup 0 v={v(xdut.tx_colp)-v(xdut.xcore.xamptx.mp)}
-bvcun vcun 0 v={v(xdut.tx_coln)-v(xdut.xcore.xamptx.mn)}
-bvbcp vbcp 0 v={v(xdut.xcore.xamptx.vcasi)-v(xdut.tx_colp)}
-bvbcn vbcn 0 v={v(xdut.xcore.xamptx.vcasi)-v(xdut.tx_coln)}
+* TX amplifier, both sides: lower Vce, upper Vbe, Vce and Vbc. The core is
+* simulated as extracted, a flat netlist whose inner nets are named by their
+* path with underscores (xamptx_mp for xamptx.mp).
+bvcep vcep 0 v={v(xdut.xcore.xamptx_mp)}
+bvcen vcen 0 v={v(xdut.xcore.xamptx_mn)}
+bvbep vbep 0 v={v(xdut.xcore.xamptx_vcasi)-v(xdut.xcore.xamptx_mp)}
+bvben vben 0 v={v(xdut.xcore.xamptx_vcasi)-v(xdut.xcore.xamptx_mn)}
+bvcup vcup 0 v={v(xdut.tx_colp)-v(xdut.xcore.xamptx_mp)}
+bvcun vcun 0 v={v(xdut.tx_coln)-v(xdut.xcore.xamptx_mn)}
+bvbcp vbcp 0 v={v(xdut.xcore.xamptx_vcasi)-v(xdut.tx_colp)}
+bvbcn vbcn 0 v={v(xdut.xcore.xamptx_vcasi)-v(xdut.tx_coln)}
 
 * fundamentals of the collector and the port, one side, by correlation
 bcolc colc 0 v={v(xdut.tx_colp)*cos(2*pi*32e9*time)}
 bcols cols 0 v={v(xdut.tx_colp)*sin(2*pi*32e9*time)}
+* The feed's current is its voltage over the feed resistor, whose value at
+* this corner comes from a like rppd (w = 10 um, l = 1 um) in the bench
+ical 0 rcal 1m
+xrcal rcal 0 0 rppd w=10u l=1u
+bfeed feed 0 v={(v(xdut.xcore.xdactx_vf)-v(xdut.xcore.tx_vcas))/(v(rcal)/1m)}
+
 boutc outc 0 v={v(tx_outp)*cos(2*pi*32e9*time)}
 bouts outs 0 v={v(tx_outp)*sin(2*pi*32e9*time)}
 
@@ -24,9 +32,7 @@ bouts outs 0 v={v(tx_outp)*sin(2*pi*32e9*time)}
 set num_threads=1
 option method=gear reltol=1e-4
 save vcep vcen vbep vben vcup vcun vbcp vbcn colc cols outc outs v(vcc_tx) v(xdut.tx_colp)
-+ v(xdut.xcore.tx_vcas) v(xdut.xcore.xdactx.gb)
-+ @q.xdut.xcore.xamptx.xq2pa.qnpn13g2[ic] @q.xdut.xcore.xamptx.xq2pb.qnpn13g2[ic]
-+ @n.xdut.xcore.xdactx.xmpv.nsg13_hv_pmos[ids]
++ v(xdut.xcore.tx_vcas) v(xdut.xcore.xdactx_gb) v(feed)
 tran 1p 25n 0 1p
 
 * headroom rows
@@ -39,23 +45,20 @@ let vbcmax = max(vbcpmax, vbcnmax)
 
 * Vcas generator
 meas tran vcas avg v(xdut.xcore.tx_vcas) from=23n to=25n
-meas tran vbeg avg v(xdut.xcore.xdactx.gb) from=23n to=25n
-meas tran ifeed avg @n.xdut.xcore.xdactx.xmpv.nsg13_hv_pmos[ids] from=23n to=25n
+meas tran vbeg avg v(xdut.xcore.xdactx_gb) from=23n to=25n
+meas tran ifeed avg v(feed) from=23n to=25n
 meas tran vccnow avg v(vcc_tx) from=23n to=25n
 let offset = vcas - vbeg
 let feed_v = vccnow - vcas
 let feed_ma = abs(1000*ifeed)
 
-* upper device at the peak
-let iup = @q.xdut.xcore.xamptx.xq2pa.qnpn13g2[ic] + @q.xdut.xcore.xamptx.xq2pb.qnpn13g2[ic]
-meas tran iupmax max iup from=23n to=25n
-meas tran iupavg avg iup from=23n to=25n
+* upper device at the peak. Its current per emitter is not printed: the
+* extraction renumbers each side's two parallel upper devices, which are
+* alike, so no probe reaches them by name.
 meas tran vbepmax max v(vbep) from=23n to=25n
 meas tran vbenmax max v(vben) from=23n to=25n
 meas tran vcupmax max v(vcup) from=23n to=25n
 meas tran vcunmax max v(vcun) from=23n to=25n
-let ipeak_emitter_ma = 1000*iupmax/20
-let iavg_emitter_ma = 1000*iupavg/20
 let vbe_upper_peak = max(vbepmax, vbenmax)
 let vce_upper_max = max(vcupmax, vcunmax)
 
@@ -77,8 +80,6 @@ echo "generator_vbe_v = $&vbeg"
 echo "generator_offset_v = $&offset"
 echo "feed_v = $&feed_v"
 echo "feed_ma = $&feed_ma"
-echo "upper_peak_ma_per_emitter = $&ipeak_emitter_ma"
-echo "upper_avg_ma_per_emitter = $&iavg_emitter_ma"
 echo "upper_peak_vbe_v = $&vbe_upper_peak"
 echo "upper_vce_max_v = $&vce_upper_max"
 echo "collector_trough_v = $&trough"

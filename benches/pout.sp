@@ -19,7 +19,7 @@ foreach path 0 1
   alterparam sel=$path
   reset
   * reset drops the save list, so it is given again for each run
-  save vc vs i(vcctx) i(vccrx) i(vccb) @q.xdut.xcore.xamptx.xq1pa.qnpn13g2[ic] @q.xdut.xcore.xamptx.xq1pb.qnpn13g2[ic] @q.xdut.xcore.xamprx.xq1pa.qnpn13g2[ic] @q.xdut.xcore.xamprx.xq1pb.qnpn13g2[ic]
+  save vc vs i(vcctx) i(vccrx) i(vccb) l.xdut.xltx.l1#branch l.xdut.xlrx.l1#branch
   * the rails ramp over 1 ns and the bias settles in about 15 ns;
   * the last nanosecond (32 periods) is measured
   tran 1p 25n 0 1p
@@ -29,19 +29,21 @@ foreach path 0 1
   meas tran irx avg i(vccrx) from=24n to=25n
   meas tran ib avg i(vccb) from=24n to=25n
   * off path's current, and the full-scale current of one side of the on
-  * path's lower pair
+  * path: the average current of its coil half, which over whole periods is
+  * the DC collector current of that side's cascode (the extracted core has
+  * no device names to probe)
   if $path = 0
     let ioff = abs(1000*irx)
-    let iq = @q.xdut.xcore.xamptx.xq1pa.qnpn13g2[ic] + @q.xdut.xcore.xamptx.xq1pb.qnpn13g2[ic]
+    let iq = l.xdut.xltx.l1#branch
   else
     let ioff = abs(1000*itx)
-    let iq = @q.xdut.xcore.xamprx.xq1pa.qnpn13g2[ic] + @q.xdut.xcore.xamprx.xq1pb.qnpn13g2[ic]
+    let iq = l.xdut.xlrx.l1#branch
   end
   meas tran iqside avg iq from=24n to=25n
   let amp = 2/1n*sqrt(ic^2+is^2)
   let p = 10*log10(amp^2/200/1e-3)
   let ion = -1000*(itx+irx+ib)
-  let iside = 1000*iqside
+  let iside = abs(1000*iqside)
   echo "full_scale_ma = $&iside"
 
   echo "path $path: pout $&p dBm, current of all 1.5 V rails $&ion mA, off path $&ioff mA"

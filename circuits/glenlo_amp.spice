@@ -15,6 +15,12 @@ xq2pb colp vcasi mp vss npn13G2 Nx=10
 xq2na coln vcasi mn vss npn13G2 Nx=10
 xq2nb coln vcasi mn vss npn13G2 Nx=10
 
+* neutralisation: each collector to the other side's midpoint, 4.6 fF, which
+* cancels the upper devices' own collector-emitter metal coupling (about 3.3 fF
+* a side in the extracted core, enough to take Rollett K below 1 near 72 GHz)
+xcnp colp mn cap_cmim w=1.7u l=1.7u
+xcnn coln mp cap_cmim w=1.7u l=1.7u
+
 * cascode base: small series rppd damps the base resonance, MIM makes it an AC ground
 xrcas vcas vcasi vss rppd w=2u l=1u
 xccas vcasi vss cap_cmim w=20u l=20u

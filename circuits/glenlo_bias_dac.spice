@@ -46,10 +46,12 @@ xd7c d7b code0 s7 vss sg13_lv_nmos w={wsw} l=0.13u ad=1.36p as=1.36p pd=8.68u ps
 xmcs sumc ncas sumn vss sg13_lv_nmos w=16.5u l=0.5u ng=2 ad=2.81p as=5.61p pd=8.93u ps=17.85u
 xmen sum en sumc vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=22.72u ps=28.4u
 
-* PMOS mirror, 1:2 to the base feed. Short, so that its gate settles
-* within 1 ns of a code change even at code 0 and ss_hot.
+* PMOS mirror, 1:2.1 to the base feed (6.04 um fingers against 5.75 um): 5 %
+* above 1:2, so that code 6 stays clear of the detector's trip at ss_hot on the
+* extracted core. Short, so that its gate settles within 1 ns of a code change
+* even at code 0 and ss_hot.
 xmp0 sum sum vcc vcc sg13_hv_pmos w=92u l=0.5u ng=16 ad=15.6p as=16.5p pd=101u ps=107u
-xmpb vb sum vcc vcc sg13_hv_pmos w=184u l=0.5u ng=32 ad=31.3p as=32.2p pd=196u ps=202u
+xmpb vb sum vcc vcc sg13_hv_pmos w=193.28u l=0.5u ng=32 ad=32.9p as=33.8p pd=205u ps=211u
 
 * Vcas generator: a shunt Vbe multiplier, Vcas = Vbe (1 + R1/R2). Its device
 * runs at 1.0 to 1.6 mA at -40 C and 1.4 V, near the upper devices' peak

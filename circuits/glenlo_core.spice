@@ -13,22 +13,4 @@ xamprx xp xn rx_bp rx_bn rx_vb rx_vcas rx_colp rx_coln rx_outp rx_outn vcc_rx vs
 
 xdet tx_outp tx_outn rx_outp rx_outn vlevel idet det ref vcc_bias vss glenlo_detector
 
-* estimated wire loads until the core is drawn: about 0.1 fF/um of Metal5 to
-* substrate on the RF nets, a few fF on the bias nets
-cwtbp tx_bp vss 6f
-cwtbn tx_bn vss 6f
-cwrbp rx_bp vss 6f
-cwrbn rx_bn vss 6f
-cwtcp tx_colp vss 8f
-cwtcn tx_coln vss 8f
-cwrcp rx_colp vss 8f
-cwrcn rx_coln vss 8f
-cwtop tx_outp vss 8f
-cwton tx_outn vss 8f
-cwrop rx_outp vss 8f
-cwron rx_outn vss 8f
-cwtvb tx_vb vss 5f
-cwrvb rx_vb vss 5f
-cwdet det vss 5f
-cwref ref vss 5f
 .ends glenlo_core

@@ -7,7 +7,9 @@ meets its rows at the locked corners breaks when its devices are skewed against 
 Every figure below comes from the schematic (transistor schematics with junction areas and
 estimated wire loads), from the runs of ``signoff/crossed/glenlo_crossed.toml`` named in the
 tables, and none of these runs is part of CI. The results table is from one
-``make -j3 crossed`` on the circuits of this revision.
+``make -j3 crossed`` on the circuits as they were before the core was drawn. The configuration
+now simulates the extracted core, with the retuned coils and the neutralisation MIMs, and the
+table has not been made again on it.
 
 Conditions
 ----------
@@ -294,5 +296,5 @@ What was not run
 Only the six benches above were run at these conditions. ``stability``, ``headroom``,
 ``settle``, ``detector_mc`` (30 mismatch samples), ``top`` and ``top_switch`` were not run, so
 stability, headroom, settling, threshold error and the calibrated output power are not known
-at the crossed conditions. ``sar_reset`` has no corners. Nothing is extracted, because the core
-is not drawn yet.
+at the crossed conditions. ``sar_reset`` has no corners. Nothing was extracted in these runs,
+because the core was not drawn yet when they were made.

@@ -294,3 +294,60 @@ ss_hot, the lowest corner (11.85 dB in the sparams bench, against 11.5 dB
 aimed at): at the previous current, 2.8 um with 70 pH moved ff_cold from -6.5
 to -7.4 dB and S21 at ss_hot down by 0.2 dB (ac sweeps at the four corners).
 The locked row (-6 dB) is met.
+
+Extracted core against the estimated wire loads
+-----------------------------------------------
+
+The schematic carried estimated wire loads of 6 to 8 fF on the bases, collectors and outputs.
+The first extraction of the drawn core (capacitance only, 850 elements, 2.7 pF in all) put about
+30 fF on each collector, 28 to 37 fF on each output, 10 fF on xp and xn and 12 to 16 fF on each
+base net. With the coils as they were (68 pH a half at the input, 97 pH a half at the output),
+the sparams bench at tt fell from 15.7 to 13.7 dB of S21, S11 rose from -9.0 to -6.9 dB and the
+flatness from 0.55 to 2.55 dB: both the input match and the output tank had moved down in
+frequency. The coils stay outside the core, so they were retuned on the extracted core, by rerunning
+scratch copies of the sparams run folder with other coil values at the four corners: 63 pH a half at
+the input and 76 pH a half at the output.
+
+Collector-to-midpoint coupling and Rollett K
+--------------------------------------------
+
+With the retuned coils, the stability bench on the first extracted core gave K = 0.49 and mu =
+0.96 at ff_cold, with the RX path on at code 7, between 69 and 76 GHz. On the schematic with the same
+coils K was 1.57. Deleting classes of extracted capacitors in scratch copies of the run (RX path,
+code 7, ff_cold) found the cause: about 4 fF from each collector to its own side's midpoint, the
+upper devices' collector-emitter coupling. Removing only those two elements gave K = 1.75;
+removing the collector-to-collector or collector-to-vcasi elements changed nothing. Most of it
+is inside the npn13G2 cell, whose emitter strap on Metal2 runs 0.25 um beside its collector bar on
+Metal1. The upper collector straps now rise on Metal1 and meet Metal2 1 um above the emitter strap,
+which took the coupling to 3.3 fF and K to 0.66. A MIM of 1.7 um by 1.7 um (4.6 fF) from each
+collector to the other side's midpoint now cancels the rest, as a neutralisation; in the scratch
+runs 2.5 fF gave K = 1.45 and 6 fF gave 4.0, so the cancellation is not critical. On the
+extracted core with the MIMs, K is at least 2.56 at every corner.
+
+Probes lost in the extracted core
+---------------------------------
+
+The extracted core is one flat netlist whose inner nets are named with underscores
+(``xamptx_mp``), and each side's two alike upper or lower devices come out renumbered, so the
+pout and headroom decks lost their device probes (``@q.xdut.xcore.xamptx.xq1pa...``) and one of
+them failed with a floating node. The decks now probe the flat net names. The pout bench takes the
+full-scale current from the average current of the on path's coil half, which over whole periods is
+that side's DC collector current. The headroom bench takes the Vcas feed's current from the voltage
+across the feed resistor over the value of a like rppd in the bench at the same corner. It no longer
+prints the upper devices' peak current per emitter, because no probe reaches those devices by name;
+the last schematic run gave 1.0 to 1.3 mA.
+
+Code 6 at the detector's trip at ss_hot
+---------------------------------------
+
+With the coils at 63 and 76 pH a half and the neutralisation in place, ``top`` at ss_hot ended at
+code 7 with cmp never high during the search (row top_loop_code): at code 6, det and ref were
+within 2 mV of each other, so code 6's output sat on the trip level instead of the 0.3 dB above
+it that finding B7 asks for. The extraction had taken about 0.3 dB from the output at 32 GHz, and
+the schematic's margin had been only about 0.24 dB. Scratch copies of the pout deck at ss_hot,
+code 6 and -2 dBm (with det and ref saved) gave, for output coils of 66, 70, 72, 76, 82 and 88 pH a
+half, det less ref of -0.2, +0.6, +0.1, -2.2, -7.6 and -13.8 mV: a smaller coil moves the tank up
+towards 32 GHz and raises the fundamental, but the detector follows the waveform's peak, so det
+hardly moved. With 70 pH and the PMOS mirror to the base feed 5 % larger (1:2.1), det less ref at
+code 6 became +9.9 mV (1.75 dBm out), and the headroom deck at ff_cold, -40 C and 1.4 V still gave
+a lowest lower Vce of 0.320 V (0.323 V with the coil change alone). Both changes were kept.

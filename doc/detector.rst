@@ -10,9 +10,11 @@ and sets ``cmp`` when ``det`` is above ``ref``. The threshold comes only from a 
 resistors in a divider from ``vlevel``, so neither supply nor any absolute current or resistance
 sets it.
 
-The detector is drawn (see Layout) and the comparator is still a schematic. Every figure outside
-the Layout section comes from schematic simulation in ngspice with the kit models, junction areas
-on every MOS and estimated wire loads in the testbenches.
+The detector is drawn (see Layout) and placed in the core, which the whole-circuit and RF benches
+simulate as extracted; the comparator is still a schematic. Every figure outside the Layout section
+comes from the detector_mc and comparator benches, which simulate the detector's and the
+comparator's schematics alone, in ngspice with the kit models, junction areas on every MOS and
+estimated wire loads in the testbenches.
 
 Detector
 --------
@@ -206,8 +208,8 @@ the extracted cell with 50 uA into ibias draws 472 uA from vcc at tt (424 uA at 
 Not run
 -------
 
-* The extracted detector in the benches, which still simulate the schematic with estimated wire
-  loads, and the detector placed in the core.
+* The extracted detector alone in the detector_mc and comparator benches, which simulate its
+  schematic; in the core it is extracted with the rest.
 * The RX path as the on path (the detector is symmetric, but only TX was driven).
 * Mismatch at corners other than tt, noise of any kind, and sweeps of vlevel, ibias or the clock
   phase against the RF.

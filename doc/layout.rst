@@ -1,11 +1,67 @@
-Core cells
-==========
+Core layout
+===========
 
-The amplifier, the bias reference and the bias DAC are drawn as the cells ``glenlo_amp``,
-``glenlo_bias_ref`` and ``glenlo_bias_dac`` by ``layout/glenlo_core.py``, in the same way as the detector (see
-``doc/detector.rst``). Each is a cell of its own, so that the core can later place them. ``make
-layout`` writes every drawn cell to ``build/layout``, and ``$PYTHON_EXE layout/glenlo_core.py
-glenlo_amp --png`` draws one cell and redraws its picture.
+``layout/glenlo_core.py`` draws the core, ``glenlo_core``: both amplifiers, their bias DACs, the
+bias reference and the detector, placed from the kit's PCells with every wire drawn by hand. Each
+block is a cell of its own (``glenlo_amp``, ``glenlo_bias_dac``, ``glenlo_bias_ref`` and
+``glenlo_detector``, see ``doc/detector.rst`` for the detector), and the core places them and
+draws the wires between them. ``make layout`` writes the core and each cell to ``build/layout``
+(never committed), and ``make layout-png`` also redraws the pictures under ``doc/``, which are
+committed and made by that script. The input network, the coils and the comparator are not drawn:
+they stay schematics outside the core, reached through its pins.
+
+Core
+----
+
+.. image:: layout_core.png
+
+The core is 468.9 um wide and 192.0 um tall. The TX amplifier sits above the x axis and the RX
+amplifier is its mirror image below, so the two face each other across a 12 um input channel. The
+channel carries each amplifier's base pins (bp and bn on Metal4 pads, vb on its Metal3 bus), and
+xp and xn join the two amplifiers on TopMetal1 at the left and right ends at equal lengths
+(about 50 um each), so the input stays balanced. The bias DACs stand behind the amplifiers at the
+left, the TX DAC above and the RX DAC mirrored below, with the bias reference between them, so the
+reference diode and the DAC legs that mirror it lie within about 100 um of each other. A column of
+Metal2 lines in the left channel carries ngate and ncas from the reference to both DACs, and each
+DAC's vb and vcas to its amplifier; a Metal3 spine joins every vss.
+
+The detector stands at the right, turned by -90 degrees so that its TX end faces up and its RX end
+down. The TX outputs leave the top of the TX amplifier on Metal5 from the output MIMs' bottom
+plates and run on TopMetal1 above it to the detector's TX feeds; the RX outputs do the same below.
+The inner output (n) runs lower than the outer one (p), so the two never cross, and the TX and RX
+runs are the whole height of the core apart. The coil pins (colp and coln) rise on Metal5 from the
+collector buses to the top and bottom edges, beside the output pins. vcc_bias and idet run along the
+input channel on Metal1 and Metal2 and rise on Metal4 beside the detector to its TX end, where
+its vcc, ibias, det and ref lines are brought out past the coupling MIMs.
+
+Inside each amplifier, a 1.7 um MIM from each collector to the other side's midpoint (4.6 fF)
+cancels the upper devices' own collector-emitter coupling; without it the extracted core was not
+unconditionally stable near 72 GHz (``doc/design_notes.rst``, Collector-to-midpoint coupling and
+Rollett K).
+
+============================================ =========== ==================================
+Port                                         Layer       Place
+============================================ =========== ==================================
+xp, xn                                       TopMetal1   joins at the left and right ends
+tx_bp, tx_bn, rx_bp, rx_bn                   Metal4      pads in the input channel
+tx_vb, rx_vb                                 Metal3      amplifier vb buses at the channel
+tx_colp, tx_coln, rx_colp, rx_coln           Metal5      top and bottom edges
+tx_outp, tx_outn, rx_outp, rx_outn           Metal5      top and bottom edges
+code_tx0 to code_tx2, en_tx, and the RX ones Metal3      left edge, DAC tracks
+iref                                         Metal1      bias reference, left channel
+vlevel                                       Metal2      detector's left side
+det, ref                                     Metal3      above the detector's TX end
+vcc_tx, vcc_rx                               Metal1      links from the DAC rails to the amplifiers
+vcc_bias                                     Metal1      input channel
+vss                                          Metal3      spine in the left channel
+============================================ =========== ==================================
+
+The core has its own configuration, ``signoff/glenlo_core.toml`` (kind analog), which runs DRC in
+the kit's KLayout deck, LVS with Magic and netgen against ``circuits/glenlo_core.spice`` and its
+blocks, a capacitance-only extraction, and one row: the core's supply current at maximum code
+(``benches/core_supply.sp``, TX at code 7, RX powered down, no RF, with the input network and the
+coils included from their schematics as the bench's fixture). ``signoff/glenlo.toml`` gives the
+core the same layout key, so every bench that uses the core simulates the extracted netlist.
 
 Amplifier
 ---------
@@ -15,7 +71,10 @@ Amplifier
 The cell is 163.7 um wide and 69.0 um tall. The eight Nx = 10 devices stand in two rows at a
 25 um pitch, with the lower pair crossed as p, n, n, p and each upper device straight above the
 lower device of its side. Four Metal2 straps join each lower collector to the emitter above it, and
-Metal3 links join the two p and the two n midpoints. The reference devices qrp and qrn sit at the
+Metal3 links join the two p and the two n midpoints. The upper collectors rise on Metal1 to 1.3 um above
+their bar before their Metal2 straps start, away from the emitter's Metal2 strap, and the two
+neutralisation MIMs sit over the gaps between the outer and the inner upper devices, each with its
+bottom plate on a Metal2 riser from a midpoint and its top plate on the other side's collector bus. The reference devices qrp and qrn sit at the
 left and right ends of the lower row, with the same orientation as the pair. Each reference base
 resistor is drawn as two 17.5 um rppd segments in series, joined at the bottom, which LVS merges
 back into the 35 um device.
@@ -82,14 +141,15 @@ vcc                           Metal1      rail under the PMOS row
 vss                           Metal1      rail along the bottom edge
 ============================= =========== ==================================
 
-Checks
-------
+Checks of the cells alone
+-------------------------
 
-The three cells have no DRC errors in the kit's KLayout deck and match their schematics in LVS.
-The checks were run by ``signoff run`` on an analog configuration for each cell alone, which is not
-in ``signoff/``. The extracted netlists of the amplifier and the bias reference were written by
-``signoff extract``, and the bias DAC's by the same run. A short deck on each extracted cell gave
-the supply current at three corners.
+Before the core was assembled, each cell was checked alone: no DRC errors in the kit's KLayout
+deck and an LVS match, through an analog configuration for each cell that is not in ``signoff/``.
+The extracted netlists of the amplifier and the bias reference were written by ``signoff extract``,
+and the bias DAC's by the same run. A short deck on each extracted cell gave the supply current at
+three corners. These figures are from the cells before the core was drawn (the amplifier has
+since gained its straps on Metal1 and its neutralisation MIMs).
 
 ================= =============== ========== ========== ========== ==========
 Cell              Wiring          tt         ss_cold    ff_cold    Unit
@@ -99,21 +159,15 @@ glenlo_bias_ref   13.5 fF         148.3      140.1      154.3      uA
 glenlo_bias_dac   779.1 fF        3964       2214       5436       uA
 ================= =============== ========== ========== ========== ==========
 
-The amplifier deck feeds 520 uA into vb, ties bp and bn to vb through 1.2 kOhm, holds vcas at
-1.0 V and shorts the coils. Its operating point converged only through ngspice's transient
-fallback. The bias reference deck feeds 50 uA into iref and holds idet at 0.7 V. The bias DAC deck sets code 7
-with en high, drives ngate and ncas from the reference's two stacked diodes on 50 uA, and loads vb
-with an npn13G2 diode (Nx = 1). Most of its supply current is the Vcas generator's. The largest
-wiring loads of the DAC are on sum (141 fF), sumn (140 fF) and sumc (106 fF), because their tracks
-span the legs, the switches and the mirror. In the amplifier
-extraction no capacitance above 0.5 fF joins a base or input net to a collector or output net. The
-largest such elements are 5.2 fF between colp and coln, which adds to the 4 um MIM across the
-collectors, and 1.2 fF from each collector to its own output port.
+The amplifier deck fed 520 uA into vb, tied bp and bn to vb through 1.2 kOhm, held vcas at
+1.0 V and shorted the coils. Its operating point converged only through ngspice's transient
+fallback. The bias reference deck fed 50 uA into iref and held idet at 0.7 V. The bias DAC deck set
+code 7 with en high, drove ngate and ncas from the reference's two stacked diodes on 50 uA, and
+loaded vb with an npn13G2 diode (Nx = 1). Most of its supply current is the Vcas generator's.
 
 Not run
 -------
 
-* The extracted cells in the benches, which still simulate the schematics with estimated wire
-  loads.
-* The core that places all the cells.
-* The DAC's settling after a code change with the extracted sum and sumn loads.
+* The DAC's settling after a code change with the extracted sum and sumn loads, apart from what
+  the whole-circuit runs show.
+* Resistance extraction: the core is extracted for capacitance only, as the plan asks.

@@ -50,6 +50,10 @@ def load_kit():
 class Drawing:
     """Shapes in um on one cell, with the kit's devices placed one at a time."""
 
+    # Pin labels are drawn on a cell only when it stands alone: in the core, the cells are
+    # placed without them, so that flattening leaves only the core's own port names
+    labels = True
+
     def __init__(self, layout, cell):
         self.layout = layout
         self.cell = cell
@@ -61,6 +65,8 @@ class Drawing:
         self.cell.shapes(self.layer_index[layer]).insert(box)
 
     def label(self, layer, text, x, y, size=1.0):
+        if not self.labels:
+            return
         pin = layer + ".pin"
         half = size / 2
         self.box(pin, x - half, y - half, x + half, y + half)
@@ -473,6 +479,10 @@ AMP_OUTPUT_Y = 24.0
 AMP_PORT_Y = (34.0, 36.0)
 LOWER_STRAPS = (1.5, 5.0, 11.65, 15.15)
 UPPER_STRAPS = (2.5, 8.3, 14.0)
+STRAP_RISE = 2.3
+NEUTRAL_MIM = 1.7
+NEUTRAL_MIM_Y = 12.0
+NEUTRAL_STACK = (10.2, 11.2)
 
 
 def amp_mirror(x, side):
@@ -518,12 +528,16 @@ def draw_amp_pair(drawing):
         drawing.box("Metal1", centre - 0.3, AMP_VCASI[0], centre + 0.3, AMP_UPPER_Y - 1.02)
         drawing.stack("Metal1", "Metal3", centre - 0.3, AMP_VCASI[0], centre + 0.3, AMP_VCASI[1])
 
-        # upper collectors up to their side's bus
+        # upper collectors up to their side's bus. Each strap rises on Metal1 first and meets
+        # Metal2 1 um above the emitter's Metal2 strap: a strap on the bar itself coupled the
+        # collector to the midpoint by about 2 fF a side, and that collector-emitter feedback
+        # took Rollett K below 1 near 72 GHz at ff_cold on the extracted core
         bus = AMP_COLLECTOR[polarity]
         for strap in UPPER_STRAPS:
             left, right = x + strap - 0.5, x + strap + 0.5
-            drawing.via_array("Via1", left, AMP_UPPER_Y + 1.02, right, AMP_UPPER_Y + 1.46)
-            drawing.box("Metal2", left, AMP_UPPER_Y + 1.02, right, bus[1])
+            drawing.box("Metal1", left, AMP_UPPER_Y + 1.02, right, AMP_UPPER_Y + STRAP_RISE)
+            drawing.via_array("Via1", left, AMP_UPPER_Y + STRAP_RISE - 0.5, right, AMP_UPPER_Y + STRAP_RISE)
+            drawing.box("Metal2", left, AMP_UPPER_Y + STRAP_RISE - 0.5, right, bus[1])
             drawing.via_array("Via2", left, bus[0], right, bus[1])
 
     last = AMP_PITCH * 3
@@ -538,6 +552,31 @@ def draw_amp_pair(drawing):
     # ground plane between the bases below and the collectors above
     drawing.box("Metal4", -3.0, AMP_VSS[0], last + 20.0, 8.0)
     drawing.via_array("Via3", -3.0, AMP_VSS[0], last + 20.0, AMP_VSS[1])
+
+
+def draw_amp_neutralisation(drawing):
+    """Cross-coupled MIMs from each collector to the other side's midpoint, over the gaps in the
+    upper row between the outer and inner devices; they cancel the collector-emitter coupling
+    of the upper devices' own metal."""
+    for side in (1, -1):
+        # p side: colp to mn, in the gap left of centre; n side: coln to mp, its mirror image
+        own_bus = AMP_COLLECTOR["p" if side > 0 else "n"]
+        riser = (20.3, 21.3)
+        if side > 0:
+            # mn's link reaches over to the gap
+            drawing.box("Metal3", 20.3, AMP_MID["n"][0], AMP_PITCH + 1.0, AMP_MID["n"][1])
+            link = AMP_MID["n"]
+        else:
+            link = AMP_MID["p"]
+        amp_box(drawing, "Via2", side, riser[0] + 0.405, link[0] + 0.305, riser[0] + 0.595, link[0] + 0.495)
+        amp_box(drawing, "Metal2", side, riser[0], link[0], riser[1], NEUTRAL_STACK[1])
+        amp_stack(drawing, "Metal2", "Metal5", side, riser[0], NEUTRAL_STACK[0], riser[1], NEUTRAL_STACK[1])
+        amp_box(drawing, "Metal5", side, riser[0], NEUTRAL_STACK[0], riser[1], NEUTRAL_MIM_Y + 0.5)
+        cap_x = 19.95 if side > 0 else amp_mirror(19.95, side) - NEUTRAL_MIM
+        drawing.device("cmim", {"w": "%gu" % NEUTRAL_MIM, "l": "%gu" % NEUTRAL_MIM}, cap_x, NEUTRAL_MIM_Y)
+        # top plate up to its own collector bus
+        amp_stack(drawing, "Metal3", "TopMetal1", side, 20.3, own_bus[0], 21.7, own_bus[1])
+        amp_box(drawing, "TopMetal1", side, 20.0, NEUTRAL_MIM_Y, 21.64, own_bus[1])
 
 
 def draw_amp_reference(drawing, side):
@@ -640,6 +679,7 @@ def draw_amp(layout):
     cell = layout.create_cell("glenlo_amp")
     drawing = Drawing(layout, cell)
     draw_amp_pair(drawing)
+    draw_amp_neutralisation(drawing)
     draw_amp_reference(drawing, +1)
     draw_amp_reference(drawing, -1)
     draw_amp_bias(drawing)
@@ -772,7 +812,7 @@ DAC_POWER_DOWN = [
 ]
 DAC_PMOS = [
     ("xmp0", 92.0, 0.5, 16, "sum", "sum"),
-    ("xmpb", 184.0, 0.5, 32, "vb", "sum"),
+    ("xmpb", 193.28, 0.5, 32, "vb", "sum"),
     ("xmpv", 400.0, 0.45, 20, "vf", "pds"),
     ("xmi1p", 4.0, 0.45, 1, "pu", "pdn"),
     ("xmi2p", 16.0, 0.45, 4, "pds", "pu"),
@@ -962,6 +1002,270 @@ def draw_bias_dac(layout):
     return cell
 
 
+# Core floorplan, in um. The TX amplifier sits above the x axis and the RX amplifier is its
+# mirror image below, so the two face each other across the input channel, where their bases
+# and vb lines meet the input network's pins and xp and xn join the two amplifiers at short,
+# equal lengths at the left and right ends. The bias DACs stand behind them at the left, with
+# the bias reference between the two DACs, and the detector stands at the right, turned so that
+# its TX end faces the TX outputs above and its RX end the RX outputs below.
+CORE_DAC_Y = 15.0            # TX DAC origin; the RX DAC is its mirror image
+CORE_REF = (119.53, -9.2)    # bias reference origin, between the two DACs' vss links
+CORE_AMP = (182.0, 32.0)     # TX amplifier origin; bottom edge at y = 6
+CORE_DET = (411.15, 36.0)    # detector origin, turned by -90 degrees
+CORE_TOP = 96.0              # coil and output pins stand at the top and bottom edges
+
+# left channel columns, Metal2, each from the TX side across to the RX side
+CORE_NGATE_X = (111.5, 112.1)
+CORE_NCAS_X = (113.0, 113.6)
+CORE_VB_X = (137.0, 137.6)
+CORE_VCAS_X = (139.0, 139.6)
+CORE_VSS_X = (141.0, 143.0)   # Metal3 spine
+
+# input channel lines, left reference to the detector
+CORE_VSS_LINE = (-3.0, -1.0)     # Metal3
+CORE_VCC_LINE = (0.0, 1.0)       # Metal1
+CORE_IDET_LINE = (1.6, 2.2)      # Metal2
+CORE_IDET_X = (314.0, 315.0)     # Metal4 risers beside the detector
+CORE_VCCB_X = (317.0, 318.0)
+CORE_IDET_Y = (63.0, 64.0)       # Metal4 runs over the detector's TX end
+CORE_VCCB_Y = (60.0, 61.0)
+
+# outputs: TopMetal1 runs above the TX amplifier, the inner one (n) lower
+CORE_OUTN_Y = (80.0, 82.0)
+CORE_OUTP_Y = (86.0, 88.0)
+
+
+class CoreDrawing(Drawing):
+    """Top-level wires of the core; side -1 mirrors a TX-side shape into the RX side."""
+
+    def sbox(self, layer, side, x1, y1, x2, y2):
+        self.box(layer, x1, side * y1, x2, side * y2)
+
+    def sstack(self, bottom, top, side, x1, y1, x2, y2):
+        y1, y2 = sorted((side * y1, side * y2))
+        self.stack(bottom, top, x1, y1, x2, y2)
+
+    def slabel(self, layer, text, side, x, y, size=1.0):
+        self.label(layer, text, x, side * y, size)
+
+    def place(self, cell, x, y, rotation=0, mirror=False):
+        trans = db.DCplxTrans(1.0, rotation, mirror, x, y)
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+
+def amp_at(side, x, y):
+    """An amplifier point in core coordinates, for the TX (+1) or RX (-1) amplifier."""
+    return CORE_AMP[0] + x, side * (CORE_AMP[1] + y)
+
+
+def det_at(x, y):
+    """A detector point in core coordinates (the cell turned by -90 degrees)."""
+    return CORE_DET[0] + y, CORE_DET[1] - x
+
+
+def det_box(drawing, layer, x1, y1, x2, y2):
+    """A box given in the detector's own coordinates, drawn on the core."""
+    ax, ay = det_at(x1, y1)
+    bx, by = det_at(x2, y2)
+    drawing.box(layer, ax, ay, bx, by)
+
+
+def core_dac_side(drawing, side):
+    """One DAC's tracks out to the left channel, to the amplifier and to the code pins."""
+    y0 = CORE_DAC_Y
+    name = "tx" if side > 0 else "rx"
+
+    def track(net):
+        centre = y0 + DAC_CHANNEL_Y + DAC_TRACK_PITCH * DAC_TRACKS.index(net)
+        return centre - DAC_TRACK_HALF, centre + DAC_TRACK_HALF
+
+    # code and enable tracks out to the left edge, each to where its own track starts
+    for net, pin, start in (("code0", "code_%s0", 27.0), ("code1", "code_%s1", 29.0),
+                            ("code2", "code_%s2", 31.0), ("en", "en_%s", 67.0)):
+        low, high = track(net)
+        drawing.sbox("Metal3", side, -1.0, low, start, high)
+        drawing.slabel("Metal3", pin % name, side, -0.6, (low + high) / 2, 0.4)
+
+    # ngate and ncas out to the right, then down the left channel to the bias reference
+    for net, column in (("ngate", CORE_NGATE_X), ("ncas", CORE_NCAS_X)):
+        low, high = track(net)
+        drawing.sbox("Metal3", side, 24.0 if net == "ngate" else 61.0, low, column[1], high)
+        drawing.via_array("Via2", column[0], min(side * low, side * high), column[1], max(side * low, side * high))
+        drawing.sbox("Metal2", side, column[0], 0.0, column[1], high)
+
+    # vb: track out to its column, down to the input channel, across to the amplifier's vb bus
+    low, high = track("vb")
+    drawing.sbox("Metal3", side, 78.0, low, CORE_VB_X[1], high)
+    drawing.via_array("Via2", CORE_VB_X[0], min(side * low, side * high), CORE_VB_X[1], max(side * low, side * high))
+    bus_low, bus_high = amp_at(side, 0, AMP_VB_BUS[0])[1], amp_at(side, 0, AMP_VB_BUS[1])[1]
+    bus_low, bus_high = sorted((side * bus_low, side * bus_high))
+    drawing.sbox("Metal2", side, CORE_VB_X[0], bus_low, CORE_VB_X[1], high)
+    left_edge = CORE_AMP[0] + AMP_LEFT
+    drawing.sbox("Metal2", side, CORE_VB_X[0], bus_low, left_edge + 1.0, bus_high)
+    drawing.sstack("Metal2", "Metal3", side, left_edge - 1.0, bus_low, left_edge + 1.0, bus_high)
+    drawing.sbox("Metal3", side, left_edge - 1.0, bus_low, CORE_AMP[0] - 13.5, bus_high)
+
+    # vcas: track out to its column, down to the amplifier's vcas line on Metal1
+    low, high = track("vcas")
+    drawing.sbox("Metal3", side, 106.0, low, CORE_VCAS_X[1], high)
+    drawing.via_array("Via2", CORE_VCAS_X[0], min(side * low, side * high), CORE_VCAS_X[1], max(side * low, side * high))
+    vcas_y = CORE_AMP[1] + 4.72
+    drawing.sbox("Metal2", side, CORE_VCAS_X[0], vcas_y - 0.3, CORE_VCAS_X[1], high)
+    drawing.sstack("Metal1", "Metal2", side, CORE_VCAS_X[0], vcas_y - 0.3, CORE_VCAS_X[1], vcas_y + 0.3)
+    drawing.sbox("Metal1", side, CORE_VCAS_X[0], vcas_y - 0.15, left_edge + 0.5, vcas_y + 0.15)
+
+    # vcc: the DAC's lower rail across to the amplifier's rail
+    rail_low, rail_high = y0 + DAC_VCC[0], y0 + DAC_VCC[1]
+    amp_vcc_low, amp_vcc_high = CORE_AMP[1] + AMP_VCC[0], CORE_AMP[1] + AMP_VCC[1]
+    drawing.sbox("Metal1", side, 110.0, rail_low, left_edge + 1.0, rail_high)
+    drawing.sbox("Metal1", side, left_edge - 1.0, rail_low, left_edge + 1.0, amp_vcc_high)
+    drawing.slabel("Metal1", "vcc_%s" % name, side, 125.0, (rail_low + rail_high) / 2, 0.8)
+
+    # vss: the DAC's rail and the amplifier's vss bus to the spine
+    vss_low, vss_high = y0 + DAC_VSS[0], y0 + DAC_VSS[1]
+    drawing.sbox("Metal1", side, 110.0, vss_low, CORE_VSS_X[1], vss_high)
+    drawing.sstack("Metal1", "Metal3", side, CORE_VSS_X[0], vss_low, CORE_VSS_X[1], vss_high)
+    amp_vss_low, amp_vss_high = CORE_AMP[1] + AMP_VSS[0], CORE_AMP[1] + AMP_VSS[1]
+    drawing.sbox("Metal3", side, CORE_VSS_X[0], amp_vss_low, left_edge + 1.0, amp_vss_high)
+
+
+def core_amp_side(drawing, side):
+    """One amplifier's base pins, xp and xn stubs, coil pins and output runs to the detector."""
+    name = "tx" if side > 0 else "rx"
+    ax = CORE_AMP[0]
+
+    # bp and bn down to pads in the input channel
+    for net, bus, strip in (("bp", AMP_BASE["p"], 12.0), ("bn", AMP_BASE["n"], 38.0)):
+        bus_low, bus_high = CORE_AMP[1] + bus[0], CORE_AMP[1] + bus[1]
+        drawing.sstack("Metal2", "Metal4", side, ax + strip, bus_low, ax + strip + 1.0, bus_high)
+        drawing.sbox("Metal4", side, ax + strip, 2.5, ax + strip + 1.0, bus_high)
+        drawing.slabel("Metal4", "%s_%s" % (name, net), side, ax + strip + 0.5, 3.5, 0.8)
+    drawing.slabel("Metal3", "%s_vb" % name, side, ax + 40.0, CORE_AMP[1] + sum(AMP_VB_BUS) / 2, 0.8)
+
+    # xp and xn feeds out to the joins beside the amplifier
+    feed_low, feed_high = CORE_AMP[1] - 9.2, CORE_AMP[1] - 7.2
+    drawing.sbox("TopMetal1", side, ax + AMP_LEFT - 3.0, feed_low, ax + AMP_LEFT + 1.0, feed_high)
+    right = ax + amp_mirror(AMP_LEFT, -1)
+    drawing.sbox("TopMetal1", side, right - 1.0, feed_low, right + 3.0, feed_high)
+
+    # coil pins: TopMetal1 is taken by the outputs, so the collectors rise on Metal5
+    for net, bus, x in (("colp", AMP_COLLECTOR["p"], 29.0), ("coln", AMP_COLLECTOR["n"], 60.65)):
+        bus_low, bus_high = CORE_AMP[1] + bus[0], CORE_AMP[1] + bus[1]
+        drawing.sstack("Metal3", "Metal5", side, ax + x, bus_low, ax + x + 2.0, bus_high)
+        drawing.sbox("Metal5", side, ax + x, bus_low, ax + x + 2.0, CORE_TOP)
+        drawing.slabel("Metal5", "%s_%s" % (name, net), side, ax + x + 1.0, CORE_TOP - 1.0, 1.6)
+
+    # outputs: Metal5 up from each output MIM's bottom plate to the pin at the edge, TopMetal1
+    # across to the detector's feeds; the inner run (n) lies lower, so the two never cross
+    plate_top = CORE_AMP[1] + AMP_OUTPUT_Y + 14.0
+    feeds = {"p": det_at(0.0, 1.6)[0], "n": det_at(0.0, -8.6)[0]}
+    runs = {"p": CORE_OUTP_Y, "n": CORE_OUTN_Y}
+    for polarity, x in (("p", 7.0), ("n", amp_mirror(7.0, -1) - 2.0)):
+        low, high = runs[polarity]
+        drawing.sbox("Metal5", side, ax + x, plate_top, ax + x + 2.0, CORE_TOP)
+        drawing.sstack("Metal5", "TopMetal1", side, ax + x, low, ax + x + 2.0, high)
+        feed = feeds[polarity]
+        drawing.sbox("TopMetal1", side, ax + x, low, feed + 1.0, high)
+        drawing.sbox("TopMetal1", side, feed - 1.0, CORE_DET[1] + 14.2, feed + 1.0, high)
+        drawing.slabel("Metal5", "%s_out%s" % (name, polarity), side, ax + x + 1.0, CORE_TOP - 1.0, 1.6)
+
+
+def core_joins(drawing):
+    """xp and xn joins, the bias reference's hook-ups and the input channel's lines."""
+    ax = CORE_AMP[0]
+    feed_high = CORE_AMP[1] - 7.2
+    left = ax + AMP_LEFT
+    right = ax + amp_mirror(AMP_LEFT, -1)
+    drawing.box("TopMetal1", left - 3.0, -feed_high, left - 1.0, feed_high)
+    drawing.box("TopMetal1", right + 1.0, -feed_high, right + 3.0, feed_high)
+    drawing.label("TopMetal1", "xp", left - 2.0, 0.0, 1.64)
+    drawing.label("TopMetal1", "xn", right + 2.0, 0.0, 1.64)
+
+    # bias reference: ngate and iref (ncas) across to their columns on Metal1
+    rx, ry = CORE_REF
+    ngate_y = ry + 6.4
+    drawing.stack("Metal1", "Metal2", CORE_NGATE_X[0], ngate_y - 0.3, CORE_NGATE_X[1], ngate_y + 0.3)
+    drawing.box("Metal1", CORE_NGATE_X[0], ngate_y - 0.15, rx - 2.9, ngate_y + 0.15)
+    iref_y = ry + 3.4
+    drawing.stack("Metal1", "Metal2", CORE_NCAS_X[0], iref_y - 0.3, CORE_NCAS_X[1], iref_y + 0.3)
+    drawing.box("Metal1", CORE_NCAS_X[0], iref_y - 0.15, rx - 2.3, iref_y + 0.15)
+    drawing.label("Metal1", "iref", CORE_NCAS_X[1] + 1.0, iref_y, 0.3)
+
+    # the reference's vss rail to the spine, and the spine along the input channel
+    drawing.box("Metal1", rx + 6.0, ry - 1.5, CORE_VSS_X[1], ry - 0.5)
+    drawing.stack("Metal1", "Metal3", CORE_VSS_X[0], ry - 1.5, CORE_VSS_X[1], ry - 0.5)
+    spine_top = CORE_AMP[1] + AMP_VSS[1]
+    drawing.box("Metal3", CORE_VSS_X[0], -spine_top, CORE_VSS_X[1], spine_top)
+    drawing.label("Metal3", "vss", sum(CORE_VSS_X) / 2, 20.0, 1.0)
+
+    # vcc_bias: the reference's rail, up to the input channel and along it
+    vcc_low, vcc_high = ry + 9.0, ry + 9.7
+    drawing.box("Metal1", rx + 13.0, vcc_low, 135.5, vcc_high)
+    drawing.box("Metal1", 134.5, vcc_low, 135.5, CORE_VCC_LINE[1])
+    drawing.box("Metal1", 134.5, CORE_VCC_LINE[0], CORE_VCCB_X[1], CORE_VCC_LINE[1])
+    drawing.label("Metal1", "vcc_bias", 150.0, 0.5, 0.6)
+
+    # idet: the reference's column along the input channel
+    idet_x = rx + 9.53
+    drawing.box("Metal2", idet_x - 0.145, CORE_IDET_LINE[0], CORE_IDET_X[1], CORE_IDET_LINE[1])
+
+    # vss along the input channel to the detector's vss rail
+    rail = det_at(0.0, BOTTOM_VSS[0])[0]
+    drawing.box("Metal3", CORE_VSS_X[0], CORE_VSS_LINE[0], rail + 1.0, CORE_VSS_LINE[1])
+    drawing.stack("Metal1", "Metal3", rail, CORE_VSS_LINE[0], rail + 1.0, CORE_VSS_LINE[1])
+
+
+def core_detector(drawing):
+    """The detector's TX-end pins: vcc, ibias, det and ref brought out past the coupling MIMs."""
+    edge = -21.0
+    det_box(drawing, "Metal1", edge, VCC_BUS[0], -3.0, VCC_BUS[1])
+    det_box(drawing, "Metal1", edge, IBIAS_BUS[0], 25.5, IBIAS_BUS[1])
+    det_box(drawing, "Metal3", edge - 10.0, DET_BUS[0], -0.5, DET_BUS[1])
+    det_box(drawing, "Metal3", edge - 10.0, REF_BUS[0], 15.5, REF_BUS[1])
+    top = CORE_DET[1] - edge
+    drawing.label("Metal3", "det", det_at(0, sum(DET_BUS) / 2)[0], top + 9.5, 0.6)
+    drawing.label("Metal3", "ref", det_at(0, sum(REF_BUS) / 2)[0], top + 9.5, 0.6)
+
+    # vcc_bias and idet rise beside the detector on Metal4 and run over its TX end
+    for x, line, run, bus in ((CORE_VCCB_X, CORE_VCC_LINE, CORE_VCCB_Y, VCC_BUS),
+                              (CORE_IDET_X, CORE_IDET_LINE, CORE_IDET_Y, IBIAS_BUS)):
+        bottom = "Metal1" if line is CORE_VCC_LINE else "Metal2"
+        drawing.stack(bottom, "Metal4", x[0], line[0], x[1], line[1])
+        drawing.box("Metal4", x[0], line[0], x[1], run[1])
+        landing = det_at(0, bus[0])[0], det_at(0, bus[1])[0]
+        drawing.box("Metal4", x[0], run[0], landing[1], run[1])
+        drawing.stack("Metal1", "Metal4", landing[0], top - 1.5, landing[1], top)
+        drawing.box("Metal4", landing[0], top - 1.5, landing[1], run[1])
+
+    drawing.label("Metal2", "vlevel", det_at(0, -89.0)[0] + 0.5, det_at(30.0, 0)[1], 0.5)
+
+
+def draw_core(layout):
+    """Draw glenlo_core: both amplifiers, their DACs, the bias reference and the detector."""
+    Drawing.labels = False
+    amp = draw_amp(layout)
+    dac = draw_bias_dac(layout)
+    ref = draw_bias_ref(layout)
+    det = draw_detector(layout)
+    Drawing.labels = True
+
+    cell = layout.create_cell("glenlo_core")
+    drawing = CoreDrawing(layout, cell)
+    drawing.place(amp, CORE_AMP[0], CORE_AMP[1])
+    drawing.place(amp, CORE_AMP[0], -CORE_AMP[1], mirror=True)
+    drawing.place(dac, 0.0, CORE_DAC_Y)
+    drawing.place(dac, 0.0, -CORE_DAC_Y, mirror=True)
+    drawing.place(ref, CORE_REF[0], CORE_REF[1])
+    drawing.place(det, CORE_DET[0], CORE_DET[1], rotation=270)
+
+    for side in (1, -1):
+        core_dac_side(drawing, side)
+        core_amp_side(drawing, side)
+    core_joins(drawing)
+    core_detector(drawing)
+    return cell
+
+
 def new_layout():
     load_kit()
     layout = db.Layout()
@@ -1002,21 +1306,23 @@ CELLS = [
     ("glenlo_amp", draw_amp, "doc/layout_amp.png"),
     ("glenlo_bias_ref", draw_bias_ref, "doc/layout_bias_ref.png"),
     ("glenlo_bias_dac", draw_bias_dac, "doc/layout_bias_dac.png"),
+    ("glenlo_core", draw_core, "doc/layout_core.png"),
 ]
 
 
 def main():
     chosen = [argument for argument in sys.argv[1:] if not argument.startswith("--")]
-    layout = new_layout()
     for name, draw, picture in CELLS:
         if chosen and name not in chosen:
             continue
+        # each cell in a layout of its own, because the core draws the others again unlabelled
+        layout = new_layout()
         cell = draw(layout)
         gds_path = os.path.join(ROOT, "build/layout/%s.gds" % name)
         write_gds(layout, cell, gds_path)
         print("%s: %.2f um x %.2f um" % (name, cell.dbbox().width(), cell.dbbox().height()))
         if "--png" in sys.argv[1:]:
-            write_png(gds_path, os.path.join(ROOT, picture))
+            write_png(gds_path, os.path.join(ROOT, picture), 900 if name == "glenlo_core" else 560)
 
 
 if __name__ == "__main__":
