@@ -216,8 +216,11 @@ met is in the README's results table and in ``signoff/pending``.
      - The detector is drawn with its TX devices at one end of the row and
        its RX devices at the other, the replica and grounded dummies between
        them under a Metal4 shield, and the port feeds from opposite sides.
-     - sparams bench on the extracted core (rows onoff, onoff_stretch), not
-       run yet, because the core is not assembled.
+     - sparams bench on the extracted core (rows onoff, onoff_stretch):
+       56.9 dB at worst (ss_hot) in the clean-clone run of commit ffe6267,
+       against 60.9 dB on the schematic. The planted layout fault (a TX
+       output run under the RX output run) takes it to 25.7 dB and is
+       caught by row onoff.
    * - B6
      - The model's compression fitted and compared at the same codes and
        drive only shows the fit's residual.

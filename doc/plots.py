@@ -45,7 +45,7 @@ def sparams_plot(folder=RUN, corner="tt"):
     bottom.set_xlabel("GHz")
     top.legend(fontsize=8)
     bottom.legend(fontsize=8)
-    top.set_title(f"Glenlo schematic, maximum code, {corner}")
+    top.set_title(f"Glenlo, extracted core, maximum code, {corner}")
     fig.tight_layout()
     fig.savefig(ROOT / "doc" / f"sparams_{corner}.png", dpi=80)
 
@@ -62,7 +62,7 @@ def gain_plot(folder=RUN):
         axis.plot(codes, [v for p, c, v in rows if p == 0], marker="o", label=f"{corner} TX")
     axis.set_xlabel("code")
     axis.set_ylabel("S21 at 32 GHz, dB")
-    axis.set_title("Glenlo schematic, gain over the code")
+    axis.set_title("Glenlo, extracted core, gain over the code")
     axis.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(ROOT / "doc" / "gain_code.png", dpi=80)

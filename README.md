@@ -26,83 +26,120 @@ between 0 and 4 dBm.
 
 ## Results
 
-All figures come from one `.ci/run` on a clean clone of commit 8cdfcfa (`make
-test`, which runs `signoff run signoff/glenlo.toml`). The commits after it
-change only comments, documents, the layout script, the order of the benches
-in `signoff/glenlo.toml` and the structure of the pout deck, which gave the
-same figures at tt. The runs are on the transistor
-schematics with estimated wire loads, at the corners of the locked limits: tt
-(1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot (1.4 V, 1.08 V,
-105 C) and ff_cold (1.6 V, 1.32 V, -40 C). Nothing is extracted yet: the
-detector, amplifier, bias reference and bias DAC cells are drawn and pass DRC
-and LVS on their own (`doc/layout.rst`), but the core is not assembled, so
-every bench still simulates the schematic, and rows that the specification
-wants extracted are shown on the schematic. The model does not exist yet. The
-verdict of that run was SIGNOFF OPEN, with the open rows listed in
-`signoff/pending`.
+All figures come from one `.ci/run` on a clean clone of commit ffe6267 (`make
+test`, which runs `signoff run` on `signoff/glenlo.toml` and
+`signoff/glenlo_core.toml`), at the corners of the locked limits: tt (1.5 V,
+1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot (1.4 V, 1.08 V, 105 C) and
+ff_cold (1.6 V, 1.32 V, -40 C). The commits after it change only documents (this README, the figures in
+`signoff/pending`, the review table) and the two plots, which were redrawn
+from that run with titles that name the extracted core. The verdict of that run was
+SIGNOFF OPEN for `signoff/glenlo.toml` and SIGNOFF PASS for
+`signoff/glenlo_core.toml`, with the open rows listed in `signoff/pending`.
+
+The core (both amplifiers, their bias DACs, the bias reference and the
+detector) is drawn by `layout/glenlo_core.py` and simulated as extracted
+(capacitance only) in every bench that uses it: sparams, stability,
+gain_code, pout, headroom, settle, top and top_switch. The input network, the
+coils and the comparator stay schematics in those benches, since they are not
+drawn. detector_mc, detector_threshold and comparator simulate the detector's
+and the comparator's schematics alone, with estimated wire loads. A run folder
+shows the netlist: `build/signoff/glenlo/spec/sparams/tt/cells.spice` has
+the line `* glenlo_core, extracted by the project` at its head and holds the
+core as one flat subcircuit of 177 devices (Magic's 261 MOS fingers merged
+into 82 instances by `layout/merge_parallel.py`) and 850 capacitors (2.71 pF
+of wiring), in place of the schematic's hierarchy of blocks. In the table, "extracted" means the extracted core with the schematic
+input network, coils and comparator around it. signoff itself records these
+rows as "schematic" in its `spec/values.csv` and notes the input network,
+coils and comparator as simulated from their SPICE netlists with no layout
+extracted; the core inside those benches is the extracted netlist, as the run
+folder shows.
 
 | Row | Limit | tt | Worst corner | Source | State |
 |---|---|---|---|---|---|
-| s21, S21 at code 7, band, both paths | at least 9 dB | 15.7 dB | 11.8 dB (ss_hot) | schematic | met on schematic, extraction pending |
-| onoff, ON/OFF ratio | at least 40 dB | 67.9 dB | 60.9 dB (ss_hot) | schematic | met on schematic, extraction pending |
-| onoff_stretch | at least 50 dB | 67.9 dB | 60.9 dB (ss_hot) | schematic | met (stretch) |
-| s11, either path on | at most -6 dB | -9.0 dB | -6.6 dB (ff_cold) | schematic | met on schematic, extraction pending |
-| flatness_stretch | at most 2 dB | 0.55 dB | 1.25 dB (ff_cold) | schematic | met (stretch) |
-| rollett_k, 1 to 100 GHz, DM and CM, all codes | at least 1 | 2.36 | 1.53 (ff_cold) | schematic | met on schematic |
-| mu, same sweep | at least 1 | 1.0005 | 1.0004 (ff_cold) | schematic | met on schematic |
-| pout, 32 GHz, -2 dBm in, code 7 | at least 2 dBm | 4.68 dBm | 2.94 dBm (ss_hot) | schematic | met |
-| gain_range, code 7 less code 0 | at least 8 dB | 9.91 dB | 8.94 dB (ss_cold) | schematic | met |
-| gain_monotonic, smallest step | at least 0 dB | 1.14 dB | 0.99 dB (ss_cold) | schematic | met |
-| headroom_vce, -40 C, 1.4 V, -1 dBm | at least 0.3 V | 0.328 V | 0.327 V (ff_cold) | schematic | met |
-| headroom_vbc, -40 C, 1.4 V, -1 dBm | at most 0.3 V | 0.356 V | 0.409 V (ff_cold) | schematic | open, three attempts on each bias scheme recorded |
-| current_on, all 1.5 V rails | at most 28 mA | 15.2 mA | (tt only) | schematic | met |
-| current_off, off path | at most 0.5 mA | 0.00005 mA | (tt only) | schematic | met |
-| detector_settle, code 7 to 0 | at most 5 ns | 3.41 ns | 3.78 ns (ss_cold) | schematic | met |
+| s21, S21 at code 7, band, both paths | at least 9 dB | 15.52 dB | 11.18 dB (ss_hot) | extracted | met |
+| onoff, ON/OFF ratio | at least 40 dB | 62.0 dB | 56.9 dB (ss_hot) | extracted | met |
+| onoff_stretch | at least 50 dB | 62.0 dB | 56.9 dB (ss_hot) | extracted | met (stretch) |
+| s11, either path on | at most -6 dB | -8.74 dB | -7.29 dB (ff_cold) | extracted | met |
+| flatness_stretch | at most 2 dB | 0.85 dB | 1.71 dB (ss_hot) | extracted | met (stretch) |
+| rollett_k, 1 to 100 GHz, DM and CM, all codes | at least 1 | 3.80 | 2.45 (ff_cold) | extracted | met |
+| mu, same sweep | at least 1 | 1.0005 | 1.0004 (ff_cold) | extracted | met |
+| pout, 32 GHz, -2 dBm in, code 7 | at least 2 dBm | 5.48 dBm | 3.25 dBm (ss_hot) | extracted | met |
+| gain_range, code 7 less code 0 | at least 8 dB | 10.30 dB | 9.21 dB (ss_cold) | extracted | met |
+| gain_monotonic, smallest step | at least 0 dB | 1.15 dB | 0.99 dB (ss_cold) | extracted | met |
+| headroom_vce, -40 C, 1.4 V, -1 dBm | at least 0.3 V | 0.322 V | 0.320 V (ff_cold) | extracted | met |
+| headroom_vbc, -40 C, 1.4 V, -1 dBm | at most 0.3 V | 0.426 V | 0.510 V (ff_cold) | extracted | open, three attempts on each bias scheme recorded |
+| current_on, all 1.5 V rails | at most 28 mA | 16.5 mA | (tt only) | extracted | met |
+| current_off, off path | at most 0.5 mA | 0.002 mA | (tt only) | extracted | met |
+| detector_settle, code 7 to 0 | at most 5 ns | 3.96 ns | 4.31 ns (ss_cold) | extracted | met |
 | detector_error, 30 mismatch samples, mean and 3 sigma | -1 to 1 dB | -0.69 to +0.41 dB | (tt only) | schematic | met (stretch, reported) |
 | calibration, -5 to -1 dBm | 0 to 4 dBm | | | model | open, model not built |
 | model_match | at most 1 dB | | | model | open, model not built |
-| main_typical, TX then RX searched, -2 dBm | 0 to 4 dBm | 1.39 dBm (TX, code 5), 1.35 dBm (RX, code 5) | (tt only) | schematic | met |
-| main_corners, TX searched, -2 dBm | 0 to 4 dBm | 1.39 dBm (code 5) | 0.76 dBm (ff_cold, code 4) | schematic | met |
+| main_typical, TX then RX searched, -2 dBm | 0 to 4 dBm | 2.33 dBm (TX, code 5), 2.31 dBm (RX, code 5) | (tt only) | extracted | met |
+| main_corners, TX searched, -2 dBm | 0 to 4 dBm | 2.33 dBm (code 5) | 1.24 dBm (ss_cold, code 5) | extracted | met |
 | logic_bench | 0 failures | | | model | open, bench around the model not built |
 | logic_reset, Icarus | 0 unknown outputs | 0 | (no corner) | RTL | met |
 | flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | | | flow | open, flow not run |
 
 The project adds its own rows. The whole-circuit searches end below code 7
-with cmp seen both high and low at every corner (final TX codes 5, 6, 6 and 4
-at tt, ss_cold, ss_hot and ff_cold, with 1.39, 2.11, 1.40 and 0.76 dBm). The
-detector's trip level with no mismatch (row threshold_trip, 0.8 to 1.5 dBm) is
-1.03 dBm at tt and 0.82 to 1.16 dBm over the corners. The comparator decides
-1 mV either way within 1.05 ns at tt and 1.65 ns at worst (ss_hot), at both
-ends of the decision common mode (0.29 and 0.43 V). The logic through d_cosim
-and its kit buffers passes its scripted searches at all four corners.
+with cmp seen both high and low at every corner (final TX codes 5, 5, 6 and 4
+at tt, ss_cold, ss_hot and ff_cold, with 2.33, 1.24, 1.79 and 2.31 dBm;
+extracted). The detector's trip level with no mismatch (row threshold_trip,
+0.8 to 1.5 dBm) is 1.03 dBm at tt and 0.82 to 1.16 dBm over the corners
+(schematic). The comparator decides 1 mV either way within 1.05 ns at tt and
+1.65 ns at worst (ss_hot), at both ends of the decision common mode (0.29 and
+0.43 V; schematic). The logic through d_cosim and its kit buffers passes its
+scripted searches at all four corners. The core alone
+(`signoff/glenlo_core.toml`) has no DRC errors, matches its schematic in LVS,
+covers 90,019 um2 (468.9 um by 192.0 um) and draws 15.4 mA from its three 1.5 V
+rails at code 7 with the RX path off and no RF (12.4 to 17.1 mA over the
+corners; row core_supply, 9 to 20 mA).
 
-The headroom bench (same run) shows how the cascode sits at -40 C and 1.4 V
+Mode conversion is no longer zero on the extracted core: the largest
+differential-to-common transmission (Scd21) is -25.2 dB at tt and -21.3 dB at
+worst (ff_cold), and the largest common-to-differential (Sdc21) -24.6 dB at tt
+and -21.8 dB at worst (ff_cold), over the band with the on path at code 7.
+
+The headroom bench (extracted) shows how the cascode sits at -40 C and 1.4 V
 with -1 dBm in. Vcas is 1.28 to 1.30 V, the generator's Vbe 0.94 to 0.95 V and
 its offset 0.34 to 0.35 V, and its feed carries 1.4 to 2.1 mA with 0.10 to
-0.12 V across it. The upper devices peak at 1.0 to 1.3 mA per emitter with a
-peak Vbe of 0.94 to 0.95 V, and their highest Vce is 1.27 to 1.38 V, against
-the kit's vce_max of 1.6 V. The collector trough is 0.40 to 0.53 V, 1.10 to
-1.14 times its fundamental, and the port carries 0.93 to 0.94 of the
-collector's fundamental. The pout bench prints the full-scale current under
-a -2 dBm drive: 5.32 mA a side at tt, 4.80 mA at ss_cold and ss_hot and
-5.65 mA at ff_cold. A path that is off has both its bases clamped to ground
-by its DAC and its Vcas feed open.
+0.12 V across it. The upper devices' peak Vbe is 0.94 to 0.96 V and their
+highest Vce 1.36 to 1.52 V (ff_cold), against the kit's vce_max of 1.6 V. The
+collector trough is 0.45 to 0.63 V, 1.04 to 1.08 times its fundamental, and
+the port carries 0.85 to 0.87 of the collector's fundamental. The upper
+devices' peak current per emitter is no longer printed, because the extracted
+netlist gives its alike parallel devices no names to probe (the last schematic
+run gave 1.0 to 1.3 mA). The pout bench prints the full-scale current under a
+-2 dBm drive, from the on path's coil current: 6.02 mA a side at tt, 5.44 mA at
+ss_cold, 5.23 mA at ss_hot and 6.65 mA at ff_cold. A path that is off has both
+its bases clamped to ground by its DAC and its Vcas feed open.
 
-The whole `.ci/run` took 33 minutes on 8 cores (153 CPU minutes), in the
-last of two runs on clean clones, which gave the same table (the first took
-38 minutes with other jobs on the machine). That is above the 30 minutes
-aimed at. The switching run alone takes about 22 minutes, and signoff starts
-it only about 13 minutes in, after the benches whose rows come first in the
-locked limits (the 30 detector_mc samples among them). The whole-circuit
-runs were halved by giving the logic include `set xtrtol=7` (see
-`doc/design_notes.rst`, Whole-circuit run time).
+Planted faults: a bias DAC whose code-4 leg is switched by code bit 1, in the
+schematic and the layout alike (`tests/faults/dac_leg4_wrong_bit.patch`),
+is caught by gain_monotonic (a step of -1.57 dB at ss_hot); a second tx_outp pin run round the detector and back under the RX
+output run on Metal5 (`tests/faults/tx_output_under_rx_run.patch`), is caught by onoff (25.7 dB at ss_hot, against at least 40 dB).
+
+The whole `.ci/run` took 34.7 minutes on 8 cores (2083 s of wall time), above
+the 30 minutes aimed at. The switching run alone took 22.3 minutes, and
+signoff started it about 11 minutes in, after the benches whose rows come first
+in the locked limits. The parallel MOS fingers of the extraction are merged (261
+MOS instances into 82) because each finger is a device of its own for ngspice:
+scratch runs of the pout deck at tt with and without the merge, started
+together on the loaded machine, took 354 s with it, and the one without it had
+not finished by then and was stopped.
+
+![Core layout](doc/layout_core.png)
+
+The layout pictures under `doc/` are made by `make layout-png`
+(`layout/glenlo_core.py --png`); `doc/layout.rst` describes the core and its
+cells.
 
 ![S-parameters at tt](doc/sparams_tt.png)
 
 ![Gain over the code](doc/gain_code.png)
 
-The plots are made by `make plots` (`doc/plots.py`) from the S-parameter files
-and `gain_code` logs of that run.
+The two plots above are made by `doc/plots.py` (`make plots` reads the last
+local sign-off run) from the S-parameter files and `gain_code` logs of the
+clean-clone run named above, on the extracted core.
 
 ## Blocks
 
@@ -115,9 +152,11 @@ and `gain_code` logs of that run.
 | `circuits/glenlo_detector.spice` | npn13G2 peak detector on both outputs, matched replica, threshold divider from vlevel |
 | `circuits/glenlo_comparator.spice` | PMOS-input StrongARM latch and SR latch on 1.2 V |
 | `circuits/glenlo_inductor.spice` | lumped centre-tapped coil, Q = 15 at 32 GHz (the kit has no inductor model in ngspice) |
-| `circuits/glenlo_core.spice`, `circuits/glenlo.spice` | hierarchy only |
+| `circuits/glenlo_core.spice`, `circuits/glenlo.spice` | hierarchy, and the coil values tuned on the extracted core |
 | `rtl/glenlo_sar.sv` | path select and 3-bit gain search |
-| `layout/glenlo_core.py` | KLayout script of the core cells: the detector, the amplifier, the bias reference and the bias DAC are drawn so far |
+| `layout/glenlo_core.py` | KLayout script of the core: the detector, the amplifier, the bias reference and the bias DAC as cells, placed and wired by hand |
+| `layout/merge_parallel.py` | merges the parallel MOS fingers of Magic's extraction of the core into one instance each, for the benches |
+| `benches/core_supply.sp` | the core's supply current at maximum code (row core_supply of `signoff/glenlo_core.toml`) |
 
 The design reasons are in `doc/design_review.rst` (the review of the plan and
 the bench that covers each finding), `doc/design_notes.rst` (every failure met
@@ -136,8 +175,13 @@ Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 `make` takes about 25 minutes and `make test` about 35 minutes on 8 cores.
 `make -j3 crossed` runs the shortest bench of each block at crossed corners,
 outside CI, with the configuration in `signoff/crossed` (results in
-`doc/crossed_corners.rst`). `make layout` writes the drawn cells to
-`build/layout` with `$PYTHON_EXE`, a Python that has the klayout module.
+`doc/crossed_corners.rst`). `make layout` writes the core and its cells to
+`build/layout` with `$PYTHON_EXE`, a Python that has the klayout module, and
+`make layout-png` also redraws the layout pictures under `doc/`. `make
+extracted` draws the core, has `signoff extract` run Magic on it (with
+`signoff/extract/glenlo_core.toml`) and merges the parallel MOS fingers into
+`build/extracted/glenlo_core.merged.spice`, the netlist that the benches
+simulate; `make`, `make test` and `make crossed` run it first.
 
 ## Sign-off
 
@@ -147,3 +191,10 @@ machines (`signoff help`). It runs every bench at the corners of
 each figure to the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. Until every row is met, `signoff/pending` lists
 what is still open with its reason, and the run ends SIGNOFF OPEN.
+
+`signoff/glenlo_core.toml` signs off the drawn core alone: zero DRC errors in
+the kit's KLayout deck, an LVS match (Magic and netgen) against
+`circuits/glenlo_core.spice`, a capacitance-only extraction and the row
+core_supply at the four corners. `signoff/extract/glenlo_core.toml` serves
+only `make extracted`, and `signoff/crossed/glenlo_crossed.toml` only `make
+crossed`; CI runs the configurations directly in `signoff/`.
