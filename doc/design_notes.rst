@@ -351,3 +351,15 @@ towards 32 GHz and raises the fundamental, but the detector follows the waveform
 hardly moved. With 70 pH and the PMOS mirror to the base feed 5 % larger (1:2.1), det less ref at
 code 6 became +9.9 mV (1.75 dBm out), and the headroom deck at ff_cold, -40 C and 1.4 V still gave
 a lowest lower Vce of 0.320 V (0.323 V with the coil change alone). Both changes were kept.
+
+Schematic targets on the extracted core
+---------------------------------------
+
+Two of the targets set for the schematic, with room for extraction, are missed on the extracted
+core in the clean-clone run of commit ffe6267; the locked rows are met. S21 is 11.18 dB at ss_hot
+(34.4 GHz) against the 11.5 dB aimed at (locked: 9 dB): the extraction added about 22 fF to each
+collector and 20 to 30 fF to each output, and the smaller output coil that centres the tank again
+trades the band's upper edge at ss_hot against the output at 32 GHz that the loop needs there
+(Code 6 at the detector's trip at ss_hot). S11 is -7.29 dB at ff_cold against -8.5 dB (locked:
+-6 dB), for the reason given under Input match over the corners; the input coil of 63 pH a half
+puts the match between its ss_cold and ff_cold centres.

@@ -30,7 +30,7 @@ All figures come from one `.ci/run` on a clean clone of commit ffe6267 (`make
 test`, which runs `signoff run` on `signoff/glenlo.toml` and
 `signoff/glenlo_core.toml`), at the corners of the locked limits: tt (1.5 V,
 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot (1.4 V, 1.08 V, 105 C) and
-ff_cold (1.6 V, 1.32 V, -40 C). The commits after it change only documents (this README, the figures in
+ff_cold (1.6 V, 1.32 V, -40 C). The commits after it change only documents (this README, the design notes, the figures in
 `signoff/pending`, the review table) and the two plots, which were redrawn
 from that run with titles that name the extracted core. The verdict of that run was
 SIGNOFF OPEN for `signoff/glenlo.toml` and SIGNOFF PASS for
