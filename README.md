@@ -29,30 +29,31 @@ between 0 and 4 dBm.
 All figures come from one `.ci/run` on a clean clone of commit ffe6267 (`make
 test`, which runs `signoff run` on `signoff/glenlo.toml` and
 `signoff/glenlo_core.toml`), at the corners of the locked limits: tt (1.5 V,
-1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot (1.4 V, 1.08 V, 105 C) and
-ff_cold (1.6 V, 1.32 V, -40 C). The commits after it change only documents (this README, the design notes, the figures in
-`signoff/pending`, the review table) and the two plots, which were redrawn
-from that run with titles that name the extracted core. The verdict of that run was
-SIGNOFF OPEN for `signoff/glenlo.toml` and SIGNOFF PASS for
-`signoff/glenlo_core.toml`, with the open rows listed in `signoff/pending`.
+1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot (1.4 V, 1.08 V, 105 C)
+and ff_cold (1.6 V, 1.32 V, -40 C). The commits after it change only documents
+(this README, the design notes, the figures in `signoff/pending`, the review
+table) and the two plots, which were redrawn from that run with titles that
+name the extracted core. The verdict of that run was SIGNOFF OPEN for
+`signoff/glenlo.toml` and SIGNOFF PASS for `signoff/glenlo_core.toml`, with
+the open rows listed in `signoff/pending`.
 
 The core (both amplifiers, their bias DACs, the bias reference and the
 detector) is drawn by `layout/glenlo_core.py` and simulated as extracted
-(capacitance only) in every bench that uses it: sparams, stability,
-gain_code, pout, headroom, settle, top and top_switch. The input network, the
-coils and the comparator stay schematics in those benches, since they are not
-drawn. detector_mc, detector_threshold and comparator simulate the detector's
-and the comparator's schematics alone, with estimated wire loads. A run folder
-shows the netlist: `build/signoff/glenlo/spec/sparams/tt/cells.spice` has
-the line `* glenlo_core, extracted by the project` at its head and holds the
-core as one flat subcircuit of 177 devices (Magic's 261 MOS fingers merged
-into 82 instances by `layout/merge_parallel.py`) and 850 capacitors (2.71 pF
-of wiring), in place of the schematic's hierarchy of blocks. In the table, "extracted" means the extracted core with the schematic
-input network, coils and comparator around it. signoff itself records these
-rows as "schematic" in its `spec/values.csv` and notes the input network,
-coils and comparator as simulated from their SPICE netlists with no layout
-extracted; the core inside those benches is the extracted netlist, as the run
-folder shows.
+(capacitance only) in every bench that uses it: sparams, stability, gain_code,
+pout, headroom, settle, top and top_switch. The input network, the coils and
+the comparator stay schematics in those benches, since they are not drawn.
+detector_mc, detector_threshold and comparator simulate the detector's and the
+comparator's schematics alone, with estimated wire loads. A run folder shows
+the netlist: `build/signoff/glenlo/spec/sparams/tt/cells.spice` has the line
+`* glenlo_core, extracted by the project` at its head and holds the core as
+one flat subcircuit of 177 devices (Magic's 261 MOS fingers merged into 82
+instances by `layout/merge_parallel.py`) and 850 capacitors (2.71 pF of
+wiring), in place of the schematic's hierarchy of blocks. In the table,
+"extracted" means the extracted core with the schematic input network, coils
+and comparator around it. signoff itself records these rows as "schematic" in
+its `spec/values.csv` and notes the input network, coils and comparator as
+simulated from their SPICE netlists with no layout extracted; the core inside
+those benches is the extracted netlist, as the run folder shows.
 
 | Row | Limit | tt | Worst corner | Source | State |
 |---|---|---|---|---|---|
