@@ -363,3 +363,15 @@ trades the band's upper edge at ss_hot against the output at 32 GHz that the loo
 (Code 6 at the detector's trip at ss_hot). S11 is -7.29 dB at ff_cold against -8.5 dB (locked:
 -6 dB), for the reason given under Input match over the corners; the input coil of 63 pH a half
 puts the match between its ss_cold and ff_cold centres.
+
+Whole-circuit run time on the extracted core
+--------------------------------------------
+
+Magic extracts every finger of a multi-finger MOS as a device of its own, so the extracted core
+first held 261 MOS instances where the schematic has 90, most of them the DACs' hv PMOS mirror
+fingers. Scratch runs of the pout deck at tt, started together, took 354 s with the fingers merged
+(``layout/merge_parallel.py``), and the one without the merge had not finished by then and was
+stopped. A maximum time step of 2 ps in place of 1 ps gave nothing: scratch copies of the
+clean-clone run's top_switch deck at tt with each step, run side by side, had both used 22.8 CPU
+minutes and were still running when they were stopped, and top at ss_hot with 2 ps ended at the
+same code with 1.794 dBm against 1.792 dBm. top_switch therefore still sets CI's wall time.
