@@ -21,7 +21,7 @@ channel carries each amplifier's base pins (bp and bn on Metal4 pads, vb on its 
 xp and xn join the two amplifiers on TopMetal1 at the left and right ends at equal lengths
 (about 50 um each), so the input stays balanced. The bias DACs stand behind the amplifiers at the
 left, the TX DAC above and the RX DAC mirrored below, with the bias reference between them, so the
-reference diode and the DAC legs that mirror it lie within about 100 um of each other. A column of
+reference diode and the DAC legs that mirror it lie about 90 to 130 um apart. A column of
 Metal2 lines in the left channel carries ngate and ncas from the reference to both DACs, and each
 DAC's vb and vcas to its amplifier; a Metal3 spine joins every vss.
 

@@ -120,7 +120,8 @@ is caught by gain_monotonic (a step of -1.57 dB at ss_hot); a second tx_outp pin
 output run on Metal5 (`tests/faults/tx_output_under_rx_run.patch`), is caught by onoff (25.7 dB at ss_hot, against at least 40 dB).
 
 The whole `.ci/run` took 34.7 minutes on 8 cores (2083 s of wall time), above
-the 30 minutes aimed at. The switching run alone took 22.3 minutes, and
+the 30 minutes aimed at; a second run on a clean clone of commit 378d7fe, whose
+changes after ffe6267 are documents only, gave the same table in 34.4 minutes. The switching run alone took 22.3 minutes, and
 signoff started it about 11 minutes in, after the benches whose rows come first
 in the locked limits. The parallel MOS fingers of the extraction are merged (261
 MOS instances into 82) because each finger is a device of its own for ngspice:
