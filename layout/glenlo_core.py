@@ -72,12 +72,15 @@ class Drawing:
         self.box(pin, x - half, y - half, x + half, y + half)
         self.cell.shapes(self.layer_index[pin]).insert(db.DText(text, db.DTrans(x, y)))
 
+    def place(self, cell, x, y, rotation=0, mirror=False):
+        trans = db.DCplxTrans(1.0, rotation, mirror, x, y)
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+
     def device(self, name, params, x, y, rotation=0, mirror=False):
         key = (name, tuple(sorted(params.items())))
         if key not in self.device_cells:
             self.device_cells[key] = self.layout.create_cell(name, "SG13_dev", params)
-        trans = db.DCplxTrans(1.0, rotation, mirror, x, y)
-        self.cell.insert(db.DCellInstArray(self.device_cells[key].cell_index(), trans))
+        self.place(self.device_cells[key], x, y, rotation, mirror)
 
     def via_array(self, via, x1, y1, x2, y2):
         size, pitch, enclosure = VIA_SIZE, VIA_PITCH, VIA_ENCLOSURE
@@ -1045,17 +1048,12 @@ class CoreDrawing(Drawing):
         y1, y2 = sorted((side * y1, side * y2))
         self.stack(bottom, top, x1, y1, x2, y2)
 
+    def svia(self, via, side, x1, y1, x2, y2):
+        y1, y2 = sorted((side * y1, side * y2))
+        self.via_array(via, x1, y1, x2, y2)
+
     def slabel(self, layer, text, side, x, y, size=1.0):
         self.label(layer, text, x, side * y, size)
-
-    def place(self, cell, x, y, rotation=0, mirror=False):
-        trans = db.DCplxTrans(1.0, rotation, mirror, x, y)
-        self.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
-
-
-def amp_at(side, x, y):
-    """An amplifier point in core coordinates, for the TX (+1) or RX (-1) amplifier."""
-    return CORE_AMP[0] + x, side * (CORE_AMP[1] + y)
 
 
 def det_at(x, y):
@@ -1090,15 +1088,14 @@ def core_dac_side(drawing, side):
     for net, column in (("ngate", CORE_NGATE_X), ("ncas", CORE_NCAS_X)):
         low, high = track(net)
         drawing.sbox("Metal3", side, 24.0 if net == "ngate" else 61.0, low, column[1], high)
-        drawing.via_array("Via2", column[0], min(side * low, side * high), column[1], max(side * low, side * high))
+        drawing.svia("Via2", side, column[0], low, column[1], high)
         drawing.sbox("Metal2", side, column[0], 0.0, column[1], high)
 
     # vb: track out to its column, down to the input channel, across to the amplifier's vb bus
     low, high = track("vb")
     drawing.sbox("Metal3", side, 78.0, low, CORE_VB_X[1], high)
-    drawing.via_array("Via2", CORE_VB_X[0], min(side * low, side * high), CORE_VB_X[1], max(side * low, side * high))
-    bus_low, bus_high = amp_at(side, 0, AMP_VB_BUS[0])[1], amp_at(side, 0, AMP_VB_BUS[1])[1]
-    bus_low, bus_high = sorted((side * bus_low, side * bus_high))
+    drawing.svia("Via2", side, CORE_VB_X[0], low, CORE_VB_X[1], high)
+    bus_low, bus_high = CORE_AMP[1] + AMP_VB_BUS[0], CORE_AMP[1] + AMP_VB_BUS[1]
     drawing.sbox("Metal2", side, CORE_VB_X[0], bus_low, CORE_VB_X[1], high)
     left_edge = CORE_AMP[0] + AMP_LEFT
     drawing.sbox("Metal2", side, CORE_VB_X[0], bus_low, left_edge + 1.0, bus_high)
@@ -1108,7 +1105,7 @@ def core_dac_side(drawing, side):
     # vcas: track out to its column, down to the amplifier's vcas line on Metal1
     low, high = track("vcas")
     drawing.sbox("Metal3", side, 106.0, low, CORE_VCAS_X[1], high)
-    drawing.via_array("Via2", CORE_VCAS_X[0], min(side * low, side * high), CORE_VCAS_X[1], max(side * low, side * high))
+    drawing.svia("Via2", side, CORE_VCAS_X[0], low, CORE_VCAS_X[1], high)
     vcas_y = CORE_AMP[1] + 4.72
     drawing.sbox("Metal2", side, CORE_VCAS_X[0], vcas_y - 0.3, CORE_VCAS_X[1], high)
     drawing.sstack("Metal1", "Metal2", side, CORE_VCAS_X[0], vcas_y - 0.3, CORE_VCAS_X[1], vcas_y + 0.3)
@@ -1227,9 +1224,8 @@ def core_detector(drawing):
     drawing.label("Metal3", "ref", det_at(0, sum(REF_BUS) / 2)[0], top + 9.5, 0.6)
 
     # vcc_bias and idet rise beside the detector on Metal4 and run over its TX end
-    for x, line, run, bus in ((CORE_VCCB_X, CORE_VCC_LINE, CORE_VCCB_Y, VCC_BUS),
-                              (CORE_IDET_X, CORE_IDET_LINE, CORE_IDET_Y, IBIAS_BUS)):
-        bottom = "Metal1" if line is CORE_VCC_LINE else "Metal2"
+    for x, line, bottom, run, bus in ((CORE_VCCB_X, CORE_VCC_LINE, "Metal1", CORE_VCCB_Y, VCC_BUS),
+                                      (CORE_IDET_X, CORE_IDET_LINE, "Metal2", CORE_IDET_Y, IBIAS_BUS)):
         drawing.stack(bottom, "Metal4", x[0], line[0], x[1], line[1])
         drawing.box("Metal4", x[0], line[0], x[1], run[1])
         landing = det_at(0, bus[0])[0], det_at(0, bus[1])[0]
