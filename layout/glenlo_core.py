@@ -44,7 +44,18 @@ def load_kit():
     if not db.Technology.has_technology("sg13g2"):
         tech = db.Technology.create_technology("sg13g2")
         tech.load(os.path.join(KIT_KLAYOUT, "tech/sg13g2.lyt"))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit's PCell library writes each preprocessed module to the temporary folder under a
+    # fixed name and deletes it after loading, so two layout runs at once (two fault builds)
+    # race on those files. Each run loads the library through a folder of its own.
+    import shutil
+    import tempfile
+    private = tempfile.mkdtemp(prefix="glenlo_layout_")
+    shared, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
 
 
 class Drawing:
