@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl deps top test pytest signoff crossed layout layout-png extracted plots clean
+.PHONY: all rtl model deps top test pytest signoff crossed layout layout-png extracted plots clean
 
 all: top
 
@@ -21,19 +21,26 @@ $(VENV)/.installed: requirements.txt
 
 rtl: build/rtl/glenlo_sar.vvp
 
+# Behavioural model for ngspice (OSDI)
+model: build/model/glenlo.osdi
+
+build/model/glenlo.osdi: model/glenlo.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 build/rtl/glenlo_sar.vvp: rtl/glenlo_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
 # Whole circuit at tt: TX search, switch to RX, RX search at -2 dBm
-top: deps rtl extracted
+top: deps rtl model extracted
 	signoff sim signoff/glenlo.toml top_switch --corner tt
 
-pytest: deps rtl
+pytest: deps rtl model
 	$(PYTHON) -m pytest -q tests
 
 # the benches simulate the core as extracted from its layout, so the core is drawn and extracted first
-signoff: deps rtl extracted
+signoff: deps rtl model extracted
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: pytest signoff
