@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl deps top test pytest signoff crossed layout layout-png extracted plots clean
+.PHONY: all rtl deps top test pytest signoff crossed layout layout-png extracted datasheet clean
 
 all: top
 
@@ -67,10 +67,17 @@ extracted: layout
 	signoff extract signoff/extract/glenlo_core.toml glenlo_core
 	python3 layout/merge_parallel.py build/extracted/glenlo_core.spice build/extracted/glenlo_core.merged.spice
 
-# Datasheet plots from the last full sign-off run (not part of CI)
-plots: deps
+# doc/datasheet.rst and its plots from a finished sign-off run and the model's curves in
+# build/model (not part of CI). RUN_NAME names the run in the datasheet, for example
+# RUN_NAME='.ci/run on a clean clone of commit abc1234'; DATASHEET_FLAGS=--no-model
+# leaves the model out of a draft
+RUN ?= build/signoff/glenlo
+RUN_NAME ?=
+DATASHEET_FLAGS ?=
+
+datasheet: deps
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/datasheet.py $(RUN) $(if $(RUN_NAME),--name '$(RUN_NAME)') $(DATASHEET_FLAGS)
 
 clean:
 	rm -rf build

@@ -32,8 +32,8 @@ test`, which runs `signoff run` on `signoff/glenlo.toml` and
 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot (1.4 V, 1.08 V, 105 C)
 and ff_cold (1.6 V, 1.32 V, -40 C). The commits after it change only documents
 (this README, the design notes, the figures in `signoff/pending`, the review
-table) and the two plots, which were redrawn from that run with titles that
-name the extracted core. The verdict of that run was SIGNOFF OPEN for
+table) and the plots, which come from the second clean-clone run named below
+(commit 378d7fe, the same table). The verdict of that run was SIGNOFF OPEN for
 `signoff/glenlo.toml` and SIGNOFF PASS for `signoff/glenlo_core.toml`, with
 the open rows listed in `signoff/pending`.
 
@@ -80,6 +80,9 @@ those benches is the extracted netlist, as the run folder shows.
 | logic_bench | 0 failures | | | model | open, bench around the model not built |
 | logic_reset, Icarus | 0 unknown outputs | 0 | (no corner) | RTL | met |
 | flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | | | flow | open, flow not run |
+
+The datasheet, `doc/datasheet.rst`, gives every row at every corner with its source, and the plots.
+`make datasheet` makes it again from a finished sign-off run (see Use).
 
 The project adds its own rows. The whole-circuit searches end below code 7
 with cmp seen both high and low at every corner (final TX codes 5, 5, 6 and 4
@@ -135,13 +138,13 @@ The layout pictures under `doc/` are made by `make layout-png`
 (`layout/glenlo_core.py --png`); `doc/layout.rst` describes the core and its
 cells.
 
-![S-parameters at tt](doc/sparams_tt.png)
+![S-parameters over the band](doc/sparams.png)
 
 ![Gain over the code](doc/gain_code.png)
 
-The two plots above are made by `doc/plots.py` (`make plots` reads the last
-local sign-off run) from the S-parameter files and `gain_code` logs of the
-clean-clone run named above, on the extracted core.
+The two plots above are the datasheet's, drawn by `doc/datasheet.py` from the
+S-parameter files and `gain_code` logs of the clean-clone run of commit 378d7fe,
+on the extracted core.
 
 ## Blocks
 
@@ -184,6 +187,13 @@ extracted` draws the core, has `signoff extract` run Magic on it (with
 `signoff/extract/glenlo_core.toml`) and merges the parallel MOS fingers into
 `build/extracted/glenlo_core.merged.spice`, the netlist that the benches
 simulate; `make`, `make test` and `make crossed` run it first.
+
+`make datasheet` writes `doc/datasheet.rst` and its plots from a finished run
+folder, `build/signoff/glenlo` unless `RUN=FOLDER` is given, and from the
+model's curves in `build/model/curves` and `build/model/calibrated`. `RUN_NAME` names the run
+in the datasheet (by default "signoff run of commit" and the short hash of
+`HEAD`), and `DATASHEET_FLAGS=--no-model` leaves the model's plots out, for a
+run that has no model testbench. It is not part of CI.
 
 ## Sign-off
 
