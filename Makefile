@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl deps top test pytest signoff crossed layout layout-png extracted plots clean
+.PHONY: all rtl deps top test pytest signoff crossed layout layout-png extracted flow plots clean
 
 all: top
 
@@ -66,6 +66,10 @@ layout-png:
 extracted: layout
 	signoff extract signoff/extract/glenlo_core.toml glenlo_core
 	python3 layout/merge_parallel.py build/extracted/glenlo_core.spice build/extracted/glenlo_core.merged.spice
+
+# OpenROAD flow of the logic into build/flow (signoff runs it as the bench flow)
+flow:
+	sh benches/flow.sh
 
 # Datasheet plots from the last full sign-off run (not part of CI)
 plots: deps
