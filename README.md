@@ -79,7 +79,7 @@ those benches is the extracted netlist, as the run folder shows.
 | main_corners, TX searched, -2 dBm | 0 to 4 dBm | 2.33 dBm (code 5) | 1.24 dBm (ss_cold, code 5) | extracted | met |
 | logic_bench | 0 failures | | | model | open, bench around the model not built |
 | logic_reset, Icarus | 0 unknown outputs | 0 | (no corner) | RTL | met |
-| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | | | flow | open, flow not run |
+| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 0.078 ns, 0.115 ns | (slow and fast in one flow run) | flow | met, separate run (below) |
 
 The project adds its own rows. The whole-circuit searches end below code 7
 with cmp seen both high and low at every corner (final TX codes 5, 5, 6 and 4
@@ -94,6 +94,21 @@ scripted searches at all four corners. The core alone
 covers 90,019 um2 (468.9 um by 192.0 um) and draws 15.4 mA from its three 1.5 V
 rails at code 7 with the RX path off and no RF (12.4 to 17.1 mA over the
 corners; row core_supply, 9 to 20 mA).
+
+The three flow rows come from a separate run, `signoff sim signoff/glenlo.toml
+flow --corner tt` on commit 368afbf, and not from the clean-clone run above.
+Its bench `benches/flow.sh` runs the stock OpenROAD flow on the RTL of
+`glenlo_sar` with the kit's sg13g2_stdcell library, using the configuration in
+`flow/` (200 MHz clock, 5 % derate early and late). The slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) Liberty corners are timed together in one session.
+Detailed routing leaves no violation. The worst setup slack is 0.078 ns at the
+slow corner, on a path from cmp, and the worst hold slack is 0.115 ns at the
+fast corner. The routed block has 184 standard cells (31 flip-flops, fill
+excluded) with 2941 um2 of cell area on a 137.8 um square die, and the flow
+took 107 s of wall time on two threads. Note that cmp is given 1.65 ns after
+the falling clock edge, the comparator's worst decision time above, so a slower
+comparator eats directly into that setup slack. A scratch run with 2.0 ns did
+not close (-0.06 ns at the slow corner).
 
 Mode conversion is no longer zero on the extracted core: the largest
 differential-to-common transmission (Scd21) is -25.2 dB at tt and -21.3 dB at
