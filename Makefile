@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl model deps top test pytest signoff crossed layout layout-png extracted datasheet clean
+.PHONY: all rtl model deps top test pytest signoff crossed layout layout-png extracted flow datasheet model-curves model-params clean
 
 all: top
 
@@ -73,6 +73,18 @@ layout-png:
 extracted: layout
 	signoff extract signoff/extract/glenlo_core.toml glenlo_core
 	python3 layout/merge_parallel.py build/extracted/glenlo_core.spice build/extracted/glenlo_core.merged.spice
+
+# OpenROAD flow of the logic into build/flow (signoff runs it as the bench flow)
+flow:
+	sh benches/flow.sh
+
+# Model curves and the tt parameters from the model bench's fits in a finished sign-off run
+# (not part of CI); model/glenlo_tt.inc is committed for the logic bench
+model-curves: model
+	python3 benches/model_curves.py curves --run $(RUN)/spec/model --out build/model
+
+model-params:
+	python3 benches/model_curves.py params --run $(RUN)/spec/model $(if $(RUN_NAME),--name '$(RUN_NAME)')
 
 # doc/datasheet.rst and its plots from a finished sign-off run and the model's curves in
 # build/model (not part of CI). RUN_NAME names the run in the datasheet, for example
