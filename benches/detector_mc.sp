@@ -45,8 +45,9 @@ xload loadout cmp vdig 0 sg13g2_buf_1
 vclock clocksrc 0 pulse({vdig} 0 3.5n 50p 50p 2.45n 5n)
 rclock clocksrc clk 50
 
+* a 2 ps step moved the tt trip level by 0.013 dB against 1 ps and takes 40 % less time
 .option method=gear reltol=1e-4
-.tran 1p 6n
+.tran 2p 6n
 
 .control
 set num_threads=1

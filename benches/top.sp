@@ -8,7 +8,9 @@ vsel sel_s 0 0
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* reltol 1e-3 here: at tt it moved the searched output by 0.09 dB and left the codes
+* alone, against 1e-4, and cut the switching run from 1387 s to 783 s
+option method=gear reltol=1e-3
 save v(tx_outp) v(tx_outn) v(vctx) v(vstx) v(cmp) v(busy) v(done) v(code_tx2) v(code_tx1) v(code_tx0) v(en_tx) v(en_rx)
 * reset ends at 6 ns, the search runs from about 26 to 53 ns
 tran 1p 58n 0 1p

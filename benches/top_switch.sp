@@ -8,7 +8,9 @@ vsel sel_s 0 pwl(0 0 48n 0 48.1n {vdig})
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* reltol 1e-3 here: at tt it moved the searched output by 0.09 dB and left the codes
+* alone, against 1e-4, and cut the switching run from 1387 s to 783 s
+option method=gear reltol=1e-3
 save v(tx_outp) v(tx_outn) v(rx_outp) v(rx_outn) v(vctx) v(vstx) v(vcrx) v(vsrx) v(cmp) v(busy) v(done)
 + v(code_tx2) v(code_tx1) v(code_tx0) v(code_rx2) v(code_rx1) v(code_rx0) v(en_tx) v(en_rx)
 * TX: reset ends at 6 ns, search from about 26 to 53 ns, measured at 56 to 58 ns.

@@ -1,0 +1,390 @@
+#!/usr/bin/env python3
+"""Glenlo model bench: block runs at one corner, model fit, and the gain search in the model."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK_OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+
+FREQUENCY = 32e9
+CODES = range(8)
+FIT_INPUTS = (-5.0, -1.0)
+MATCH_INPUT = -2.0
+SEARCH_INPUTS = (-5.0, -4.0, -3.0, -2.0, -1.0)
+THRESHOLD_ERROR_DB = 0.8
+
+# transient segments: the first settles from the operating point, the rest from the step before
+FIRST_NS = 3.0
+STEP_NS = 2.5
+WINDOW_NS = 0.5
+
+# ngspice runs at once, each on one thread in a folder of its own
+WORKERS = 2
+
+
+class BenchError(Exception):
+    pass
+
+
+def side_amplitude(pin_dbm):
+    """Open-circuit amplitude a side for pin_dbm available into 100 ohm differential."""
+    return 0.5 * math.sqrt(8 * 100 * 1e-3 * 10 ** (pin_dbm / 10))
+
+
+def dbm(amplitude):
+    return 10 * math.log10(amplitude ** 2 / 200 / 1e-3)
+
+
+def spiceinit(folder, model_osdi=None):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
+        lines.append(f"osdi {PDK_OSDI / (name + '.osdi')}")
+    if model_osdi:
+        lines.append(f"osdi {model_osdi}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def ngspice(folder, name, deck):
+    """Run one deck in its own folder and return its output."""
+    run = folder / name
+    run.mkdir(parents=True, exist_ok=True)
+    spiceinit(run, folder / "glenlo.osdi")
+    (run / "run.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (run / "run.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Transient solution failed", log, re.M):
+        raise BenchError(f"{name}: ngspice failed, see {run / 'run.log'}")
+    return log
+
+
+def values(log, pattern, count, what):
+    found = re.findall(pattern, log, re.M)
+    if len(found) != count:
+        raise BenchError(f"{what}: expected {count} values, found {len(found)}")
+    return found
+
+
+def circuit_deck(title, body):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    body = body.replace("$ROOT", str(ROOT))
+    return f"{title}\n.include {header}\n.include {netlist}\n.include {ROOT}/circuits/glenlo.spice\n{body}\n.end\n"
+
+
+# Block runs on the circuit
+
+def small_signal_deck():
+    """S21 over the code on the TX path, and the RX path's leakage at code 7."""
+    body = """
+.param code=7 sel=0
+.include "$ROOT/benches/fixture_dc.inc"
+vsp sp 0 dc 0 ac 1
+vsn sn 0 dc 0 ac -1
+rsp sp lo_inp 50
+rsn sn lo_inn 50
+rtxp tx_outp 0 50
+rtxn tx_outn 0 50
+rrxp rx_outp 0 50
+rrxn rx_outn 0 50
+.control
+set num_threads=1
+foreach c 0 1 2 3 4 5 6 7
+  alterparam code=$c
+  reset
+  ac lin 1 32g 32g
+  let g = db(v(tx_outp)-v(tx_outn))
+  let leak = db(v(rx_outp)-v(rx_outn))
+  echo "gain code $c: $&g dB, leakage $&leak dB"
+  destroy all
+end
+.endc
+"""
+    return circuit_deck("Glenlo model bench: S21 over the code", body)
+
+
+def small_signal_results(log):
+    found = values(log, r"^gain code (\d): (\S+) dB, leakage (\S+) dB$", 8, "small-signal run")
+    gains = [float(gain) for _, gain, _ in found]
+    return gains, float(found[7][2])
+
+
+def segments_deck(title, segments):
+    """A transient that holds each (code, pin_dbm) segment in turn and measures its last window."""
+    times = [0.0]
+    for index in range(len(segments)):
+        times.append(times[-1] + (FIRST_NS if index == 0 else STEP_NS))
+
+    def pwl(levels):
+        points = [f"0 {levels[0]}"]
+        for index in range(1, len(levels)):
+            edge = times[index]
+            points.append(f"{edge - 0.05}n {levels[index - 1]}")
+            points.append(f"{edge}n {levels[index]}")
+        return "pwl(" + " ".join(points) + ")"
+
+    bits = {bit: [f"{{vdig*{(code >> bit) & 1}}}" for code, _ in segments] for bit in (2, 1, 0)}
+    envelope = [f"{side_amplitude(pin):.6g}" for _, pin in segments]
+    lines = [
+        "vcctx vcc_tx 0 {vdd}",
+        "vccrx vcc_rx 0 {vdd}",
+        "vccb vcc_bias 0 {vdd}",
+        "vdd12 vdig 0 {vdig}",
+        "iref vcc_bias iref 50u",
+        "vlev vlev0 0 1.3",
+        "rlev vlev0 vlevel 100",
+        f"vc2 c2s 0 {pwl(bits[2])}",
+        f"vc1 c1s 0 {pwl(bits[1])}",
+        f"vc0 c0s 0 {pwl(bits[0])}",
+        "vetx etxs 0 {vdig}",
+        "verx erxs 0 0",
+        "rc2 c2s c2 1k",
+        "rc1 c1s c1 1k",
+        "rc0 c0s c0 1k",
+        "retx etxs etx 1k",
+        "rerx erxs erx 1k",
+        "vclk clk 0 0",
+        "",
+        "* LO with a stepped envelope, 50 ohm a side",
+        f"venv envelope 0 {pwl(envelope)}",
+        f"bsp sp 0 v=v(envelope)*sin(2*pi*{FREQUENCY:g}*time)",
+        f"bsn sn 0 v=-v(envelope)*sin(2*pi*{FREQUENCY:g}*time)",
+        "rsp sp lo_inp 50",
+        "rsn sn lo_inn 50",
+        "rtxp tx_outp 0 50",
+        "rtxn tx_outn 0 50",
+        "rrxp rx_outp 0 50",
+        "rrxn rx_outn 0 50",
+        "xdut lo_inp lo_inn tx_outp tx_outn rx_outp rx_outn vcc_tx vcc_rx vcc_bias vdig 0",
+        "+ iref vlevel c2 c1 c0 etx c2 c1 c0 erx clk cmp glenlo",
+        "",
+        "* fundamental of the TX output by correlation",
+        f"bvc vc 0 v={{(v(tx_outp)-v(tx_outn))*cos(2*pi*{FREQUENCY:g}*time)}}",
+        f"bvs vs 0 v={{(v(tx_outp)-v(tx_outn))*sin(2*pi*{FREQUENCY:g}*time)}}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "option method=gear reltol=1e-4",
+        "save vc vs",
+        f"tran 1p {times[-1]}n 0 1p",
+    ]
+    for index, (code, pin) in enumerate(segments):
+        start, stop = times[index + 1] - WINDOW_NS, times[index + 1]
+        lines += [
+            "let ic = 0",
+            "let is = 0",
+            f"meas tran ic integ v(vc) from={start}n to={stop}n",
+            f"meas tran is integ v(vs) from={start}n to={stop}n",
+            f"let amp = 2/{WINDOW_NS}n*sqrt(ic^2+is^2)",
+            f'echo "segment {index} code {code} input {pin} amplitude $&amp"',
+        ]
+    lines.append(".endc")
+    return circuit_deck(title, "\n".join(lines))
+
+
+def large_signal_decks():
+    """Transients that give the transistor output power for each (code, input) pair."""
+    runs = {
+        "large_code0": [(0, pin) for pin in (-5.0, -2.0, -1.0)],
+        "large_code7": [(7, pin) for pin in (-5.0, -2.0, -1.0)],
+        "large_codes1to3": [(code, MATCH_INPUT) for code in (1, 2, 3)],
+        "large_codes4to6": [(code, MATCH_INPUT) for code in (4, 5, 6)],
+    }
+    return {name: segments_deck(f"Glenlo model bench: {name}", segments) for name, segments in runs.items()}
+
+
+def large_signal_results(logs):
+    results = {}
+    for name, log in logs.items():
+        found = values(log, r"^segment (\d+) code (\d) input (\S+) amplitude (\S+)$", 3, name)
+        for _, code, pin, amplitude in found:
+            amplitude = float(amplitude)
+            if not amplitude > 0:
+                raise BenchError(f"{name}: no output at code {code}, {pin} dBm")
+            results[(int(code), float(pin))] = dbm(amplitude)
+    return results
+
+
+def threshold_deck():
+    """Detector trip level in output power, with no mismatch (the detector_mc deck)."""
+    deck = (ROOT / "benches/detector_mc.sp").read_text().split("\n", 1)[1]
+    deck = deck.replace(".end\n", "").rstrip()
+    if deck.endswith(".end"):
+        deck = deck[:-4]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    return f"Glenlo model bench: detector trip level\n.include {header}\n.include {netlist}\n{deck}\n.end\n"
+
+
+def threshold_result(log):
+    return float(values(log, r"^trip_dbm = (\S+)$", 1, "detector run")[0])
+
+
+# Fit
+
+def tanh_fundamental(gain, vsat, amplitude, points=256):
+    total = 0.0
+    for index in range(points):
+        angle = 2 * math.pi * (index + 0.5) / points
+        total += vsat * math.tanh(gain * amplitude * math.sin(angle) / vsat) * math.sin(angle)
+    return 2 * total / points
+
+
+def fit_vsat(gain_db, measured):
+    """Saturated level whose tanh gives the measured outputs, least squares in dB."""
+    gain = 10 ** (gain_db / 20)
+
+    def cost(log_vsat):
+        vsat = math.exp(log_vsat)
+        return sum((dbm(tanh_fundamental(gain, vsat, side_amplitude(pin))) - pout) ** 2
+                   for pin, pout in measured.items())
+
+    low, high = math.log(0.01), math.log(10.0)
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(80):
+        left = high - ratio * (high - low)
+        right = low + ratio * (high - low)
+        if cost(left) < cost(right):
+            high = right
+        else:
+            low = left
+    return math.exp((low + high) / 2)
+
+
+def model_card(gains, vsat0, vsat7, leak):
+    gain_text = " ".join(f"gain{code}_db={gain:.4f}" for code, gain in enumerate(gains))
+    return (f".model glenlo glenlo_model\n+ {gain_text}\n"
+            f"+ vsat0_v={vsat0:.5f} vsat7_v={vsat7:.5f} leak_db={leak:.3f}\n")
+
+
+# Model runs
+
+def model_outputs(folder, card, inputs):
+    """Model output power at every code for each input, from ngspice with the OSDI model."""
+    input_list = " ".join(f"{pin:g}" for pin in inputs)
+    deck = f"""Glenlo model bench: the model at every code
+.param code=7 pin_dbm=-2
+.param vside={{0.5*sqrt(8*100*1e-3*pwr(10,pin_dbm/10))}}
+.param b2={{floor(code/4)}} b1={{floor(code/2)-2*floor(code/4)}} b0={{code-2*floor(code/2)}}
+{card}
+vsp sp 0 sin(0 {{vside}} {FREQUENCY:g})
+vsn sn 0 sin(0 {{-vside}} {FREQUENCY:g})
+rsp sp lo_inp 50
+rsn sn lo_inn 50
+rtxp tx_outp 0 50
+rtxn tx_outn 0 50
+rrxp rx_outp 0 50
+rrxn rx_outn 0 50
+vc2 c2 0 {{1.2*b2}}
+vc1 c1 0 {{1.2*b1}}
+vc0 c0 0 {{1.2*b0}}
+ven en 0 1.2
+voff off 0 0
+n1 lo_inp lo_inn tx_outp tx_outn rx_outp rx_outn c2 c1 c0 en off off off off 0 glenlo
+bvc vc 0 v={{(v(tx_outp)-v(tx_outn))*cos(2*pi*{FREQUENCY:g}*time)}}
+bvs vs 0 v={{(v(tx_outp)-v(tx_outn))*sin(2*pi*{FREQUENCY:g}*time)}}
+.control
+set num_threads=1
+foreach pin {input_list}
+  foreach c 0 1 2 3 4 5 6 7
+    alterparam code=$c
+    alterparam pin_dbm=$pin
+    reset
+    tran 0.2p 250p 0 0.2p
+    let ic = 0
+    let is = 0
+    meas tran ic integ v(vc) from=0 to=250p
+    meas tran is integ v(vs) from=0 to=250p
+    let amp = 2/250p*sqrt(ic^2+is^2)
+    echo "model code $c input $pin amplitude $&amp"
+    destroy all
+  end
+end
+.endc
+.end
+"""
+    log = ngspice(folder, "model_runs", deck)
+    found = values(log, r"^model code (\d) input (\S+) amplitude (\S+)$", 8 * len(inputs), "model run")
+    return {(int(code), float(pin)): dbm(float(amplitude)) for code, pin, amplitude in found}
+
+
+def search(outputs, pin, target):
+    """The logic's search: the smallest code whose output reaches the target, 7 if none does."""
+    result, trial = 0, 4
+    visited = []
+    while trial:
+        code = result | (trial - 1)
+        visited.append(code)
+        if outputs[(code, pin)] < target:
+            result |= trial
+        trial >>= 1
+    return result, visited
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    subprocess.run(["openvaf", str(ROOT / "model/glenlo.va"), "-o", str(folder / "glenlo.osdi")],
+                   check=True, capture_output=True)
+
+    decks = {"small_signal": small_signal_deck(), "threshold": threshold_deck(), **large_signal_decks()}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = {name: pool.submit(ngspice, folder, name, deck) for name, deck in decks.items()}
+        logs = {name: future.result() for name, future in futures.items()}
+    gains, leak = small_signal_results(logs.pop("small_signal"))
+    trip = threshold_result(logs.pop("threshold"))
+    transistor = large_signal_results(logs)
+
+    vsat = {code: fit_vsat(gains[code], {pin: transistor[(code, pin)] for pin in FIT_INPUTS})
+            for code in (0, 7)}
+    card = model_card(gains, vsat[0], vsat[7], leak)
+    (folder / "glenlo_fit.inc").write_text(
+        f"* Glenlo model parameters fitted at {corner} by benches/model.py\n{card}.param trip_dbm={trip:.4f}\n")
+
+    print(f"corner {corner}")
+    for code, gain in enumerate(gains):
+        print(f"parameter gain{code}_db: {gain:.3f} dB")
+    print(f"parameter vsat0_v: {vsat[0]:.4f} V")
+    print(f"parameter vsat7_v: {vsat[7]:.4f} V")
+    print(f"parameter leak_db: {leak:.2f} dB")
+    print(f"detector trip level: {trip:.3f} dBm")
+
+    inputs = sorted(set(SEARCH_INPUTS) | set(FIT_INPUTS) | {MATCH_INPUT})
+    model = model_outputs(folder, card, inputs)
+
+    # fit points and the comparison at -2 dBm, which the fit does not use
+    for (code, pin), pout in sorted(transistor.items()):
+        print(f"point: code {code}, input {pin:g} dBm, transistor {pout:.3f} dBm, model {model[(code, pin)]:.3f} dBm")
+    for code in CODES:
+        error = abs(model[(code, MATCH_INPUT)] - transistor[(code, MATCH_INPUT)])
+        if code in (0, 7):
+            print(f"pout_error_db = {error:.4f}")
+        else:
+            print(f"model less transistor at code {code}, -2 dBm: {error:.3f} dB (information)")
+
+    # search with the threshold at its nominal value and at its error either side
+    for label, offset in (("low", -THRESHOLD_ERROR_DB), ("nominal", 0.0), ("high", THRESHOLD_ERROR_DB)):
+        target = trip + offset
+        for pin in SEARCH_INPUTS:
+            code, visited = search(model, pin, target)
+            pout = model[(code, pin)]
+            trials = " ".join(str(trial) for trial in visited)
+            print(f"search: input {pin:g} dBm, threshold {label} {target:.3f} dBm, "
+                  f"trials {trials}, final code {code}, output {pout:.3f} dBm")
+            print(f"cal_pout_dbm = {pout:.4f}")
+            if pin == max(SEARCH_INPUTS) and label == "nominal":
+                print(f"code_at_strongest_input = {code}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, KeyError, subprocess.CalledProcessError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
