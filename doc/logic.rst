@@ -189,3 +189,112 @@ ff_cold  39 to 44         4.3
 
 Each ``signoff sim`` call took 4.6 to 5.8 s of CPU time in all, and the
 Icarus bench with its reset test takes well under a second.
+
+Bench around the model
+----------------------
+
+``sar_bench`` (``sh benches/sar_bench.sh``, which runs
+``benches/sar_bench.py``) closes the loop in ngspice. The logic runs in Icarus
+through ``d_cosim`` and drives the code and enable pins of the behavioural
+model ``glenlo_model`` (``model/glenlo.va``, card ``model/glenlo_tt.inc``).
+The model's output goes to a bench detector and comparator whose decision
+comes back on ``cmp``. The bench compiles the RTL with Icarus and the model
+with OpenVAF into its own run folder (``$SIGNOFF_DIR``, else
+``build/sar_bench``), so an edited source is always what runs. ``--rtl FILE``
+(or ``SAR_BENCH_RTL``) runs another copy of the logic. It prints
+``failures = N`` as its last line, which is the ``logic_bench`` row, and it
+exits non-zero when a tool fails or a sample or model figure is missing.
+
+The expected codes come from the model, never from a copy of its equations.
+A first ngspice run places one model instance for every path, input level
+(-5 to -1 dBm) and code, each behind 50 ohm a side and loaded with 50 ohm a
+side, and measures the fundamental output power over one LO period. The model
+holds no state, so that period is already steady, and the run uses a fixed
+0.02 ps step because ngspice's uneven steps bias the average by about
+0.03 dB at 1 ps. The expected final code is the smallest code whose output
+reaches ``trip_dbm``, or 7 if none does, and the expected trial codes follow
+from the same table. A code within 0.01 dB of the trip level may be decided
+either way, and the bench prints a note when that happens. With the tt card
+the searches must end on code 4 at -5 and -4 dBm and on code 3 from -3 to
+-1 dBm.
+
+The loop run has these parts:
+
+================= ==========================================================
+Part              Bench
+================= ==========================================================
+clock, reset      200 MHz, rising edges at 2.5 + 5k ns, reset released at 6 ns
+LO                32 GHz through 50 ohm a side, level stepped while idle
+loads             50 ohm on each output pin
+detector          fundamental of the sum of both differential outputs, by
+                  correlation, then two poles of 0.35 ns (0.01 dB in 3 ns)
+comparator        detector against ``trip_dbm``, registered by a ``d_dff`` at
+                  each falling clock edge
+logic             ``glenlo_sar`` inside ``benches/glenlo_sar_cosim.sv``
+================= ==========================================================
+
+The comparator decides 7.5 ns after a code edge, when the detector has long
+settled. The path that is off adds only its leakage to the detector, as in
+the circuit. The wrapper adds an output ``known`` that is high while every
+output of the logic is known. We need it because the Icarus shim starts each
+output at 0 and reports only changes, so an output that is never assigned
+reads as a clean 0 in ngspice. The transient runs with steps of at most 2 ps,
+which keeps the detector within 0.001 dB of the model run. At 3 ps the
+harmonics alias and it reads up to 0.06 dB low.
+
+The sequence runs for 670 ns:
+
+=============== ==============================================================
+Time, ns        Step
+=============== ==============================================================
+0 to 53         ``cal`` high through reset, TX search at -5 dBm after the wait
+71 to 263       TX searches at -4, -3, -2 and -1 dBm, one ``cal`` pulse each
+271 to 353      TX search at -3 dBm with ``cal`` held high, ``sel`` raised
+                during its second trial, then the wait and an RX search
+371 to 613      RX searches at -5 to -1 dBm, one ``cal`` pulse each
+621 to 670      ``sel`` back to TX with ``cal`` low, a wait and no search
+=============== ==============================================================
+
+Every output is sampled 1 ns after each rising edge, and the detector at
+each falling edge. The checks are:
+
+* the final code of every search against the model, and the trial codes,
+  each held two periods
+* ``busy`` high and ``done`` low through each search, then ``busy`` low and
+  ``done`` high on the edge of the final code
+* the four-period waits after reset and after both path changes, with codes,
+  ``busy`` and ``done`` held, and trial code 3 on exactly the fourth edge
+  after the wait starts when a search follows
+* the abandoned search, with the TX code put back on the edge where the
+  enables switch
+* the code of the path that is off kept, and codes, ``busy`` and ``done``
+  held between searches
+* the enables following ``sel`` on every sample
+* every output at a logic level and ``known`` high on every sample
+* the detector within 0.01 dB of the model run at each decision
+
+Each failed check adds one to ``failures`` and prints a ``FAIL`` line with the
+first sample that missed. A run with ``signoff sim signoff/glenlo.toml
+sar_bench --corner tt`` gave ``failures = 0`` and took 23 s, 22 s of it in
+Icarus, OpenVAF and ngspice.
+
+``tests/test_sar_bench.py`` runs the bench at once on the RTL, on the four
+slips of ``tests/test_rtl.py`` and on the planted fault
+``tests/faults/sar_sample_first_edge.patch``, which registers ``cmp`` on the
+first edge after a trial code. It takes about 40 s on eight cores. The last
+run gave:
+
+============== ======== ===============================================
+RTL            failures First checks to fail
+============== ======== ===============================================
+as designed    0
+early_sample   36       trial codes, ``busy`` and ``done``, detector
+short_wait     9        wait after reset, trial codes
+plain_binary   19       trial codes, final code at -3 to -1 dBm
+done_not_reset 1        outputs known
+planted fault  36       the same as early_sample
+============== ======== ===============================================
+
+With the early slip the final codes still come out right, because the
+detector is within 0.02 dB of its settled value 2.5 ns after the code edge.
+The bench catches it by the timing of the trial codes and of ``busy``.
