@@ -1,4 +1,5 @@
-* Glenlo large-signal fixture: rails ramp up from zero, bench references,
+* Glenlo large-signal fixture: rails and references at their values from the
+* operating point on (the LO starts at zero phase),
 * fixed code and enables through 1k, LO through 50 ohm a side at pin_dbm,
 * 50 ohm mixer loads. Set code, sel and pin_dbm; code_next and tstep give a
 * code step with 50 ps edges.
@@ -7,19 +8,19 @@
 * open-circuit amplitude a side for the available power into 100 ohm differential
 .param vside={0.5*sqrt(8*100*1e-3*pwr(10,pin_dbm/10))}
 
-vcctx vcc_tx 0 pwl(0 0 1n {vdd})
-vccrx vcc_rx 0 pwl(0 0 1n {vdd})
-vccb vcc_bias 0 pwl(0 0 1n {vdd})
-vdd12 vdig 0 pwl(0 0 1n {vdig})
-iref vcc_bias iref pwl(0 0 1n 50u)
-vlev vlev0 0 pwl(0 0 1n 1.3)
+vcctx vcc_tx 0 {vdd}
+vccrx vcc_rx 0 {vdd}
+vccb vcc_bias 0 {vdd}
+vdd12 vdig 0 {vdig}
+iref vcc_bias iref 50u
+vlev vlev0 0 1.3
 rlev vlev0 vlevel 100
 
-vc2 c2s 0 pwl(0 0 1n {vdig*b2} {tstep} {vdig*b2} {tstep+50p} {vdig*n2})
-vc1 c1s 0 pwl(0 0 1n {vdig*b1} {tstep} {vdig*b1} {tstep+50p} {vdig*n1})
-vc0 c0s 0 pwl(0 0 1n {vdig*b0} {tstep} {vdig*b0} {tstep+50p} {vdig*n0})
-vetx etxs 0 pwl(0 0 1n {vdig*(1-sel)})
-verx erxs 0 pwl(0 0 1n {vdig*sel})
+vc2 c2s 0 pwl(0 {vdig*b2} {tstep} {vdig*b2} {tstep+50p} {vdig*n2})
+vc1 c1s 0 pwl(0 {vdig*b1} {tstep} {vdig*b1} {tstep+50p} {vdig*n1})
+vc0 c0s 0 pwl(0 {vdig*b0} {tstep} {vdig*b0} {tstep+50p} {vdig*n0})
+vetx etxs 0 {vdig*(1-sel)}
+verx erxs 0 {vdig*sel}
 rc2 c2s c2 1k
 rc1 c1s c1 1k
 rc0 c0s c0 1k

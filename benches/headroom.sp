@@ -33,21 +33,21 @@ set num_threads=1
 option method=gear reltol=1e-4
 save vcep vcen vbep vben vcup vcun vbcp vbcn colc cols outc outs v(vcc_tx) v(xdut.tx_colp)
 + v(xdut.xcore.tx_vcas) v(xdut.xcore.xdactx_gb) v(feed)
-tran 1p 25n 0 1p
+tran 1p 8n 0 1p
 
 * headroom rows
-meas tran vcepmin min v(vcep) from=23n to=25n
-meas tran vcenmin min v(vcen) from=23n to=25n
-meas tran vbcpmax max v(vbcp) from=23n to=25n
-meas tran vbcnmax max v(vbcn) from=23n to=25n
+meas tran vcepmin min v(vcep) from=6n to=8n
+meas tran vcenmin min v(vcen) from=6n to=8n
+meas tran vbcpmax max v(vbcp) from=6n to=8n
+meas tran vbcnmax max v(vbcn) from=6n to=8n
 let vcemin = min(vcepmin, vcenmin)
 let vbcmax = max(vbcpmax, vbcnmax)
 
 * Vcas generator
-meas tran vcas avg v(xdut.xcore.tx_vcas) from=23n to=25n
-meas tran vbeg avg v(xdut.xcore.xdactx_gb) from=23n to=25n
-meas tran ifeed avg v(feed) from=23n to=25n
-meas tran vccnow avg v(vcc_tx) from=23n to=25n
+meas tran vcas avg v(xdut.xcore.tx_vcas) from=6n to=8n
+meas tran vbeg avg v(xdut.xcore.xdactx_gb) from=6n to=8n
+meas tran ifeed avg v(feed) from=6n to=8n
+meas tran vccnow avg v(vcc_tx) from=6n to=8n
 let offset = vcas - vbeg
 let feed_v = vccnow - vcas
 let feed_ma = abs(1000*ifeed)
@@ -55,20 +55,20 @@ let feed_ma = abs(1000*ifeed)
 * upper device at the peak. Its current per emitter is not printed: the
 * extraction renumbers each side's two parallel upper devices, which are
 * alike, so no probe reaches them by name.
-meas tran vbepmax max v(vbep) from=23n to=25n
-meas tran vbenmax max v(vben) from=23n to=25n
-meas tran vcupmax max v(vcup) from=23n to=25n
-meas tran vcunmax max v(vcun) from=23n to=25n
+meas tran vbepmax max v(vbep) from=6n to=8n
+meas tran vbenmax max v(vben) from=6n to=8n
+meas tran vcupmax max v(vcup) from=6n to=8n
+meas tran vcunmax max v(vcun) from=6n to=8n
 let vbe_upper_peak = max(vbepmax, vbenmax)
 let vce_upper_max = max(vcupmax, vcunmax)
 
 * collector trough against its fundamental, and the port
-meas tran coldc avg v(xdut.tx_colp) from=23n to=25n
-meas tran colmin min v(xdut.tx_colp) from=23n to=25n
-meas tran colci integ v(colc) from=23n to=25n
-meas tran colsi integ v(cols) from=23n to=25n
-meas tran outci integ v(outc) from=23n to=25n
-meas tran outsi integ v(outs) from=23n to=25n
+meas tran coldc avg v(xdut.tx_colp) from=6n to=8n
+meas tran colmin min v(xdut.tx_colp) from=6n to=8n
+meas tran colci integ v(colc) from=6n to=8n
+meas tran colsi integ v(cols) from=6n to=8n
+meas tran outci integ v(outc) from=6n to=8n
+meas tran outsi integ v(outs) from=6n to=8n
 let trough = coldc - colmin
 let colfund = 2/2n*sqrt(colci^2+colsi^2)
 let portfund = 2/2n*sqrt(outci^2+outsi^2)

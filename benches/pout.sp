@@ -20,14 +20,14 @@ foreach path 0 1
   reset
   * reset drops the save list, so it is given again for each run
   save vc vs i(vcctx) i(vccrx) i(vccb) l.xdut.xltx.l1#branch l.xdut.xlrx.l1#branch
-  * the rails ramp over 1 ns and the bias settles in about 15 ns;
-  * the last nanosecond (32 periods) is measured
-  tran 1p 25n 0 1p
-  meas tran ic integ v(vc) from=24n to=25n
-  meas tran is integ v(vs) from=24n to=25n
-  meas tran itx avg i(vcctx) from=24n to=25n
-  meas tran irx avg i(vccrx) from=24n to=25n
-  meas tran ib avg i(vccb) from=24n to=25n
+  * from the operating point the output settles to within 0.05 dB of a
+  * 25 ns run in about 3 ns; the last nanosecond (32 periods) is measured
+  tran 1p 8n 0 1p
+  meas tran ic integ v(vc) from=7n to=8n
+  meas tran is integ v(vs) from=7n to=8n
+  meas tran itx avg i(vcctx) from=7n to=8n
+  meas tran irx avg i(vccrx) from=7n to=8n
+  meas tran ib avg i(vccb) from=7n to=8n
   * off path's current, and the full-scale current of one side of the on
   * path: the average current of its coil half, which over whole periods is
   * the DC collector current of that side's cascode (the extracted core has
@@ -39,7 +39,7 @@ foreach path 0 1
     let ioff = abs(1000*itx)
     let iq = l.xdut.xlrx.l1#branch
   end
-  meas tran iqside avg iq from=24n to=25n
+  meas tran iqside avg iq from=7n to=8n
   let amp = 2/1n*sqrt(ic^2+is^2)
   let p = 10*log10(amp^2/200/1e-3)
   let ion = -1000*(itx+irx+ib)

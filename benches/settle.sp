@@ -1,16 +1,16 @@
 Glenlo gain step settling: code 7 to 0, amplifier, DAC and detector
 .include "$ROOT/circuits/glenlo_core.spice"
 .include "$ROOT/circuits/glenlo.spice"
-.param sel=0 pin_dbm=-2 code=7 code_next=0 tstep=20n
+.param sel=0 pin_dbm=-2 code=7 code_next=0 tstep=6n
 .include "$ROOT/benches/fixture_rf.inc"
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
 save v(xdut.det) v(c2) v(tx_outp)
-tran 1p 32n 0 1p
-meas tran dethigh avg v(xdut.det) from=19n to=20n
-meas tran detlow avg v(xdut.det) from=30n to=32n
+tran 1p 18n 0 1p
+meas tran dethigh avg v(xdut.det) from=5n to=6n
+meas tran detlow avg v(xdut.det) from=16n to=18n
 let step = dethigh - detlow
 let band = detlow + 0.05*step
 * the code edge is the falling edge of code bit 2 at the DAC's input

@@ -375,3 +375,48 @@ stopped. A maximum time step of 2 ps in place of 1 ps gave nothing: scratch copi
 clean-clone run's top_switch deck at tt with each step, run side by side, had both used 22.8 CPU
 minutes and were still running when they were stopped, and top at ss_hot with 2 ps ended at the
 same code with 1.794 dBm against 1.792 dBm. top_switch therefore still sets CI's wall time.
+
+Fault builds racing in the kit's PCell library
+----------------------------------------------
+
+The first CI run with two layout faults failed: the build of the second fault stopped in
+``make layout`` while the first built cleanly. The kit's PCell library writes each module it
+preprocesses to the shared temporary folder under a fixed name, loads it and deletes it, and
+signoff builds the faults side by side, so one build deleted a file the other was loading.
+``layout/glenlo_core.py`` now points Python's temporary folder at a folder of its own while it
+loads the library; three layout runs started together all finished.
+
+Planted detector fault outside the detector's search range
+----------------------------------------------------------
+
+The first cut of the model's planted fault shortened the threshold divider's middle resistor
+from 28.55 um to 18.55 um. The trip level then fell below the detector deck's bisection range
+(2.5 dB either side of the design value), the deck printed no trip level, and the model bench
+stopped without figures, which is a crash and not a catch. At 24.55 um the trip fell by only
+1.0 dB at tt, and the search still ended at codes whose output was above 0 dBm (0.18 dBm at
+worst at tt). At 22.55 um the trip falls by about 1.5 dB at every corner (detector_threshold
+runs of the patched copy, against the clean-clone run of 378d7fe), inside the range, and the
+model bench at tt gives a calibrated output of -1.22 dBm, below the 0 dBm limit. The patch
+changes the schematic and the layout alike, because signoff refuses to simulate an extracted
+core whose resistor differs from its schematic.
+
+CI time with the model and logic benches
+----------------------------------------
+
+signoff starts the benches in the order of the locked rows, so the switching run (22.3 minutes
+in the clean-clone run of 378d7fe) began about 11 minutes in, after sparams, stability, pout,
+gain_code, headroom, settle and the 30 detector_mc samples, and the model bench now comes before
+it too. The run time was cut where the figures allow, each change checked against the run
+before it:
+
+- top and top_switch run at reltol 1e-3 in place of 1e-4. A scratch copy of top_switch at tt
+  ended at codes 5 and 5 with 2.24 and 2.21 dBm, against 2.33 and 2.31 dBm at 1e-4, and took
+  783 s on the loaded machine against 1387 s in CI.
+- The detector deck (detector_mc, detector_threshold and the model bench's trip level) runs
+  with a 2 ps step: the tt trip level moved from 1.033 to 1.046 dBm and the run took 38 s in
+  place of 64 s.
+- pout, headroom and settle start from the operating point with the rails up, where they
+  ramped the rails from zero and waited about 15 ns for the bias. pout at tt gave 5.43 dBm
+  against 5.48 dBm (25 ns from the ramp) in 66 s, headroom at ff_cold 0.319 and 0.500 V
+  against 0.320 and 0.510 V in 108 s, and settle at ss_cold 4.28 ns against 4.31 ns in
+  220 s against 305 s.
