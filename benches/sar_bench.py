@@ -1,4 +1,5 @@
-"""Gain-search logic in d_cosim around the behavioural model, both paths, -5 to -1 dBm."""
+"""Gain-search logic in d_cosim around the behavioural model, both paths, -5 to -1 dBm,
+then with the threshold stepped through every code."""
 
 import argparse
 import itertools
@@ -18,6 +19,10 @@ INPUTS_DBM = (-5, -4, -3, -2, -1)
 PATHS = ("TX", "RX")
 CODE_RESET = 4
 VDIG = 1.2
+
+# Input and RX codes of the searches with the threshold between codes
+STEPPED_PIN_DBM = -3
+STEPPED_RX_CODES = (0, 7)
 
 # The bench's detector must agree with the model run to within this. A code
 # whose output lies closer than this to the trip level may go either way.
@@ -54,8 +59,10 @@ class Search:
     path: int
     pin: int
     start: int           # edge that applies the first trial code
+    trip: float          # threshold in dBm
     abandon: int = None  # edge of a path change in the middle of the search
     when: str = ""
+    stepped: bool = False
 
     @property
     def label(self):
@@ -67,19 +74,39 @@ class Plan:
     sel: list
     cal: list
     lo: list
+    trip: list
     steps: list
     last: int            # last edge sampled
 
 
-def make_plan():
+def threshold(outputs, code):
+    """Threshold in dBm halfway between the outputs of code - 1 and code, or half a step
+    below code 0 for code 0, and half a step above code 7 (none reaches) for code 7."""
+    if code == 0:
+        return outputs[0] - (outputs[1] - outputs[0]) / 2
+    if code == 7:
+        return outputs[7] + (outputs[7] - outputs[6]) / 2
+    return (outputs[code - 1] + outputs[code]) / 2
+
+
+def stepped_label(code):
+    if code == 0:
+        return ", trip below code 0"
+    if code == 7:
+        return ", trip above code 7"
+    return f", trip between codes {code - 1} and {code}"
+
+
+def make_plan(powers, trip):
     sel = [(0.0, 0)]
     cal = [(0.0, 1)]
     lo = [(0.0, -5)]
+    levels = [(0.0, trip)]
     steps = []
 
     # Reset with cal high: TX at -5 dBm right after the wait
     steps.append(Wait("wait after reset", 0, 0, True))
-    steps.append(Search(0, -5, 4))
+    steps.append(Search(0, -5, 4, trip))
     cal.append((before(11), 0))
 
     # TX at the other levels, one cal pulse each
@@ -87,7 +114,7 @@ def make_plan():
     for pin in INPUTS_DBM[1:]:
         lo.append((before(edge - 2), pin))
         cal += [(before(edge), 1), (before(edge + 2), 0)]
-        steps.append(Search(0, pin, edge + 2))
+        steps.append(Search(0, pin, edge + 2, trip))
         edge += 10
 
     # Switch to RX on the second trial of a TX search, with cal held high so RX is
@@ -95,9 +122,9 @@ def make_plan():
     lo.append((before(edge - 2), -3))
     cal.append((before(edge), 1))
     sel.append((before(edge + 4), 1))
-    steps.append(Search(0, -3, edge + 2, abandon=edge + 6, when=" before the switch"))
+    steps.append(Search(0, -3, edge + 2, trip, abandon=edge + 6, when=" before the switch"))
     steps.append(Wait("wait after the switch to RX", edge + 6, 1, True))
-    steps.append(Search(1, -3, edge + 10, when=" after the switch"))
+    steps.append(Search(1, -3, edge + 10, trip, when=" after the switch"))
     cal.append((before(edge + 18), 0))
     edge += 20
 
@@ -105,13 +132,41 @@ def make_plan():
     for pin in INPUTS_DBM:
         lo.append((before(edge - 2), pin))
         cal += [(before(edge), 1), (before(edge + 2), 0)]
-        steps.append(Search(1, pin, edge + 2))
+        steps.append(Search(1, pin, edge + 2, trip))
         edge += 10
 
     # Back to TX with cal low: enables, wait and no search
     sel.append((before(edge), 0))
+    lo.append((before(edge), STEPPED_PIN_DBM))
     steps.append(Wait("wait after the switch back to TX", edge + 2, 0, False))
-    return Plan(sel, cal, lo, steps, edge + 9)
+    edge += 6
+
+    def stepped(path, code, start):
+        outputs = [powers[path, STEPPED_PIN_DBM, each] for each in range(8)]
+        level = threshold(outputs, code)
+        steps.append(Search(path, STEPPED_PIN_DBM, start, level, when=stepped_label(code), stepped=True))
+        return level
+
+    # TX with the threshold placed for each final code in turn. Each step comes on
+    # the edge of the previous final code, after its last decision.
+    for code in range(8):
+        levels.append((before(edge), stepped(0, code, edge + 2)))
+        cal += [(before(edge), 1), (before(edge + 2), 0)]
+        edge += 8
+
+    # To RX with a cal edge during the wait, so RX is searched right after it
+    first, *others = STEPPED_RX_CODES
+    sel.append((before(edge), 1))
+    cal += [(before(edge + 2), 1), (before(edge + 8), 0)]
+    steps.append(Wait("wait after the second switch to RX", edge + 2, 1, True))
+    levels.append((before(edge), stepped(1, first, edge + 6)))
+    edge += 12
+
+    for code in others:
+        levels.append((before(edge), stepped(1, code, edge + 2)))
+        cal += [(before(edge), 1), (before(edge + 2), 0)]
+        edge += 8
+    return Plan(sel, cal, lo, levels, steps, edge + 1)
 
 
 # Model alone: output at every code and level
@@ -220,9 +275,9 @@ def pwl(points, level, ramp_ns):
     text = []
     for at, value in points:
         if at > 0:
-            text.append(f"{at:.4g}n {text[-1].split()[-1]}")
+            text.append(f"{at:.1f}n {text[-1].split()[-1]}")
             at += ramp_ns
-        text.append(f"{at:.4g}n {level(value):.6g}")
+        text.append(f"{at:.1f}n {level(value):.6g}")
     return " ".join(text)
 
 
@@ -239,6 +294,9 @@ vclk clk 0 pulse(0 {{vdig}} 2.45n 100p 100p 2.4n 5n)
 vrst rst_n 0 pwl(0 0 6n 0 6.1n {{vdig}})
 vsel sel 0 pwl({pwl(plan.sel, lambda value: value * VDIG, 0.1)})
 vcal cal 0 pwl({pwl(plan.cal, lambda value: value * VDIG, 0.1)})
+
+* Threshold in dBm (1 V a dB), stepped between searches
+vtrip trip 0 pwl({pwl(plan.trip, lambda value: value, 0.1)})
 
 * LO at 32 GHz, 50 ohm a side, its level stepped while the logic is idle
 vamp amp 0 pwl({pwl(plan.lo, side_amplitude, 1.0)})
@@ -271,7 +329,7 @@ cq3 q3 0 0.35p
 bpout pout 0 v={{10*log10(max(2*(v(i3)^2+v(q3)^2)/100/1e-3, 1e-12))}}
 
 * Comparator: decides at each falling clock edge and holds until the next one
-bcmp cmp_level 0 v={{vdig*0.5*(1+tanh(1000*(v(pout)-trip_dbm)))}}
+bcmp cmp_level 0 v={{vdig*0.5*(1+tanh(1000*(v(pout)-v(trip))))}}
 ain [clk rst_n sel cal cmp_level] [clk_d rst_n_d sel_d cal_d cmp_level_d] bridge_in
 .model bridge_in adc_bridge in_low={{vdig/2}} in_high={{vdig/2}} rise_delay=20p fall_delay=20p
 aclk_n clk_d clk_n_d inverter
@@ -369,7 +427,7 @@ def describe(sample):
             f"busy {sample['busy']}, done {sample['done']}")
 
 
-def check_loop(samples, plan, powers, trip):
+def check_loop(samples, plan, powers):
     checks = Checks()
     codes = [CODE_RESET, CODE_RESET]
     path = 0
@@ -410,7 +468,7 @@ def check_loop(samples, plan, powers, trip):
         if edge != step.start or path != step.path:
             raise RuntimeError(f"plan out of order at {step.label}")
         name = step.label
-        allowed, unsure = outcomes({code: powers[path, step.pin, code] for code in range(8)}, trip)
+        allowed, unsure = outcomes({code: powers[path, step.pin, code] for code in range(8)}, step.trip)
         for code in unsure:
             print(f"note: {name}, code {code} lies within {TOLERANCE_DB} dB of the trip level, "
                   "so either decision passes")
@@ -450,7 +508,7 @@ def check_loop(samples, plan, powers, trip):
 
         final = samples[end]["code"][path]
         expected = sorted({code for code, _ in allowed})
-        finals.append((name, final, expected))
+        finals.append((step, final, expected))
         checks.check(f"{name}: final code", final in expected,
                      f"code {final}, expected {' or '.join(map(str, expected))}")
         codes[path] = final
@@ -470,6 +528,12 @@ def check_loop(samples, plan, powers, trip):
     unknown = [at for at, sample in enumerate(samples) if not sample["known"]]
     where = f"an output unknown at {rising(unknown[0]) + 1:.1f} ns" if unknown else ""
     checks.check("outputs known", not unknown, where)
+
+    # A model that is no longer monotonic in the code would leave a final code out
+    covered = sorted({code for step, _, expected in finals if step.stepped and step.path == 0
+                      for code in expected})
+    checks.check("TX thresholds give every final code", covered == list(range(8)),
+                 f"expected final codes {covered}")
     return checks, finals
 
 
@@ -511,7 +575,7 @@ def main():
         print(f"  {PATHS[path]} at {pin} dBm: {row}")
 
     # Loop
-    plan = make_plan()
+    plan = make_plan(powers, trip)
     deck = loop_deck(folder, plan, vvp, osdi)
     data = folder / "sar_bench.dat"
     data.unlink(missing_ok=True)
@@ -522,9 +586,10 @@ def main():
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = seconds.ru_utime + seconds.ru_stime
 
-    checks, finals = check_loop(samples, plan, powers, trip)
-    for name, final, expected in finals:
-        print(f"{name}: code {final}, expected {' or '.join(map(str, expected))}")
+    checks, finals = check_loop(samples, plan, powers)
+    for step, final, expected in finals:
+        print(f"{step.label} ({step.trip:.2f} dBm): code {final}, "
+              f"expected {' or '.join(map(str, expected))}")
     print(f"detector within {checks.worst_db:.4f} dB of the model run at every decision")
     print(f"{len(checks.names)} checks; CPU time of the tools {seconds:.1f} s")
     for name, message in checks.failed.items():

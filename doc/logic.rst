@@ -212,11 +212,37 @@ side, and measures the fundamental output power over one LO period. The model
 holds no state, so that period is already steady, and the run uses a fixed
 0.02 ps step because ngspice's uneven steps bias the average by about
 0.03 dB at 1 ps. The expected final code is the smallest code whose output
-reaches ``trip_dbm``, or 7 if none does, and the expected trial codes follow
-from the same table. A code within 0.01 dB of the trip level may be decided
-either way, and the bench prints a note when that happens. With the tt card
-the searches must end on code 4 at -5 and -4 dBm and on code 3 from -3 to
--1 dBm.
+reaches the threshold of that search, or 7 if none does, and the expected
+trial codes follow from the same table. A code within 0.01 dB of the
+threshold may be decided either way, and the bench prints a note when that
+happens.
+
+The searches at the nominal threshold (``trip_dbm``, 1.05 dBm at tt) cover
+-5 to -1 dBm on both paths. The tt model is compressed enough that all of
+them end on code 5, so on their own they would pass a logic that always
+answered 5. The bench therefore goes on to search TX at -3 dBm eight more
+times, with the threshold placed in turn below code 0, halfway in dB between
+each pair of neighbouring codes from 0 and 1 up to 5 and 6, and half a step
+above code 7. The expected final codes are then 0 to 7, each once, and every
+threshold lies about 0.8 dB from the nearest output. RX gets the same at
+codes 0 and 7. The thresholds are computed from the model run, so they follow
+a new card without edits. With the tt card they are:
+
+=============== ========== ===================
+Threshold, dBm  Final code Searched
+=============== ========== ===================
+-6.87           0          TX and RX at -3 dBm
+-5.24           1          TX at -3 dBm
+-3.62           2          TX at -3 dBm
+-1.99           3          TX at -3 dBm
+-0.37           4          TX at -3 dBm
+1.24            5          TX at -3 dBm
+2.85            6          TX at -3 dBm
+6.03            7 (none)   TX and RX at -3 dBm
+=============== ========== ===================
+
+Code 7 is never tried, so a threshold between codes 6 and 7 gives the same
+trial codes and final code as one above code 7, and the bench uses the latter.
 
 The loop run has these parts:
 
@@ -228,8 +254,9 @@ LO                32 GHz through 50 ohm a side, level stepped while idle
 loads             50 ohm on each output pin
 detector          fundamental of the sum of both differential outputs, by
                   correlation, then two poles of 0.35 ns (0.01 dB in 3 ns)
-comparator        detector against ``trip_dbm``, registered by a ``d_dff`` at
-                  each falling clock edge
+comparator        detector against ``v(trip)``, a PWL source at 1 V a dB
+                  that starts at ``trip_dbm`` and is stepped between searches,
+                  registered by a ``d_dff`` at each falling clock edge
 logic             ``glenlo_sar`` inside ``benches/glenlo_sar_cosim.sv``
 ================= ==========================================================
 
@@ -242,7 +269,7 @@ reads as a clean 0 in ngspice. The transient runs with steps of at most 2 ps,
 which keeps the detector within 0.001 dB of the model run. At 3 ps the
 harmonics alias and it reads up to 0.06 dB low.
 
-The sequence runs for 670 ns:
+The sequence runs for 1081 ns:
 
 =============== ==============================================================
 Time, ns        Step
@@ -252,7 +279,12 @@ Time, ns        Step
 271 to 353      TX search at -3 dBm with ``cal`` held high, ``sel`` raised
                 during its second trial, then the wait and an RX search
 371 to 613      RX searches at -5 to -1 dBm, one ``cal`` pulse each
-621 to 670      ``sel`` back to TX with ``cal`` low, a wait and no search
+621 to 653      ``sel`` back to TX with ``cal`` low, a wait and no search
+651 to 973      TX searches at -3 dBm with the threshold stepped from below
+                code 0 to above code 7, one ``cal`` pulse each
+971 to 1033     ``sel`` to RX with ``cal`` raised during the wait, then an RX
+                search with the threshold below code 0
+1031 to 1081    RX search with the threshold above code 7
 =============== ==============================================================
 
 Every output is sampled 1 ns after each rising edge, and the detector at
@@ -260,10 +292,12 @@ each falling edge. The checks are:
 
 * the final code of every search against the model, and the trial codes,
   each held two periods
+* the expected final codes of the TX searches at stepped thresholds, which
+  must cover codes 0 to 7
 * ``busy`` high and ``done`` low through each search, then ``busy`` low and
   ``done`` high on the edge of the final code
-* the four-period waits after reset and after both path changes, with codes,
-  ``busy`` and ``done`` held, and trial code 3 on exactly the fourth edge
+* the four-period waits after reset and after the three path changes, with
+  codes, ``busy`` and ``done`` held, and trial code 3 on exactly the fourth edge
   after the wait starts when a search follows
 * the abandoned search, with the TX code put back on the edge where the
   enables switch
@@ -274,27 +308,34 @@ each falling edge. The checks are:
 * the detector within 0.01 dB of the model run at each decision
 
 Each failed check adds one to ``failures`` and prints a ``FAIL`` line with the
-first sample that missed. A run with ``signoff sim signoff/glenlo.toml
-sar_bench --corner tt`` gave ``failures = 0`` and took 23 s, 22 s of it in
-Icarus, OpenVAF and ngspice.
+first sample that missed. Runs with ``signoff sim signoff/glenlo.toml
+sar_bench --corner tt`` gave ``failures = 0`` and took 46 to 52 s on a loaded
+machine, nearly all of it in Icarus, OpenVAF and ngspice. Run alone on a
+quieter machine the bench took 41 s, where the sequence without the stepped
+thresholds took 24 s.
 
 ``tests/test_sar_bench.py`` runs the bench at once on the RTL, on the four
 slips of ``tests/test_rtl.py`` and on the planted fault
 ``tests/faults/sar_sample_first_edge.patch``, which registers ``cmp`` on the
-first edge after a trial code. It takes about 40 s on eight cores. The last
+first edge after a trial code. It took 44 to 51 s on eight cores. The last
 run gave:
 
 ============== ======== ===============================================
 RTL            failures First checks to fail
 ============== ======== ===============================================
 as designed    0
-early_sample   36       trial codes, ``busy`` and ``done``, detector
-short_wait     9        wait after reset, trial codes
-plain_binary   19       trial codes, final code at -3 to -1 dBm
+early_sample   66       trial codes, ``busy`` and ``done``, detector
+short_wait     13       the four waits, trial codes
+plain_binary   38       trial codes, final code of 16 searches
 done_not_reset 1        outputs known
-planted fault  36       the same as early_sample
+planted fault  66       the same as early_sample
 ============== ======== ===============================================
 
 With the early slip the final codes still come out right, because the
 detector is within 0.02 dB of its settled value 2.5 ns after the code edge.
 The bench catches it by the timing of the trial codes and of ``busy``.
+
+We also ran the bench by hand on a copy of the RTL edited to load code 5 at
+the end of every search, with the trial codes left as designed. It gave
+``failures = 9``, which were the final codes of the nine searches at stepped
+thresholds that should not end on 5.
