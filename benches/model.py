@@ -25,7 +25,7 @@ STEP_NS = 2.5
 WINDOW_NS = 0.5
 
 # ngspice runs at once, each on one thread in a folder of its own
-WORKERS = 2
+WORKERS = 4
 
 
 class BenchError(Exception):
