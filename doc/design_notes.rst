@@ -420,3 +420,11 @@ before it:
   against 5.48 dBm (25 ns from the ramp) in 66 s, headroom at ff_cold 0.319 and 0.500 V
   against 0.320 and 0.510 V in 108 s, and settle at ss_cold 4.28 ns against 4.31 ns in
   220 s against 305 s.
+
+The clean-clone run of 9704aa0 then took 29.1 minutes, 7.4 of them for the planted faults,
+because signoff gives each fault a share of the cores and the model fault's bench ran its two
+ngspice runs at a time at each corner. With four at a time (f659325) the faults took 4.7
+minutes, the benches 22.0 minutes instead of 20.3 (the switching run, started 6.5 minutes in,
+shared the cores with more processes and took 15.5 minutes), and the whole run 28.3 minutes,
+with the same figures. The margin under 30 minutes is small, and the switching run still sets
+it.

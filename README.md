@@ -26,27 +26,29 @@ between 0 and 4 dBm.
 
 ## Results
 
-All figures come from one `.ci/run` on a clean clone of commit ffe6267 (`make
-test`, which runs `signoff run` on `signoff/glenlo.toml` and
-`signoff/glenlo_core.toml`), at the corners of the locked limits: tt (1.5 V,
-1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot (1.4 V, 1.08 V, 105 C)
-and ff_cold (1.6 V, 1.32 V, -40 C). The commits after it change only documents
-(this README, the design notes, the figures in `signoff/pending`, the review
-table) and the plots, which come from the second clean-clone run named below
-(commit 378d7fe, the same table). The verdict of that run was SIGNOFF OPEN for
-`signoff/glenlo.toml` and SIGNOFF PASS for `signoff/glenlo_core.toml`, with
-the open rows listed in `signoff/pending`.
+All figures come from one `.ci/run` on a clean clone of commit f659325 (`make
+test`, which runs the unit tests and then `signoff run` on
+`signoff/glenlo.toml` and `signoff/glenlo_core.toml`), at the corners of the
+locked limits: tt (1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot
+(1.4 V, 1.08 V, 105 C) and ff_cold (1.6 V, 1.32 V, -40 C). The commits after
+it change only documents (this README, the datasheet and its plots, the notes).
+The verdict of that run was SIGNOFF OPEN for `signoff/glenlo.toml`, with only
+headroom_vbc open (listed in `signoff/pending`), and SIGNOFF PASS for
+`signoff/glenlo_core.toml`. The datasheet, `doc/datasheet.rst`, gives every
+row at every corner with its margin and source, and the plots; `make
+datasheet` makes it from a finished run.
 
 The core (both amplifiers, their bias DACs, the bias reference and the
 detector) is drawn by `layout/glenlo_core.py` and simulated as extracted
 (capacitance only) in every bench that uses it: sparams, stability, gain_code,
-pout, headroom, settle, top and top_switch. The input network, the coils and
-the comparator stay schematics in those benches, since they are not drawn.
+pout, headroom, settle, model, top and top_switch. The input network, the coils
+and the comparator stay schematics in those benches, since they are not drawn.
 detector_mc, detector_threshold and comparator simulate the detector's and the
-comparator's schematics alone, with estimated wire loads. A run folder shows
-the netlist: `build/signoff/glenlo/spec/sparams/tt/cells.spice` has the line
-`* glenlo_core, extracted by the project` at its head and holds the core as
-one flat subcircuit of 177 devices (Magic's 261 MOS fingers merged into 82
+comparator's schematics alone, with estimated wire loads, and the model bench
+takes its trip level from the same detector deck. A run folder shows the
+netlist: `build/signoff/glenlo/spec/sparams/tt/cells.spice` has the line `*
+glenlo_core, extracted by the project` at its head and holds the core as one
+flat subcircuit of 177 devices (Magic's 261 MOS fingers merged into 82
 instances by `layout/merge_parallel.py`) and 850 capacitors (2.71 pF of
 wiring), in place of the schematic's hierarchy of blocks. In the table,
 "extracted" means the extracted core with the schematic input network, coils
@@ -64,88 +66,108 @@ those benches is the extracted netlist, as the run folder shows.
 | flatness_stretch | at most 2 dB | 0.85 dB | 1.71 dB (ss_hot) | extracted | met (stretch) |
 | rollett_k, 1 to 100 GHz, DM and CM, all codes | at least 1 | 3.80 | 2.45 (ff_cold) | extracted | met |
 | mu, same sweep | at least 1 | 1.0005 | 1.0004 (ff_cold) | extracted | met |
-| pout, 32 GHz, -2 dBm in, code 7 | at least 2 dBm | 5.48 dBm | 3.25 dBm (ss_hot) | extracted | met |
+| pout, 32 GHz, -2 dBm in, code 7 | at least 2 dBm | 5.43 dBm | 3.33 dBm (ss_hot) | extracted | met |
 | gain_range, code 7 less code 0 | at least 8 dB | 10.30 dB | 9.21 dB (ss_cold) | extracted | met |
 | gain_monotonic, smallest step | at least 0 dB | 1.15 dB | 0.99 dB (ss_cold) | extracted | met |
-| headroom_vce, -40 C, 1.4 V, -1 dBm | at least 0.3 V | 0.322 V | 0.320 V (ff_cold) | extracted | met |
-| headroom_vbc, -40 C, 1.4 V, -1 dBm | at most 0.3 V | 0.426 V | 0.510 V (ff_cold) | extracted | open, three attempts on each bias scheme recorded |
+| headroom_vce, -40 C, 1.4 V, -1 dBm | at least 0.3 V | 0.321 V | 0.319 V (ff_cold) | extracted | met |
+| headroom_vbc, -40 C, 1.4 V, -1 dBm | at most 0.3 V | 0.419 V | 0.500 V (ff_cold) | extracted | open, three attempts on each bias scheme recorded |
 | current_on, all 1.5 V rails | at most 28 mA | 16.5 mA | (tt only) | extracted | met |
-| current_off, off path | at most 0.5 mA | 0.002 mA | (tt only) | extracted | met |
-| detector_settle, code 7 to 0 | at most 5 ns | 3.96 ns | 4.31 ns (ss_cold) | extracted | met |
-| detector_error, 30 mismatch samples, mean and 3 sigma | -1 to 1 dB | -0.69 to +0.41 dB | (tt only) | schematic | met (stretch, reported) |
-| calibration, -5 to -1 dBm | 0 to 4 dBm | | | model | open, model not built |
-| model_match | at most 1 dB | | | model | open, model not built |
-| main_typical, TX then RX searched, -2 dBm | 0 to 4 dBm | 2.33 dBm (TX, code 5), 2.31 dBm (RX, code 5) | (tt only) | extracted | met |
-| main_corners, TX searched, -2 dBm | 0 to 4 dBm | 2.33 dBm (code 5) | 1.24 dBm (ss_cold, code 5) | extracted | met |
-| logic_bench | 0 failures | | | model | open, bench around the model not built |
+| current_off, off path | at most 0.5 mA | 0.00001 mA | (tt only) | extracted | met |
+| detector_settle, code 7 to 0 | at most 5 ns | 3.92 ns | 4.28 ns (ss_cold) | extracted | met |
+| detector_error, 30 mismatch samples, 3 sigma about the mean | -1 to 1 dB | -0.66 to +0.44 dB | (tt only) | schematic | met (stretch, reported) |
+| calibration, -5 to -1 dBm, threshold and 0.8 dB either side | 0 to 4 dBm | 0.31 to 3.38 dBm | 0.31 dBm (tt), 3.38 dBm (tt) | model fitted to the extracted core | met |
+| model_match, -2 dBm, codes 0 and 7 | at most 1 dB | 0.11 dB | 0.19 dB (ff_cold) | model against extracted core | met |
+| main_typical, TX then RX searched, -2 dBm | 0 to 4 dBm | 2.24 dBm (TX, code 5), 2.21 dBm (RX, code 5) | (tt only) | extracted | met |
+| main_corners, TX searched, -2 dBm | 0 to 4 dBm | 2.24 dBm (code 5) | 1.13 dBm (ss_cold, code 5) | extracted | met |
+| logic_bench, logic in d_cosim around the model | 0 failures | 0 | (no corner) | model and RTL | met |
 | logic_reset, Icarus | 0 unknown outputs | 0 | (no corner) | RTL | met |
-| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 0.078 ns, 0.115 ns | (slow and fast in one flow run) | flow | met, separate run (below) |
-
-The datasheet, `doc/datasheet.rst`, gives every row at every corner with its source, and the plots.
-`make datasheet` makes it again from a finished sign-off run (see Use).
+| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 0.078 ns, 0.115 ns | (slow and fast in one flow run) | OpenROAD flow | met |
 
 The project adds its own rows. The whole-circuit searches end below code 7
 with cmp seen both high and low at every corner (final TX codes 5, 5, 6 and 4
-at tt, ss_cold, ss_hot and ff_cold, with 2.33, 1.24, 1.79 and 2.31 dBm;
-extracted). The detector's trip level with no mismatch (row threshold_trip,
-0.8 to 1.5 dBm) is 1.03 dBm at tt and 0.82 to 1.16 dBm over the corners
-(schematic). The comparator decides 1 mV either way within 1.05 ns at tt and
-1.65 ns at worst (ss_hot), at both ends of the decision common mode (0.29 and
-0.43 V; schematic). The logic through d_cosim and its kit buffers passes its
-scripted searches at all four corners. The core alone
+at tt, ss_cold, ss_hot and ff_cold, with 2.24, 1.13, 1.70 and 2.22 dBm;
+extracted). The model's search at -1 dBm with the nominal threshold ends at
+codes 5, 5, 6 and 4 (row model_loop_code, at most 6). The detector's trip
+level with no mismatch (row threshold_trip, 0.8 to 1.5 dBm) is 1.05 dBm at tt
+and 0.86 to 1.19 dBm over the corners (schematic). Its error under mismatch
+has a mean of -0.11 dB and a 3-sigma spread of -0.66 to +0.44 dB about it
+(rows detector_error_mean_budget and detector_error_3sigma_budget, within the
+0.8 dB that the model's search assumes). The comparator decides 1 mV either
+way within 1.05 ns at tt and 1.65 ns at worst (ss_hot), at both ends of the
+decision common mode (schematic). The logic through d_cosim and its kit
+buffers passes its scripted searches at all four corners. The core alone
 (`signoff/glenlo_core.toml`) has no DRC errors, matches its schematic in LVS,
-covers 90,019 um2 (468.9 um by 192.0 um) and draws 15.4 mA from its three 1.5 V
-rails at code 7 with the RX path off and no RF (12.4 to 17.1 mA over the
+covers 90,019 um2 (468.9 um by 192.0 um) and draws 15.4 mA from its three 1.5
+V rails at code 7 with the RX path off and no RF (12.4 to 17.1 mA over the
 corners; row core_supply, 9 to 20 mA).
 
-The three flow rows come from a separate run, `signoff sim signoff/glenlo.toml
-flow --corner tt` on commit 368afbf, and not from the clean-clone run above.
-Its bench `benches/flow.sh` runs the stock OpenROAD flow on the RTL of
-`glenlo_sar` with the kit's sg13g2_stdcell library, using the configuration in
-`flow/` (200 MHz clock, 5 % derate early and late). The slow (1.08 V, 125 C)
-and fast (1.32 V, -40 C) Liberty corners are timed together in one session.
-Detailed routing leaves no violation. The worst setup slack is 0.078 ns at the
-slow corner, on a path from cmp, and the worst hold slack is 0.115 ns at the
-fast corner. The routed block has 184 standard cells (31 flip-flops, fill
-excluded) with 2941 um2 of cell area on a 137.8 um square die, and the flow
-took 107 s of wall time on two threads. Note that cmp is given 1.65 ns after
-the falling clock edge, the comparator's worst decision time above, so a slower
-comparator eats directly into that setup slack. A scratch run with 2.0 ns did
-not close (-0.06 ns at the slow corner).
+The model (`model/glenlo.va`, described in `doc/model.rst`) is fitted at each
+corner by the model bench from the small-signal gain over the code and the
+outputs at -5 and -1 dBm at codes 0 and 7, and compared with the transistors
+at -2 dBm, a point the fit does not use: the difference is 0.01 to 0.19 dB at
+codes 0 and 7, and at most 0.41 dB at codes 1 to 6, where the saturated level
+is interpolated (printed as information). The search in the model keeps every
+output between 0.31 and 3.38 dBm for inputs from -5 to -1 dBm with the
+threshold at its nominal level and 0.8 dB either side.
 
-Mode conversion is no longer zero on the extracted core: the largest
+The logic bench (`benches/sar_bench.py`, described in `doc/logic.rst`) runs
+`glenlo_sar` in d_cosim around the model fitted at tt (`model/glenlo_tt.inc`)
+with a 200 MHz clock: searches at -5 to -1 dBm on both paths, a path change
+during a search, the four-period waits, `busy` and `done`, and searches with
+the comparator threshold stepped so that the final codes cover 0 to 7. It runs
+172 checks, and every slip listed in `tests/test_rtl.py` and the planted logic
+fault make it fail (`tests/test_sar_bench.py`).
+
+The three flow rows come from `benches/flow.sh`, which runs the stock OpenROAD
+flow on the RTL of `glenlo_sar` with the kit's sg13g2_stdcell library, using
+the configuration in `flow/` (200 MHz clock, 5 % derate early and late). The
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners are timed
+together in one session. Detailed routing leaves no violation. The worst setup
+slack is 0.078 ns at the slow corner, on a path from cmp, and the worst hold
+slack is 0.115 ns at the fast corner. The routed block has 184 standard cells
+(31 flip-flops, fill excluded) with 2941 um2 of cell area on a 137.8 um square
+die; in a separate `signoff sim signoff/glenlo.toml flow --corner tt` run on
+commit 368afbf the flow took 107 s of wall time on two threads. Note that cmp
+is given 1.65 ns after the falling clock edge, the comparator's worst decision
+time above, so a slower comparator eats directly into that setup slack. A
+scratch run with 2.0 ns did not close (-0.06 ns at the slow corner).
+
+Mode conversion is not zero on the extracted core: the largest
 differential-to-common transmission (Scd21) is -25.2 dB at tt and -21.3 dB at
 worst (ff_cold), and the largest common-to-differential (Sdc21) -24.6 dB at tt
 and -21.8 dB at worst (ff_cold), over the band with the on path at code 7.
 
 The headroom bench (extracted) shows how the cascode sits at -40 C and 1.4 V
 with -1 dBm in. Vcas is 1.28 to 1.30 V, the generator's Vbe 0.94 to 0.95 V and
-its offset 0.34 to 0.35 V, and its feed carries 1.4 to 2.1 mA with 0.10 to
+its offset 0.34 to 0.35 V, and its feed carries 1.5 to 2.1 mA with 0.10 to
 0.12 V across it. The upper devices' peak Vbe is 0.94 to 0.96 V and their
-highest Vce 1.36 to 1.52 V (ff_cold), against the kit's vce_max of 1.6 V. The
-collector trough is 0.45 to 0.63 V, 1.04 to 1.08 times its fundamental, and
-the port carries 0.85 to 0.87 of the collector's fundamental. The upper
-devices' peak current per emitter is no longer printed, because the extracted
-netlist gives its alike parallel devices no names to probe (the last schematic
-run gave 1.0 to 1.3 mA). The pout bench prints the full-scale current under a
--2 dBm drive, from the on path's coil current: 6.02 mA a side at tt, 5.44 mA at
-ss_cold, 5.23 mA at ss_hot and 6.65 mA at ff_cold. A path that is off has both
-its bases clamped to ground by its DAC and its Vcas feed open.
+highest Vce 1.35 to 1.51 V (ff_cold), against the kit's vce_max of 1.6 V. The
+collector trough is 0.45 to 0.62 V, 1.04 to 1.08 times its fundamental, and
+the port carries 0.85 to 0.87 of the collector's fundamental. The pout bench
+prints the full-scale current under a -2 dBm drive, from the on path's coil
+current: 5.98 mA a side at tt, 5.39 mA at ss_cold, 5.27 mA at ss_hot and
+6.56 mA at ff_cold. A path that is off has both its bases clamped to ground by
+its DAC and its Vcas feed open, and draws 0.00001 to 0.00009 mA with the other
+path on.
 
-Planted faults: a bias DAC whose code-4 leg is switched by code bit 1, in the
-schematic and the layout alike (`tests/faults/dac_leg4_wrong_bit.patch`),
-is caught by gain_monotonic (a step of -1.57 dB at ss_hot); a second tx_outp pin run round the detector and back under the RX
-output run on Metal5 (`tests/faults/tx_output_under_rx_run.patch`), is caught by onoff (25.7 dB at ss_hot, against at least 40 dB).
+Planted faults, each caught in that run: a bias DAC whose code-4 leg is
+switched by code bit 1, in the schematic and the layout alike
+(`tests/faults/dac_leg4_wrong_bit.patch`), by gain_monotonic (-1.57 dB at
+ss_hot); a second tx_outp pin run round the detector and back under the RX
+output run on Metal5 (`tests/faults/tx_output_under_rx_run.patch`), by onoff
+(25.7 dB at ss_hot); the detector's threshold divider with its middle resistor
+at 22.55 um in place of 28.55 um (`tests/faults/detector_divider_short.patch`),
+by calibration (-1.22 dBm at tt); and the logic sampling cmp on the first edge
+after a code change (`tests/faults/sar_sample_first_edge.patch`), by
+logic_bench (66 failed checks).
 
-The whole `.ci/run` took 34.7 minutes on 8 cores (2083 s of wall time), above
-the 30 minutes aimed at; a second run on a clean clone of commit 378d7fe, whose
-changes after ffe6267 are documents only, gave the same table in 34.4 minutes. The switching run alone took 22.3 minutes, and
-signoff started it about 11 minutes in, after the benches whose rows come first
-in the locked limits. The parallel MOS fingers of the extraction are merged (261
-MOS instances into 82) because each finger is a device of its own for ngspice:
-scratch runs of the pout deck at tt with and without the merge, started
-together on the loaded machine, took 354 s with it, and the one without it had
-not finished by then and was stopped.
+The whole `.ci/run` took 28.3 minutes on 8 cores (1696 s of wall time): 22.0
+minutes for the benches, 4.7 minutes for the four planted faults, and the rest
+for the environment, the layout and extraction, the unit tests and the core's
+own configuration. A run of commit 9704aa0, with the same figures, took 29.1
+minutes. The switching run sets the time: signoff starts the benches in the
+order of the locked rows, so it began 6.5 minutes in and took 15.5 minutes
+(doc/design_notes.rst, CI time with the model and logic benches).
 
 ![Core layout](doc/layout_core.png)
 
@@ -157,9 +179,15 @@ cells.
 
 ![Gain over the code](doc/gain_code.png)
 
-The two plots above are the datasheet's, drawn by `doc/datasheet.py` from the
-S-parameter files and `gain_code` logs of the clean-clone run of commit 378d7fe,
-on the extracted core.
+![Output against input, model and transistors](doc/pout_pin.png)
+
+![Output after the search, model](doc/calibrated.png)
+
+The four plots above are the datasheet's, drawn by `doc/datasheet.py` from the
+clean-clone run of commit f659325: S-parameters and gain over the code on the
+extracted core, the model's output against input at codes 0 and 7 with the
+transistor points of the model bench, and the searched output of the model at
+every corner (`make model-curves`).
 
 ## Blocks
 
@@ -177,10 +205,16 @@ on the extracted core.
 | `layout/glenlo_core.py` | KLayout script of the core: the detector, the amplifier, the bias reference and the bias DAC as cells, placed and wired by hand |
 | `layout/merge_parallel.py` | merges the parallel MOS fingers of Magic's extraction of the core into one instance each, for the benches |
 | `benches/core_supply.sp` | the core's supply current at maximum code (row core_supply of `signoff/glenlo_core.toml`) |
+| `model/glenlo.va`, `model/glenlo_tt.inc` | behavioural model of both paths (Verilog-A, OpenVAF), and its card fitted at tt (generated by `make model-params`) |
+| `benches/model.py`, `benches/model_curves.py` | model bench (block runs, fit, search in the model at each corner), and the model's curves and tt card from a finished run |
+| `benches/sar_bench.py`, `benches/glenlo_sar_cosim.sv` | self-checking bench of the logic in d_cosim around the model, and the wrapper that flags unknown outputs |
+| `benches/flow.sh`, `flow/` | OpenROAD flow of the logic with sg13g2_stdcell, and its configuration |
+| `doc/datasheet.py` | the datasheet and its plots from a finished run (`make datasheet`) |
 
 The design reasons are in `doc/design_review.rst` (the review of the plan and
 the bench that covers each finding), `doc/design_notes.rst` (every failure met
-on the way), `doc/detector.rst`, `doc/layout.rst`, `doc/logic.rst` and `doc/rf_measure.rst`.
+on the way), `doc/detector.rst`, `doc/layout.rst`, `doc/logic.rst`, `doc/model.rst` and
+`doc/rf_measure.rst`, and the datasheet is `doc/datasheet.rst`.
 
 ## Use
 
@@ -191,8 +225,12 @@ each search and the final codes. `make test` runs the unit tests and then
 makes a virtual environment in `build/venv` (about 30 s) and installs the
 Python packages of `requirements.txt` into it (scikit-rf, numpy, pytest);
 `.ci/run` uses the same one. Other tools come with the machine: ngspice 45,
-Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
-`make` takes about 25 minutes and `make test` about 35 minutes on 8 cores.
+Icarus Verilog, OpenVAF, Yosys, OpenROAD with its flow in `$FLOW_HOME`, the
+IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `make` takes about 15 minutes and `make test` about 28 minutes on 8 cores.
+`make model` compiles the model, and `make flow` runs the OpenROAD flow of the
+logic into `build/flow`. After a finished sign-off run, `make model-curves`
+writes the model's curves at every corner into `build/model`, and `make
+model-params` writes the tt card to `model/glenlo_tt.inc`.
 `make -j3 crossed` runs the shortest bench of each block at crossed corners,
 outside CI, with the configuration in `signoff/crossed` (results in
 `doc/crossed_corners.rst`). `make layout` writes the core and its cells to
