@@ -12,7 +12,8 @@ iref vcc_bias iref pwl(0 0 1n 50u)
 vlev vlev0 0 pwl(0 0 1n 1.3)
 rlev vlev0 vlevel 100
 
-* clock: falling edges at 5k + 2.5 ns, where the comparator decides
+* clock: rising edges at 5k + 2.5 ns, where codes change, and falling edges at
+* 5k ns, where the comparator decides
 vclk clk_s 0 pulse(0 {vdig} 2.45n 100p 100p 2.4n 5n)
 * reset held across the first clock edge; cal held high, so the logic
 * searches once after reset and once after every change of sel

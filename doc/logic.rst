@@ -58,18 +58,18 @@ at 0, for each bit weight ``b`` of 4, 2 and 1 we apply the trial code
 is ``r``. Code 7 is never tried, which is how the search ends on 7 when no code
 reaches the target. The trial codes and results are:
 
-============================ ============= ==========
+============================= ============= ==========
 Smallest code reaching target Trial codes   Final code
-============================ ============= ==========
-0                            3, 1, 0       0
-1                            3, 1, 0       1
-2                            3, 1, 2       2
-3                            3, 1, 2       3
-4                            3, 5, 4       4
-5                            3, 5, 4       5
-6                            3, 5, 6       6
-7, or none                   3, 5, 6       7
-============================ ============= ==========
+============================= ============= ==========
+0                             3, 1, 0       0
+1                             3, 1, 0       1
+2                             3, 1, 2       2
+3                             3, 1, 2       3
+4                             3, 5, 4       4
+5                             3, 5, 4       5
+6                             3, 5, 6       6
+7, or none                    3, 5, 6       7
+============================= ============= ==========
 
 Timing
 ------
