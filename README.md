@@ -31,12 +31,17 @@ test`, which runs the unit tests and then `signoff run` on
 `signoff/glenlo.toml` and `signoff/glenlo_core.toml`), at the corners of the
 locked limits: tt (1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot
 (1.4 V, 1.08 V, 105 C) and ff_cold (1.6 V, 1.32 V, -40 C). The commits after
-it change only documents (this README, the datasheet and its plots, the notes).
+it change only documents (this README, the datasheet and its plots, the notes)
+and one comment in a bench fixture.
 The verdict of that run was SIGNOFF OPEN for `signoff/glenlo.toml`, with only
 headroom_vbc open (listed in `signoff/pending`), and SIGNOFF PASS for
 `signoff/glenlo_core.toml`. The datasheet, `doc/datasheet.rst`, gives every
 row at every corner with its margin and source, and the plots; `make
-datasheet` makes it from a finished run.
+datasheet` makes it from a finished run. `signoff run --release` on the same
+clone gave SIGNOFF PASS for `signoff/glenlo_core.toml` and SIGNOFF FAIL for
+`signoff/glenlo.toml`, whose only failing item is headroom_vbc: at a release
+nothing may be open, and an unmet row stands there only once the locked limits
+carry its record of three attempts (`out_of_reach`).
 
 The core (both amplifiers, their bias DACs, the bias reference and the
 detector) is drawn by `layout/glenlo_core.py` and simulated as extracted
