@@ -143,10 +143,13 @@ Second review
      - The calibration row assumes a 0.8 dB threshold error that nothing
        enforces; a larger measured error still passes the model row.
      - serious
-     - The model bench must apply the larger of 0.8 dB and the error that
-       detector_mc measures at the same corner. The model is not built yet,
-       and this rule is written into its pending row.
-     - model bench (row calibration), pending.
+     - The model bench applies 0.8 dB either side of the nominal trip level,
+       and two project rows on detector_mc hold its measured mean and 3 sigma
+       within 0.8 dB, so 0.8 dB is always the larger of the two (mean
+       -0.11 dB, 3 sigma -0.66 to +0.44 dB in the clean-clone run of
+       f659325). detector_mc samples mismatch at tt only.
+     - model bench (row calibration), detector_mc (rows
+       detector_error_mean_budget and detector_error_3sigma_budget).
 
 Third review: the bias scheme after the first whole-circuit run
 ---------------------------------------------------------------
@@ -225,9 +228,10 @@ met is in the README's results table and in ``signoff/pending``.
      - The model's compression fitted and compared at the same codes and
        drive only shows the fit's residual.
      - minor
-     - The model is to be fitted from the small-signal gain and the outputs
-       at -5 and -1 dBm, and compared at -2 dBm. The model is not built yet.
-     - model bench (row model_match), pending.
+     - The model is fitted from the small-signal gain and the outputs at -5
+       and -1 dBm, and compared at -2 dBm: 0.01 to 0.19 dB at codes 0 and 7
+       in the clean-clone run of f659325.
+     - model bench (row model_match).
    * - B7
      - With the target 1 dB below the saturated output, code 6 can stay under
        it at -2 dBm at ss_cold, so the search ends at code 7.
