@@ -170,7 +170,8 @@ The whole `.ci/run` took 28.3 minutes on 8 cores (1696 s of wall time): 22.0
 minutes for the benches, 4.7 minutes for the four planted faults, and the rest
 for the environment, the layout and extraction, the unit tests and the core's
 own configuration. A run of commit 9704aa0, with the same figures, took 29.1
-minutes. The switching run sets the time: signoff starts the benches in the
+minutes, and a run of commit 48eabc6, whose changes after f659325 are this
+README and a comment, gave the same table in 28.5 minutes. The switching run sets the time: signoff starts the benches in the
 order of the locked rows, so it began 6.5 minutes in and took 15.5 minutes
 (doc/design_notes.rst, CI time with the model and logic benches).
 
