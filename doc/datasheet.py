@@ -373,6 +373,16 @@ def panels(count):
     return figure, axes.flatten()
 
 
+def finish_panels(figure, axes, count, ylabel, title):
+    """Legend in the first panel, spare panels hidden, shared labels and title."""
+    axes[0].legend(fontsize=7)
+    for axis in axes[count:]:
+        axis.set_visible(False)
+    figure.supxlabel("input, dBm", fontsize=9)
+    figure.supylabel(ylabel, fontsize=9)
+    figure.suptitle(title, fontsize=9)
+
+
 def pout_plot(spec, model, corners, transistor_source, run_name, stamp):
     figure, axes = panels(len(corners))
     for axis, corner in zip(axes, corners):
@@ -389,12 +399,8 @@ def pout_plot(spec, model, corners, transistor_source, run_name, stamp):
             axis.plot(*zip(*marks), "o", color=color, ms=5, mfc="none", label=f"code {code}, {transistor_source}")
         axis.set_title(corner, fontsize=9)
         axis.grid(alpha=0.3)
-    axes[0].legend(fontsize=7)
-    for axis in axes[len(corners):]:
-        axis.set_visible(False)
-    figure.supxlabel("input, dBm", fontsize=9)
-    figure.supylabel("output at 32 GHz, dBm", fontsize=9)
-    figure.suptitle(f"Glenlo, output against input, model curves and transistor points\n{run_name}", fontsize=9)
+    finish_panels(figure, axes, len(corners), "output at 32 GHz, dBm",
+                  f"Glenlo, output against input, model curves and transistor points\n{run_name}")
     return save(figure, MODEL_PLOTS[0], stamp)
 
 
@@ -421,12 +427,8 @@ def calibrated_plot(model, corners, window, run_name, stamp):
         axis.axvspan(-5, -1, color="grey", alpha=0.08)
         axis.set_title(corner, fontsize=9)
         axis.grid(alpha=0.3)
-    axes[0].legend(fontsize=7)
-    for axis in axes[len(corners):]:
-        axis.set_visible(False)
-    figure.supxlabel("input, dBm", fontsize=9)
-    figure.supylabel("output after the search, dBm", fontsize=9)
-    figure.suptitle(f"Glenlo model, output after the gain search\n{run_name}", fontsize=9)
+    finish_panels(figure, axes, len(corners), "output after the search, dBm",
+                  f"Glenlo model, output after the gain search\n{run_name}")
     return save(figure, MODEL_PLOTS[1], stamp)
 
 
