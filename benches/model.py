@@ -28,6 +28,15 @@ WINDOW_NS = 0.5
 WORKERS = 4
 
 
+# LO source resistance and mixer loads, 50 ohm a side
+PORTS = """rsp sp lo_inp 50
+rsn sn lo_inn 50
+rtxp tx_outp 0 50
+rtxn tx_outn 0 50
+rrxp rx_outp 0 50
+rrxn rx_outn 0 50"""
+
+
 class BenchError(Exception):
     pass
 
@@ -48,6 +57,12 @@ def spiceinit(folder, model_osdi=None):
     if model_osdi:
         lines.append(f"osdi {model_osdi}")
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def compile_model(folder):
+    """The model's OSDI library in folder, built from the source every run."""
+    subprocess.run(["openvaf", str(ROOT / "model/glenlo.va"), "-o", str(folder / "glenlo.osdi")],
+                   check=True, capture_output=True)
 
 
 def ngspice(folder, name, deck):
@@ -87,12 +102,7 @@ def small_signal_deck():
 .include "$ROOT/benches/fixture_dc.inc"
 vsp sp 0 dc 0 ac 1
 vsn sn 0 dc 0 ac -1
-rsp sp lo_inp 50
-rsn sn lo_inn 50
-rtxp tx_outp 0 50
-rtxn tx_outn 0 50
-rrxp rx_outp 0 50
-rrxn rx_outn 0 50
+""" + PORTS + """
 .control
 set num_threads=1
 foreach c 0 1 2 3 4 5 6 7
@@ -155,12 +165,7 @@ def segments_deck(title, segments):
         f"venv envelope 0 {pwl(envelope)}",
         f"bsp sp 0 v=v(envelope)*sin(2*pi*{FREQUENCY:g}*time)",
         f"bsn sn 0 v=-v(envelope)*sin(2*pi*{FREQUENCY:g}*time)",
-        "rsp sp lo_inp 50",
-        "rsn sn lo_inn 50",
-        "rtxp tx_outp 0 50",
-        "rtxn tx_outn 0 50",
-        "rrxp rx_outp 0 50",
-        "rrxn rx_outn 0 50",
+        PORTS,
         "xdut lo_inp lo_inn tx_outp tx_outn rx_outp rx_outn vcc_tx vcc_rx vcc_bias vdig 0",
         "+ iref vlevel c2 c1 c0 etx c2 c1 c0 erx clk cmp glenlo",
         "",
@@ -275,12 +280,7 @@ def model_outputs(folder, card, inputs):
 {card}
 vsp sp 0 sin(0 {{vside}} {FREQUENCY:g})
 vsn sn 0 sin(0 {{-vside}} {FREQUENCY:g})
-rsp sp lo_inp 50
-rsn sn lo_inn 50
-rtxp tx_outp 0 50
-rtxn tx_outn 0 50
-rrxp rx_outp 0 50
-rrxn rx_outn 0 50
+{PORTS}
 vc2 c2 0 {{1.2*b2}}
 vc1 c1 0 {{1.2*b1}}
 vc0 c0 0 {{1.2*b0}}
@@ -330,8 +330,7 @@ def search(outputs, pin, target):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    subprocess.run(["openvaf", str(ROOT / "model/glenlo.va"), "-o", str(folder / "glenlo.osdi")],
-                   check=True, capture_output=True)
+    compile_model(folder)
 
     decks = {"small_signal": small_signal_deck(), "threshold": threshold_deck(), **large_signal_decks()}
     with ThreadPoolExecutor(WORKERS) as pool:

@@ -31,8 +31,7 @@ def curves(run, out):
         card, trip = read_fit(fit)
         with tempfile.TemporaryDirectory() as folder:
             folder = Path(folder)
-            model.subprocess.run(["openvaf", str(ROOT / "model/glenlo.va"), "-o", str(folder / "glenlo.osdi")],
-                                 check=True, capture_output=True)
+            model.compile_model(folder)
             outputs = model.model_outputs(folder, card, CURVE_INPUTS)
 
         (out / "curves").mkdir(parents=True, exist_ok=True)

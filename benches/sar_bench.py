@@ -11,6 +11,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from model import side_amplitude
+
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_CARD = ROOT / "model" / "glenlo_tt.inc"
 
@@ -37,11 +39,6 @@ def rising(edge):
 def before(edge):
     """Between the falling edge and rising edge number edge, where the bench changes inputs."""
     return edge * PERIOD_NS + 1.1
-
-
-def side_amplitude(pin_dbm):
-    """Amplitude of each side's source behind 50 ohm for pin_dbm into 100 ohm."""
-    return 0.5 * math.sqrt(8 * 100 * 1e-3 * 10 ** (pin_dbm / 10))
 
 
 # Stimulus and the steps that the checks walk through
