@@ -21,7 +21,7 @@ $(VENV)/.installed: requirements.txt
 
 rtl: build/rtl/glenlo_sar.vvp
 
-# Behavioural model for ngspice (OSDI)
+# Behavioural model for ngspice (OSDI); the model, logic and curve benches compile their own copy
 model: build/model/glenlo.osdi
 
 build/model/glenlo.osdi: model/glenlo.va
@@ -33,14 +33,14 @@ build/rtl/glenlo_sar.vvp: rtl/glenlo_sar.sv
 	iverilog -g2012 -o $@ $<
 
 # Whole circuit at tt: TX search, switch to RX, RX search at -2 dBm
-top: deps rtl model extracted
+top: deps rtl extracted
 	signoff sim signoff/glenlo.toml top_switch --corner tt
 
-pytest: deps rtl model
+pytest: deps rtl
 	$(PYTHON) -m pytest -q tests
 
 # the benches simulate the core as extracted from its layout, so the core is drawn and extracted first
-signoff: deps rtl model extracted
+signoff: deps rtl extracted
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: pytest signoff
@@ -80,7 +80,7 @@ flow:
 
 # Model curves and the tt parameters from the model bench's fits in a finished sign-off run
 # (not part of CI); model/glenlo_tt.inc is committed for the logic bench
-model-curves: model
+model-curves:
 	python3 benches/model_curves.py curves --run $(RUN)/spec/model --out build/model
 
 model-params:
