@@ -31,8 +31,10 @@ test`, which runs the unit tests and then `signoff run` on
 `signoff/glenlo.toml` and `signoff/glenlo_core.toml`), at the corners of the
 locked limits: tt (1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot
 (1.4 V, 1.08 V, 105 C) and ff_cold (1.6 V, 1.32 V, -40 C). The commits after
-it change only documents (this README, the datasheet and its plots, the notes)
-and one comment in a bench fixture.
+it change documents (this README, the datasheet and its plots, the notes), one
+comment in a bench fixture, and tidy-ups of the model bench, the logic bench,
+the datasheet generator and the Makefile that leave every deck and output as it
+was; a clean-clone run of 25a662d, after them, gave the same table.
 The verdict of that run was SIGNOFF OPEN for `signoff/glenlo.toml`, with only
 headroom_vbc open (listed in `signoff/pending`), and SIGNOFF PASS for
 `signoff/glenlo_core.toml`. The datasheet, `doc/datasheet.rst`, gives every
@@ -170,8 +172,8 @@ The whole `.ci/run` took 28.3 minutes on 8 cores (1696 s of wall time): 22.0
 minutes for the benches, 4.7 minutes for the four planted faults, and the rest
 for the environment, the layout and extraction, the unit tests and the core's
 own configuration. A run of commit 9704aa0, with the same figures, took 29.1
-minutes, and a run of commit 48eabc6, whose changes after f659325 are this
-README and a comment, gave the same table in 28.5 minutes. The switching run sets the time: signoff starts the benches in the
+minutes, and runs of commits 48eabc6 and 25a662d gave the same table in 28.5
+minutes each. The switching run sets the time: signoff starts the benches in the
 order of the locked rows, so it began 6.5 minutes in and took 15.5 minutes
 (doc/design_notes.rst, CI time with the model and logic benches).
 
