@@ -1,5 +1,5 @@
 * Glenlo amplifier: tailless pseudo-differential npn13G2 cascode
-.subckt glenlo_amp xp xn bp bn vb vcas colp coln outp outn vcc vss cow=16u csw=4u
+.subckt glenlo_amp xp xn bp bn vb vcas colp coln outp outn vcc vss cow=16u csw=9u
 
 * lower common-emitter pair, two Nx=10 per side, about 5.3 mA per side at
 * full scale under drive (tt); the low density keeps Vbe and re small
@@ -12,8 +12,10 @@ xq1nb mn bn vss vss npn13G2 Nx=10
 * the peak of a full-scale swing, so their peak Vbe stays out of high injection
 xq2pa colp vcasi mp vss npn13G2 Nx=10
 xq2pb colp vcasi mp vss npn13G2 Nx=10
+xq2pc colp vcasi mp vss npn13G2 Nx=10
 xq2na coln vcasi mn vss npn13G2 Nx=10
 xq2nb coln vcasi mn vss npn13G2 Nx=10
+xq2nc coln vcasi mn vss npn13G2 Nx=10
 
 * neutralisation: each collector to the other side's midpoint, 4.6 fF, which
 * cancels the upper devices' own collector-emitter metal coupling (about 3.3 fF

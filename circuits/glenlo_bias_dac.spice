@@ -3,7 +3,7 @@
 
 * geometric legs on the bias reference's gate line, 1.22x (1.72 dB) per code
 * from about 70 uA at code 0 (xmlb, always on) to 280 uA at code 7
-xmlb sumn ngate vss vss sg13_lv_nmos w=9u l=1u ng=2 ad=1.53p as=3.06p pd=5.18u ps=10.36u
+xmlb sumn ngate vss vss sg13_lv_nmos w=7.2u l=1u ng=2 ad=1.224p as=2.448p pd=4.28u ps=8.56u
 xml1 s1 ngate vss vss sg13_lv_nmos w=1.98u l=1u ng=1 ad=0.673p as=0.673p pd=4.64u ps=4.64u
 xml2 s2 ngate vss vss sg13_lv_nmos w=2.4u l=1u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 xml3 s3 ngate vss vss sg13_lv_nmos w=2.92u l=1u ng=1 ad=0.993p as=0.993p pd=6.52u ps=6.52u
@@ -51,7 +51,7 @@ xmen sum en sumc vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=22.72u p
 * extracted core. Short, so that its gate settles within 1 ns of a code change
 * even at code 0 and ss_hot.
 xmp0 sum sum vcc vcc sg13_hv_pmos w=92u l=0.5u ng=16 ad=15.6p as=16.5p pd=101u ps=107u
-xmpb vb sum vcc vcc sg13_hv_pmos w=193.28u l=0.5u ng=32 ad=32.9p as=33.8p pd=205u ps=211u
+xmpb vb sum vcc vcc sg13_hv_pmos w=356.36u l=0.5u ng=59 ad=60.6p as=61.6p pd=377u ps=384u
 
 * Vcas generator: a shunt Vbe multiplier, Vcas = Vbe (1 + R1/R2). Its device
 * runs at 1.0 to 1.6 mA at -40 C and 1.4 V, near the upper devices' peak
@@ -60,7 +60,7 @@ xmpb vb sum vcc vcc sg13_hv_pmos w=193.28u l=0.5u ng=32 ad=32.9p as=33.8p pd=205
 xmpv vf pds vcc vcc sg13_hv_pmos w=400u l=0.45u ng=20 ad=68p as=74.8p pd=206.8u ps=227.5u
 xrfeed vf vcas vss rppd w=10u l=1u
 xqg vcas gb vss vss npn13G2 Nx=1
-xrg1 vcas gb vss rppd w=2u l=8.5u
+xrg1 vcas gb vss rppd w=2u l=8.9u
 xrg2 gb vss vss rppd w=2u l=23.8u
 
 * power-down: pdn is the inverse of en, made with an NMOS and a pull-up, and
