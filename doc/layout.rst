@@ -15,7 +15,7 @@ Core
 
 .. image:: layout_core.png
 
-The core is 468.9 um wide and 192.0 um tall. The TX amplifier sits above the x axis and the RX
+The core is 518.9 um wide and 192.0 um tall. The TX amplifier sits above the x axis and the RX
 amplifier is its mirror image below, so the two face each other across a 12 um input channel. The
 channel carries each amplifier's base pins (bp and bn on Metal4 pads, vb on its Metal3 bus), and
 xp and xn join the two amplifiers on TopMetal1 at the left and right ends at equal lengths
@@ -68,24 +68,28 @@ Amplifier
 
 .. image:: layout_amp.png
 
-The cell is 163.7 um wide and 69.0 um tall. The eight Nx = 10 devices stand in two rows at a
-25 um pitch, with the lower pair crossed as p, n, n, p and each upper device straight above the
-lower device of its side. Four Metal2 straps join each lower collector to the emitter above it, and
-Metal3 links join the two p and the two n midpoints. The upper collectors rise on Metal1 to 1.3 um above
-their bar before their Metal2 straps start, away from the emitter's Metal2 strap, and the two
-neutralisation MIMs sit over the gaps between the outer and the inner upper devices, each with its
-bottom plate on a Metal2 riser from a midpoint and its top plate on the other side's collector bus. The reference devices qrp and qrn sit at the
-left and right ends of the lower row, with the same orientation as the pair. Each reference base
-resistor is drawn as two 17.5 um rppd segments in series, joined at the bottom, which LVS merges
-back into the 35 um device.
+The cell is 213.7 um wide and 69.0 um tall. The ten Nx = 10 devices stand in two rows at a 25 um
+pitch: four in the lower row, crossed as p, n, n, p, and six in the upper row, which reads p, p, n,
+n, p, n. The middle four upper devices stand straight above the lower device of their side, and
+the extra pair takes the ends, p at the left and n at the right, so each side has one device at an
+end. Four Metal2 straps join each lower collector to the emitter above it, Metal3 links join the p
+and the n midpoints, and the two end devices take their emitters from those links on four Metal2
+straps each. The upper collectors rise on Metal1 to 1.3 um above their bar before their Metal2
+straps start, away from the emitter's Metal2 strap, and the two neutralisation MIMs sit over the
+gaps either side of the two middle upper devices, each with its bottom plate on a Metal2 riser from
+a midpoint and its top plate on the other side's collector bus. The reference devices qrp and qrn
+sit at the left and right ends of the lower row, under the upper row's end devices, with the same
+orientation as the pair. Each reference base resistor is drawn as two 17.5 um rppd segments in
+series, joined at the bottom, which LVS merges back into the 35 um device.
 
 The inputs are at the bottom and the outputs at the top. The bp and bn buses run on Metal2 under
 the lower row, and xp and xn come in on TopMetal1 at the left and right edges. The lower emitters
 and the contacted substrate rings of the lower row go to a Metal3 vss bus, and a Metal4 plate on
 vss covers the space between the rows, so ground metal lies between every base wire and every
-collector wire. The collector buses (Metal3) run above the upper row, and the output MIMs, the
-4 um MIM across the collectors and the rppd loads sit above them. The vb and cascode-base MIMs are
-stacked at the left end, beside the 2 um by 1 um cascode-base resistor.
+collector wire. The collector buses (Metal3) run above the upper row, and the 16 um output MIMs,
+the 9 um MIM across the collectors and the rppd loads sit above them. The vb and cascode-base MIMs
+are stacked at the left end, left of the end device, beside the 2 um by 1 um cascode-base
+resistor.
 
 =========== =========== ==========================================
 Port        Layer       Place
@@ -149,7 +153,8 @@ deck and an LVS match, through an analog configuration for each cell that is not
 The extracted netlists of the amplifier and the bias reference were written by ``signoff extract``,
 and the bias DAC's by the same run. A short deck on each extracted cell gave the supply current at
 three corners. These figures are from the cells before the core was drawn (the amplifier has
-since gained its straps on Metal1 and its neutralisation MIMs).
+since gained its straps on Metal1, its neutralisation MIMs and a third upper device a side, and the
+bias DAC a wider base feed and a smaller always-on leg).
 
 ================= =============== ========== ========== ========== ==========
 Cell              Wiring          tt         ss_cold    ff_cold    Unit

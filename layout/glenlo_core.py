@@ -471,13 +471,17 @@ def ring_contacts(drawing, x, y, emitters=1):
         yield ring_x
 
 
-# Amplifier floorplan, in um. Both rows cross the sides (A B B A), with the p devices outside.
+# Amplifier floorplan, in um. The lower row crosses the sides (A B B A), with the p devices
+# outside, and the upper row is the same four devices with one more pair at its ends, p at the
+# left and n at the right. Positions are in pitches from the lower row's first device.
 AMP_PITCH = 25.0
 AMP_ROW = ["p", "n", "n", "p"]
+AMP_UPPER_ROW = [(-1, "p"), (0, "p"), (1, "n"), (2, "n"), (3, "p"), (4, "n")]
 AMP_CENTRE = AMP_PITCH * 1.5 + 8.325
 AMP_UPPER_Y = 10.0
 AMP_REF_X = -10.0
-AMP_LEFT = -36.0
+AMP_BIAS_X = -25.0           # offset of the vb and cascode-base group, left of the end device
+AMP_LEFT = -61.0
 AMP_PAIR = {"Nx": 10}
 AMP_REF = {"Nx": 1}
 AMP_REF_RESISTOR = {"w": "0.5u", "l": "17.5u"}
@@ -497,6 +501,8 @@ STRAP_RISE = 2.3
 NEUTRAL_MIM = 1.7
 NEUTRAL_MIM_Y = 12.0
 NEUTRAL_STACK = (10.2, 11.2)
+OUTPUT_MIM = 16.0
+SHUNT_MIM = 9.0
 
 
 def amp_mirror(x, side):
@@ -512,12 +518,18 @@ def amp_stack(drawing, bottom, top, side, x1, y1, x2, y2):
     drawing.stack(bottom, top, x1, y1, x2, y2)
 
 
+def amp_span(polarity, offset_left, offset_right):
+    """From the first to the last device of one side in either row, plus offsets."""
+    positions = [AMP_PITCH * index for index, side in enumerate(AMP_ROW) if side == polarity]
+    positions += [AMP_PITCH * index for index, side in AMP_UPPER_ROW if side == polarity]
+    return min(positions) + offset_left, max(positions) + offset_right
+
+
 def draw_amp_pair(drawing):
     """Lower and upper rows, the midpoint links, the bases and the collector buses."""
     for index, polarity in enumerate(AMP_ROW):
         x = AMP_PITCH * index
         drawing.device("npn13G2", AMP_PAIR, x, 0.0)
-        drawing.device("npn13G2", AMP_PAIR, x, AMP_UPPER_Y)
 
         # lower emitters and substrate ring to the vss bus
         drawing.via_array("Via2", x - 0.9, AMP_VSS[0], x + 17.55, AMP_VSS[1])
@@ -538,7 +550,21 @@ def draw_amp_pair(drawing):
         drawing.box("Metal1", centre - 0.3, base[0], centre + 0.3, -1.02)
         drawing.via_array("Via1", centre - 0.3, base[0], centre + 0.3, base[1])
 
+    lower = {AMP_PITCH * index for index in range(len(AMP_ROW))}
+    for index, polarity in AMP_UPPER_ROW:
+        x = AMP_PITCH * index
+        drawing.device("npn13G2", AMP_PAIR, x, AMP_UPPER_Y)
+
+        # an end device has no lower device under it: its emitter comes down to the Metal3 link
+        if x not in lower:
+            mid = AMP_MID[polarity]
+            for strap in LOWER_STRAPS:
+                left, right = x + strap - 0.5, x + strap + 0.5
+                drawing.box("Metal2", left, mid[0], right, AMP_UPPER_Y)
+                drawing.via_array("Via2", left, mid[0], right, mid[1])
+
         # upper base down to the vcasi line
+        centre = x + 8.325
         drawing.box("Metal1", centre - 0.3, AMP_VCASI[0], centre + 0.3, AMP_UPPER_Y - 1.02)
         drawing.stack("Metal1", "Metal3", centre - 0.3, AMP_VCASI[0], centre + 0.3, AMP_VCASI[1])
 
@@ -554,23 +580,30 @@ def draw_amp_pair(drawing):
             drawing.box("Metal2", left, AMP_UPPER_Y + STRAP_RISE - 0.5, right, bus[1])
             drawing.via_array("Via2", left, bus[0], right, bus[1])
 
+    # midpoint links, vcasi line, base buses and collector buses
     last = AMP_PITCH * 3
-    drawing.box("Metal3", 1.0, AMP_MID["p"][0], last + 15.65, AMP_MID["p"][1])
-    drawing.box("Metal3", AMP_PITCH + 1.0, AMP_MID["n"][0], 2 * AMP_PITCH + 15.65, AMP_MID["n"][1])
-    drawing.box("Metal3", -15.0, AMP_VCASI[0], last + 8.625, AMP_VCASI[1])
+    for polarity in ("p", "n"):
+        left, right = amp_span(polarity, 1.0, 15.65)
+        drawing.box("Metal3", left, AMP_MID[polarity][0], right, AMP_MID[polarity][1])
+    upper_first = AMP_PITCH * min(index for index, _ in AMP_UPPER_ROW)
+    upper_last = AMP_PITCH * max(index for index, _ in AMP_UPPER_ROW)
+    drawing.box("Metal3", AMP_BIAS_X - 15.0, AMP_VCASI[0], upper_last + 8.625, AMP_VCASI[1])
     drawing.box("Metal2", 8.0, AMP_BASE["p"][0], last + 8.65, AMP_BASE["p"][1])
     drawing.box("Metal2", AMP_PITCH + 8.0, AMP_BASE["n"][0], 2 * AMP_PITCH + 8.65, AMP_BASE["n"][1])
-    drawing.box("Metal3", 0.0, AMP_COLLECTOR["p"][0], last + 17.0, AMP_COLLECTOR["p"][1])
-    drawing.box("Metal3", AMP_PITCH, AMP_COLLECTOR["n"][0], last + 17.0, AMP_COLLECTOR["n"][1])
+    for polarity in ("p", "n"):
+        upper = [AMP_PITCH * index for index, side in AMP_UPPER_ROW if side == polarity]
+        # coln reaches the neutralisation MIM in the gap right of centre
+        right = max(max(upper) + 17.0, last + 17.0)
+        drawing.box("Metal3", min(upper), AMP_COLLECTOR[polarity][0], right, AMP_COLLECTOR[polarity][1])
 
     # ground plane between the bases below and the collectors above
-    drawing.box("Metal4", -3.0, AMP_VSS[0], last + 20.0, 8.0)
+    drawing.box("Metal4", upper_first - 3.0, AMP_VSS[0], upper_last + 20.0, 8.0)
     drawing.via_array("Via3", -3.0, AMP_VSS[0], last + 20.0, AMP_VSS[1])
 
 
 def draw_amp_neutralisation(drawing):
     """Cross-coupled MIMs from each collector to the other side's midpoint, over the gaps in the
-    upper row between the outer and inner devices; they cancel the collector-emitter coupling
+    upper row either side of its two middle devices; they cancel the collector-emitter coupling
     of the upper devices' own metal."""
     for side in (1, -1):
         # p side: colp to mn, in the gap left of centre; n side: coln to mp, its mirror image
@@ -632,35 +665,36 @@ def draw_amp_reference(drawing, side):
 
 def draw_amp_bias(drawing):
     """vb decoupling, cascode base resistor and MIM, all at the left end."""
+    x0 = AMP_BIAS_X
+
     # vb MIM top plate from the vb line, bottom plate to vss
-    drawing.device("cmim", {"w": "10u", "l": "10u"}, -34.0, -4.0)
-    drawing.box("Metal2", -22.4, 1.3, -14.0, 1.9)
-    drawing.stack("Metal2", "TopMetal1", -22.4, 1.0, -21.0, 2.4)
-    drawing.box("TopMetal1", -24.5, 0.88, -20.88, 2.52)
-    drawing.stack("Metal3", "Metal5", -30.0, AMP_VSS[0], -28.6, AMP_VSS[1])
+    drawing.device("cmim", {"w": "10u", "l": "10u"}, x0 - 34.0, -4.0)
+    drawing.box("Metal2", x0 - 22.4, 1.3, -14.0, 1.9)
+    drawing.stack("Metal2", "TopMetal1", x0 - 22.4, 1.0, x0 - 21.0, 2.4)
+    drawing.box("TopMetal1", x0 - 24.5, 0.88, x0 - 20.88, 2.52)
+    drawing.stack("Metal3", "Metal5", x0 - 30.0, AMP_VSS[0], x0 - 28.6, AMP_VSS[1])
 
     # cascode base MIM above it, bottom plate joined to the vb MIM's
-    drawing.device("cmim", {"w": "20u", "l": "20u"}, -32.0, 10.0)
-    drawing.box("Metal5", -30.0, 6.0, -28.0, 10.0)
-    drawing.stack("Metal1", "Metal3", -8.4, 7.5, -7.0, 8.9)
-    drawing.stack("Metal3", "TopMetal1", -15.0, 7.6, -13.6, 9.0)
-    drawing.box("TopMetal1", -15.12, 7.48, -13.48, 11.2)
+    drawing.device("cmim", {"w": "20u", "l": "20u"}, x0 - 32.0, 10.0)
+    drawing.box("Metal5", x0 - 30.0, 6.0, x0 - 28.0, 10.0)
+    drawing.stack("Metal1", "Metal3", x0 - 8.4, 7.5, x0 - 7.0, 8.9)
+    drawing.stack("Metal3", "TopMetal1", x0 - 15.0, 7.6, x0 - 13.6, 9.0)
+    drawing.box("TopMetal1", x0 - 15.12, 7.48, x0 - 13.48, 11.2)
 
     # xrcas between the vcas pin line and vcasi
-    drawing.device("rppd", {"w": "2u", "l": "1u"}, -8.0, 5.0)
-    drawing.box("Metal1", -8.0, 6.13, -6.0, 7.5)
-    drawing.box("Metal1", AMP_LEFT, 4.57, -6.02, 4.87)
+    drawing.device("rppd", {"w": "2u", "l": "1u"}, x0 - 8.0, 5.0)
+    drawing.box("Metal1", x0 - 8.0, 6.13, x0 - 6.0, 7.5)
+    drawing.box("Metal1", AMP_LEFT, 4.57, x0 - 6.02, 4.87)
     drawing.box("Metal3", AMP_LEFT, AMP_VSS[0], amp_mirror(AMP_REF_X, -1) + 3.2, AMP_VSS[1])
     drawing.box("Metal3", -14.0, AMP_VB_BUS[0], amp_mirror(-14.0, -1), AMP_VB_BUS[1])
 
 
 def draw_amp_output(drawing):
     """Output MIMs, the MIM across the collectors and the rppd loads."""
-    width = 16.0
     for side, polarity in ((1, "p"), (-1, "n")):
         bus = AMP_COLLECTOR[polarity]
-        cap_x = 0.0 if side > 0 else amp_mirror(0.0, side) - width
-        drawing.device("cmim", {"w": "16u", "l": "16u"}, cap_x, AMP_OUTPUT_Y)
+        cap_x = 0.0 if side > 0 else amp_mirror(0.0, side) - OUTPUT_MIM
+        drawing.device("cmim", {"w": "%gu" % OUTPUT_MIM, "l": "%gu" % OUTPUT_MIM}, cap_x, AMP_OUTPUT_Y)
 
         # collector to the top plate
         amp_stack(drawing, "Metal3", "TopMetal1", side, 6.0, bus[0], 7.4, bus[1])
@@ -677,13 +711,15 @@ def draw_amp_output(drawing):
         amp_box(drawing, "Metal1", side, 20.3, 34.13, 21.7, AMP_VCC[1])
 
     # csw: colp on the top plate, coln on the bottom plate
-    drawing.device("cmim", {"w": "4u", "l": "4u"}, AMP_CENTRE - 2.0, AMP_OUTPUT_Y)
+    half = SHUNT_MIM / 2
+    drawing.device("cmim", {"w": "%gu" % SHUNT_MIM, "l": "%gu" % SHUNT_MIM}, AMP_CENTRE - half, AMP_OUTPUT_Y)
     drawing.stack("Metal3", "TopMetal1", AMP_CENTRE - 0.7, AMP_COLLECTOR["p"][0],
                   AMP_CENTRE + 0.7, AMP_COLLECTOR["p"][1])
     drawing.box("TopMetal1", AMP_CENTRE - 0.82, AMP_COLLECTOR["p"][0], AMP_CENTRE + 0.82, AMP_OUTPUT_Y + 1.2)
-    drawing.stack("Metal3", "Metal5", 52.0, AMP_COLLECTOR["n"][0], 53.4, AMP_COLLECTOR["n"][1])
-    drawing.box("Metal5", 52.0, AMP_COLLECTOR["n"][0], 53.4, 26.0)
-    drawing.box("Metal5", AMP_CENTRE + 2.2, 25.0, 53.4, 26.0)
+    tie = AMP_CENTRE + half + 1.7
+    drawing.stack("Metal3", "Metal5", tie, AMP_COLLECTOR["n"][0], tie + 1.4, AMP_COLLECTOR["n"][1])
+    drawing.box("Metal5", tie, AMP_COLLECTOR["n"][0], tie + 1.4, AMP_OUTPUT_Y + 2.0)
+    drawing.box("Metal5", AMP_CENTRE + half + 0.2, AMP_OUTPUT_Y + 1.0, tie + 1.4, AMP_OUTPUT_Y + 2.0)
 
     drawing.box("Metal1", AMP_LEFT, AMP_VCC[0], amp_mirror(AMP_LEFT, -1), AMP_VCC[1])
 
@@ -792,10 +828,12 @@ DAC_VCC_Y = DAC_CHANNEL_Y + DAC_TRACK_PITCH * len(DAC_TRACKS) + 0.5
 DAC_VCC = (DAC_VCC_Y, DAC_VCC_Y + 1.7)
 DAC_PMOS_Y = DAC_VCC[1] + 0.5
 DAC_GAP = 0.6
+DAC_RG1_LENGTH = 8.9
+DAC_QG = {"Nx": 1}
 
 # name, PCell, w, l, ng, strip nets from the left, gate
 DAC_LEGS = [
-    ("xmlb", "nmos", 9.0, 1.0, 2, ["vss", "sumn", "vss"], "ngate"),
+    ("xmlb", "nmos", 7.2, 1.0, 2, ["vss", "sumn", "vss"], "ngate"),
     ("xml1", "nmos", 1.98, 1.0, 1, ["vss", "s1"], "ngate"),
     ("xml2", "nmos", 2.4, 1.0, 1, ["vss", "s2"], "ngate"),
     ("xml3", "nmos", 2.92, 1.0, 1, ["vss", "s3"], "ngate"),
@@ -826,7 +864,7 @@ DAC_POWER_DOWN = [
 ]
 DAC_PMOS = [
     ("xmp0", 92.0, 0.5, 16, "sum", "sum"),
-    ("xmpb", 193.28, 0.5, 32, "vb", "sum"),
+    ("xmpb", 356.36, 0.5, 59, "vb", "sum"),
     ("xmpv", 400.0, 0.45, 20, "vf", "pds"),
     ("xmi1p", 4.0, 0.45, 1, "pu", "pdn"),
     ("xmi2p", 16.0, 0.45, 4, "pds", "pu"),
@@ -924,8 +962,8 @@ def draw_dac_generator(router, x):
     x += 2.5
 
     # xrg1 from vcas down to gb, xrg2 from gb down to vss
-    drawing.device("rppd", {"w": "2u", "l": "8.5u"}, x, y)
-    router.rise("vcas", x + 1.4, y + 8.63, x + 1.69, y + 8.93)
+    drawing.device("rppd", {"w": "2u", "l": "%gu" % DAC_RG1_LENGTH}, x, y)
+    router.rise("vcas", x + 1.4, y + DAC_RG1_LENGTH + 0.13, x + 1.69, y + DAC_RG1_LENGTH + 0.43)
     router.rise("gb", x + 0.3, y - 0.43, x + 0.59, y - 0.13)
     x += 3.0
     drawing.device("rppd", {"w": "2u", "l": "23.8u"}, x, y)
@@ -943,16 +981,18 @@ def draw_dac_generator(router, x):
 
     # xqg: collector up to vcas, base out to the right, emitter and ring to vss
     y = 4.0
-    drawing.device("npn13G2", NPN, x, y)
-    for ring_x in ring_contacts(drawing, x, y):
+    emitters = DAC_QG["Nx"]
+    drawing.device("npn13G2", DAC_QG, x, y)
+    for ring_x in ring_contacts(drawing, x, y, emitters):
         drawing.box("Metal1", ring_x - 0.25, DAC_VSS[1], ring_x + 0.25, y - 2.6)
     drawing.box("Metal2", x - 3.05, y - 0.2, x - 0.9, y + 0.2)
     drawing.via_array("Via1", x - 3.05, y - 0.2, x - 2.75, y + 0.2)
     drawing.box("Metal1", x - 0.4, y + 1.01, x + 0.4, y + 3.6)
     router.rise("vcas", x - 0.145, y + 3.0, x + 0.145, y + 3.6)
-    drawing.box("Metal1", x + 0.9, y - 1.26, x + 1.9, y - 1.02)
-    router.rise("gb", x + 1.455, y - 1.3, x + 1.745, y - 0.9)
-    return x + 4.0
+    base_end = x + 1.85 * (emitters - 1)
+    drawing.box("Metal1", base_end + 0.9, y - 1.26, base_end + 1.9, y - 1.02)
+    router.rise("gb", base_end + 1.455, y - 1.3, base_end + 1.745, y - 0.9)
+    return base_end + 4.0
 
 
 def draw_dac_pmos_row(router, x, right):
@@ -1024,8 +1064,8 @@ def draw_bias_dac(layout):
 # its TX end faces the TX outputs above and its RX end the RX outputs below.
 CORE_DAC_Y = 15.0            # TX DAC origin; the RX DAC is its mirror image
 CORE_REF = (119.53, -9.2)    # bias reference origin, between the two DACs' vss links
-CORE_AMP = (182.0, 32.0)     # TX amplifier origin; bottom edge at y = 6
-CORE_DET = (411.15, 36.0)    # detector origin, turned by -90 degrees
+CORE_AMP = (207.0, 32.0)     # TX amplifier origin; bottom edge at y = 6
+CORE_DET = (461.15, 36.0)    # detector origin, turned by -90 degrees
 CORE_TOP = 96.0              # coil and output pins stand at the top and bottom edges
 
 # left channel columns, Metal2, each from the TX side across to the RX side
@@ -1039,8 +1079,8 @@ CORE_VSS_X = (141.0, 143.0)   # Metal3 spine
 CORE_VSS_LINE = (-3.0, -1.0)     # Metal3
 CORE_VCC_LINE = (0.0, 1.0)       # Metal1
 CORE_IDET_LINE = (1.6, 2.2)      # Metal2
-CORE_IDET_X = (314.0, 315.0)     # Metal4 risers beside the detector
-CORE_VCCB_X = (317.0, 318.0)
+CORE_IDET_X = (364.0, 365.0)     # Metal4 risers beside the detector
+CORE_VCCB_X = (367.0, 368.0)
 CORE_IDET_Y = (63.0, 64.0)       # Metal4 runs over the detector's TX end
 CORE_VCCB_Y = (60.0, 61.0)
 
