@@ -35,18 +35,18 @@ ngspice has no six-port Touchstone writer, so the deck writes the option line wi
 and ``wr_vecnames`` unset, ``wrdata`` puts the frequency followed by the real and imaginary
 part of each vector on one line, which is a Touchstone 1.x RI record once the vectors are
 listed by rows (``S_i_j`` is b\ :sub:`i` / a\ :sub:`j`). The files land in the run
-folder, which is ``$SIGNOFF_DIR`` under signoff. These are the lines for one state, here
-the TX path on at maximum code. How the deck selects the path and the code is its own
-business (``alterparam`` and ``reset`` below)::
+folder, which is ``$SIGNOFF_DIR`` under signoff. One parameter, ``sel``, picks the path:
+``sel = 0`` turns TX on and RX off, and ``sel = 1`` the reverse. These are the lines for
+the TX state, first from ``benches/sparams.sp``, which keeps the maximum code that its
+``.param`` line sets, and then from ``benches/stability.sp``, which steps the code::
 
     .control
     set num_threads=1
     set wr_singlescale
     unset wr_vecnames
 
-    alterparam sel_tx = 1
-    alterparam sel_rx = 0
-    alterparam code = 7
+    * TX on
+    alterparam sel=0
     reset
     sp lin 22 29.15e9 34.4e9
     echo "! sp_tx: ports lo_inp lo_inn tx_outp tx_outn rx_outp rx_outn" > sp_tx.s6p
@@ -54,25 +54,35 @@ business (``alterparam`` and ``reset`` below)::
     set appendwrite
     wrdata sp_tx.s6p S_1_1 S_1_2 S_1_3 S_1_4 S_1_5 S_1_6 S_2_1 S_2_2 S_2_3 S_2_4 S_2_5 S_2_6 S_3_1 S_3_2 S_3_3 S_3_4 S_3_5 S_3_6 S_4_1 S_4_2 S_4_3 S_4_4 S_4_5 S_4_6 S_5_1 S_5_2 S_5_3 S_5_4 S_5_5 S_5_6 S_6_1 S_6_2 S_6_3 S_6_4 S_6_5 S_6_6
     unset appendwrite
+    .endc
 
-    foreach code 0 1 2 3 4 5 6 7
-      alterparam code = $code
+    .control
+    set num_threads=1
+    set wr_singlescale
+    unset wr_vecnames
+
+    * TX on
+    alterparam sel=0
+    foreach c 0 1 2 3 4 5 6 7
+      alterparam code=$c
       reset
       sp dec 50 1e9 100e9
-      echo "! st_tx_c$code: ports lo_inp lo_inn tx_outp tx_outn rx_outp rx_outn" > st_tx_c{$code}.s6p
-      echo "# HZ S RI R 50" >> st_tx_c{$code}.s6p
+      echo "! st_tx_c$c: ports lo_inp lo_inn tx_outp tx_outn rx_outp rx_outn" > st_tx_c{$c}.s6p
+      echo "# HZ S RI R 50" >> st_tx_c{$c}.s6p
       set appendwrite
-      wrdata st_tx_c{$code}.s6p S_1_1 S_1_2 S_1_3 S_1_4 S_1_5 S_1_6 S_2_1 S_2_2 S_2_3 S_2_4 S_2_5 S_2_6 S_3_1 S_3_2 S_3_3 S_3_4 S_3_5 S_3_6 S_4_1 S_4_2 S_4_3 S_4_4 S_4_5 S_4_6 S_5_1 S_5_2 S_5_3 S_5_4 S_5_5 S_5_6 S_6_1 S_6_2 S_6_3 S_6_4 S_6_5 S_6_6
+      wrdata st_tx_c{$c}.s6p S_1_1 S_1_2 S_1_3 S_1_4 S_1_5 S_1_6 S_2_1 S_2_2 S_2_3 S_2_4 S_2_5 S_2_6 S_3_1 S_3_2 S_3_3 S_3_4 S_3_5 S_3_6 S_4_1 S_4_2 S_4_3 S_4_4 S_4_5 S_4_6 S_5_1 S_5_2 S_5_3 S_5_4 S_5_5 S_5_6 S_6_1 S_6_2 S_6_3 S_6_4 S_6_5 S_6_6
       unset appendwrite
+      destroy all
     end
     .endc
 
-The RX state repeats the block with ``sel_tx = 0``, ``sel_rx = 1`` and ``rx`` in place of
-``tx`` in the four file names. The first ``echo`` uses ``>`` so that a rerun starts a fresh
-file, and ``appendwrite`` is unset again so that no later ``write`` appends by accident.
-The sweeps must reach both band edges (29.15 and 34.40 GHz, and 1 and 100 GHz). A sweep
-that starts or stops inside the band is refused, and a band edge that falls between two
-samples is interpolated linearly.
+Each deck then repeats its block with ``alterparam sel=1`` and ``rx`` in place of ``tx``
+in the file names. ``alterparam`` takes effect only at the next ``reset``, and
+``destroy all`` drops each code's plot before the next sweep. The first ``echo`` uses ``>`` so that
+a rerun starts a fresh file, and ``appendwrite`` is unset again so that no later ``write``
+appends by accident. The sweeps must reach both band edges (29.15 and 34.40 GHz, and 1 and
+100 GHz). A sweep that starts or stops inside the band is refused, and a band edge that
+falls between two samples is interpolated linearly.
 
 Each record is one line of 73 numbers. scikit-rf and our reader accept that, although the
 Touchstone 1.1 text asks for at most four pairs a line on larger networks. A tool that
@@ -163,5 +173,6 @@ The other cases in ``tests/cases`` are written by ``tests/cases/make_cases.py``,
 checks that the files match what the script writes now.
 
 The same lines were also run through ``signoff sim`` on a six-port made of resistors and
-controlled sources, with both post scripts, at tt. They have not yet been run on the
-Glenlo netlist.
+controlled sources, with both post scripts, at tt. On Glenlo they run in every sign-off:
+``benches/sparams_post.py`` after the sparams deck and ``benches/stability_post.py`` after
+the stability deck.
