@@ -39,9 +39,10 @@ top: deps rtl extracted
 pytest: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-# the benches simulate the core as extracted from its layout, so the core is drawn and extracted first
+# the benches simulate the core as extracted from its layout, so the core is drawn and extracted first.
+# Every configuration is run even after one fails, and the target fails if any did.
 signoff: deps rtl extracted
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 
