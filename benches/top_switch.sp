@@ -16,8 +16,9 @@ save v(tx_outp) v(tx_outn) v(rx_outp) v(rx_outn) v(vctx) v(vstx) v(vcrx) v(vsrx)
 * TX: reset ends at 6 ns, search from about 26 to 53 ns, measured at 56 to 58 ns.
 * RX: sel rises at 48 ns and the logic changes path on the third clock edge
 * (62.5 ns), after the TX window. The RX search sets its codes from 82.5 to
-* 112.5 ns and is measured at 114 to 116 ns.
-tran 1p 116n 0 1p
+* 112.5 ns and is measured at 115.5 to 117.5 ns, 3 ns after its last code edge
+* as on TX.
+tran 1p 117.5n 0 1p
 
 meas tran cmptxmax max v(cmp) from=26n to=54n
 meas tran cmptxmin min v(cmp) from=26n to=54n
@@ -29,13 +30,13 @@ meas tran istx integ v(vstx) from=56n to=58n
 meas tran trx when v(en_rx)=0.6 rise=1
 meas tran cmprxmax max v(cmp) from=80n to=112n
 meas tran cmprxmin min v(cmp) from=80n to=112n
-meas tran r2 avg v(code_rx2) from=114n to=116n
-meas tran r1 avg v(code_rx1) from=114n to=116n
-meas tran r0 avg v(code_rx0) from=114n to=116n
-meas tran icrx integ v(vcrx) from=114n to=116n
-meas tran isrx integ v(vsrx) from=114n to=116n
-meas tran enrx avg v(en_rx) from=114n to=116n
-meas tran entx avg v(en_tx) from=114n to=116n
+meas tran r2 avg v(code_rx2) from=115.5n to=117.5n
+meas tran r1 avg v(code_rx1) from=115.5n to=117.5n
+meas tran r0 avg v(code_rx0) from=115.5n to=117.5n
+meas tran icrx integ v(vcrx) from=115.5n to=117.5n
+meas tran isrx integ v(vsrx) from=115.5n to=117.5n
+meas tran enrx avg v(en_rx) from=115.5n to=117.5n
+meas tran entx avg v(en_tx) from=115.5n to=117.5n
 let codetx = 4*(t2 gt 0.6) + 2*(t1 gt 0.6) + (t0 gt 0.6)
 let coderx = 4*(r2 gt 0.6) + 2*(r1 gt 0.6) + (r0 gt 0.6)
 let bothtx = (cmptxmax gt 0.6) * (cmptxmin lt 0.6)
