@@ -14,7 +14,7 @@ set num_threads=1
 option method=gear reltol=1e-4
 let pmin = 100
 let ionmax = 0
-let ioffmax = 0
+let ioffmax = -100
 foreach path 0 1
   alterparam sel=$path
   reset
@@ -33,10 +33,10 @@ foreach path 0 1
   * the DC collector current of that side's cascode (the extracted core has
   * no device names to probe)
   if $path = 0
-    let ioff = abs(1000*irx)
+    let ioff = -1000*irx
     let iq = l.xdut.xltx.l1#branch
   else
-    let ioff = abs(1000*itx)
+    let ioff = -1000*itx
     let iq = l.xdut.xlrx.l1#branch
   end
   meas tran iqside avg iq from=7n to=8n
