@@ -247,3 +247,87 @@ met is in the README's results table and in ``signoff/pending``.
      - The gain range is now 8.9 to 10.2 dB over the corners, because the
        DAC's ratio no longer moves with the rail.
      - gain_code bench (rows gain_range, gain_monotonic) at every corner.
+
+Fourth review: the headroom scheme after the core was drawn
+-----------------------------------------------------------
+
+Under the second bias scheme the extracted core met every binding row except
+headroom_vbc (0.500, 0.419 and 0.340 V at ff, tt and ss against 0.3 V). A check
+of the drawn circuit also found a limit that no row held. With code 7 and -1
+dBm at ff_cold on its own 1.6 V rail, the upper device's highest Vce is 1.649
+V, above the 1.6 V of npn13G2. The first draft of the third scheme (Glenlo
+architecture, section "Operating point and headroom", "Third scheme: the output
+transformation restored") put a MOS in triode across the collectors and added 1
+ohm of emitter degeneration and more current. A reviewer new to the plan read
+that draft by hand from the kit's npn13G2 card and the quoted runs and found C1
+to C5. The plan then took up the published design's output transformation as a
+passive step-up section. No requirement was eased. The probe figures come from
+netlist edits of the extracted core that were not drawn, so they are
+approximate. The fixes below are those of the plan, and whether each is met is
+for the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ff, -40 C, 1.4 V and -1 dBm, the degeneration lifts the lower
+       emitter by 40 mV at a 40 mA peak, and two upper Nx = 10 a side at
+       2 mA per emitter add about 33 mV of peak Vbe. The lower Vce drops to
+       about 0.25 V, and the bench measured it to ground instead of to the
+       emitter.
+     - serious
+     - No degeneration. The step-up needs about 1.7 times the current, so a
+       third upper Nx = 10 a side is added to hold the peak Vbe. The probe
+       gave a lower Vce of 0.328 V at ff.
+     - headroom bench (row headroom_vce) on both amplifiers, with the lower
+       Vce taken to each device's own emitter.
+   * - C2
+     - At ss_hot and -2 dBm the trip level, set by one divider ratio, is at
+       its highest (1.194 dBm), so code 6 needs about 1.44 dBm and code 7
+       about 3.0 dBm. With a port ratio of 0.95 the trough row caps the port
+       near 3.5 to 4.1 dBm, which leaves about 1 dB for a 3.6 dB spread.
+     - serious
+     - The port carries 1.3 to 1.4 times the collector's fundamental, and
+       the collector swings about 4 dB less for the same port power. The
+       probe gave a Vbc of 0.263 V at ff, and 3.57 dBm at ss_hot with code 6
+       at 2.10 dBm there.
+     - headroom bench (row headroom_vbc), pout bench (row pout), and the
+       project row code6_margin, which needs code 6's output at -2 dBm at
+       least 0.3 dB above the detector's trip level at every corner, as
+       printed by the model bench.
+   * - C3
+     - At ff_cold and 1.6 V a triode PMOS with its gate near 0.5 V sees
+       about 1.45 V to its collector at the crest, more than thin oxide
+       takes. An sg13_hv device of about 60 um instead puts 0.1 pF on each
+       collector, costs about 0.5 dB of S21, and its overdrive follows the
+       rail.
+     - serious
+     - No active shunt. The step-up section is passive, a MIM and a lumped
+       coil of Q 15.
+     - sparams bench (row s21), and the project row upper_vce_max on the
+       headroom bench, which holds the highest Vce of every upper device at
+       code 7 and -1 dBm to 1.6 V at most, with each corner on its own rail.
+   * - C4
+     - At ff_cold, growing the lower pair of both amplifiers with the current
+       puts about 1.4 times the capacitance on the shared input and moves S11
+       from -7.29 dB to about -5.0 dB.
+     - serious
+     - The lower pair keeps its size (0.37 mA per emitter, well below the
+       knee). Only the current rises, and the input coil is retuned. The
+       probe gave an S11 of -7.12 dB at ff_cold with 61 pH.
+     - sparams bench (row s11) at every corner.
+   * - C5
+     - At ss_hot the triode element and the degeneration cost about 0.8 dB
+       of S21 that nothing gives back (9.3 dB in the probe), and 54 % more
+       current goes past the 24 mA budget.
+     - serious
+     - The step-up keeps S21 because the current rises by the transformation
+       ratio. The probe gave 9.95 dB at ss_hot and 24.4 mA at tt. The budgets
+       become 10 dB of S21 and 24 mA of the 28 mA allowed.
+     - sparams bench (row s21), pout bench (row current_on).
