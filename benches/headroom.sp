@@ -1,92 +1,109 @@
-Glenlo cascode headroom at full swing, -1 dBm in, maximum code
+Glenlo cascode headroom at full swing, -1 dBm in, maximum code, both amplifiers
 .include "$ROOT/circuits/glenlo_core.spice"
 .include "$ROOT/circuits/glenlo.spice"
 .param sel=0 pin_dbm=-1 code=7 code_next=7 tstep=1u
 .include "$ROOT/benches/fixture_rf.inc"
 
-* TX amplifier, both sides: lower Vce, upper Vbe, Vce and Vbc. The core is
-* simulated as extracted, a flat netlist whose inner nets are named by their
-* path with underscores (xamptx_mp for xamptx.mp).
-bvcep vcep 0 v={v(xdut.xcore.xamptx_mp)}
-bvcen vcen 0 v={v(xdut.xcore.xamptx_mn)}
-bvbep vbep 0 v={v(xdut.xcore.xamptx_vcasi)-v(xdut.xcore.xamptx_mp)}
-bvben vben 0 v={v(xdut.xcore.xamptx_vcasi)-v(xdut.xcore.xamptx_mn)}
-bvcup vcup 0 v={v(xdut.tx_colp)-v(xdut.xcore.xamptx_mp)}
-bvcun vcun 0 v={v(xdut.tx_coln)-v(xdut.xcore.xamptx_mn)}
-bvbcp vbcp 0 v={v(xdut.xcore.xamptx_vcasi)-v(xdut.tx_colp)}
-bvbcn vbcn 0 v={v(xdut.xcore.xamptx_vcasi)-v(xdut.tx_coln)}
+* The core is simulated as extracted, a flat netlist whose inner nets are
+* named by their path with underscores (xamptx_mp for xamptx.mp). sel picks
+* the amplifier that is on. The extraction is capacitance only, so every
+* lower emitter sits on the core's vss, which is the bench's ground.
+.func pick(tx, rx) {(1-sel)*tx + sel*rx}
+bmp mp 0 v={pick(v(xdut.xcore.xamptx_mp), v(xdut.xcore.xamprx_mp))}
+bmn mn 0 v={pick(v(xdut.xcore.xamptx_mn), v(xdut.xcore.xamprx_mn))}
+bvcasi vcasi 0 v={pick(v(xdut.xcore.xamptx_vcasi), v(xdut.xcore.xamprx_vcasi))}
+bcolp colp 0 v={pick(v(xdut.tx_colp), v(xdut.rx_colp))}
+bcoln coln 0 v={pick(v(xdut.tx_coln), v(xdut.rx_coln))}
+bvcas vcas 0 v={pick(v(xdut.xcore.tx_vcas), v(xdut.xcore.rx_vcas))}
+bgb gb 0 v={pick(v(xdut.xcore.xdactx_gb), v(xdut.xcore.xdacrx_gb))}
+bvf vf 0 v={pick(v(xdut.xcore.xdactx_vf), v(xdut.xcore.xdacrx_vf))}
+bvcc vcc 0 v={pick(v(vcc_tx), v(vcc_rx))}
+bout out 0 v={pick(v(tx_outp), v(rx_outp))}
+
+* lower Vce, upper Vbe, Vce and Vbc, both sides
+bvcep vcep 0 v={v(mp)}
+bvcen vcen 0 v={v(mn)}
+bvbep vbep 0 v={v(vcasi)-v(mp)}
+bvben vben 0 v={v(vcasi)-v(mn)}
+bvcup vcup 0 v={v(colp)-v(mp)}
+bvcun vcun 0 v={v(coln)-v(mn)}
+bvbcp vbcp 0 v={v(vcasi)-v(colp)}
+bvbcn vbcn 0 v={v(vcasi)-v(coln)}
 
 * fundamentals of the collector and the port, one side, by correlation
-bcolc colc 0 v={v(xdut.tx_colp)*cos(2*pi*32e9*time)}
-bcols cols 0 v={v(xdut.tx_colp)*sin(2*pi*32e9*time)}
+bcolc colc 0 v={v(colp)*cos(2*pi*32e9*time)}
+bcols cols 0 v={v(colp)*sin(2*pi*32e9*time)}
+boutc outc 0 v={v(out)*cos(2*pi*32e9*time)}
+bouts outs 0 v={v(out)*sin(2*pi*32e9*time)}
+
 * The feed's current is its voltage over the feed resistor, whose value at
 * this corner comes from a like rppd (w = 10 um, l = 1 um) in the bench
 ical 0 rcal 1m
 xrcal rcal 0 0 rppd w=10u l=1u
-bfeed feed 0 v={(v(xdut.xcore.xdactx_vf)-v(xdut.xcore.tx_vcas))/(v(rcal)/1m)}
-
-boutc outc 0 v={v(tx_outp)*cos(2*pi*32e9*time)}
-bouts outs 0 v={v(tx_outp)*sin(2*pi*32e9*time)}
+bfeed feed 0 v={(v(vf)-v(vcas))/(v(rcal)/1m)}
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save vcep vcen vbep vben vcup vcun vbcp vbcn colc cols outc outs v(vcc_tx) v(xdut.tx_colp)
-+ v(xdut.xcore.tx_vcas) v(xdut.xcore.xdactx_gb) v(feed)
-tran 1p 8n 0 1p
+foreach path 0 1
+  alterparam sel=$path
+  reset
+  save vcep vcen vbep vben vcup vcun vbcp vbcn colc cols outc outs vcc colp vcas gb feed
+  tran 1p 8n 0 1p
 
-* headroom rows
-meas tran vcepmin min v(vcep) from=6n to=8n
-meas tran vcenmin min v(vcen) from=6n to=8n
-meas tran vbcpmax max v(vbcp) from=6n to=8n
-meas tran vbcnmax max v(vbcn) from=6n to=8n
-let vcemin = min(vcepmin, vcenmin)
-let vbcmax = max(vbcpmax, vbcnmax)
+  * headroom rows
+  meas tran vcepmin min v(vcep) from=6n to=8n
+  meas tran vcenmin min v(vcen) from=6n to=8n
+  meas tran vbcpmax max v(vbcp) from=6n to=8n
+  meas tran vbcnmax max v(vbcn) from=6n to=8n
+  let vcemin = min(vcepmin, vcenmin)
+  let vbcmax = max(vbcpmax, vbcnmax)
 
-* Vcas generator
-meas tran vcas avg v(xdut.xcore.tx_vcas) from=6n to=8n
-meas tran vbeg avg v(xdut.xcore.xdactx_gb) from=6n to=8n
-meas tran ifeed avg v(feed) from=6n to=8n
-meas tran vccnow avg v(vcc_tx) from=6n to=8n
-let offset = vcas - vbeg
-let feed_v = vccnow - vcas
-let feed_ma = abs(1000*ifeed)
+  * Vcas generator and its feed
+  meas tran vcasavg avg v(vcas) from=6n to=8n
+  meas tran vbeg avg v(gb) from=6n to=8n
+  meas tran ifeed avg v(feed) from=6n to=8n
+  meas tran vccnow avg v(vcc) from=6n to=8n
+  let offset = vcasavg - vbeg
+  let feed_v = vccnow - vcasavg
+  let feed_ma = 1000*ifeed
 
-* upper device at the peak. Its current per emitter is not printed: the
-* extraction renumbers each side's two parallel upper devices, which are
-* alike, so no probe reaches them by name.
-meas tran vbepmax max v(vbep) from=6n to=8n
-meas tran vbenmax max v(vben) from=6n to=8n
-meas tran vcupmax max v(vcup) from=6n to=8n
-meas tran vcunmax max v(vcun) from=6n to=8n
-let vbe_upper_peak = max(vbepmax, vbenmax)
-let vce_upper_max = max(vcupmax, vcunmax)
+  * upper devices at the peak
+  meas tran vbepmax max v(vbep) from=6n to=8n
+  meas tran vbenmax max v(vben) from=6n to=8n
+  meas tran vcupmax max v(vcup) from=6n to=8n
+  meas tran vcunmax max v(vcun) from=6n to=8n
+  let vbe_upper_peak = max(vbepmax, vbenmax)
+  let vce_upper_max = max(vcupmax, vcunmax)
 
-* collector trough against its fundamental, and the port
-meas tran coldc avg v(xdut.tx_colp) from=6n to=8n
-meas tran colmin min v(xdut.tx_colp) from=6n to=8n
-meas tran colci integ v(colc) from=6n to=8n
-meas tran colsi integ v(cols) from=6n to=8n
-meas tran outci integ v(outc) from=6n to=8n
-meas tran outsi integ v(outs) from=6n to=8n
-let trough = coldc - colmin
-let colfund = 2/2n*sqrt(colci^2+colsi^2)
-let portfund = 2/2n*sqrt(outci^2+outsi^2)
-let trough_ratio = trough/colfund
-let port_ratio = portfund/colfund
+  * collector trough against its fundamental, and the port
+  meas tran coldc avg v(colp) from=6n to=8n
+  meas tran colmin min v(colp) from=6n to=8n
+  meas tran colci integ v(colc) from=6n to=8n
+  meas tran colsi integ v(cols) from=6n to=8n
+  meas tran outci integ v(outc) from=6n to=8n
+  meas tran outsi integ v(outs) from=6n to=8n
+  let trough = coldc - colmin
+  let colfund = 2/2n*sqrt(colci^2+colsi^2)
+  let portfund = 2/2n*sqrt(outci^2+outsi^2)
+  let trough_ratio = trough/colfund
+  let port_ratio = portfund/colfund
 
-echo "vcas_v = $&vcas"
-echo "generator_vbe_v = $&vbeg"
-echo "generator_offset_v = $&offset"
-echo "feed_v = $&feed_v"
-echo "feed_ma = $&feed_ma"
-echo "upper_peak_vbe_v = $&vbe_upper_peak"
-echo "upper_vce_max_v = $&vce_upper_max"
-echo "collector_trough_v = $&trough"
-echo "collector_fundamental_v = $&colfund"
-echo "trough_over_fundamental = $&trough_ratio"
-echo "port_over_collector = $&port_ratio"
-echo "vce_lower_min_v = $&vcemin"
-echo "vbc_upper_max_v = $&vbcmax"
+  echo "path $path"
+  echo "vcas_v = $&vcasavg"
+  echo "generator_vbe_v = $&vbeg"
+  echo "generator_offset_v = $&offset"
+  echo "feed_v = $&feed_v"
+  echo "feed_ma = $&feed_ma"
+  echo "upper_peak_vbe_v = $&vbe_upper_peak"
+  echo "upper_vce_max_v = $&vce_upper_max"
+  echo "collector_trough_v = $&trough"
+  echo "collector_fundamental_v = $&colfund"
+  echo "trough_over_fundamental = $&trough_ratio"
+  echo "port_over_collector = $&port_ratio"
+  echo "vce_lower_min_v = $&vcemin"
+  echo "vbc_upper_max_v = $&vbcmax"
+  destroy all
+end
 .endc
 .end

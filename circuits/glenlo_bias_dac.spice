@@ -1,8 +1,8 @@
 * Glenlo 3-bit bias DAC with cascode base generator and power-down
 .subckt glenlo_bias_dac code2 code1 code0 en ngate ncas vb vcas vcc vss
 
-* geometric legs on the bias reference's gate line, 1.22x (1.72 dB) per code
-* from about 70 uA at code 0 (xmlb, always on) to 280 uA at code 7
+* legs on the reference's gate line: always-on leg, then 1.22x (1.72 dB) a code
+xmlb, always on) to 280 uA at code 7
 xmlb sumn ngate vss vss sg13_lv_nmos w=7.2u l=1u ng=2 ad=1.224p as=2.448p pd=4.28u ps=8.56u
 xml1 s1 ngate vss vss sg13_lv_nmos w=1.98u l=1u ng=1 ad=0.673p as=0.673p pd=4.64u ps=4.64u
 xml2 s2 ngate vss vss sg13_lv_nmos w=2.4u l=1u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
@@ -12,8 +12,8 @@ xml5 s5 ngate vss vss sg13_lv_nmos w=4.36u l=1u ng=1 ad=1.48p as=1.48p pd=9.4u p
 xml6 s6 ngate vss vss sg13_lv_nmos w=5.32u l=1u ng=1 ad=1.81p as=1.81p pd=11.32u ps=11.32u
 xml7 s7 ngate vss vss sg13_lv_nmos w=6.46u l=1u ng=2 ad=1.1p as=2.2p pd=3.91u ps=7.82u
 
-* thermometer decode in series NMOS switches, leg k on when code >= k;
-* every function is monotone, so the 1.2 V code drives NMOS gates only
+* thermometer decode, leg k on when code >= k; NMOS only, so the 1.2 V code
+* drives no PMOS gate
 .param wsw=4u
 * k1: b0 | b1 | b2
 xd1a sumn code0 s1 vss sg13_lv_nmos w={wsw} l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -40,32 +40,29 @@ xd7a sumn code2 d7a vss sg13_lv_nmos w={wsw} l=0.13u ad=1.36p as=1.36p pd=8.68u 
 xd7b d7a code1 d7b vss sg13_lv_nmos w={wsw} l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xd7c d7b code0 s7 vss sg13_lv_nmos w={wsw} l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* common cascode, its gate on the reference's cascode line, so the leg drains
-* sit near the reference diode's drain whatever the rail; then the enable,
-* wide so that it drops about 10 mV
+* cascode on the reference's cascode line holds the leg drains near the
+* reference drain; wide enable, about 10 mV drop
 xmcs sumc ncas sumn vss sg13_lv_nmos w=16.5u l=0.5u ng=2 ad=2.81p as=5.61p pd=8.93u ps=17.85u
 xmen sum en sumc vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=22.72u ps=28.4u
 
-* PMOS mirror, 1:2.1 to the base feed (6.04 um fingers against 5.75 um): 5 %
-* above 1:2, so that code 6 stays clear of the detector's trip at ss_hot on the
-* extracted core. Short, so that its gate settles within 1 ns of a code change
-* even at code 0 and ss_hot.
+* PMOS mirror to the base feed, 1:3.87 (59 fingers against 16 of 6 um), for
+* the full-scale current of the step-up output. Short, so the gate settles
+* within 1 ns of a code change.
 xmp0 sum sum vcc vcc sg13_hv_pmos w=92u l=0.5u ng=16 ad=15.6p as=16.5p pd=101u ps=107u
 xmpb vb sum vcc vcc sg13_hv_pmos w=356.36u l=0.5u ng=59 ad=60.6p as=61.6p pd=377u ps=384u
 
-* Vcas generator: a shunt Vbe multiplier, Vcas = Vbe (1 + R1/R2). Its device
-* runs at 1.0 to 1.6 mA at -40 C and 1.4 V, near the upper devices' peak
-* current per emitter, so its Vbe carries the same rise, and the offset is a
-* ratio of like rppd. The feed (a wide switch and rppd) has about 0.1 V across it.
+* Vcas generator: shunt Vbe multiplier, Vcas = Vbe (1 + R1/R2), offset a
+* ratio of like rppd. Nx=2 keeps its device near the upper devices' peak
+* density from 1.0 mA at 1.4 V to 2.4 mA a emitter at 1.6 V. Feed: wide
+* switch and rppd, about 0.1 V at 1.4 V.
 xmpv vf pds vcc vcc sg13_hv_pmos w=400u l=0.45u ng=20 ad=68p as=74.8p pd=206.8u ps=227.5u
 xrfeed vf vcas vss rppd w=10u l=1u
-xqg vcas gb vss vss npn13G2 Nx=1
-xrg1 vcas gb vss rppd w=2u l=8.9u
+xqg vcas gb vss vss npn13G2 Nx=2
+xrg1 vcas gb vss rppd w=2u l=9.9u
 xrg2 gb vss vss rppd w=2u l=23.8u
 
-* power-down: pdn is the inverse of en, made with an NMOS and a pull-up, and
-* buffered twice for the feed switch's 3 pF gate. pdn clamps both bases to
-* ground through hv NMOS, and the enable takes the legs off the mirror.
+* power-down: pdn = not en, buffered twice for the feed switch's 3 pF gate;
+* pdn clamps both bases to ground and en takes the legs off the mirror
 xrpu vcc pdn vss rhigh w=0.5u l=25u
 xmpd1 pdn en vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmi1p pu pdn vcc vcc sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u

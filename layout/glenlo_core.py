@@ -828,8 +828,8 @@ DAC_VCC_Y = DAC_CHANNEL_Y + DAC_TRACK_PITCH * len(DAC_TRACKS) + 0.5
 DAC_VCC = (DAC_VCC_Y, DAC_VCC_Y + 1.7)
 DAC_PMOS_Y = DAC_VCC[1] + 0.5
 DAC_GAP = 0.6
-DAC_RG1_LENGTH = 8.9
-DAC_QG = {"Nx": 1}
+DAC_RG1_LENGTH = 9.9
+DAC_QG = {"Nx": 2}
 
 # name, PCell, w, l, ng, strip nets from the left, gate
 DAC_LEGS = [

@@ -1,0 +1,52 @@
+Glenlo Vcas regulator: load step on Vcas at maximum code, no LO, each corner's own rail
+.include "$ROOT/circuits/glenlo_core.spice"
+.include "$ROOT/circuits/glenlo.spice"
+.param sel=0 pin_dbm=-100 code=7 code_next=7 tstep=1u
+.include "$ROOT/benches/fixture_rf.inc"
+
+* 0.2 mA taken from the on path's Vcas at 1 ns, about a tenth of the feed
+* current at 1.4 V and several times the upper bases' own current at full
+* drive. The 300 ps edge is near the fastest change of the base current after
+* a code edge; a 50 ps edge only shows the charge taken from the node's own
+* capacitance before the loop can act.
+iloadtx xdut.xcore.tx_vcas 0 pulse(0 {0.2m*(1-sel)} 1n 300p 300p 1 2)
+iloadrx xdut.xcore.rx_vcas 0 pulse(0 {0.2m*sel} 1n 300p 300p 1 2)
+.func pick(tx, rx) {(1-sel)*tx + sel*rx}
+bvcas vcas 0 v={pick(v(xdut.xcore.tx_vcas), v(xdut.xcore.rx_vcas))}
+bvf vf 0 v={pick(v(xdut.xcore.xdactx_vf), v(xdut.xcore.xdacrx_vf))}
+
+* feed current, as in the headroom bench
+ical 0 rcal 1m
+xrcal rcal 0 0 rppd w=10u l=1u
+bfeed feed 0 v={(v(vf)-v(vcas))/(v(rcal)/1m)}
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+foreach path 0 1
+  alterparam sel=$path
+  reset
+  save vcas feed
+  tran 1p 5n 0 2p
+  meas tran vbefore avg v(vcas) from=0.5n to=1n
+  meas tran vafter avg v(vcas) from=4n to=5n
+  meas tran ifeed avg v(feed) from=0.5n to=1n
+  meas tran vlow min v(vcas) from=1n to=5n
+  let step = vbefore - vafter
+  * the rebound is looked for after the first fall to within 1 % of the step
+  * above the lowest point, which a monotonic response reaches only at its end
+  let level = vlow + 0.01*step
+  meas tran tlow when v(vcas)=$&level fall=1
+  meas tran vrebound max v(vcas) from=$&tlow to=5n
+  let overshoot = 100*(vafter - vlow)/step
+  let ringing = 100*(vrebound - vafter)/step
+  let feed_ma = 1000*ifeed
+  let rout = step/0.2m
+  echo "path $path: Vcas $&vbefore V, drop $&step V ($&rout ohm), lowest at $&tlow s"
+  echo "feed_ma = $&feed_ma"
+  echo "vcas_overshoot_pct = $&overshoot"
+  echo "vcas_ringing_pct = $&ringing"
+  destroy all
+end
+.endc
+.end
