@@ -1,13 +1,7 @@
 * Glenlo DC fixture for the small-signal benches: rails, bench references,
 * code and enables from 1.2 V CMOS levels through 1k. Set code and sel.
 .param b2={floor(code/4)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
-vcctx vcc_tx 0 {vdd}
-vccrx vcc_rx 0 {vdd}
-vccb vcc_bias 0 {vdd}
-vdd12 vdig 0 {vdig}
-iref vcc_bias iref 50u
-vlev vlev0 0 1.3
-rlev vlev0 vlevel 100
+.include "fixture_supplies.inc"
 vc2 c2s 0 {vdig*b2}
 vc1 c1s 0 {vdig*b1}
 vc0 c0s 0 {vdig*b0}
@@ -19,5 +13,4 @@ rc0 c0s c0 1k
 retx etxs etx 1k
 rerx erxs erx 1k
 vclk clk 0 0
-xdut lo_inp lo_inn tx_outp tx_outn rx_outp rx_outn vcc_tx vcc_rx vcc_bias vdig 0
-+ iref vlevel c2 c1 c0 etx c2 c1 c0 erx clk cmp glenlo
+.include "fixture_dut.inc"

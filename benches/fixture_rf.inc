@@ -8,13 +8,7 @@
 * open-circuit amplitude a side for the available power into 100 ohm differential
 .param vside={0.5*sqrt(8*100*1e-3*pwr(10,pin_dbm/10))}
 
-vcctx vcc_tx 0 {vdd}
-vccrx vcc_rx 0 {vdd}
-vccb vcc_bias 0 {vdd}
-vdd12 vdig 0 {vdig}
-iref vcc_bias iref 50u
-vlev vlev0 0 1.3
-rlev vlev0 vlevel 100
+.include "fixture_supplies.inc"
 
 vc2 c2s 0 pwl(0 {vdig*b2} {tstep} {vdig*b2} {tstep+50p} {vdig*n2})
 vc1 c1s 0 pwl(0 {vdig*b1} {tstep} {vdig*b1} {tstep+50p} {vdig*n1})
@@ -38,5 +32,4 @@ rtxn tx_outn 0 50
 rrxp rx_outp 0 50
 rrxn rx_outn 0 50
 
-xdut lo_inp lo_inn tx_outp tx_outn rx_outp rx_outn vcc_tx vcc_rx vcc_bias vdig 0
-+ iref vlevel c2 c1 c0 etx c2 c1 c0 erx clk cmp glenlo
+.include "fixture_dut.inc"

@@ -142,13 +142,7 @@ def segments_deck(title, segments):
     bits = {bit: [f"{{vdig*{(code >> bit) & 1}}}" for code, _ in segments] for bit in (2, 1, 0)}
     envelope = [f"{side_amplitude(pin):.6g}" for _, pin in segments]
     lines = [
-        "vcctx vcc_tx 0 {vdd}",
-        "vccrx vcc_rx 0 {vdd}",
-        "vccb vcc_bias 0 {vdd}",
-        "vdd12 vdig 0 {vdig}",
-        "iref vcc_bias iref 50u",
-        "vlev vlev0 0 1.3",
-        "rlev vlev0 vlevel 100",
+        '.include "$ROOT/benches/fixture_supplies.inc"',
         f"vc2 c2s 0 {pwl(bits[2])}",
         f"vc1 c1s 0 {pwl(bits[1])}",
         f"vc0 c0s 0 {pwl(bits[0])}",
@@ -166,8 +160,7 @@ def segments_deck(title, segments):
         f"bsp sp 0 v=v(envelope)*sin(2*pi*{FREQUENCY:g}*time)",
         f"bsn sn 0 v=-v(envelope)*sin(2*pi*{FREQUENCY:g}*time)",
         PORTS,
-        "xdut lo_inp lo_inn tx_outp tx_outn rx_outp rx_outn vcc_tx vcc_rx vcc_bias vdig 0",
-        "+ iref vlevel c2 c1 c0 etx c2 c1 c0 erx clk cmp glenlo",
+        '.include "$ROOT/benches/fixture_dut.inc"',
         "",
         "* fundamental of the TX output by correlation",
         f"bvc vc 0 v={{(v(tx_outp)-v(tx_outn))*cos(2*pi*{FREQUENCY:g}*time)}}",
