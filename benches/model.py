@@ -360,6 +360,9 @@ def main():
         else:
             print(f"model less transistor at code {code}, -2 dBm: {error:.3f} dB (information)")
 
+    # code 6 on the transistors against the detector
+    print(f"code6_margin_db = {transistor[(6, MATCH_INPUT)] - trip:.4f}")
+
     # search with the threshold at its nominal value and at its error either side
     for label, offset in (("low", -THRESHOLD_ERROR_DB), ("nominal", 0.0), ("high", THRESHOLD_ERROR_DB)):
         target = trip + offset
