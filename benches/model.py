@@ -380,6 +380,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, KeyError, subprocess.CalledProcessError) as error:
+    except (BenchError, KeyError, ValueError, subprocess.CalledProcessError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,141 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "model"
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+model = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(model)
+
+
+def log(name):
+    return (CASES / name).read_text()
+
+
+# Power and amplitude
+
+
+def test_dbm_of_a_differential_amplitude():
+    # 0.2 V into 100 ohm differential: 0.2^2 / (2 * 100) = 0.2 mW = -6.9897 dBm
+    assert model.dbm(0.2) == pytest.approx(10 * math.log10(0.2), abs=1e-9)
+    assert model.dbm(0.2) == pytest.approx(-6.98970, abs=1e-5)
+    # Twice the amplitude is 6.0206 dB more
+    assert model.dbm(0.4) - model.dbm(0.2) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_side_amplitude():
+    # 0 dBm available into 100 ohm: open-circuit 0.8944 V differential, 0.4472 V a side,
+    # which is also the differential amplitude across a matched load
+    assert model.side_amplitude(0.0) == pytest.approx(math.sqrt(0.2), abs=1e-12)
+    assert model.dbm(model.side_amplitude(-2.0)) == pytest.approx(-2.0, abs=1e-9)
+
+
+# Fit
+
+
+def fundamental(gain, vsat, amplitude, points=4096):
+    angle = 2 * np.pi * (np.arange(points) + 0.5) / points
+    wave = vsat * np.tanh(gain * amplitude * np.sin(angle) / vsat)
+    return 2 * np.mean(wave * np.sin(angle))
+
+
+def test_fit_vsat_in_deep_saturation():
+    # At 60 dB of gain the output is a square wave of +-vsat, whose fundamental is 4 vsat / pi:
+    # 0.63662 V for vsat = 0.5 V, so 0.63662^2 / 200 = 2.0264 mW = 3.0677 dBm at either input
+    measured = {-5.0: 3.0677, -1.0: 3.0677}
+    assert model.fit_vsat(60.0, measured) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_fit_vsat_in_compression():
+    # vsat = 0.3 V after 6 dB of gain: 2.65 times vsat at -1 dBm, deep in the tanh's knee
+    gain = 10 ** (6.0 / 20)
+    measured = {}
+    for pin in (-5.0, -1.0):
+        side = 0.5 * math.sqrt(8 * 100 * 1e-3 * 10 ** (pin / 10))
+        amplitude = fundamental(gain, 0.3, side)
+        measured[pin] = 10 * math.log10(amplitude**2 / 200 / 1e-3)
+    assert model.fit_vsat(6.0, measured) == pytest.approx(0.3, abs=1e-3)
+
+
+# Search
+
+
+OUTPUTS = [-4.1, -3.2, -2.0, -1.1, 0.3, 1.2, 2.6, 3.1]
+
+
+def outputs(ascending=True):
+    # a second input 2 dB lower, so that a mixed-up input shows
+    table = {}
+    codes = range(8) if ascending else reversed(range(8))
+    for code in codes:
+        table[(code, -2.0)] = OUTPUTS[code]
+        table[(code, -4.0)] = OUTPUTS[code] - 2.0
+    return table
+
+
+@pytest.mark.parametrize("ascending", [True, False])
+def test_search_finds_the_smallest_code_that_reaches(ascending):
+    table = outputs(ascending)
+    assert model.search(table, -2.0, 0.0) == (4, [3, 5, 4])
+    assert model.search(table, -4.0, 0.0) == (6, [3, 5, 6])
+    # every target below, between and above the outputs
+    targets = [-5.0] + [(low + high) / 2 for low, high in zip(OUTPUTS, OUTPUTS[1:])] + [4.0]
+    for expected, target in zip([0, 1, 2, 3, 4, 5, 6, 7, 7], targets):
+        assert model.search(table, -2.0, target)[0] == expected, target
+
+
+def test_search_output_equal_to_target_reaches():
+    assert model.search(outputs(), -2.0, 1.2) == (5, [3, 5, 4])
+
+
+def test_search_none_and_all():
+    assert model.search(outputs(), -2.0, 10.0) == (7, [3, 5, 6])
+    assert model.search(outputs(), -2.0, -10.0) == (0, [3, 1, 0])
+
+
+# Logs
+
+
+def test_small_signal_log():
+    gains, leak = model.small_signal_results(log("small_signal.log"))
+    assert gains == [4.5, 6.25, 7.5, 9.0, 10.25, 11.5, 12.75, 14.0]
+    assert leak == -37.0
+
+
+def test_small_signal_log_with_a_line_missing():
+    with pytest.raises(model.BenchError, match="expected 8 values, found 7"):
+        model.small_signal_results(log("small_signal_short.log"))
+
+
+def test_values_count():
+    with pytest.raises(model.BenchError, match="expected 2 values, found 1"):
+        model.values("trip_dbm = 1\n", r"^trip_dbm = (\S+)$", 2, "case")
+
+
+def test_large_signal_log():
+    # 0.1, 0.2 and 0.4 V into 100 ohm: 0.05, 0.2 and 0.8 mW
+    found = model.large_signal_results({"large_code0": log("large_code0.log")})
+    assert found == pytest.approx({(0, -5.0): -13.0103, (0, -2.0): -6.9897, (0, -1.0): -0.9691}, abs=1e-4)
+
+
+def test_large_signal_log_garbled():
+    with pytest.raises(ValueError):
+        model.large_signal_results({"large_code0": log("large_garbled.log")})
+
+
+def test_large_signal_log_without_output():
+    with pytest.raises(model.BenchError, match="no output at code 0, -1.0 dBm"):
+        model.large_signal_results({"large_code0": log("large_no_output.log")})
+
+
+def test_threshold_log():
+    assert model.threshold_result(log("threshold.log")) == -1.25
+    with pytest.raises(ValueError):
+        model.threshold_result(log("threshold_garbled.log"))
+    with pytest.raises(model.BenchError, match="expected 1 values, found 0"):
+        model.threshold_result(log("small_signal.log"))
