@@ -113,6 +113,25 @@ def test_reversed_ports_change_the_answer():
     assert rf.db(reverse.s[0, 1, 0]) == pytest.approx(-26.020600, abs=1e-6)
 
 
+def test_complex_non_reciprocal():
+    # S11 = 0.6j, S12 = 0.1j, S21 = 2, S22 = 0.4 + 0.3j (|S22| = 0.5), S12 S21 = 0.2j
+    # delta = 0.6j (0.4 + 0.3j) - 0.2j = -0.18 + 0.04j, |delta|^2 = 0.034
+    # K = (1 - 0.36 - 0.25 + 0.034) / 0.4 = 1.06
+    # mu load: delta conj(S11) = (-0.18 + 0.04j)(-0.6j) = 0.024 + 0.108j, S22 less that = 0.376 + 0.192j,
+    #   |.| = sqrt(0.17824) = 0.422185, mu = 0.64 / 0.622185 = 1.028633
+    # mu source: delta conj(S22) = (-0.18 + 0.04j)(0.4 - 0.3j) = -0.06 + 0.07j, S11 less that = 0.06 + 0.53j,
+    #   |.| = sqrt(0.2845) = 0.533385, mu = 0.75 / 0.733385 = 1.022655
+    # Without the conjugate mu load is 0.64 / (|0.424 + 0.408j| + 0.2) = 0.8117, and with delta
+    # conjugated instead 0.64 / (|0.376 + 0.408j| + 0.2) = 0.8479 (mu source: 0.8892 and 0.8594)
+    s = np.array([[0.6j, 0.1j], [2, 0.4 + 0.3j]])
+    assert rf.rollett_k(s) == pytest.approx(1.06, abs=1e-9)
+    assert rf.mu_load(s) == pytest.approx(0.64 / (np.sqrt(0.17824) + 0.2), abs=1e-9)
+    assert rf.mu_load(s) == pytest.approx(1.028633, abs=1e-6)
+    assert rf.mu_source(s) == pytest.approx(0.75 / (np.sqrt(0.2845) + 0.2), abs=1e-9)
+    assert rf.mu_source(s) == pytest.approx(1.022655, abs=1e-6)
+    assert rf.mu(s) == pytest.approx(1.022655, abs=1e-6)
+
+
 # Mixed mode
 
 
