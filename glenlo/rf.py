@@ -76,10 +76,11 @@ def read_touchstone(path: str | Path, ports: int | None = None) -> skrf.Network:
     if not path.is_file():
         raise RfDataError(f"{path}: missing")
 
+    text = path.read_text(encoding="latin-1")
     unit = form = None
     values: list[float] = []
     lines: list[int] = []
-    for number, raw in enumerate(path.read_text(encoding="latin-1").splitlines(), 1):
+    for number, raw in enumerate(text.splitlines(), 1):
         line = raw.split("!", 1)[0].strip()
         if not line:
             continue
@@ -114,6 +115,9 @@ def read_touchstone(path: str | Path, ports: int | None = None) -> skrf.Network:
             f"{path}: truncated, ends {len(values) % record} values into a frequency record "
             f"of {record} (line {lines[-1]})"
         )
+    # ngspice ends every line, so a missing line end means the file was cut inside its last number
+    if not text.endswith(("\n", "\r")):
+        raise RfDataError(f"{path}: truncated, no line end after the last line (line {lines[-1]})")
 
     data = np.array(values).reshape(-1, record)
     frequency = data[:, 0] * unit

@@ -256,6 +256,7 @@ def test_sixport_known_deck(tmp_path):
         ("truncated", "truncated, ends 62 values into a frequency record of 73"),
         ("garbled", "'0.12.5' is not a number"),
         ("nan", "'nan' is not finite"),
+        ("cut_last_number", "truncated, no line end after the last line"),
     ],
 )
 def test_broken_files(name, message, tmp_path):

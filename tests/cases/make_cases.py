@@ -149,6 +149,9 @@ def write_broken_cases(folder):
     cut = text[: len(text) - 150].rsplit(" ", 1)[0]
     (broken / "truncated.s6p").write_text(cut + "\n")
 
+    # Cut inside the last number, so that only the missing line end shows it
+    (broken / "cut_last_number.s6p").write_text(text.rstrip("\n")[:-1])
+
     data = next(index for index, line in enumerate(lines) if line[:1] not in "!#")
     fields = lines[data + 3].split()
     garbled = lines.copy()
