@@ -2,7 +2,6 @@
 .subckt glenlo_bias_dac code2 code1 code0 en ngate ncas vb vcas vcc vss
 
 * legs on the reference's gate line: always-on leg, then 1.22x (1.72 dB) a code
-xmlb, always on) to 280 uA at code 7
 xmlb sumn ngate vss vss sg13_lv_nmos w=7.2u l=1u ng=2 ad=1.224p as=2.448p pd=4.28u ps=8.56u
 xml1 s1 ngate vss vss sg13_lv_nmos w=1.98u l=1u ng=1 ad=0.673p as=0.673p pd=4.64u ps=4.64u
 xml2 s2 ngate vss vss sg13_lv_nmos w=2.4u l=1u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
