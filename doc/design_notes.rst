@@ -428,3 +428,63 @@ minutes, the benches 22.0 minutes instead of 20.3 (the switching run, started 6.
 shared the cores with more processes and took 15.5 minutes), and the whole run 28.3 minutes,
 with the same figures. The margin under 30 minutes is small, and the switching run still sets
 it.
+
+Cascode headroom on the step-up output
+--------------------------------------
+
+The second scheme left the base-collector row open (0.500, 0.419 and 0.340 V at ff, tt and ss,
+all at -40 C and 1.4 V with -1 dBm in) and put 1.649 V across the upper devices at ff_cold on
+its own 1.6 V rail, above npn13G2's 1.6 V. The collector simply swung too far, because the port
+carried only 0.85 of the collector's fundamental. The fix is the published design's output
+transformation in lumped form: the series MIMs and a shunt coil across each output pair, outside
+the core, so the collector sees about 25 to 30 ohm a side and the port swings 1.4 to 1.5 times the
+collector. The full-scale current rises by the same ratio to keep S21 and the output (base-feed
+mirror 1.84 times wider, the always-on leg cut to 0.8 so that the range holds), a third upper
+Nx = 10 a side keeps their peak Vbe, and the MIM across the collectors grows from 4 to 9 um to keep
+the tank centred. Every figure below is from ``signoff sim`` on the drawn and extracted core.
+
+1. First drawn cut, coils as in the netlist probe (input 61 pH a half, output 70 pH, step-up coil
+   137.5 pH a side): Vbc 0.270 V and lower Vce 0.327 V at ff_cold (both amplifiers), pout 3.48 dBm
+   and code 6 at 2.01 dBm at ss_hot, but S21 9.57 dB and S11 -6.90 dB at ss_hot against the 10 and
+   -7 dB aimed at. The extra wiring of the wider amplifier moved both: S21 sagged at 34.4 GHz and
+   the input match sat low at ss_hot and high at ff_cold (-7.59 dB at 29.15 GHz).
+2. Coils retuned on the extracted core (input 60 pH, output 62 pH, step-up 120 pH), and the Vcas
+   generator at Nx = 2 with its upper rppd at 9.9 um (next section). At -40 C and 1.4 V, Vbc is
+   0.216, 0.198 and 0.175 V and the lowest lower Vce 0.327, 0.327 and 0.326 V at ff, tt and ss.
+   The highest upper Vce on each corner's own rail is 1.354 V at ff_cold (1.6 V), 1.221 V at tt,
+   1.174 V at ss_cold and 1.091 V at ss_hot. pout is 3.44 dBm at ss_hot, S21 10.32 dB at ss_hot,
+   S11 -7.20 dB at ff_cold (-7.13 dB at ss_hot, the worst), the gain range 9.31 dB at ss_cold and
+   the current with one path on 25.06 mA at tt. The port carries 1.41 to 1.50 times the
+   collector's fundamental.
+
+The core's own supply row moved with the current: the drawn core draws 20 to 26 mA at code 7 with
+no RF, against the 12 to 16.6 mA of the second scheme, so its band in
+``signoff/glenlo_core.toml`` is now 16 to 28 mA, capped at the specification's 28 mA.
+
+Vcas generator at the top rail
+------------------------------
+
+The generator's feed is a switch and rppd with about 0.1 V across it at 1.4 V, so its current
+follows the rail: 2.0 mA at ff_cold moved to 1.4 V, but 4.4 mA at ff_cold on its own 1.6 V. In one
+Nx = 1 device that is far into high injection (a diode-connected Nx = 1 at -40 C reads 0.948 V at
+2 mA and 1.008 V at 4.4 mA), where its Vbe no longer follows the upper devices' peak. The device
+is now Nx = 2, 1.0 mA a emitter at 1.4 V and 2.4 mA at 1.6 V, and the upper rppd goes from 8.9 to
+9.9 um so that Vcas at -40 C and 1.4 V stays at 1.29 V.
+
+The larger device has more loop gain, so the loop was checked with a 0.2 mA load step on Vcas
+(``vcas_step``, ff_cold at 1.4 V and 1.6 V, the netlist probe of the extracted core):
+
+=====================  ============  ============  =====================
+Generator              1.4 V         1.6 V         Note
+=====================  ============  ============  =====================
+Nx = 1, 8.9 um         2.8 %         4.4 %         feed 4.4 mA at 1.6 V
+Nx = 2, 9.8 um         4.9 %         9.2 %         kept, at 9.9 um
+Nx = 3, 10.4 um        5.1 %         12.7 %
+Nx = 2, 8 um MIM       4.7 %         8.2 %         MIM across the upper rppd
+=====================  ============  ============  =====================
+
+Overshoot past the final value, with a 300 ps edge; the rebound after it stays at 0.4 to 1.3 %.
+With a 50 ps edge the lowest point comes at the end of the edge itself (19.6 % for Nx = 2 at
+1.6 V), which is the charge taken from the node's own capacitance before the loop can act, so the
+bench uses the 300 ps edge, close to the fastest change of the base current after a code edge.
+The feed-forward MIM gained only 1 % and was not drawn.
