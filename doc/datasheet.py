@@ -58,6 +58,17 @@ PORTS = [
     ("cmp", "out", "1.2 V CMOS", "1 when the detected output is above the target"),
 ]
 
+LOGIC_PORTS = [
+    ("clk", "in", "200 MHz, 1.2 V", "the comparator's clock; codes change on its rising edge"),
+    ("rst_n", "in", "1.2 V CMOS, low active", "asynchronous reset, codes to 3'b100, both enables low"),
+    ("sel", "in", "1.2 V CMOS", "path select, 0 for TX and 1 for RX"),
+    ("cal", "in", "1.2 V CMOS", "starts a search after reset and after every change of sel"),
+    ("cmp", "in", "1.2 V CMOS", "the comparator's output"),
+    ("code_tx[2:0], en_tx, code_rx[2:0], en_rx", "out", "1.2 V CMOS", "DAC codes and path enables"),
+    ("busy", "out", "1.2 V CMOS", "high during a search and the wait before it"),
+    ("done", "out", "1.2 V CMOS", "high once a search has ended, until the next starts"),
+]
+
 INTRODUCTION = """\
 Glenlo is a 29.15 to 34.40 GHz LO switch amplifier for a 5G FR2 frequency-conversion IC
 in IHP SG13G2, which sends the LO to either the TX or the RX mixer. Two identical
@@ -159,6 +170,12 @@ def row_source(row, sources):
     if bench in FIXED_SOURCES:
         return FIXED_SOURCES[bench]
     return sources.get(bench)
+
+
+def first_sentence(reason):
+    """The part of a pending reason before its first semicolon, as a sentence."""
+    head = reason.split("; ", 1)[0].rstrip(". ")
+    return head[:1].upper() + head[1:] + "."
 
 
 def read_log_value(path, name):
@@ -505,9 +522,9 @@ def main():
 
     lines += heading("Ports")
     lines += list_table(["Port", "Direction", "Level", "Function"], [list(port) for port in PORTS], [25, 10, 30, 35])
-    lines += paragraph(
-        "The gain-search logic is part of the IP and drives the codes and enables. Its own ports are "
-        "``clk``, ``rst_n``, ``sel`` (0 selects TX), ``cal`` (starts a search), ``cmp``, ``busy`` and ``done``.")
+    lines += paragraph("The gain-search logic (``glenlo_sar``) is part of the IP and drives the codes and enables.")
+    lines += list_table(["Logic port", "Direction", "Level", "Function"], [list(port) for port in LOGIC_PORTS],
+                        [25, 10, 30, 35])
 
     lines += heading("Operating conditions")
     lines += paragraph(
@@ -555,7 +572,7 @@ def main():
         lines += paragraph("These rows stand open in ``signoff/pending``, each with its reason.")
         for name in unmet:
             reason = pending.get(name) or states[name][1] or "no reason is recorded in signoff/pending"
-            lines += [f"``{name}``", f"   {reason}", ""]
+            lines += [f"``{name}``", f"   {first_sentence(reason)}", ""]
     else:
         lines += paragraph("Every row is met.")
     if parts:
@@ -564,17 +581,18 @@ def main():
             lines += [f"``{key}``", f"   {reason}", ""]
 
     lines += heading("Cascode and off path")
-    headroom = sorted(
-        (read_log_value(log, "upper_vce_max_v"), log.parent.name.split("_temp")[0])
-        for log in (spec / "headroom").glob("*/run.log"))
-    if not headroom:
-        raise DatasheetError(f"{spec / 'headroom'}: no run logs")
-    highest, at = headroom[-1]
-    others = " and ".join(f"{number(value)} V at {corner}" for value, corner in headroom[:-1])
+    own_rail = []
+    for corner, entry in zip(corners, corner_entries):
+        log = need(spec / "headroom" / corner / "run.log", f"headroom log at {corner} on its own rail")
+        found = re.findall(r"^upper_vce_max_v = (\S+)$", log.read_text(), re.MULTILINE)
+        if len(found) != 2:
+            raise DatasheetError(f"{log}: expected the upper Vce of both amplifiers, found {len(found)}")
+        own_rail.append(f"{number(max(float(value) for value in found))} V at {corner} ({entry['vdd']} V)")
     lines += paragraph(
-        f"At -40 C and 1.4 V, code 7 and a -1 dBm input, the upper device's highest Vce is "
-        f"{number(highest)} V at {at} ({others}), against the kit's vce_max of {VCE_MAX_V} V for npn13G2. "
-        f"These figures come from the headroom testbench ({sources['headroom']}).")
+        f"With code 7 and a -1 dBm input, the highest instantaneous Vce of the upper devices of both "
+        f"amplifiers, each corner on its own rail, is {', '.join(own_rail)} (row upper_vce_max, headroom "
+        f"testbench, {sources['headroom']}), against the kit's vce_max of {VCE_MAX_V} V for npn13G2. "
+        "The collector swings above the rail, so the highest rail is the worst case.")
     off = ", ".join(
         f"{1000 * read_log_value(spec / 'pout' / corner / 'run.log', 'i_off_ma'):.3g} uA at {corner}"
         for corner in corners)

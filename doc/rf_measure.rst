@@ -152,7 +152,8 @@ Failures
 A script prints nothing on standard output and exits with 1 on any of these: a missing
 file (the stability script lists all of them), a file name or port count other than
 ``.s6p``, no option line, an option line with another parameter or reference than S at
-50 ohm, a value that is not a number or not finite, a last record cut short, frequencies
+50 ohm, a value that is not a number or not finite, a last record cut short, a file whose last line has no line end (ngspice ends every
+record with one, so this is a record cut inside its last number), frequencies
 that do not increase, a sweep that does not cover the band, or a figure that comes out NaN
 or infinite. The message on standard error names the file and, where it can, the line.
 
@@ -164,7 +165,8 @@ Tests
 
 ``python3 -m pytest -q tests/test_rf.py`` runs in a few seconds. It covers K and mu of
 hand-worked two-ports (matched and L attenuators, a series resistor, unilateral
-amplifiers, a network with K > 1 and mu < 1), reversed ports, the mixed-mode terms of a
+amplifiers, a network with K > 1 and mu < 1, a complex non-reciprocal two-port on which
+dropping either conjugate in mu fails), reversed ports, the mixed-mode terms of a
 hand-worked four-port and of crossed outputs, a four-port that is stable in differential
 mode and unstable in common mode, broken files, and the worst-case picking of both
 scripts with the worst path on either side. It also runs ``sixport_known.sp`` through
