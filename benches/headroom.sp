@@ -49,40 +49,40 @@ foreach path 0 1
   alterparam sel=$path
   reset
   save vcep vcen vbep vben vcup vcun vbcp vbcn colc cols outc outs vcc colp vcas gb feed
-  tran 1p 8n 0 1p
+  tran 1p 6n 0 1p
 
   * headroom rows
-  meas tran vcepmin min v(vcep) from=6n to=8n
-  meas tran vcenmin min v(vcen) from=6n to=8n
-  meas tran vbcpmax max v(vbcp) from=6n to=8n
-  meas tran vbcnmax max v(vbcn) from=6n to=8n
+  meas tran vcepmin min v(vcep) from=4n to=6n
+  meas tran vcenmin min v(vcen) from=4n to=6n
+  meas tran vbcpmax max v(vbcp) from=4n to=6n
+  meas tran vbcnmax max v(vbcn) from=4n to=6n
   let vcemin = min(vcepmin, vcenmin)
   let vbcmax = max(vbcpmax, vbcnmax)
 
   * Vcas generator and its feed
-  meas tran vcasavg avg v(vcas) from=6n to=8n
-  meas tran vbeg avg v(gb) from=6n to=8n
-  meas tran ifeed avg v(feed) from=6n to=8n
-  meas tran vccnow avg v(vcc) from=6n to=8n
+  meas tran vcasavg avg v(vcas) from=4n to=6n
+  meas tran vbeg avg v(gb) from=4n to=6n
+  meas tran ifeed avg v(feed) from=4n to=6n
+  meas tran vccnow avg v(vcc) from=4n to=6n
   let offset = vcasavg - vbeg
   let feed_v = vccnow - vcasavg
   let feed_ma = 1000*ifeed
 
   * upper devices at the peak
-  meas tran vbepmax max v(vbep) from=6n to=8n
-  meas tran vbenmax max v(vben) from=6n to=8n
-  meas tran vcupmax max v(vcup) from=6n to=8n
-  meas tran vcunmax max v(vcun) from=6n to=8n
+  meas tran vbepmax max v(vbep) from=4n to=6n
+  meas tran vbenmax max v(vben) from=4n to=6n
+  meas tran vcupmax max v(vcup) from=4n to=6n
+  meas tran vcunmax max v(vcun) from=4n to=6n
   let vbe_upper_peak = max(vbepmax, vbenmax)
   let vce_upper_max = max(vcupmax, vcunmax)
 
   * collector trough against its fundamental, and the port
-  meas tran coldc avg v(colp) from=6n to=8n
-  meas tran colmin min v(colp) from=6n to=8n
-  meas tran colci integ v(colc) from=6n to=8n
-  meas tran colsi integ v(cols) from=6n to=8n
-  meas tran outci integ v(outc) from=6n to=8n
-  meas tran outsi integ v(outs) from=6n to=8n
+  meas tran coldc avg v(colp) from=4n to=6n
+  meas tran colmin min v(colp) from=4n to=6n
+  meas tran colci integ v(colc) from=4n to=6n
+  meas tran colsi integ v(cols) from=4n to=6n
+  meas tran outci integ v(outc) from=4n to=6n
+  meas tran outsi integ v(outs) from=4n to=6n
   let trough = coldc - colmin
   let colfund = 2/2n*sqrt(colci^2+colsi^2)
   let portfund = 2/2n*sqrt(outci^2+outsi^2)

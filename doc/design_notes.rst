@@ -488,3 +488,13 @@ With a 50 ps edge the lowest point comes at the end of the edge itself (19.6 % f
 1.6 V), which is the charge taken from the node's own capacitance before the loop can act, so the
 bench uses the 300 ps edge, close to the fastest change of the base current after a code edge.
 The feed-forward MIM gained only 1 % and was not drawn.
+
+Headroom bench time on both amplifiers
+--------------------------------------
+
+The headroom bench now runs both amplifiers, and at seven conditions (tt, ss_cold and ff_cold at
+-40 C and 1.4 V for the headroom rows, and the four corners on their own rails for the upper
+devices' Vce), where it ran one amplifier at three. Its transient was cut from 8 to 6 ns, measured
+over 4 to 6 ns from the operating point: at ff_cold, -40 C and 1.4 V the figures moved from 0.2163
+to 0.2162 V (Vbc), 0.32735 to 0.32739 V (lower Vce) and 1.2043 to 1.2042 V (upper Vce), a netlist
+probe of the extracted core.
