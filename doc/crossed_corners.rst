@@ -4,12 +4,10 @@ Crossed corners
 The locked corners move MOS, HBT and passives in the same direction. We ran each block's
 shortest testbench once at six conditions where they disagree, to see whether a block that
 meets its rows at the locked corners breaks when its devices are skewed against each other.
-Every figure below comes from the schematic (transistor schematics with junction areas and
-estimated wire loads), from the runs of ``signoff/crossed/glenlo_crossed.toml`` named in the
-tables, and none of these runs is part of CI. The results table is from one
-``make -j3 crossed`` on the circuits as they were before the core was drawn. The configuration
-now simulates the extracted core, with the retuned coils and the neutralisation MIMs, and the
-table has not been made again on it.
+Every figure below comes from the runs of ``signoff/crossed/glenlo_crossed.toml`` named in the
+tables, made by one ``make -j3 crossed`` on commit ca10759: the core as drawn and extracted
+(capacitance only), with the schematic input network, coils and comparator around it, as in the
+locked configuration. None of these runs is part of CI.
 
 Conditions
 ----------
@@ -51,25 +49,25 @@ Results
      - Command
    * - sf
      - sparams
-     - s21 15.71 dB, s11 -9.01 dB, onoff 67.9 dB
+     - s21 13.24 dB, s11 -8.58 dB, onoff 73.9 dB
      - met (s21, s11, onoff)
      - s21 met, s11 met
      - ``signoff sim signoff/crossed/glenlo_crossed.toml sparams --corner sf -j 1 --out build/crossed/sf/sparams``
    * - sf
      - gain_code
-     - range 9.91 dB, smallest step 1.15 dB
+     - range 10.46 dB, smallest step 0.99 dB
      - met (gain_range, gain_monotonic)
      - no target
      - ``signoff sim signoff/crossed/glenlo_crossed.toml gain_code --corner sf -j 1 --out build/crossed/sf/gain_code``
    * - sf
      - pout
-     - pout 4.64 dBm, 15.2 mA on, off path 0.006 uA
+     - pout 5.18 dBm, 25.0 mA on, off path -0.0195 uA
      - met (pout, current_on, current_off)
      - pout met
      - ``signoff sim signoff/crossed/glenlo_crossed.toml pout --corner sf -j 1 --out build/crossed/sf/pout``
    * - sf
      - detector_threshold
-     - trip 1.01 dBm
+     - trip 1.05 dBm
      - met (threshold_trip)
      - no target
      - ``signoff sim signoff/crossed/glenlo_crossed.toml detector_threshold --corner sf -j 1 --out build/crossed/sf/detector_threshold``
@@ -87,25 +85,25 @@ Results
      - ``signoff sim signoff/crossed/glenlo_crossed.toml logic_cosim --corner sf -j 1 --out build/crossed/sf/logic_cosim``
    * - fs
      - sparams
-     - s21 15.76 dB, s11 -9.04 dB, onoff 68.0 dB
+     - s21 13.29 dB, s11 -8.54 dB, onoff 73.9 dB
      - met (s21, s11, onoff)
      - s21 met, s11 met
      - ``signoff sim signoff/crossed/glenlo_crossed.toml sparams --corner fs -j 1 --out build/crossed/fs/sparams``
    * - fs
      - gain_code
-     - range 9.91 dB, smallest step 1.14 dB
+     - range 10.41 dB, smallest step 0.98 dB
      - met (gain_range, gain_monotonic)
      - no target
      - ``signoff sim signoff/crossed/glenlo_crossed.toml gain_code --corner fs -j 1 --out build/crossed/fs/gain_code``
    * - fs
      - pout
-     - pout 4.70 dBm, 15.2 mA on, off path 0.024 uA
+     - pout 5.25 dBm, 25.1 mA on, off path 0.000373 uA
      - met (pout, current_on, current_off)
      - pout met
      - ``signoff sim signoff/crossed/glenlo_crossed.toml pout --corner fs -j 1 --out build/crossed/fs/pout``
    * - fs
      - detector_threshold
-     - trip 1.03 dBm
+     - trip 1.07 dBm
      - met (threshold_trip)
      - no target
      - ``signoff sim signoff/crossed/glenlo_crossed.toml detector_threshold --corner fs -j 1 --out build/crossed/fs/detector_threshold``
@@ -123,25 +121,25 @@ Results
      - ``signoff sim signoff/crossed/glenlo_crossed.toml logic_cosim --corner fs -j 1 --out build/crossed/fs/logic_cosim``
    * - ss_bcs_rc
      - sparams
-     - s21 15.25 dB, s11 -9.10 dB, onoff 67.7 dB
+     - s21 12.53 dB, s11 -9.09 dB, onoff 72.5 dB
      - met (s21, s11, onoff)
      - s21 met, s11 met
      - ``signoff sim signoff/crossed/glenlo_crossed.toml sparams --corner ss_bcs_rc -j 1 --out build/crossed/ss_bcs_rc/sparams``
    * - ss_bcs_rc
      - gain_code
-     - range 9.87 dB, smallest step 1.14 dB
+     - range 10.46 dB, smallest step 0.99 dB
      - met (gain_range, gain_monotonic)
      - no target
      - ``signoff sim signoff/crossed/glenlo_crossed.toml gain_code --corner ss_bcs_rc -j 1 --out build/crossed/ss_bcs_rc/gain_code``
    * - ss_bcs_rc
      - pout
-     - pout 4.42 dBm, 14.8 mA on, off path 0.058 uA
+     - pout 4.73 dBm, 24.4 mA on, off path -0.0687 uA
      - met (pout, current_on, current_off)
      - pout met
      - ``signoff sim signoff/crossed/glenlo_crossed.toml pout --corner ss_bcs_rc -j 1 --out build/crossed/ss_bcs_rc/pout``
    * - ss_bcs_rc
      - detector_threshold
-     - trip 1.07 dBm
+     - trip 1.10 dBm
      - met (threshold_trip)
      - no target
      - ``signoff sim signoff/crossed/glenlo_crossed.toml detector_threshold --corner ss_bcs_rc -j 1 --out build/crossed/ss_bcs_rc/detector_threshold``
@@ -159,25 +157,25 @@ Results
      - ``signoff sim signoff/crossed/glenlo_crossed.toml logic_cosim --corner ss_bcs_rc -j 1 --out build/crossed/ss_bcs_rc/logic_cosim``
    * - ff_wcs_rc
      - sparams
-     - s21 16.12 dB, s11 -8.94 dB, onoff 68.2 dB
+     - s21 13.93 dB, s11 -8.17 dB, onoff 73.1 dB
      - met (s21, s11, onoff)
-     - s21 met, s11 met
+     - s21 met, s11 missed
      - ``signoff sim signoff/crossed/glenlo_crossed.toml sparams --corner ff_wcs_rc -j 1 --out build/crossed/ff_wcs_rc/sparams``
    * - ff_wcs_rc
      - gain_code
-     - range 9.95 dB, smallest step 1.15 dB
+     - range 10.41 dB, smallest step 0.98 dB
      - met (gain_range, gain_monotonic)
      - no target
      - ``signoff sim signoff/crossed/glenlo_crossed.toml gain_code --corner ff_wcs_rc -j 1 --out build/crossed/ff_wcs_rc/gain_code``
    * - ff_wcs_rc
      - pout
-     - pout 4.84 dBm, 15.5 mA on, off path 0.0065 uA
+     - pout 5.59 dBm, 25.6 mA on, off path -0.0532 uA
      - met (pout, current_on, current_off)
      - pout met
      - ``signoff sim signoff/crossed/glenlo_crossed.toml pout --corner ff_wcs_rc -j 1 --out build/crossed/ff_wcs_rc/pout``
    * - ff_wcs_rc
      - detector_threshold
-     - trip 0.98 dBm
+     - trip 1.01 dBm
      - met (threshold_trip)
      - no target
      - ``signoff sim signoff/crossed/glenlo_crossed.toml detector_threshold --corner ff_wcs_rc -j 1 --out build/crossed/ff_wcs_rc/detector_threshold``
@@ -195,25 +193,25 @@ Results
      - ``signoff sim signoff/crossed/glenlo_crossed.toml logic_cosim --corner ff_wcs_rc -j 1 --out build/crossed/ff_wcs_rc/logic_cosim``
    * - ff_hot_low
      - sparams
-     - s21 14.43 dB, s11 -7.52 dB, onoff 69.3 dB
+     - s21 12.14 dB, s11 -8.92 dB, onoff 74.2 dB
      - met (s21, s11, onoff)
-     - s21 met, s11 missed
+     - s21 met, s11 met
      - ``signoff sim signoff/crossed/glenlo_crossed.toml sparams --corner ff_hot_low -j 1 --out build/crossed/ff_hot_low/sparams``
    * - ff_hot_low
      - gain_code
-     - range 10.65 dB, smallest step 1.26 dB
+     - range 11.44 dB, smallest step 1.13 dB
      - met (gain_range, gain_monotonic)
      - no target
      - ``signoff sim signoff/crossed/glenlo_crossed.toml gain_code --corner ff_hot_low -j 1 --out build/crossed/ff_hot_low/gain_code``
    * - ff_hot_low
      - pout
-     - pout 4.85 dBm, 15.6 mA on, off path 0.53 uA
+     - pout 5.07 dBm, 25.8 mA on, off path 1.04 uA
      - met (pout, current_on, current_off)
      - pout met
      - ``signoff sim signoff/crossed/glenlo_crossed.toml pout --corner ff_hot_low -j 1 --out build/crossed/ff_hot_low/pout``
    * - ff_hot_low
      - detector_threshold
-     - trip 1.13 dBm
+     - trip 1.17 dBm
      - met (threshold_trip)
      - no target
      - ``signoff sim signoff/crossed/glenlo_crossed.toml detector_threshold --corner ff_hot_low -j 1 --out build/crossed/ff_hot_low/detector_threshold``
@@ -231,25 +229,25 @@ Results
      - ``signoff sim signoff/crossed/glenlo_crossed.toml logic_cosim --corner ff_hot_low -j 1 --out build/crossed/ff_hot_low/logic_cosim``
    * - ss_cold
      - sparams
-     - s21 15.60 dB, s11 -8.34 dB, onoff 66.2 dB
+     - s21 13.61 dB, s11 -7.63 dB, onoff 71.1 dB
      - met (s21, s11, onoff)
      - s21 met, s11 missed
      - ``signoff sim signoff/crossed/glenlo_crossed.toml sparams --corner ss_cold -j 1 --out build/crossed/ss_cold/sparams``
    * - ss_cold
      - gain_code
-     - range 8.94 dB, smallest step 0.99 dB
+     - range 9.31 dB, smallest step 0.84 dB
      - met (gain_range, gain_monotonic)
      - no target
      - ``signoff sim signoff/crossed/glenlo_crossed.toml gain_code --corner ss_cold -j 1 --out build/crossed/ss_cold/gain_code``
    * - ss_cold
      - pout
-     - pout 3.66 dBm, 12.3 mA on, off path 0.012 uA
+     - pout 4.47 dBm, 20.9 mA on, off path -0.0163 uA
      - met (pout, current_on, current_off)
      - pout met
      - ``signoff sim signoff/crossed/glenlo_crossed.toml pout --corner ss_cold -j 1 --out build/crossed/ss_cold/pout``
    * - ss_cold
      - detector_threshold
-     - trip 0.93 dBm
+     - trip 0.94 dBm
      - met (threshold_trip)
      - no target
      - ``signoff sim signoff/crossed/glenlo_crossed.toml detector_threshold --corner ss_cold -j 1 --out build/crossed/ss_cold/detector_threshold``
@@ -269,32 +267,22 @@ Results
 What missed
 -----------
 
-No locked row was missed at any condition, and every pout run was judged
-(the pout deck now gives its save list again after each ``reset``, which an
-earlier round of these runs lacked). The only misses are of the s11 target of
--8.5 dB, at ``ff_hot_low`` (-7.52 dB) and ``ss_cold`` (-8.34 dB, the locked
-corner itself). The locked row of -6 dB holds at both.
+No locked row was missed at any condition. The only misses are of the s11 target of -8.5 dB,
+which the configuration keeps from the earlier schematic plan: -8.17 dB at ``ff_wcs_rc`` and
+-7.63 dB at ``ss_cold`` (the locked corner itself). The current plan aims at -7 dB on the extracted
+core, and every condition meets that; the locked row of -6 dB holds everywhere. The s21 target of
+11.5 dB (also from the schematic plan, against the 10 dB now aimed at) and the pout target of
+2.3 dBm are met at every condition.
 
-The match does not move with the MOS or passive crossings: with a typical HBT,
-bcs or wcs passives and either MOS skew leave s11 within 0.1 dB of tt. It
-degrades with a fast HBT and with cold, and most where both meet, which is
-the locked ``ff_cold`` (-6.57 dB in the sign-off run), so the crossings find
-no new worst case. An earlier round of the sparams runs at ``ff_hot_low``
-moved to 27 C and to 1.5 V gave -6.92 and -7.22 dB, so heat partly restores
-the match. We read this as the HBT corner and temperature moving the
-amplifier's input impedance off the input network's match.
-
-The detector's decision common mode at ``ff_hot_low`` is 0.434 V, just
-above the 0.43 V upper end that the comparator bench covers. The detector
-bench, which runs the comparator at its real common mode, tripped cleanly
-there, so we see no risk, but the comparator bench's upper end could be raised
-to cover it.
+The step-up output raised the current with one path on to 20.9 to 25.8 mA at these conditions
+(a stretch row here, because the specification sets the current at the typical corner only), and
+the off path draws at most 1.04 uA (``ff_hot_low``, where leakage is highest). The detector's trip
+level stays at 0.94 to 1.17 dBm, inside the 0.8 to 1.5 dBm of row threshold_trip.
 
 What was not run
 ----------------
 
 Only the six benches above were run at these conditions. ``stability``, ``headroom``,
-``settle``, ``detector_mc`` (30 mismatch samples), ``top`` and ``top_switch`` were not run, so
-stability, headroom, settling, threshold error and the calibrated output power are not known
-at the crossed conditions. ``sar_reset`` has no corners. Nothing was extracted in these runs,
-because the core was not drawn yet when they were made.
+``vcas_step``, ``settle``, ``detector_mc`` (30 mismatch samples), ``model``, ``top`` and
+``top_switch`` were not run, so stability, headroom, the Vcas loop, settling, threshold error and
+the calibrated output power are not known at the crossed conditions. ``sar_reset`` has no corners.
