@@ -4,9 +4,9 @@
 + lin=60p lout=62p kout=0.85 lstep=120p kstep=0
 
 xin lo_inp lo_inn xp xn tx_bp tx_bn rx_bp rx_bn tx_vb rx_vb vss glenlo_input_net
-* the coils are tuned on the extracted core: 63 pH a half at the input and
-* 70 pH a half at the output, which centres the input match and the output
-* tank on the band with the drawn wiring
+* coils tuned on the extracted core: input match and output tank centred on
+* the band with the drawn wiring, step-up section for a port swing of about
+* 1.45 times the collector's
 xlin xp xn vss glenlo_inductor lhalf={lin}
 
 xcore xp xn tx_bp tx_bn rx_bp rx_bn tx_vb rx_vb tx_colp tx_coln rx_colp rx_coln
@@ -17,7 +17,7 @@ xcore xp xn tx_bp tx_bn rx_bp rx_bn tx_vb rx_vb tx_colp tx_coln rx_colp rx_coln
 xltx tx_colp tx_coln vcc_tx glenlo_inductor lhalf={lout} kc={kout}
 xlrx rx_colp rx_coln vcc_rx glenlo_inductor lhalf={lout} kc={kout}
 
-* step-up section: a shunt coil across each output pair after the series MIMs
+* step-up section: shunt coil after the series MIMs, 120 pH a side to ground
 xlstx tx_outp tx_outn vss glenlo_inductor lhalf={lstep} kc={kstep}
 xlsrx rx_outp rx_outn vss glenlo_inductor lhalf={lstep} kc={kstep}
 
