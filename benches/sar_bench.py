@@ -339,7 +339,7 @@ acmp cmp_level_d clk_n_d NULL NULL cmp_d NULL comparator
 asar [clk_d rst_n_d sel_d cal_d cmp_d]
 + [code_tx2_d code_tx1_d code_tx0_d en_tx_d code_rx2_d code_rx1_d code_rx0_d en_rx_d
 + busy_d done_d known_d] sar
-.model sar d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=20p
+.model sar d_cosim simulation="ivlng" sim_args=["./{vvp.name}"] delay=20p
 
 * An unknown output leaves the bridge at half the rail
 aout [{digital_out}] [{analog_out}] bridge_out
@@ -534,9 +534,9 @@ def check_loop(samples, plan, powers):
     return checks, finals
 
 
-def run(command, log, timeout):
+def run(command, log, timeout, cwd=None):
     with open(log, "w") as output:
-        result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, timeout=timeout)
+        result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, timeout=timeout, cwd=cwd)
     text = Path(log).read_text()
     if result.returncode != 0:
         sys.stdout.write(text[-3000:])
@@ -576,7 +576,9 @@ def main():
     deck = loop_deck(folder, plan, vvp, osdi)
     data = folder / "sar_bench.dat"
     data.unlink(missing_ok=True)
-    run(["ngspice", "-b", str(deck)], folder / "sar_bench.log", 900)
+    # ngspice lowers the case of a model's string parameters, so the logic is named relative to
+    # the run folder: an absolute path with capitals in it is not found
+    run(["ngspice", "-b", str(deck)], folder / "sar_bench.log", 900, cwd=folder)
     if not data.exists():
         raise RuntimeError(f"ngspice wrote no {data}")
     samples = read_loop(data, plan)
