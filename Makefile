@@ -44,7 +44,13 @@ pytest: deps rtl
 signoff: deps rtl extracted
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: pytest signoff
+# The unit tests run beside the sign-off, which starts at once, and their log is printed at the
+# end; the target fails if either does
+test: deps rtl extracted
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	wait $$tests || status=1; \
+	echo "== unit tests (build/pytest.log)"; cat build/pytest.log; exit $$status
 
 # Crossed corners, outside CI. make -j3 crossed runs three at a time and keeps
 # every log, failed runs too, so remove build/crossed to run the set again

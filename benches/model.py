@@ -71,7 +71,9 @@ def ngspice(folder, name, deck):
     run.mkdir(parents=True, exist_ok=True)
     spiceinit(run, folder / "glenlo.osdi")
     (run / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
+    # Lower priority, because a sign-off starts this bench beside the whole-circuit runs, whose
+    # switching run sets the wall time; alone, the bench still takes every free core
+    result = subprocess.run(["nice", "-n", "10", "ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (run / "run.log").write_text(log)
     if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Transient solution failed", log, re.M):
