@@ -11,14 +11,12 @@ xmck2n clki clkb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.6
 * Wide, because the pair has only 0.65 V of gate drive at 0.43 V common mode and 1.08 V.
 xmtail tail clki vdig vdig sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u
 
-* input pair
-* 24 um2 a device for 0.45 mV of threshold mismatch. The kit spreads length by 2 nm whatever the size,
-* so 0.5 um rather than 0.25 um halves the relative length spread.
+* input pair, 24 um2 a device for 0.45 mV of threshold mismatch; 0.5 um long
+* because the kit spreads length by 2 nm whatever the size
 xminp xa inp tail vdig sg13_lv_pmos w=48u l=0.5u ng=24 ad=9.12p as=9.72p pd=57.1u ps=61.7u
 xminn xb inn tail vdig sg13_lv_pmos w=48u l=0.5u ng=24 ad=9.12p as=9.72p pd=57.1u ps=61.7u
 
-* cross-coupled pairs
-* Sized for offset rather than speed. With 4 um by 0.25 um NMOS that pair alone gave 3 mV sigma at the input.
+* cross-coupled pairs, sized for offset rather than speed (long NMOS)
 xmlpa outa outb xa vdig sg13_lv_pmos w=8u l=0.25u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u
 xmlpb outb outa xb vdig sg13_lv_pmos w=8u l=0.25u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u
 xmlna outa outb vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u

@@ -1,12 +1,10 @@
 * Glenlo peak detector on both outputs, with replica and threshold divider
 .subckt glenlo_detector txp txn rxp rxn vlevel ibias det ref vcc vss
 
-* threshold divider, 8.7 kOhm, 150 uA from vlevel
-* tapref less tapdet sets the threshold at 0.144 of vlevel (187 mV). One width throughout, so the
-* ratio holds over the rppd corners. tapdet sits near 1.0 V and tapref near 1.19 V.
-* Wide, so each tap is about 1.5 kOhm: at large swings the detector devices run into high
-* injection and draw several uA of base current, and the first 9 kOhm taps sagged by 0.1 V
-* and took about 10 ns to recover after a step down in gain.
+* threshold divider, 8.7 kOhm and 150 uA from vlevel: threshold 0.144 of
+* vlevel (187 mV), tapdet near 1.0 V and tapref near 1.19 V. One width, so the
+* ratio holds over the rppd corners; wide, about 1.5 kOhm a tap, because the
+* detector bases draw several uA in high injection at large swings.
 xrdtop vlevel tapref vss rppd w=6u l=16.5u
 xrdmid tapref tapdet vss rppd w=6u l=28.55u
 xrdbot tapdet vss vss rppd w=6u l=153.4u
