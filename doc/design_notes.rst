@@ -452,10 +452,14 @@ the tank centred. Every figure below is from ``signoff sim`` on the drawn and ex
    generator at Nx = 2 with its upper rppd at 9.9 um (next section). At -40 C and 1.4 V, Vbc is
    0.216, 0.198 and 0.175 V and the lowest lower Vce 0.327, 0.327 and 0.326 V at ff, tt and ss.
    The highest upper Vce on each corner's own rail is 1.354 V at ff_cold (1.6 V), 1.221 V at tt,
-   1.174 V at ss_cold and 1.091 V at ss_hot. pout is 3.44 dBm at ss_hot, S21 10.32 dB at ss_hot,
+   1.174 V at ss_cold and 1.091 V at ss_hot. pout is 3.44 dBm at ss_hot and code 6 gives
+   1.92 dBm there, 0.73 dB over the detector's trip (model bench). S21 is 10.32 dB at ss_hot,
    S11 -7.20 dB at ff_cold (-7.13 dB at ss_hot, the worst), the gain range 9.31 dB at ss_cold and
-   the current with one path on 25.06 mA at tt. The port carries 1.41 to 1.50 times the
-   collector's fundamental.
+   the current with one path on 25.06 mA at tt, 0.06 mA over the 25 mA aimed at (the row is
+   28 mA). The port carries 1.41 to 1.50 times the collector's fundamental. The clean-clone run
+   of the sign-off gave the same figures, and the gain flatness (a stretch row, 2 dB) came out at
+   2.54 dB at ff_cold, where the second scheme had 1.71 dB: with the step-up section S21 rises
+   towards the band's upper edge at ff_cold. The coils were not tuned for it.
 
 The core's own supply row moved with the current: the drawn core draws 20 to 26 mA at code 7 with
 no RF, against the 12 to 16.6 mA of the second scheme, so its band in
