@@ -567,7 +567,8 @@ def main():
     lines += row_table(stretch, corners, values, states, sources, pending)
 
     lines += heading("Not met")
-    unmet = [row["name"] for row in locked + own if states[row["name"]][0] in ("open", "not met")]
+    unmet = [row["name"] for row in locked + own
+             if not row.get("stretch") and states[row["name"]][0] in ("open", "not met")]
     if unmet:
         lines += paragraph("These rows stand open in ``signoff/pending``, each with its reason.")
         for name in unmet:
@@ -575,6 +576,12 @@ def main():
             lines += [f"``{name}``", f"   {first_sentence(reason)}", ""]
     else:
         lines += paragraph("Every row is met.")
+    missed = [row for row in stretch if states[row["name"]][0] == "not met"]
+    if missed:
+        lines += paragraph("These stretch rows are missed, which gates nothing:")
+        for row in missed:
+            lines += [f"``{row['name']}``", f"   {row['about']}, {limit_text(row)}: worst margin "
+                      f"{worst_margin(row, values.get(row['name'], {}))}.", ""]
     if parts:
         lines += paragraph("These parts are not built yet:")
         for key, reason in parts.items():

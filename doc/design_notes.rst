@@ -502,3 +502,24 @@ devices' Vce), where it ran one amplifier at three. Its transient was cut from 8
 over 4 to 6 ns from the operating point: at ff_cold, -40 C and 1.4 V the figures moved from 0.2163
 to 0.2162 V (Vbc), 0.32735 to 0.32739 V (lower Vce) and 1.2043 to 1.2042 V (upper Vce), a netlist
 probe of the extracted core.
+
+CI time on the step-up circuit
+------------------------------
+
+The first clean-clone run of the step-up circuit (commit f7f1e32) took 57 minutes and failed
+only on the logic bench. Its clone lay in a folder whose name had capitals, and ngspice lowers the
+case of a model's string parameters, so the cosimulated logic was not found by its absolute path;
+the run then hung until the bench's 900 s limit. The bench now names the logic relative to its run
+folder, which it runs ngspice in. Until then every clean-clone folder had been lower case.
+
+The second run (commit bba23b1, unit tests beside the sign-off, the model bench's ngspice at lower
+priority) passed in 49.6 minutes, against the 30 minutes that CI aims at. The sign-off started
+0.8 minutes in, the switching run 11.6 minutes later, after the benches of the rows before it
+(the detector's 30 mismatch samples and the four settle runs are the largest), and it took 24.6
+minutes; the planted faults took 11.7 minutes after the benches. The switching run is now about
+23 CPU minutes. A pout run of one path (8 ns) took 92 s of CPU on the step-up circuit and 83 s on
+the second scheme's circuit on the same loaded machine, so the circuit costs about 10 % more time
+a nanosecond; the rest of the rise against the 28.3 minutes recorded for the second scheme
+(22 minutes of benches) comes from more work in the same run (the headroom bench on both
+amplifiers at seven conditions, the Vcas step, the longer RX window of the switching run) and
+from the machine. No bench was cut to meet the aim, which stays unmet.

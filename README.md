@@ -37,7 +37,7 @@ the coils.
 
 ## Key results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit CIRUN,
+Every figure below comes from one `.ci/run` on a clean clone of commit bba23b1,
 which runs the unit tests and `signoff run` on both configurations in
 `signoff/` at the four corners of the locked limits: tt (1.5 V, 1.2 V, 27 C),
 ss_cold (1.4 V, 1.08 V, -40 C), ss_hot (1.4 V, 1.08 V, 105 C) and ff_cold
@@ -70,7 +70,11 @@ the schematic input network, coils and comparator around it. The datasheet,
 | Logic bench around the model, reset test | 0 failures, 0 unknowns | 0 and 0 | | model and RTL |
 | Logic flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 0.078 ns, 0.115 ns | slow, fast | OpenROAD flow |
 
-VERDICTS
+The verdict of that run was SIGNOFF PASS for both `signoff/glenlo.toml` and
+`signoff/glenlo_core.toml`, and `signoff/pending` is empty. The core alone has
+no DRC errors, matches its schematic in LVS, covers 99,619 um2 (518.85 um by
+192.0 um) and draws 19.7 to 25.5 mA from its three 1.5 V rails at code 7 with no
+RF (row core_supply, 16 to 28 mA). RELEASE
 
 The stretch rows are reported and gate nothing. The ON/OFF ratio of 50 dB is
 met (66.3 dB), and the gain flatness of 2 dB is not: 2.54 dB at ff_cold, where
@@ -87,9 +91,13 @@ a second tx_outp pin run back under the RX output run on Metal5
 detector's threshold divider with its middle resistor at 22.55 um in place of
 28.55 um (`tests/faults/detector_divider_short.patch`, calibration -1.13 dBm at
 ss_cold); and the logic sampling cmp on the first edge after a code change
-(`tests/faults/sar_sample_first_edge.patch`, logic_bench 141 failed checks).
+(`tests/faults/sar_sample_first_edge.patch`, logic_bench 66 failed checks).
 
-CITIME
+That `.ci/run` took 49.6 minutes on 8 cores (2977 s), against the 30 minutes
+that CI aims at. The switching run sets it: signoff starts the benches in the
+order of the locked rows, so it began 11.6 minutes into the sign-off and ran
+24.6 minutes, and the four planted faults took 11.7 minutes after the benches
+(`doc/design_notes.rst`, CI time on the step-up circuit).
 
 ![S-parameters over the band](doc/sparams.png)
 
@@ -145,7 +153,8 @@ makes a virtual environment in `build/venv` (about 30 s) and installs the
 Python packages of `requirements.txt` into it (scikit-rf, numpy, pytest);
 `.ci/run` uses the same one. Other tools come with the machine: ngspice 45,
 Icarus Verilog, OpenVAF, Yosys, OpenROAD with its flow in `$FLOW_HOME`, the
-IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. MAKETIMES
+IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `make` takes about 25 minutes and `make test` about 50 minutes
+on 8 cores.
 `make model` compiles the model, and `make flow` runs the OpenROAD flow of the
 logic into `build/flow`. After a finished sign-off run, `make model-curves`
 writes the model's curves at every corner into `build/model`, and `make
