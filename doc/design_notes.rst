@@ -519,7 +519,7 @@ priority) passed in 49.6 minutes, against the 30 minutes that CI aims at. The si
 minutes; the planted faults took 11.7 minutes after the benches. The switching run is now about
 23 CPU minutes. A pout run of one path (8 ns) took 92 s of CPU on the step-up circuit and 83 s on
 the second scheme's circuit on the same loaded machine, so the circuit costs about 10 % more time
-a nanosecond; the rest of the rise against the 28.3 minutes recorded for the second scheme
-(22 minutes of benches) comes from more work in the same run (the headroom bench on both
-amplifiers at seven conditions, the Vcas step, the longer RX window of the switching run) and
-from the machine. No bench was cut to meet the aim, which stays unmet.
+a nanosecond. The run also does more work than the second scheme's, whose clean-clone run took
+28.3 minutes (the headroom bench on both amplifiers at seven conditions, the Vcas step, the
+longer RX window of the switching run), and no run here separated that from the machine's own
+speed. No bench was cut to meet the aim, which stays unmet.
