@@ -41,14 +41,16 @@ pytest: deps rtl
 
 # the benches simulate the core as extracted from its layout, so the core is drawn and extracted first.
 # Every configuration is run even after one fails, and the target fails if any did.
+SIGNOFF_ALL = status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; test $$status = 0
+
 signoff: deps rtl extracted
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@$(SIGNOFF_ALL)
 
 # The unit tests run beside the sign-off, which starts at once, and their log is printed at the
 # end; the target fails if either does
 test: deps rtl extracted
 	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
-	status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	status=0; ( $(SIGNOFF_ALL) ) || status=1; \
 	wait $$tests || status=1; \
 	echo "== unit tests (build/pytest.log)"; cat build/pytest.log; exit $$status
 
