@@ -74,7 +74,7 @@ The verdict of that run was SIGNOFF PASS for both `signoff/glenlo.toml` and
 `signoff/glenlo_core.toml`, and `signoff/pending` is empty. The core alone has
 no DRC errors, matches its schematic in LVS, covers 99,619 um2 (518.85 um by
 192.0 um) and draws 19.7 to 25.5 mA from its three 1.5 V rails at code 7 with no
-RF (row core_supply, 16 to 28 mA). RELEASE
+RF (row core_supply, 16 to 28 mA).
 
 The stretch rows are reported and gate nothing. The ON/OFF ratio of 50 dB is
 met (66.3 dB), and the gain flatness of 2 dB is not: 2.54 dB at ff_cold, where
