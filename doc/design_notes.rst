@@ -447,7 +447,9 @@ the tank centred. Every figure below is from ``signoff sim`` on the drawn and ex
    137.5 pH a side): Vbc 0.270 V and lower Vce 0.327 V at ff_cold (both amplifiers), pout 3.48 dBm
    and code 6 at 2.01 dBm at ss_hot, but S21 9.57 dB and S11 -6.90 dB at ss_hot against the 10 and
    -7 dB aimed at. The extra wiring of the wider amplifier moved both: S21 sagged at 34.4 GHz and
-   the input match sat low at ss_hot and high at ff_cold (-7.59 dB at 29.15 GHz).
+   the input match sat low at ss_hot and high at ff_cold (-7.59 dB at 29.15 GHz). The upper Vce
+   on the 1.6 V rail, the gain range and the current were not run on this cut; pout at ff_cold
+   was 6.93 dBm with 27.8 mA on its own rail.
 2. Coils retuned on the extracted core (input 60 pH, output 62 pH, step-up 120 pH), and the Vcas
    generator at Nx = 2 with its upper rppd at 9.9 um (next section). At -40 C and 1.4 V, Vbc is
    0.216, 0.198 and 0.175 V and the lowest lower Vce 0.327, 0.327 and 0.326 V at ff, tt and ss.
