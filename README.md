@@ -153,8 +153,8 @@ makes a virtual environment in `build/venv` (about 30 s) and installs the
 Python packages of `requirements.txt` into it (scikit-rf, numpy, pytest);
 `.ci/run` uses the same one. Other tools come with the machine: ngspice 45,
 Icarus Verilog, OpenVAF, Yosys, OpenROAD with its flow in `$FLOW_HOME`, the
-IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `make` takes about 25 minutes and `make test` about 50 minutes
-on 8 cores.
+IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `make test` took 49.6 minutes on 8 cores in the run above, and the
+switching run that `make` starts took 24.6 minutes inside it.
 `make model` compiles the model, and `make flow` runs the OpenROAD flow of the
 logic into `build/flow`. After a finished sign-off run, `make model-curves`
 writes the model's curves at every corner into `build/model`, and `make
