@@ -93,7 +93,12 @@ detector's threshold divider with its middle resistor at 22.55 um in place of
 ss_cold); and the logic sampling cmp on the first edge after a code change
 (`tests/faults/sar_sample_first_edge.patch`, logic_bench 66 failed checks).
 
-That `.ci/run` took 49.6 minutes on 8 cores (2977 s), against the 30 minutes
+A second clean-clone `.ci/run`, of commit c376e80 (after comment-only edits of
+the detector and comparator files, the detector fault's patch refreshed to
+match, and the Makefile's test target), gave the same verdicts and the same
+values in every row, and caught the four faults.
+
+The run of bba23b1 took 49.6 minutes on 8 cores (2977 s), against the 30 minutes
 that CI aims at. The switching run sets it: signoff starts the benches in the
 order of the locked rows, so it began 11.6 minutes into the sign-off and ran
 24.6 minutes, and the four planted faults took 11.7 minutes after the benches
