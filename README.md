@@ -76,6 +76,13 @@ no DRC errors, matches its schematic in LVS, covers 99,619 um2 (518.85 um by
 192.0 um) and draws 19.7 to 25.5 mA from its three 1.5 V rails at code 7 with no
 RF (row core_supply, 16 to 28 mA).
 
+`signoff run --release` gave SIGNOFF PASS for `signoff/glenlo_core.toml` on a
+clean clone of bba23b1. For `signoff/glenlo.toml` no valid release verdict was
+obtained: that release run was started at the lowest priority beside the
+clean-clone run of c376e80, and its model bench, starved of the cores, hit
+signoff's 30-minute limit for a bench at all four corners, so the run ended
+SIGNOFF FAIL on those time-outs alone. It has not been run again.
+
 The stretch rows are reported and gate nothing. The ON/OFF ratio of 50 dB is
 met (66.3 dB), and the gain flatness of 2 dB is not: 2.54 dB at ff_cold, where
 the step-up output's S21 leans over the band (0.95 to 1.52 dB at the other
