@@ -58,7 +58,7 @@ the schematic input network, coils and comparator around it. The datasheet,
 | Upper base-collector forward voltage, same | at most 0.3 V | 0.216 V | ff_cold | extracted |
 | Upper Vce on each corner's own rail, -1 dBm | at most 1.6 V | 1.354 V | ff_cold (1.6 V) | extracted |
 | Current, all 1.5 V rails, one path on | at most 28 mA | 25.06 mA | tt | extracted |
-| Current of the off path | at most 0.5 mA | 0.00001 mA | tt | extracted |
+| Current of the off path | at most 0.5 mA | -0.00001 mA (13 nA back into its rail) | tt | extracted |
 | Detector settling, code 7 to 0 | at most 5 ns | 4.39 ns | ss_cold | extracted |
 | Detector threshold error, 30 samples, 3 sigma | -1 to 1 dB (reported) | -0.66 to +0.44 dB | tt | schematic |
 | Output after the search, -5 to -1 dBm in | 0 to 4 dBm | 0.60 to 3.63 dBm | ss_cold, ss_hot | model |
