@@ -6,17 +6,15 @@ Glenlo cascode headroom at full swing, -1 dBm in, maximum code, both amplifiers
 
 * The core is simulated as extracted, a flat netlist whose inner nets are
 * named by their path with underscores (xamptx_mp for xamptx.mp). sel picks
-* the amplifier that is on. The extraction is capacitance only, so every
-* lower emitter sits on the core's vss, which is the bench's ground.
-.func pick(tx, rx) {(1-sel)*tx + sel*rx}
+* the amplifier that is on (fixture_vcas.inc). The extraction is capacitance
+* only, so every lower emitter sits on the core's vss, the bench's ground.
+.include "$ROOT/benches/fixture_vcas.inc"
 bmp mp 0 v={pick(v(xdut.xcore.xamptx_mp), v(xdut.xcore.xamprx_mp))}
 bmn mn 0 v={pick(v(xdut.xcore.xamptx_mn), v(xdut.xcore.xamprx_mn))}
 bvcasi vcasi 0 v={pick(v(xdut.xcore.xamptx_vcasi), v(xdut.xcore.xamprx_vcasi))}
 bcolp colp 0 v={pick(v(xdut.tx_colp), v(xdut.rx_colp))}
 bcoln coln 0 v={pick(v(xdut.tx_coln), v(xdut.rx_coln))}
-bvcas vcas 0 v={pick(v(xdut.xcore.tx_vcas), v(xdut.xcore.rx_vcas))}
 bgb gb 0 v={pick(v(xdut.xcore.xdactx_gb), v(xdut.xcore.xdacrx_gb))}
-bvf vf 0 v={pick(v(xdut.xcore.xdactx_vf), v(xdut.xcore.xdacrx_vf))}
 bvcc vcc 0 v={pick(v(vcc_tx), v(vcc_rx))}
 bout out 0 v={pick(v(tx_outp), v(rx_outp))}
 
@@ -35,12 +33,6 @@ bcolc colc 0 v={v(colp)*cos(2*pi*32e9*time)}
 bcols cols 0 v={v(colp)*sin(2*pi*32e9*time)}
 boutc outc 0 v={v(out)*cos(2*pi*32e9*time)}
 bouts outs 0 v={v(out)*sin(2*pi*32e9*time)}
-
-* The feed's current is its voltage over the feed resistor, whose value at
-* this corner comes from a like rppd (w = 10 um, l = 1 um) in the bench
-ical 0 rcal 1m
-xrcal rcal 0 0 rppd w=10u l=1u
-bfeed feed 0 v={(v(vf)-v(vcas))/(v(rcal)/1m)}
 
 .control
 set num_threads=1

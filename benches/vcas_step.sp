@@ -11,14 +11,7 @@ Glenlo Vcas regulator: load step on Vcas at maximum code, no LO, each corner's o
 * capacitance before the loop can act.
 iloadtx xdut.xcore.tx_vcas 0 pulse(0 {0.2m*(1-sel)} 1n 300p 300p 1 2)
 iloadrx xdut.xcore.rx_vcas 0 pulse(0 {0.2m*sel} 1n 300p 300p 1 2)
-.func pick(tx, rx) {(1-sel)*tx + sel*rx}
-bvcas vcas 0 v={pick(v(xdut.xcore.tx_vcas), v(xdut.xcore.rx_vcas))}
-bvf vf 0 v={pick(v(xdut.xcore.xdactx_vf), v(xdut.xcore.xdacrx_vf))}
-
-* feed current, as in the headroom bench
-ical 0 rcal 1m
-xrcal rcal 0 0 rppd w=10u l=1u
-bfeed feed 0 v={(v(vf)-v(vcas))/(v(rcal)/1m)}
+.include "$ROOT/benches/fixture_vcas.inc"
 
 .control
 set num_threads=1
