@@ -25,9 +25,15 @@ REFERENCE_OHM = 50.0
 # Relative slack on band edges, well above the 9 digits that wrdata prints
 EDGE_TOLERANCE = 1e-6
 
-_FREQUENCY_UNITS = {"HZ": 1.0, "KHZ": 1e3, "MHZ": 1e6, "GHZ": 1e9}
-_PARAMETERS = ("S", "Y", "Z", "H", "G")
-_FORMATS = ("RI", "MA", "DB")
+# The decks write exactly this option line
+OPTION_LINE = "# HZ S RI R 50"
+
+# Touchstone 1 option tokens by kind, with the one of each that is read
+_OPTIONS = (
+    ("frequency unit", "HZ", ("HZ", "KHZ", "MHZ", "GHZ")),
+    ("parameter", "S", ("S", "Y", "Z", "H", "G")),
+    ("format", "RI", ("RI", "MA", "DB")),
+)
 
 
 class RfDataError(Exception):
@@ -36,32 +42,50 @@ class RfDataError(Exception):
 
 # Touchstone files
 
-def _parse_options(path: Path, number: int, line: str) -> tuple[float, str]:
-    unit, parameter, form, reference = 1e9, "S", "MA", 50.0
+def _option_kind(token: str) -> str:
+    for kind, _, known in _OPTIONS:
+        if token in known:
+            return kind
+    return ""
+
+
+def _parse_options(path: Path, number: int, line: str) -> None:
+    # Touchstone fills a missing token with a default (GHz, MA), so every token must be given
+    def refuse(problem: str) -> RfDataError:
+        return RfDataError(f"{path}:{number}: option line '{line}' {problem}, only '{OPTION_LINE}' is read")
+
+    given: dict[str, str] = {}
     tokens = line[1:].upper().split()
     index = 0
     while index < len(tokens):
         token = tokens[index]
-        if token in _FREQUENCY_UNITS:
-            unit = _FREQUENCY_UNITS[token]
-        elif token in _PARAMETERS:
-            parameter = token
-        elif token in _FORMATS:
-            form = token
-        elif token == "R" and index + 1 < len(tokens):
+        kind = _option_kind(token)
+        if token == "R":
+            if index + 1 == len(tokens):
+                raise refuse("ends in R without a value")
+            kind = "reference"
             index += 1
-            try:
-                reference = float(tokens[index])
-            except ValueError:
-                raise RfDataError(f"{path}:{number}: reference '{tokens[index]}' is not a number") from None
-        else:
-            raise RfDataError(f"{path}:{number}: option line has '{token}'")
+            token = tokens[index]
+        elif not kind:
+            raise refuse(f"has the unknown token '{token}'")
+        if kind in given:
+            raise refuse(f"gives a second {kind}")
+        given[kind] = token
         index += 1
-    if parameter != "S":
-        raise RfDataError(f"{path}:{number}: holds {parameter} parameters, not S")
+
+    for kind, wanted, _ in _OPTIONS:
+        if kind not in given:
+            raise refuse(f"gives no {kind}")
+        if given[kind] != wanted:
+            raise refuse(f"gives the {kind} {given[kind]}")
+    if "reference" not in given:
+        raise refuse("gives no reference")
+    try:
+        reference = float(given["reference"])
+    except ValueError:
+        raise refuse(f"gives the reference '{given['reference']}', not a number") from None
     if reference != REFERENCE_OHM:
-        raise RfDataError(f"{path}:{number}: reference is {reference:g} ohm, not {REFERENCE_OHM:g} ohm")
-    return unit, form
+        raise refuse(f"gives the reference {given['reference']} ohm")
 
 
 def read_touchstone(path: str | Path, ports: int | None = None) -> skrf.Network:
@@ -77,7 +101,7 @@ def read_touchstone(path: str | Path, ports: int | None = None) -> skrf.Network:
         raise RfDataError(f"{path}: missing")
 
     text = path.read_text(encoding="latin-1")
-    unit = form = None
+    options = False
     values: list[float] = []
     lines: list[int] = []
     for number, raw in enumerate(text.splitlines(), 1):
@@ -85,15 +109,16 @@ def read_touchstone(path: str | Path, ports: int | None = None) -> skrf.Network:
         if not line:
             continue
         if line.startswith("#"):
-            if form is not None:
+            if options:
                 raise RfDataError(f"{path}:{number}: second option line")
             if values:
                 raise RfDataError(f"{path}:{number}: option line after the data")
-            unit, form = _parse_options(path, number, line)
+            _parse_options(path, number, line)
+            options = True
             continue
         if line.startswith("["):
             raise RfDataError(f"{path}:{number}: Touchstone 2 keyword {line.split()[0]} is not read")
-        if form is None:
+        if not options:
             raise RfDataError(f"{path}:{number}: data before the option line")
         for token in line.split():
             try:
@@ -105,7 +130,7 @@ def read_touchstone(path: str | Path, ports: int | None = None) -> skrf.Network:
             values.append(value)
             lines.append(number)
 
-    if form is None:
+    if not options:
         raise RfDataError(f"{path}: no option line")
     record = 1 + 2 * count * count
     if not values:
@@ -120,7 +145,7 @@ def read_touchstone(path: str | Path, ports: int | None = None) -> skrf.Network:
         raise RfDataError(f"{path}: truncated, no line end after the last line (line {lines[-1]})")
 
     data = np.array(values).reshape(-1, record)
-    frequency = data[:, 0] * unit
+    frequency = data[:, 0]
     starts = [lines[index] for index in range(0, len(values), record)]
     backwards = np.flatnonzero(np.diff(frequency) <= 0)
     if backwards.size:
@@ -129,13 +154,7 @@ def read_touchstone(path: str | Path, ports: int | None = None) -> skrf.Network:
         raise RfDataError(f"{path}:{starts[0]}: frequency is not positive")
 
     pairs = data[:, 1:].reshape(-1, count, count, 2)
-    first, second = pairs[..., 0], pairs[..., 1]
-    if form == "RI":
-        s = first + 1j * second
-    elif form == "MA":
-        s = first * np.exp(1j * np.radians(second))
-    else:
-        s = 10 ** (first / 20) * np.exp(1j * np.radians(second))
+    s = pairs[..., 0] + 1j * pairs[..., 1]
     # Touchstone 1 lists a two-port by columns (S11 S21 S12 S22), larger ones by rows
     if count == 2:
         s = s.transpose(0, 2, 1)

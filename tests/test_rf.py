@@ -290,9 +290,51 @@ def test_file_checks(tmp_path):
         rf.read_touchstone(CASES / "sparams_a" / "sp_tx.s6p", ports=4)
 
 
+@pytest.mark.parametrize(
+    "options, problem",
+    [
+        ("# HZ S R 50", "gives no format"),
+        ("# HZ S MA R 50", "gives the format MA"),
+        ("# HZ S DB R 50", "gives the format DB"),
+        ("# HZ S RI R 50 NOISE", "has the unknown token 'NOISE'"),
+        ("# HZ S RI R 75", "gives the reference 75 ohm"),
+        ("# GHZ S RI R 50", "gives the frequency unit GHZ"),
+        ("# HZ S RI", "gives no reference"),
+        ("# HZ S RI RI R 50", "gives a second format"),
+    ],
+)
+def test_option_line_refused(options, problem, tmp_path):
+    # The same numbers read as MA would give a wrong S21, not an error
+    lines = (CASES / "sparams_a" / "sp_tx.s6p").read_text().splitlines(keepends=True)
+    number = next(index for index, line in enumerate(lines, 1) if line.startswith("#"))
+    lines[number - 1] = options + "\n"
+    (tmp_path / "sp_tx.s6p").write_text("".join(lines))
+    message = f"sp_tx.s6p:{number}: option line '{options}' {problem}, only '# HZ S RI R 50' is read"
+    with pytest.raises(rf.RfDataError, match=re.escape(message)):
+        rf.read_touchstone(tmp_path / "sp_tx.s6p")
+
+
+def test_option_line_without_format_stops_the_figures(tmp_path):
+    shutil.copy(CASES / "sparams_a" / "sp_rx.s6p", tmp_path)
+    text = (CASES / "sparams_a" / "sp_tx.s6p").read_text()
+    (tmp_path / "sp_tx.s6p").write_text(text.replace("# Hz S RI R 50.0", "# HZ S R 50"))
+    result = run_script("sparams_post.py", tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "sp_tx.s6p:4: option line '# HZ S R 50' gives no format" in result.stderr
+
+
+@pytest.mark.parametrize("options", ["# HZ S RI R 50", "# hz s ri r 50", "# Hz S RI R 50.0", "#HZ S RI R 50"])
+def test_option_line_accepted(options, tmp_path):
+    (tmp_path / "pad.s2p").write_text(f"! 6 dB pad\n{options}\n32e9 0 0 0.5 0 0.5 0 0 0\n")
+    pad = rf.read_touchstone(tmp_path / "pad.s2p")
+    assert pad.f == pytest.approx([32e9])
+    assert pad.s[0] == pytest.approx(np.array([[0, 0.5], [0.5, 0]]))
+
+
 def test_two_port_column_order(tmp_path):
     # Touchstone 1 writes a two-port as S11 S21 S12 S22
-    (tmp_path / "amp.s2p").write_text("# GHz S RI R 50\n32 0.1 0 3 0 0.01 0 0.2 0\n")
+    (tmp_path / "amp.s2p").write_text("# HZ S RI R 50\n32e9 0.1 0 3 0 0.01 0 0.2 0\n")
     amplifier = rf.read_touchstone(tmp_path / "amp.s2p")
     assert amplifier.f[0] == 32e9
     assert amplifier.s[0] == pytest.approx(np.array([[0.1, 0.01], [3, 0.2]]))
