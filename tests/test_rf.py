@@ -359,10 +359,11 @@ def test_generated_cases_are_current(tmp_path):
 
 
 def test_band_figures_pick_the_worst_path_both_ways():
-    # make_cases.py: FIRST has 10 dB tilted +2 dB (9 dB at 29.15 GHz), S11 -7 dB, Scd21 -22 dB,
-    # Sdc21 -28 dB and -33 dB through the other path; SECOND has 11 dB tilted -2.5 dB
-    # (9.75 dB at 34.40 GHz) and -36 dB through the other path.
+    # make_cases.py: FIRST has 10 dB tilted +2 dB (9 dB at 29.15 GHz) and -33 dB through the
+    # other path; SECOND has 11 dB tilted -2.5 dB (9.75 dB at 34.40 GHz) and -36 dB through the other path.
     # ON/OFF: SECOND's path 9.75 + 33 = 42.75 dB beats FIRST's path 9 + 36 = 45 dB.
+    # FIRST's tilts give the band highs: S11 -7 + 1 = -6 dB and Sdc21 -28 + 2 = -26 dB at 34.40 GHz,
+    # Scd21 -22 + 1.5 = -20.5 dB at 29.15 GHz.
     for case, first, second in (("a", "tx", "rx"), ("b", "rx", "tx")):
         result = run_script("sparams_post.py", CASES / f"sparams_{case}")
         assert result.returncode == 0, result.stderr
@@ -371,18 +372,20 @@ def test_band_figures_pick_the_worst_path_both_ways():
             {
                 "s21_min_db": 9.0,
                 "onoff_min_db": 42.75,
-                "s11_max_db": -7.0,
+                "s11_max_db": -6.0,
                 "flatness_db": 2.5,
-                "scd21_max_db": -22.0,
-                "sdc21_max_db": -28.0,
+                "scd21_max_db": -20.5,
+                "sdc21_max_db": -26.0,
             },
             abs=1e-4,
         )
         text = result.stdout
         assert f"s21_min_db is from sp_{first}.s6p, {first} path, at 29.150 GHz" in text
         assert f"onoff_min_db is from {second} path, sp_{second}.s6p less sp_{first}.s6p, at 34.400 GHz" in text
-        assert f"s11_max_db is from sp_{first}.s6p" in text
+        assert f"s11_max_db is from sp_{first}.s6p, at 34.400 GHz" in text
         assert f"flatness_db is from sp_{second}.s6p, {second} path" in text
+        assert f"scd21_max_db is from sp_{first}.s6p, {first} path, at 29.150 GHz" in text
+        assert f"sdc21_max_db is from sp_{first}.s6p, {first} path, at 34.400 GHz" in text
 
 
 def test_band_figures_need_the_whole_band(tmp_path):

@@ -40,14 +40,16 @@ def six_port(frequency, mixed):
 
 # Band cases
 
-def switch_state(frequency, on, gain_db, tilt_db, isolation_db, s11_db, scd21_db, sdc21_db):
-    """One path on, gain tilted linearly over the band, the other path isolated."""
+def switch_state(
+    frequency, on, gain_db, tilt_db, isolation_db, s11_db, s11_tilt_db, scd21_db, scd21_tilt_db, sdc21_db, sdc21_tilt_db
+):
+    """One path on, gain, match and mode conversion tilted linearly over the band, the other path isolated."""
     low, high = rf.BAND_HZ
     off = "rx" if on == "tx" else "tx"
     position = (frequency - low) / (high - low) - 0.5
     mixed = np.zeros((len(frequency), 6, 6), dtype=complex)
 
-    mixed[:, D_IN, D_IN] = amplitude(s11_db)
+    mixed[:, D_IN, D_IN] = amplitude(s11_db + s11_tilt_db * position)
     mixed[:, DIFFERENTIAL[on], D_IN] = amplitude(gain_db + tilt_db * position)
     mixed[:, DIFFERENTIAL[off], D_IN] = amplitude(isolation_db) * 1j
     mixed[:, D_IN, DIFFERENTIAL[on]] = amplitude(-35)
@@ -58,8 +60,8 @@ def switch_state(frequency, on, gain_db, tilt_db, isolation_db, s11_db, scd21_db
     mixed[:, COMMON[on], C_IN] = amplitude(-6)
     mixed[:, COMMON[on], COMMON[on]] = 0.3
     mixed[:, COMMON[off], COMMON[off]] = 0.4
-    mixed[:, COMMON[on], D_IN] = amplitude(scd21_db)
-    mixed[:, DIFFERENTIAL[on], C_IN] = amplitude(sdc21_db)
+    mixed[:, COMMON[on], D_IN] = amplitude(scd21_db + scd21_tilt_db * position)
+    mixed[:, DIFFERENTIAL[on], C_IN] = amplitude(sdc21_db + sdc21_tilt_db * position)
 
     # Out-of-band points carry a dead amplifier, which the band figures must not see
     outside = (frequency < low) | (frequency > high)
@@ -76,9 +78,16 @@ def band_frequencies():
 # isolation_db is the S21 of the path that is off in that state. Case a puts FIRST on the
 # TX path and SECOND on the RX path, case b the other way round, so each figure's worst
 # path swaps between them: S21, S11 and mode conversion come from FIRST, ON/OFF and
-# flatness from the path of SECOND.
-FIRST = dict(gain_db=10, tilt_db=2.0, isolation_db=-33, s11_db=-7, scd21_db=-22, sdc21_db=-28)
-SECOND = dict(gain_db=11, tilt_db=-2.5, isolation_db=-36, s11_db=-10, scd21_db=-25, sdc21_db=-30)
+# flatness from the path of SECOND. FIRST's tilts put its worst S11 and Sdc21 at the top of
+# the band and its worst Scd21 at the bottom.
+FIRST = dict(
+    gain_db=10, tilt_db=2.0, isolation_db=-33,
+    s11_db=-7, s11_tilt_db=2.0, scd21_db=-22, scd21_tilt_db=-3.0, sdc21_db=-28, sdc21_tilt_db=4.0,
+)
+SECOND = dict(
+    gain_db=11, tilt_db=-2.5, isolation_db=-36,
+    s11_db=-10, s11_tilt_db=-1.0, scd21_db=-25, scd21_tilt_db=1.0, sdc21_db=-30, sdc21_tilt_db=-2.0,
+)
 
 
 def write_band_cases(folder):
