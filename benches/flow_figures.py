@@ -2,6 +2,7 @@
 """Flow figures from the OpenROAD metrics and the per-corner slack report."""
 
 import json
+import math
 import sys
 
 RUN = "ihp-sg13g2/glenlo_sar/base"
@@ -22,8 +23,11 @@ def metric(path, key):
             value = json.load(file).get(key)
     except (OSError, ValueError) as error:
         raise FlowError(f"{path}: {error}") from None
-    if not isinstance(value, (int, float)):
+    if value is None:
         raise FlowError(f"{key} missing from {path}")
+    # json.load takes NaN and Infinity, and a bool passes as an int
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise FlowError(f"{key} in {path} is {json.dumps(value)}, not a number")
     return value
 
 
@@ -39,9 +43,16 @@ def corner_slack(path):
         fields = line.split()
         try:
             check, corner, value = fields
-            slack[check, corner] = float(value)
+            value = float(value)
         except ValueError:
             raise FlowError(f"{path}:{number}: '{line}' is not 'check corner slack'") from None
+        if check not in CHECKS:
+            raise FlowError(f"{path}:{number}: unknown check '{check}'")
+        if corner not in CORNERS:
+            raise FlowError(f"{path}:{number}: unknown corner '{corner}'")
+        if (check, corner) in slack:
+            raise FlowError(f"{path}:{number}: second {check} slack at the {corner} corner")
+        slack[check, corner] = value
 
     for (check, corner), value in slack.items():
         if not abs(value) < SLACK_LIMIT_NS:

@@ -15,8 +15,8 @@ flow = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(flow)
 
 
-def figures(slack="slack_slow_setup.rpt", report="6_report.json"):
-    return flow.figures(CASES / "5_2_route.json", CASES / report, CASES / slack, "107")
+def figures(slack="slack_slow_setup.rpt", report="6_report.json", route="5_2_route.json"):
+    return flow.figures(CASES / route, CASES / report, CASES / slack, "107")
 
 
 def test_worst_setup_at_slow_and_hold_at_fast():
@@ -50,6 +50,9 @@ def test_worst_setup_at_fast_and_hold_at_slow():
         ("slack_inf.rpt", "hold slack at the slow corner is inf ns, no path timed"),
         ("slack_garbled.rpt", "slack_garbled.rpt:2: 'hold slow 0.30.12' is not 'check corner slack'"),
         ("slack_short_line.rpt", "slack_short_line.rpt:2: 'hold slow' is not 'check corner slack'"),
+        ("slack_repeated.rpt", "slack_repeated.rpt:5: second setup slack at the slow corner"),
+        ("slack_unknown_corner.rpt", "slack_unknown_corner.rpt:3: unknown corner 'typical'"),
+        ("slack_unknown_check.rpt", "slack_unknown_check.rpt:3: unknown check 'recovery'"),
         ("missing.rpt", "No such file"),
     ],
 )
@@ -63,6 +66,19 @@ def test_missing_metric():
         figures(report="6_report_no_area.json")
     with pytest.raises(flow.FlowError, match="No such file"):
         figures(report="6_report_missing.json")
+
+
+@pytest.mark.parametrize(
+    "route, report, message",
+    [
+        ("5_2_route_false.json", "6_report.json", "detailedroute__route__drc_errors in .*_false.json is false"),
+        ("5_2_route.json", "6_report_nan_area.json", "area__stdcell in .*_nan_area.json is NaN"),
+        ("5_2_route.json", "6_report_infinite_cells.json", "count__stdcell in .*_infinite_cells.json is Infinity"),
+    ],
+)
+def test_metric_not_a_number(route, report, message):
+    with pytest.raises(flow.FlowError, match=message + ", not a number"):
+        figures(report=report, route=route)
 
 
 def flow_tree(folder, slack):
