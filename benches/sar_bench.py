@@ -526,12 +526,20 @@ def check_loop(samples, plan, powers):
     where = f"an output unknown at {rising(unknown[0]) + 1:.1f} ns" if unknown else ""
     checks.check("outputs known", not unknown, where)
 
+    check_coverage(checks, finals)
+    return checks, finals
+
+
+def check_coverage(checks, finals):
     # A model that is no longer monotonic in the code would leave a final code out
     covered = sorted({code for step, _, expected in finals if step.stepped and step.path == 0
                       for code in expected})
     checks.check("TX thresholds give every final code", covered == list(range(8)),
                  f"expected final codes {covered}")
-    return checks, finals
+
+
+def fail_lines(checks):
+    return [f"FAIL {name}: {message}" for name, message in checks.failed.items()]
 
 
 def run(command, log, timeout, cwd=None):
@@ -591,8 +599,8 @@ def main():
               f"expected {' or '.join(map(str, expected))}")
     print(f"detector within {checks.worst_db:.4f} dB of the model run at every decision")
     print(f"{len(checks.names)} checks; CPU time of the tools {seconds:.1f} s")
-    for name, message in checks.failed.items():
-        print(f"FAIL {name}: {message}")
+    for line in fail_lines(checks):
+        print(line)
     print(f"failures = {len(checks.failed)}")
 
 
