@@ -6,6 +6,7 @@ sh benches/sar_bench.sh --out RUN_FOLDER on the clean RTL.
 """
 
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -41,14 +42,14 @@ def main():
         sys.exit(f"{run} holds {len(picked) - 1} of the {len(wanted)} sampling instants")
 
     # Refuse a run that does not pass
-    loop = HERE / "clean_loop.dat"
-    loop.write_text("\n".join(picked) + "\n")
-    checks, _ = sar_bench.check_loop(sar_bench.read_loop(loop, plan), plan, powers)
+    with tempfile.TemporaryDirectory() as folder:
+        loop = Path(folder) / "sar_bench.dat"
+        loop.write_text("\n".join(picked) + "\n")
+        checks, _ = sar_bench.check_loop(sar_bench.read_loop(loop, plan), plan, powers)
     if checks.failed:
-        loop.unlink()
         sys.exit(f"{run} is not a clean run: {sorted(checks.failed)}")
 
-    loop.write_text("\n".join([f"# {STAMP}", *picked]) + "\n")
+    (HERE / "clean_loop.dat").write_text("\n".join([f"# {STAMP}", *picked]) + "\n")
     (HERE / "clean_model.log").write_text("\n".join([f"* {STAMP}", *kept]) + "\n")
 
 
