@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl model deps top test pytest signoff crossed layout layout-png extracted flow datasheet model-curves model-params clean
+.PHONY: all rtl model deps top test pytest signoff crossed layout layout-png extracted flow datasheet model-curves model-params model-points clean
 
 all: top
 
@@ -94,6 +94,11 @@ model-curves:
 
 model-params:
 	python3 benches/model_curves.py params --run $(RUN)/spec/model $(if $(RUN_NAME),--name '$(RUN_NAME)')
+
+# The model bench with the transistor points of codes 1 to 5 as well, at one corner (not part of CI)
+CORNER ?= tt
+model-points: deps rtl extracted
+	signoff sim signoff/glenlo.toml model_points --corner $(CORNER)
 
 # doc/datasheet.rst and its plots from a finished sign-off run and the model's curves in
 # build/model (not part of CI). RUN_NAME names the run in the datasheet, for example

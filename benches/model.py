@@ -7,15 +7,16 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 PDK_OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
 
 FREQUENCY = 32e9
-CODES = range(8)
 FIT_INPUTS = (-5.0, -1.0)
 MATCH_INPUT = -2.0
+MATCH_CODES = (0, 7)
 SEARCH_INPUTS = (-5.0, -4.0, -3.0, -2.0, -1.0)
 THRESHOLD_ERROR_DB = 0.8
 
@@ -39,6 +40,16 @@ rrxn rx_outn 0 50"""
 
 class BenchError(Exception):
     pass
+
+
+@dataclass
+class SearchResult:
+    label: str
+    target: float
+    pin: float
+    code: int
+    visited: list
+    pout: float
 
 
 def side_amplitude(pin_dbm):
@@ -188,21 +199,28 @@ def segments_deck(title, segments):
     return circuit_deck(title, "\n".join(lines))
 
 
-def large_signal_decks():
+# Transistor points that the rows need: the fit inputs and the comparison at codes 0 and 7, and
+# code 6 against the trip. The middle codes are information, run only with --points.
+LARGE_RUNS = {
+    "large_code0": [(0, pin) for pin in (-5.0, -2.0, -1.0)],
+    "large_code7": [(7, pin) for pin in (-5.0, -2.0, -1.0)],
+    "large_code6": [(6, MATCH_INPUT)],
+}
+POINTS_RUNS = {
+    "large_codes1to3": [(code, MATCH_INPUT) for code in (1, 2, 3)],
+    "large_codes4to5": [(code, MATCH_INPUT) for code in (4, 5)],
+}
+
+
+def large_signal_decks(runs):
     """Transients that give the transistor output power for each (code, input) pair."""
-    runs = {
-        "large_code0": [(0, pin) for pin in (-5.0, -2.0, -1.0)],
-        "large_code7": [(7, pin) for pin in (-5.0, -2.0, -1.0)],
-        "large_codes1to3": [(code, MATCH_INPUT) for code in (1, 2, 3)],
-        "large_codes4to6": [(code, MATCH_INPUT) for code in (4, 5, 6)],
-    }
     return {name: segments_deck(f"Glenlo model bench: {name}", segments) for name, segments in runs.items()}
 
 
-def large_signal_results(logs):
+def large_signal_results(logs, runs):
     results = {}
     for name, log in logs.items():
-        found = values(log, r"^segment (\d+) code (\d) input (\S+) amplitude (\S+)$", 3, name)
+        found = values(log, r"^segment (\d+) code (\d) input (\S+) amplitude (\S+)$", len(runs[name]), name)
         for _, code, pin, amplitude in found:
             amplitude = float(amplitude)
             if not amplitude > 0:
@@ -322,18 +340,48 @@ def search(outputs, pin, target):
     return result, visited
 
 
-def main():
+# Figures of the rows
+
+def pout_errors(model, transistor):
+    """Model less transistor output at the comparison input, magnitude, at codes 0 and 7."""
+    return {code: abs(model[(code, MATCH_INPUT)] - transistor[(code, MATCH_INPUT)]) for code in MATCH_CODES}
+
+
+def code6_margin(transistor, trip):
+    """Code 6's transistor output at -2 dBm above the detector's trip level."""
+    return transistor[(6, MATCH_INPUT)] - trip
+
+
+def calibration(model, trip):
+    """The search at every input, with the threshold at its nominal value and its error either side."""
+    results = []
+    for label, offset in (("low", -THRESHOLD_ERROR_DB), ("nominal", 0.0), ("high", THRESHOLD_ERROR_DB)):
+        target = trip + offset
+        for pin in SEARCH_INPUTS:
+            code, visited = search(model, pin, target)
+            results.append(SearchResult(label, target, pin, code, visited, model[(code, pin)]))
+    return results
+
+
+def code_at_strongest_input(model, trip):
+    """Final code of the search at the strongest input, with the threshold at its nominal value."""
+    return search(model, max(SEARCH_INPUTS), trip)[0]
+
+
+def main(argv):
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "?")
+    points = "--points" in argv
     compile_model(folder)
 
-    decks = {"small_signal": small_signal_deck(), "threshold": threshold_deck(), **large_signal_decks()}
+    runs = {**LARGE_RUNS, **(POINTS_RUNS if points else {})}
+    decks = {"small_signal": small_signal_deck(), "threshold": threshold_deck(), **large_signal_decks(runs)}
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = {name: pool.submit(ngspice, folder, name, deck) for name, deck in decks.items()}
         logs = {name: future.result() for name, future in futures.items()}
     gains, leak = small_signal_results(logs.pop("small_signal"))
     trip = threshold_result(logs.pop("threshold"))
-    transistor = large_signal_results(logs)
+    transistor = large_signal_results(logs, runs)
 
     vsat = {code: fit_vsat(gains[code], {pin: transistor[(code, pin)] for pin in FIT_INPUTS})
             for code in (0, 7)}
@@ -355,33 +403,25 @@ def main():
     # fit points and the comparison at -2 dBm, which the fit does not use
     for (code, pin), pout in sorted(transistor.items()):
         print(f"point: code {code}, input {pin:g} dBm, transistor {pout:.3f} dBm, model {model[(code, pin)]:.3f} dBm")
-    for code in CODES:
+    for code, error in pout_errors(model, transistor).items():
+        print(f"pout_error_db = {error:.4f}")
+    for code in sorted(code for code, pin in transistor if pin == MATCH_INPUT and code not in MATCH_CODES):
         error = abs(model[(code, MATCH_INPUT)] - transistor[(code, MATCH_INPUT)])
-        if code in (0, 7):
-            print(f"pout_error_db = {error:.4f}")
-        else:
-            print(f"model less transistor at code {code}, -2 dBm: {error:.3f} dB (information)")
+        print(f"model less transistor at code {code}, -2 dBm: {error:.3f} dB (information)")
 
-    # code 6 on the transistors against the detector
-    print(f"code6_margin_db = {transistor[(6, MATCH_INPUT)] - trip:.4f}")
+    print(f"code6_margin_db = {code6_margin(transistor, trip):.4f}")
 
-    # search with the threshold at its nominal value and at its error either side
-    for label, offset in (("low", -THRESHOLD_ERROR_DB), ("nominal", 0.0), ("high", THRESHOLD_ERROR_DB)):
-        target = trip + offset
-        for pin in SEARCH_INPUTS:
-            code, visited = search(model, pin, target)
-            pout = model[(code, pin)]
-            trials = " ".join(str(trial) for trial in visited)
-            print(f"search: input {pin:g} dBm, threshold {label} {target:.3f} dBm, "
-                  f"trials {trials}, final code {code}, output {pout:.3f} dBm")
-            print(f"cal_pout_dbm = {pout:.4f}")
-            if pin == max(SEARCH_INPUTS) and label == "nominal":
-                print(f"code_at_strongest_input = {code}")
+    for found in calibration(model, trip):
+        trials = " ".join(str(trial) for trial in found.visited)
+        print(f"search: input {found.pin:g} dBm, threshold {found.label} {found.target:.3f} dBm, "
+              f"trials {trials}, final code {found.code}, output {found.pout:.3f} dBm")
+        print(f"cal_pout_dbm = {found.pout:.4f}")
+    print(f"code_at_strongest_input = {code_at_strongest_input(model, trip)}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, KeyError, ValueError, subprocess.CalledProcessError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -119,18 +119,18 @@ def test_values_count():
 
 def test_large_signal_log():
     # 0.1, 0.2 and 0.4 V into 100 ohm: 0.05, 0.2 and 0.8 mW
-    found = model.large_signal_results({"large_code0": log("large_code0.log")})
+    found = model.large_signal_results({"large_code0": log("large_code0.log")}, model.LARGE_RUNS)
     assert found == pytest.approx({(0, -5.0): -13.0103, (0, -2.0): -6.9897, (0, -1.0): -0.9691}, abs=1e-4)
 
 
 def test_large_signal_log_garbled():
     with pytest.raises(ValueError):
-        model.large_signal_results({"large_code0": log("large_garbled.log")})
+        model.large_signal_results({"large_code0": log("large_garbled.log")}, model.LARGE_RUNS)
 
 
 def test_large_signal_log_without_output():
     with pytest.raises(model.BenchError, match="no output at code 0, -1.0 dBm"):
-        model.large_signal_results({"large_code0": log("large_no_output.log")})
+        model.large_signal_results({"large_code0": log("large_no_output.log")}, model.LARGE_RUNS)
 
 
 def test_threshold_log():
@@ -139,3 +139,66 @@ def test_threshold_log():
         model.threshold_result(log("threshold_garbled.log"))
     with pytest.raises(model.BenchError, match="expected 1 values, found 0"):
         model.threshold_result(log("small_signal.log"))
+
+
+def test_large_signal_log_counts_the_run_segments():
+    # large_code6 holds one segment, so a log of three is refused
+    with pytest.raises(model.BenchError, match="expected 1 values, found 3"):
+        model.large_signal_results({"large_code6": log("large_code0.log")}, model.LARGE_RUNS)
+
+
+def test_rows_need_only_their_points():
+    points = {point for segments in model.LARGE_RUNS.values() for point in segments}
+    needed = {(code, pin) for code in (0, 7) for pin in (*model.FIT_INPUTS, model.MATCH_INPUT)}
+    assert points == needed | {(6, model.MATCH_INPUT)}
+    extra = {point for segments in model.POINTS_RUNS.values() for point in segments}
+    assert extra == {(code, model.MATCH_INPUT) for code in (1, 2, 3, 4, 5)}
+
+
+# Figures of the rows
+
+
+def test_pout_errors_are_magnitudes_at_codes_0_and_7():
+    # the model is 0.3 dB low at code 0 and 0.2 dB high at code 7; code 3 and the other inputs
+    # differ more and must not count
+    transistor = {(0, -2.0): -6.0, (7, -2.0): 3.0, (3, -2.0): 0.0, (0, -5.0): -9.0}
+    fitted = {(0, -2.0): -6.3, (7, -2.0): 3.2, (3, -2.0): 2.0, (0, -5.0): -5.0}
+    assert model.pout_errors(fitted, transistor) == pytest.approx({0: 0.3, 7: 0.2}, abs=1e-12)
+
+
+def test_code6_margin_is_the_output_above_the_trip():
+    transistor = {(6, -2.0): 2.1, (6, -1.0): 3.0, (7, -2.0): 3.4, (5, -2.0): 1.0}
+    assert model.code6_margin(transistor, 1.2) == pytest.approx(0.9, abs=1e-12)
+    assert model.code6_margin(transistor, 2.5) == pytest.approx(-0.4, abs=1e-12)
+
+
+def search_table():
+    # outputs 1 dB apart over the code, and 1 dB more for each dB of input
+    return {(code, pin): -4.5 + code + (pin + 2.0) for code in range(8) for pin in model.SEARCH_INPUTS}
+
+
+def test_calibration_searches_at_the_trip_and_its_error_either_side():
+    found = model.calibration(search_table(), 0.0)
+    assert [(result.label, result.pin) for result in found] == [
+        (label, pin) for label in ("low", "nominal", "high") for pin in model.SEARCH_INPUTS]
+    targets = {result.label: result.target for result in found}
+    assert targets == pytest.approx({"low": -0.8, "nominal": 0.0, "high": 0.8}, abs=1e-12)
+
+    # at -2 dBm the codes give -4.5 ... 2.5 dBm: the least code reaching -0.8 dBm is 4 (-0.5),
+    # 0 dBm is 5 (0.5) and 0.8 dBm is 5 (0.5 misses, so 6 at 1.5)
+    at_match = {result.label: (result.code, result.pout) for result in found if result.pin == -2.0}
+    assert at_match == {"low": (4, -0.5), "nominal": (5, 0.5), "high": (6, 1.5)}
+
+
+def test_calibration_outputs_are_those_of_the_final_codes():
+    table = search_table()
+    for result in model.calibration(table, 0.3):
+        assert result.pout == table[(result.code, result.pin)]
+        assert result.visited[-1] in (result.code, result.code - 1, result.code + 1)
+
+
+def test_code_at_strongest_input_takes_the_strongest_input_and_the_nominal_threshold():
+    # at -1 dBm the codes give -3.5 ... 3.5 dBm, so 0 dBm needs code 4 (0.5 dBm); at -5 dBm it
+    # would be code 7, and with the threshold 0.8 dB higher code 5
+    assert model.code_at_strongest_input(search_table(), 0.0) == 4
+    assert model.code_at_strongest_input(search_table(), -0.8) == 3
