@@ -52,57 +52,74 @@ rclock clocksrc clk 50
 .control
 set num_threads=1
 
-* bisection over -2.5 to +2.5 dB, eight runs
-set low = -2.5
-set high = 2.5
+* Bisection over -1.25 to +1.25 dB in seven runs (0.02 dB), where every trip
+* so far lies, mismatch and corners included. A trip outside it leaves one
+* end unmoved, and a second pass of seven runs bisects from the last level
+* out to 3.75 dB on that side.
+set low = -1.25
+set high = 1.25
 set amplow = 0
 set amphigh = 0
 set failed = 0
-repeat 8
-  let midpoint = ($low + $high)/2
-  set level = "$&midpoint"
-  alterparam level_db = $level
-  reset
-  run
+let pass = 0
+repeat 2
+  let outside = ($amplow eq 0) or ($amphigh eq 0)
+  if (pass eq 0) or outside
+    if pass gt 0
+      if $amplow eq 0
+        set low = -3.75
+      else
+        set high = 3.75
+      end
+    end
+    let pass = pass + 1
+    repeat 7
+      let midpoint = ($low + $high)/2
+      set level = "$&midpoint"
+      alterparam level_db = $level
+      reset
+      run
 
-  * port amplitude, fundamental over 64 periods
-  let phase = 2*pi*32e9*time
-  let vport = (v(txp) - v(txn))/2
-  let vcos = vport*cos(phase)
-  let vsin = vport*sin(phase)
-  let icos = 0
-  let isin = 0
-  let vsupply = -1
-  let cmpread = -10
-  let vref = -1
-  meas tran icos integ vcos from=1.5n to=3.5n
-  meas tran isin integ vsin from=1.5n to=3.5n
-  meas tran vsupply avg v(vdig) from=1n to=2n
-  meas tran cmpread find v(cmp) at=5.95n
-  meas tran vref avg v(ref) from=1.5n to=3.5n
-  set decision_cm = "$&vref"
-  let aport = sqrt(icos^2 + isin^2)/1e-9
-  let measured = (vsupply gt 0) and (cmpread gt -1) and (vref gt 0) and (aport gt 0)
-  if measured eq 0
-    echo "detector_mc: a measure failed at $level dB"
-    set failed = 1
+      * port amplitude, fundamental over 64 periods
+      let phase = 2*pi*32e9*time
+      let vport = (v(txp) - v(txn))/2
+      let vcos = vport*cos(phase)
+      let vsin = vport*sin(phase)
+      let icos = 0
+      let isin = 0
+      let vsupply = -1
+      let cmpread = -10
+      let vref = -1
+      meas tran icos integ vcos from=1.5n to=3.5n
+      meas tran isin integ vsin from=1.5n to=3.5n
+      meas tran vsupply avg v(vdig) from=1n to=2n
+      meas tran cmpread find v(cmp) at=5.95n
+      meas tran vref avg v(ref) from=1.5n to=3.5n
+      set decision_cm = "$&vref"
+      let aport = sqrt(icos^2 + isin^2)/1e-9
+      let measured = (vsupply gt 0) and (cmpread gt -1) and (vref gt 0) and (aport gt 0)
+      if measured eq 0
+        echo "detector_mc: a measure failed at $level dB"
+        set failed = 1
+      end
+      set aport = "$&aport"
+      let tripped = cmpread gt vsupply/2
+      if tripped
+        set high = $level
+        set amphigh = $aport
+      else
+        set low = $level
+        set amplow = $aport
+      end
+      echo "level $level dB, port $aport V, cmp $&tripped"
+    end
   end
-  set aport = "$&aport"
-  let tripped = cmpread gt vsupply/2
-  if tripped
-    set high = $level
-    set amphigh = $aport
-  else
-    set low = $level
-    set amplow = $aport
-  end
-  echo "level $level dB, port $aport V, cmp $&tripped"
 end
 
 * a limit never moved means the trip lies outside the range
 let reached = ($amplow gt 0) and ($amphigh gt 0)
 if reached eq 0
-  echo "detector_mc: no trip within -2.5 to +2.5 dB"
+  echo "detector_mc: no trip within -3.75 to +3.75 dB"
   set failed = 1
 end
 
