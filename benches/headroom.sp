@@ -17,6 +17,13 @@ bcoln coln 0 v={pick(v(xdut.tx_coln), v(xdut.rx_coln))}
 bgb gb 0 v={pick(v(xdut.xcore.xdactx_gb), v(xdut.xcore.xdacrx_gb))}
 bvcc vcc 0 v={pick(v(vcc_tx), v(vcc_rx))}
 bout out 0 v={pick(v(tx_outp), v(rx_outp))}
+bouto outo 0 v={pick(v(tx_outn), v(rx_outn))}
+
+* the amplifier that is off: its collectors sit at the rail with the base
+* held low, and the LO reaches its emitters through its lower pair
+.func other(tx, rx) {sel*tx + (1-sel)*rx}
+bvcuoffp vcuoffp 0 v={other(v(xdut.tx_colp)-v(xdut.xcore.xamptx_mp), v(xdut.rx_colp)-v(xdut.xcore.xamprx_mp))}
+bvcuoffn vcuoffn 0 v={other(v(xdut.tx_coln)-v(xdut.xcore.xamptx_mn), v(xdut.rx_coln)-v(xdut.xcore.xamprx_mn))}
 
 * lower Vce, upper Vbe, Vce and Vbc, both sides
 bvcep vcep 0 v={v(mp)}
@@ -34,6 +41,15 @@ bcols cols 0 v={v(colp)*sin(2*pi*32e9*time)}
 boutc outc 0 v={v(out)*cos(2*pi*32e9*time)}
 bouts outs 0 v={v(out)*sin(2*pi*32e9*time)}
 
+* second harmonic at the output pins, common and differential mode, against
+* the fundamental at a pin
+bcm2c cm2c 0 v={(v(out)+v(outo))/2*cos(4*pi*32e9*time)}
+bcm2s cm2s 0 v={(v(out)+v(outo))/2*sin(4*pi*32e9*time)}
+bdm2c dm2c 0 v={(v(out)-v(outo))/2*cos(4*pi*32e9*time)}
+bdm2s dm2s 0 v={(v(out)-v(outo))/2*sin(4*pi*32e9*time)}
+bdm1c dm1c 0 v={(v(out)-v(outo))/2*cos(2*pi*32e9*time)}
+bdm1s dm1s 0 v={(v(out)-v(outo))/2*sin(2*pi*32e9*time)}
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4
@@ -41,6 +57,7 @@ foreach path 0 1
   alterparam sel=$path
   reset
   save vcep vcen vbep vben vcup vcun vbcp vbcn colc cols outc outs vcc colp vcas gb feed
+  save vcuoffp vcuoffn cm2c cm2s dm2c dm2s dm1c dm1s
   tran 1p 6n 0 1p
 
   * headroom rows
@@ -67,6 +84,20 @@ foreach path 0 1
   meas tran vcunmax max v(vcun) from=4n to=6n
   let vbe_upper_peak = max(vbepmax, vbenmax)
   let vce_upper_max = max(vcupmax, vcunmax)
+  meas tran vcuoffpmax max v(vcuoffp) from=4n to=6n
+  meas tran vcuoffnmax max v(vcuoffn) from=4n to=6n
+  let vce_off_max = max(vcuoffpmax, vcuoffnmax)
+
+  * harmonics at the pins
+  meas tran cm2ci integ v(cm2c) from=4n to=6n
+  meas tran cm2si integ v(cm2s) from=4n to=6n
+  meas tran dm2ci integ v(dm2c) from=4n to=6n
+  meas tran dm2si integ v(dm2s) from=4n to=6n
+  meas tran dm1ci integ v(dm1c) from=4n to=6n
+  meas tran dm1si integ v(dm1s) from=4n to=6n
+  let h1 = sqrt(dm1ci^2+dm1si^2)
+  let h2cm = 20*log10(sqrt(cm2ci^2+cm2si^2)/h1)
+  let h2dm = 20*log10(sqrt(dm2ci^2+dm2si^2)/h1)
 
   * collector trough against its fundamental, and the port
   meas tran coldc avg v(colp) from=4n to=6n
@@ -89,6 +120,8 @@ foreach path 0 1
   echo "feed_ma = $&feed_ma"
   echo "upper_peak_vbe_v = $&vbe_upper_peak"
   echo "upper_vce_max_v = $&vce_upper_max"
+  echo "upper_vce_off_max_v = $&vce_off_max"
+  echo "path $path: second harmonic at the pins $&h2cm dBc common mode, $&h2dm dBc differential"
   echo "collector_trough_v = $&trough"
   echo "collector_fundamental_v = $&colfund"
   echo "trough_over_fundamental = $&trough_ratio"
