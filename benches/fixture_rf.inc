@@ -10,6 +10,9 @@
 
 .include "fixture_supplies.inc"
 
+* KLU gives the same figures as the default sparse solver in less time
+.option klu
+
 vc2 c2s 0 pwl(0 {vdig*b2} {tstep} {vdig*b2} {tstep+50p} {vdig*n2})
 vc1 c1s 0 pwl(0 {vdig*b1} {tstep} {vdig*b1} {tstep+50p} {vdig*n1})
 vc0 c0s 0 pwl(0 {vdig*b0} {tstep} {vdig*b0} {tstep+50p} {vdig*n0})

@@ -4,6 +4,9 @@
 * The deck sets pin_dbm and drives sel_s.
 .param vside={0.5*sqrt(8*100*1e-3*pwr(10,pin_dbm/10))}
 
+* KLU gives the same figures as the default sparse solver in less time
+.option klu
+
 vcctx vcc_tx 0 pwl(0 0 1n {vdd})
 vccrx vcc_rx 0 pwl(0 0 1n {vdd})
 vccb vcc_bias 0 pwl(0 0 1n {vdd})

@@ -58,57 +58,57 @@ foreach path 0 1
   reset
   save vcep vcen vbep vben vcup vcun vbcp vbcn colc cols outc outs vcc colp vcas gb feed
   save vcuoffp vcuoffn cm2c cm2s dm2c dm2s dm1c dm1s
-  tran 1p 6n 0 1p
+  tran 1p 5n 0 1p
 
   * headroom rows
-  meas tran vcepmin min v(vcep) from=4n to=6n
-  meas tran vcenmin min v(vcen) from=4n to=6n
-  meas tran vbcpmax max v(vbcp) from=4n to=6n
-  meas tran vbcnmax max v(vbcn) from=4n to=6n
+  meas tran vcepmin min v(vcep) from=4n to=5n
+  meas tran vcenmin min v(vcen) from=4n to=5n
+  meas tran vbcpmax max v(vbcp) from=4n to=5n
+  meas tran vbcnmax max v(vbcn) from=4n to=5n
   let vcemin = min(vcepmin, vcenmin)
   let vbcmax = max(vbcpmax, vbcnmax)
 
   * Vcas generator and its feed
-  meas tran vcasavg avg v(vcas) from=4n to=6n
-  meas tran vbeg avg v(gb) from=4n to=6n
-  meas tran ifeed avg v(feed) from=4n to=6n
-  meas tran vccnow avg v(vcc) from=4n to=6n
+  meas tran vcasavg avg v(vcas) from=4n to=5n
+  meas tran vbeg avg v(gb) from=4n to=5n
+  meas tran ifeed avg v(feed) from=4n to=5n
+  meas tran vccnow avg v(vcc) from=4n to=5n
   let offset = vcasavg - vbeg
   let feed_v = vccnow - vcasavg
   let feed_ma = 1000*ifeed
 
   * upper devices at the peak
-  meas tran vbepmax max v(vbep) from=4n to=6n
-  meas tran vbenmax max v(vben) from=4n to=6n
-  meas tran vcupmax max v(vcup) from=4n to=6n
-  meas tran vcunmax max v(vcun) from=4n to=6n
+  meas tran vbepmax max v(vbep) from=4n to=5n
+  meas tran vbenmax max v(vben) from=4n to=5n
+  meas tran vcupmax max v(vcup) from=4n to=5n
+  meas tran vcunmax max v(vcun) from=4n to=5n
   let vbe_upper_peak = max(vbepmax, vbenmax)
   let vce_upper_max = max(vcupmax, vcunmax)
-  meas tran vcuoffpmax max v(vcuoffp) from=4n to=6n
-  meas tran vcuoffnmax max v(vcuoffn) from=4n to=6n
+  meas tran vcuoffpmax max v(vcuoffp) from=4n to=5n
+  meas tran vcuoffnmax max v(vcuoffn) from=4n to=5n
   let vce_off_max = max(vcuoffpmax, vcuoffnmax)
 
   * harmonics at the pins
-  meas tran cm2ci integ v(cm2c) from=4n to=6n
-  meas tran cm2si integ v(cm2s) from=4n to=6n
-  meas tran dm2ci integ v(dm2c) from=4n to=6n
-  meas tran dm2si integ v(dm2s) from=4n to=6n
-  meas tran dm1ci integ v(dm1c) from=4n to=6n
-  meas tran dm1si integ v(dm1s) from=4n to=6n
+  meas tran cm2ci integ v(cm2c) from=4n to=5n
+  meas tran cm2si integ v(cm2s) from=4n to=5n
+  meas tran dm2ci integ v(dm2c) from=4n to=5n
+  meas tran dm2si integ v(dm2s) from=4n to=5n
+  meas tran dm1ci integ v(dm1c) from=4n to=5n
+  meas tran dm1si integ v(dm1s) from=4n to=5n
   let h1 = sqrt(dm1ci^2+dm1si^2)
   let h2cm = 20*log10(sqrt(cm2ci^2+cm2si^2)/h1)
   let h2dm = 20*log10(sqrt(dm2ci^2+dm2si^2)/h1)
 
   * collector trough against its fundamental, and the port
-  meas tran coldc avg v(colp) from=4n to=6n
-  meas tran colmin min v(colp) from=4n to=6n
-  meas tran colci integ v(colc) from=4n to=6n
-  meas tran colsi integ v(cols) from=4n to=6n
-  meas tran outci integ v(outc) from=4n to=6n
-  meas tran outsi integ v(outs) from=4n to=6n
+  meas tran coldc avg v(colp) from=4n to=5n
+  meas tran colmin min v(colp) from=4n to=5n
+  meas tran colci integ v(colc) from=4n to=5n
+  meas tran colsi integ v(cols) from=4n to=5n
+  meas tran outci integ v(outc) from=4n to=5n
+  meas tran outsi integ v(outs) from=4n to=5n
   let trough = coldc - colmin
-  let colfund = 2/2n*sqrt(colci^2+colsi^2)
-  let portfund = 2/2n*sqrt(outci^2+outsi^2)
+  let colfund = 2/1n*sqrt(colci^2+colsi^2)
+  let portfund = 2/1n*sqrt(outci^2+outsi^2)
   let trough_ratio = trough/colfund
   let port_ratio = portfund/colfund
 

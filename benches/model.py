@@ -25,8 +25,9 @@ FIRST_NS = 3.0
 STEP_NS = 2.5
 WINDOW_NS = 0.5
 
-# ngspice runs at once, each on one thread in a folder of its own
-WORKERS = 4
+# ngspice runs at once, each on one thread in a folder of its own. signoff counts the bench as one
+# core and starts it beside the whole-circuit runs, so more workers only crowd the machine.
+WORKERS = 2
 
 
 # LO source resistance and mixer loads, 50 ohm a side
@@ -82,9 +83,7 @@ def ngspice(folder, name, deck):
     run.mkdir(parents=True, exist_ok=True)
     spiceinit(run, folder / "glenlo.osdi")
     (run / "run.sp").write_text(deck)
-    # Lower priority, because a sign-off starts this bench beside the whole-circuit runs, whose
-    # switching run sets the wall time; alone, the bench still takes every free core
-    result = subprocess.run(["nice", "-n", "10", "ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (run / "run.log").write_text(log)
     if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Transient solution failed", log, re.M):
@@ -156,6 +155,7 @@ def segments_deck(title, segments):
     envelope = [f"{side_amplitude(pin):.6g}" for _, pin in segments]
     lines = [
         '.include "$ROOT/benches/fixture_supplies.inc"',
+        ".option klu",
         f"vc2 c2s 0 {pwl(bits[2])}",
         f"vc1 c1s 0 {pwl(bits[1])}",
         f"vc0 c0s 0 {pwl(bits[0])}",
@@ -200,15 +200,16 @@ def segments_deck(title, segments):
 
 
 # Transistor points that the rows need: the fit inputs and the comparison at codes 0 and 7, and
-# code 6 against the trip. The middle codes are information, run only with --points.
+# code 6 against the trip. Code 6 follows 3 ns at code 5, because 3 ns from the operating point
+# leaves it about 0.08 dB short of its settled output. The middle codes are information, run only
+# with --points.
 LARGE_RUNS = {
     "large_code0": [(0, pin) for pin in (-5.0, -2.0, -1.0)],
     "large_code7": [(7, pin) for pin in (-5.0, -2.0, -1.0)],
-    "large_code6": [(6, MATCH_INPUT)],
+    "large_code6": [(5, MATCH_INPUT), (6, MATCH_INPUT)],
 }
 POINTS_RUNS = {
-    "large_codes1to3": [(code, MATCH_INPUT) for code in (1, 2, 3)],
-    "large_codes4to5": [(code, MATCH_INPUT) for code in (4, 5)],
+    "large_codes1to4": [(code, MATCH_INPUT) for code in (1, 2, 3, 4)],
 }
 
 

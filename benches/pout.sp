@@ -21,13 +21,13 @@ foreach path 0 1
   * reset drops the save list, so it is given again for each run
   save vc vs i(vcctx) i(vccrx) i(vccb) l.xdut.xltx.l1#branch l.xdut.xlrx.l1#branch
   * from the operating point the output settles to within 0.05 dB of a
-  * 25 ns run in about 3 ns; the last nanosecond (32 periods) is measured
-  tran 1p 8n 0 1p
-  meas tran ic integ v(vc) from=7n to=8n
-  meas tran is integ v(vs) from=7n to=8n
-  meas tran itx avg i(vcctx) from=7n to=8n
-  meas tran irx avg i(vccrx) from=7n to=8n
-  meas tran ib avg i(vccb) from=7n to=8n
+  * 25 ns run in about 3 ns; the fifth nanosecond (32 periods) is measured
+  tran 1p 5n 0 1p
+  meas tran ic integ v(vc) from=4n to=5n
+  meas tran is integ v(vs) from=4n to=5n
+  meas tran itx avg i(vcctx) from=4n to=5n
+  meas tran irx avg i(vccrx) from=4n to=5n
+  meas tran ib avg i(vccb) from=4n to=5n
   * off path's current, and the full-scale current of one side of the on
   * path: the average current of its coil half, which over whole periods is
   * the DC collector current of that side's cascode (the extracted core has
@@ -39,7 +39,7 @@ foreach path 0 1
     let ioff = -1000*itx
     let iq = l.xdut.xlrx.l1#branch
   end
-  meas tran iqside avg iq from=7n to=8n
+  meas tran iqside avg iq from=4n to=5n
   let amp = 2/1n*sqrt(ic^2+is^2)
   let p = 10*log10(amp^2/200/1e-3)
   let ion = -1000*(itx+irx+ib)

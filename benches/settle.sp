@@ -8,9 +8,11 @@ Glenlo gain step settling: code 7 to 0, amplifier, DAC and detector
 set num_threads=1
 option method=gear reltol=1e-4
 save v(xdut.det) v(c2) v(tx_outp)
-tran 1p 18n 0 1p
+* the final level over 12 to 14 ns gives settling times within 0.03 ns of an
+* 18 ns run; over 10 to 12 ns the detector is still falling
+tran 1p 14n 0 1p
 meas tran dethigh avg v(xdut.det) from=5n to=6n
-meas tran detlow avg v(xdut.det) from=16n to=18n
+meas tran detlow avg v(xdut.det) from=12n to=14n
 let step = dethigh - detlow
 let band = detlow + 0.05*step
 * the code edge is the falling edge of code bit 2 at the DAC's input

@@ -142,17 +142,18 @@ def test_threshold_log():
 
 
 def test_large_signal_log_counts_the_run_segments():
-    # large_code6 holds one segment, so a log of three is refused
-    with pytest.raises(model.BenchError, match="expected 1 values, found 3"):
+    # large_code6 holds two segments, so a log of three is refused
+    with pytest.raises(model.BenchError, match="expected 2 values, found 3"):
         model.large_signal_results({"large_code6": log("large_code0.log")}, model.LARGE_RUNS)
 
 
 def test_rows_need_only_their_points():
     points = {point for segments in model.LARGE_RUNS.values() for point in segments}
     needed = {(code, pin) for code in (0, 7) for pin in (*model.FIT_INPUTS, model.MATCH_INPUT)}
-    assert points == needed | {(6, model.MATCH_INPUT)}
+    assert points == needed | {(5, model.MATCH_INPUT), (6, model.MATCH_INPUT)}
+    assert model.LARGE_RUNS["large_code6"][-1] == (6, model.MATCH_INPUT)
     extra = {point for segments in model.POINTS_RUNS.values() for point in segments}
-    assert extra == {(code, model.MATCH_INPUT) for code in (1, 2, 3, 4, 5)}
+    assert extra == {(code, model.MATCH_INPUT) for code in (1, 2, 3, 4)}
 
 
 # Figures of the rows
