@@ -11,10 +11,11 @@ resistors in a divider from ``vlevel``, so neither supply nor any absolute curre
 sets it.
 
 The detector is drawn (see Layout) and placed in the core, which the whole-circuit and RF benches
-simulate as extracted; the comparator is still a schematic. Every figure outside the Layout section
-comes from the detector_mc and comparator benches, which simulate the detector's and the
+simulate as extracted; the comparator is still a schematic. The simulated figures outside the Layout
+section come from the detector_mc and comparator benches, which simulate the detector's and the
 comparator's schematics alone, in ngspice with the kit models, junction areas on every MOS and
-estimated wire loads in the testbenches.
+estimated wire loads in the testbenches. The divider's figures are worked from the netlist,
+``circuits/glenlo_detector.spice``, with the kit's rppd at typical.
 
 Detector
 --------
@@ -40,13 +41,18 @@ coupling            cap_cmim 8 um x 8 um       97 fF against about 6 fF at the b
                     (97 fF), 4 devices         swing reaches the base
 base bias           rppd 1 um x 38.2 um        loads a port with only 0.15 mS
                     (10 kOhm), 7 devices
-replica base        rppd 1 um x 39 um          half a detector base resistor plus the difference
-                    (10.2 kOhm)                of the tap resistances (5.2 kOhm), so base
-                                               currents move both sides alike
-divider             rppd 6 um wide, 16.5, 29.3 8.7 kOhm draws 150 uA from vlevel; each tap is
-                    and 153.4 um long          about 1.5 kOhm, so the detector's base current
-                                               at large swings does not move it; one width
-                                               keeps the ratio over the rppd corners
+replica base        rppd 1 um x 39 um          half a detector base resistor plus the
+                    (10.2 kOhm)                difference of the tap resistances, so base
+                                               currents move both sides alike. The 5.2 kOhm
+                                               added is that difference for the first,
+                                               52 kOhm divider; for the present one it is
+                                               0.86 kOhm
+divider             rppd 6 um wide, 16.5,      8.6 kOhm, so 151 uA from vlevel at 1.3 V.
+                    28.55 and 153.4 um long    The taps' source resistance is 1.5 kOhm
+                                               (tapdet) and 0.66 kOhm (tapref), so the
+                                               detector's base current at large swings does
+                                               not move them. One width keeps the ratio over
+                                               the rppd corners
 tap decoupling      cap_cmim 18 um x 18 um     10 ohm at 32 GHz
                     (0.49 pF), 2 devices
 hold                cap_cmim 36.5 um x 36.5 um about 1 mV of ripple, slews a full gain step
@@ -73,11 +79,19 @@ been ``dV = Vt ln((I0(A/Vt) + 1)/2)``, which gives 0.184, 0.170 and 0.156 V, abo
 to end.
 
 The simulated detector rectifies about 17 mV less than this formula predicts, which we put down
-to base and emitter resistance and high injection at the current peaks. We therefore set the ratio by simulation at tt, so that
-``tapref - tapdet = 0.147 vlevel`` (191 mV at 1.3 V). The slope at ``det`` near the target is
-about 24 mV/dB (22.1 mV/dB at ss_hot, 24.6 mV/dB at ff_cold). The threshold follows ``vlevel``
-by about 0.08 dB per percent, and the 150 uA that the divider draws drops 15 mV across a 100 ohm
-source (0.09 dB), which the middle resistor's length takes into account.
+to base and emitter resistance and high injection at the current peaks. We therefore set the ratio
+by simulation at tt (0.147 of vlevel at first), and later shortened the middle resistor from 29.3
+to 28.55 um, which lowers the trip level by 0.18 dB so that the search acts at ss_hot. All three
+resistors have one width, so the ratio follows from the lengths in the netlist (198.45 um in all)::
+
+    tapref - tapdet = 28.55 / 198.45 vlevel = 0.144 vlevel   (187 mV at 1.3 V)
+    tapref          = 181.95 / 198.45 vlevel = 0.917 vlevel  (1.19 V)
+    tapdet          = 153.4 / 198.45 vlevel = 0.773 vlevel   (1.00 V)
+
+The slope at ``det`` near the target is about 24 mV/dB (22.1 mV/dB at ss_hot, 24.6 mV/dB at
+ff_cold). The threshold follows ``vlevel`` by about 0.08 dB per percent, and the 151 uA that the
+divider draws drops 15 mV across a 100 ohm source (0.09 dB), which the middle resistor's length
+takes into account.
 
 Comparator
 ----------
@@ -100,8 +114,11 @@ input pair          48 um x 0.5 um, ng = 24    0.45 mV threshold mismatch each, 
 tail switch         8 um x 0.13 um             small drop at 1.08 V
 cross-coupled PMOS  8 um x 0.25 um             offset
 cross-coupled NMOS  8 um x 0.5 um              offset, since 4 um x 0.25 um gave 3 mV sigma alone
-reset switches      1 um x 0.13 um             four of them
-inverters, latch    1 um and 0.5 um x 0.13 um  small, equal loads on both latch outputs
+reset switches      1 um x 0.13 um             four of them, about 0.9 kOhm at ss and 1.08 V,
+                                               far quicker than the 2.5 ns reset phase
+inverters, latch    1 um and 0.5 um x 0.13 um  small, equal loads on both latch outputs;
+                                               ``cmp`` drives one logic input and is read
+                                               2.5 ns after the decision
 clock buffer        two inverters              one small gate on the pin
 =================== ========================== ==================================================
 
@@ -119,50 +136,28 @@ The benches run in the project's configuration, for example::
     signoff sim signoff/glenlo.toml detector_mc --corner tt -j 2
 
 The first two run without mismatch. The third runs the 30 fixed-seed samples of the
-detector_error row.
+detector_error row. The datasheet gives their figures at every corner in the rows threshold_trip,
+detector_error, detector_error_mean_budget, detector_error_3sigma_budget,
+comparator_decision_low_cm and comparator_decision_high_cm. The whole-circuit settle bench (row
+detector_settle) covers the settling with the amplifier and DAC driving the detector.
 
-The table below was made with the first divider (52 kOhm, 25 uA) and a 3 pF hold. After the
-divider was widened and the hold reduced to 2 pF, ``detector_mc --samples 0`` gave a threshold
-error of -0.02 dB at tt and -0.21 dB at ff_cold (trip at 1.19 and 1.00 dBm). The other rows of
-the table were not run again; the whole-circuit settle bench (row detector_settle) covers the
-settling with the amplifier and DAC driving the detector.
+The detector's load on a port comes from a small-signal AC run of a scratch deck that is not kept
+in ``benches/``. At tt with no drive it gave 7.2 fF and 0.14 to 0.16 mS at txp from 29.15 to
+34.4 GHz. It was run before the divider's last change, which does not touch the base network.
+The four ports are built alike.
 
-========================================= ======= ======= ======= =======
-Figure                                    tt      ss_cold ss_hot  ff_cold
-========================================= ======= ======= ======= =======
-decision_ns_cm_low (0.29 V), ns           1.05    1.52    1.60    0.70
-decision_ns_cm_high (0.43 V), ns          1.05    1.64    1.65    0.69
-threshold_error_db, no mismatch           0.00    -0.10   +0.29   -0.23
-trip_dbm                                  1.21    1.11    1.49    0.98
-decision_cm_v, V                          0.365   0.302   0.415   0.319
-det settling after a 6 dB step down, ns   2.20    2.53    2.53    1.87
-ripple on det, mV peak to peak            0.69    0.71    0.90    0.69
-on-path port capacitance at target, fF    7.1     7.6     7.7     6.5
-========================================= ======= ======= ======= =======
-
-With mismatch at tt (30 samples) the threshold error has a mean of +0.05 dB and a sigma of
-0.18 dB, so mean plus and minus three sigma is -0.49 to +0.58 dB against the limit of 1 dB. The
-samples spread from -0.39 to +0.35 dB, and ``ref`` alone varies by 2.8 mV sigma, which shows that
-the mismatch draw reaches the devices.
-
-The settling, ripple and port figures come from a scratch transient deck that is not kept in
-``benches/``. It drives the TX side at the target, steps the amplitude 6 dB down at 4 ns on a zero
-crossing, and takes the last time ``det`` crosses its final value plus 5 % of the step. The port
-capacitance is the imaginary part of the fundamental admittance at txp, less the 5 fF wire load.
-A small-signal AC run at tt with no drive gives 7.2 fF and 0.14 to 0.16 mS at txp from 29.15 to
-34.4 GHz. The four ports are built alike.
-
-One run of comparator takes about 4 s. One sample of detector_mc takes about 42 s of CPU, eight
-transients of 6 ns at a 1 ps step. A 2 ps step moved ``det`` by 0.8 mV, so the step was kept at
-1 ps.
+One run of comparator takes about 4 s. One sample of detector_mc, eight transients of 6 ns, runs
+at a 2 ps step, which moved the tt trip level by 0.013 dB against 1 ps and takes about 40 % less
+time.
 
 Layout
 ------
 
 The detector is drawn as the cell ``glenlo_detector`` by ``layout/glenlo_core.py`` (``make
 layout`` writes ``build/layout/glenlo_detector.gds``). The script places the kit's KLayout PCells,
-npn13G2 included, and draws every wire by hand, so that the core can later place the cell between
-the two amplifier outputs. The cell is 112.4 um wide and 146.2 um tall.
+npn13G2 included, and places every wire at the script's own coordinates, so that the core can
+later place the cell between the two amplifier outputs. The cell is 112.4 um wide and 146.2 um
+tall.
 
 .. image:: layout_detector.png
 
