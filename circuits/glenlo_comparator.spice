@@ -22,7 +22,9 @@ xmlpb outb outa xb vdig sg13_lv_pmos w=8u l=0.25u ng=4 ad=1.52p as=2.12p pd=9.52
 xmlna outa outb vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
 xmlnb outb outa vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
 
-* reset to ground while clk is high, 1 um each
+* reset to ground while clk is high
+* 1 um is about 0.9 kOhm at ss and 1.08 V, so each node is at ground long before the 2.5 ns
+* reset phase ends, and a wider switch would only load the latch.
 xmrxa xa clki vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmrxb xb clki vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmroa outa clki vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -35,7 +37,9 @@ xmian seta outa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.
 xmibp setb outb vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmibn setb outb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* set-reset latch, 1 um devices
+* set-reset latch
+* 1 um devices are enough: cmp drives one logic input and is read at the next rising edge,
+* 2.5 ns after the decision.
 * outb rises when inp is above inn, so setb falls and sets cmp. Both inverter outputs rest high
 * through reset, so the NAND pair holds cmp until the next decision.
 xmq1p cmp setb vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -1,7 +1,8 @@
 * Glenlo shared input network
 .subckt glenlo_input_net lo_inp lo_inn xp xn tx_bp tx_bn rx_bp rx_bn tx_vb rx_vb vss
 
-* series MIM from the port
+* series MIM from the port, 0.30 pF (17 ohm at 32 GHz), the series arm of the
+* high-pass match
 xcsp lo_inp xp cap_cmim w=14u l=14u
 xcsn lo_inn xn cap_cmim w=14u l=14u
 
@@ -10,7 +11,8 @@ xcsn lo_inn xn cap_cmim w=14u l=14u
 xrsp xp vss vss rppd w=2u l=3.4u
 xrsn xn vss vss rppd w=2u l=3.4u
 
-* DC blocks, one per amplifier
+* DC blocks, one per amplifier, 0.60 pF (8 ohm at 32 GHz), small enough for the
+* base feed below to settle
 xctp xp tx_bp cap_cmim w=20u l=20u
 xctn xn tx_bn cap_cmim w=20u l=20u
 xcrp xp rx_bp cap_cmim w=20u l=20u
