@@ -2,8 +2,8 @@ Core layout
 ===========
 
 ``layout/glenlo_core.py`` draws the core, ``glenlo_core``: both amplifiers, their bias DACs, the
-bias reference and the detector, placed from the kit's PCells with every wire drawn by hand. Each
-block is a cell of its own (``glenlo_amp``, ``glenlo_bias_dac``, ``glenlo_bias_ref`` and
+bias reference and the detector, placed from the kit's PCells with every wire at the script's own
+coordinates. Each block is a cell of its own (``glenlo_amp``, ``glenlo_bias_dac``, ``glenlo_bias_ref`` and
 ``glenlo_detector``, see ``doc/detector.rst`` for the detector), and the core places them and
 draws the wires between them. ``make layout`` writes the core and each cell to ``build/layout``
 (never committed), and ``make layout-png`` also redraws the pictures under ``doc/``, which are
@@ -175,4 +175,4 @@ Not run
 
 * The DAC's settling after a code change with the extracted sum and sumn loads, apart from what
   the whole-circuit runs show.
-* Resistance extraction: the core is extracted for capacitance only, as the plan asks.
+* Resistance extraction: the core is extracted for capacitance only.

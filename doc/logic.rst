@@ -335,7 +335,7 @@ With the early slip the final codes still come out right, because the
 detector is within 0.02 dB of its settled value 2.5 ns after the code edge.
 The bench catches it by the timing of the trial codes and of ``busy``.
 
-We also ran the bench by hand on a copy of the RTL edited to load code 5 at
+We also ran the bench on its own on a copy of the RTL edited to load code 5 at
 the end of every search, with the trial codes left as designed. It gave
 ``failures = 9``, which were the final codes of the nine searches at stepped
 thresholds that should not end on 5.

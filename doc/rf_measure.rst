@@ -164,13 +164,14 @@ Tests
 -----
 
 ``python3 -m pytest -q tests/test_rf.py`` runs in a few seconds. It covers K and mu of
-hand-worked two-ports (matched and L attenuators, a series resistor, unilateral
-amplifiers, a network with K > 1 and mu < 1, a complex non-reciprocal two-port on which
-dropping either conjugate in mu fails), reversed ports, the mixed-mode terms of a
-hand-worked four-port and of crossed outputs, a four-port that is stable in differential
-mode and unstable in common mode, broken files, and the worst-case picking of both
-scripts with the worst path on either side. It also runs ``sixport_known.sp`` through
-ngspice and compares all 36 terms, and the mixed-mode terms, with values worked by hand.
+two-ports whose answers are worked out by arithmetic (matched and L attenuators, a series
+resistor, unilateral amplifiers, a network with K > 1 and mu < 1, a complex non-reciprocal
+two-port on which dropping either conjugate in mu fails), reversed ports, the mixed-mode
+terms of a four-port worked out the same way and of crossed outputs, a four-port that is
+stable in differential mode and unstable in common mode, broken files, and the worst-case
+picking of both scripts with the worst path on either side. It also runs
+``sixport_known.sp`` through ngspice and compares all 36 terms, and the mixed-mode terms,
+with values worked out by arithmetic from the deck's elements.
 The other cases in ``tests/cases`` are written by ``tests/cases/make_cases.py``, and a test
 checks that the files match what the script writes now.
 
