@@ -1,13 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it.
-They worked concrete cases through it by hand from the kit's npn13G2 model and
-ran no simulation. A second reading of the plan added cases S1 to S4. Each
-finding below is kept with its severity, the fix and the bench or row that
-covers it. The last column names what covers the case; whether that bench
-meets its limit is in the results table of the README and in
-``signoff/pending``.
+Glenlo's design was reviewed before any circuit was built, by three reviewers
+who had no part in it, each looking for one kind of failure: ordinary
+operation, limits and mode changes, and the budgets. They read the design and
+worked concrete cases out by arithmetic from the kit's npn13G2 model, and ran
+no simulation. A second reading added cases S1 to S4. Later reviews followed
+the first whole-circuit run, the drawn core and the work proposed beyond the
+specification. Each finding below is kept with its severity, the fix and the
+bench or row that covers it. Whether that bench meets its limit is in the
+datasheet, ``doc/datasheet.rst``, and in ``signoff/pending``.
 
 First review
 ------------
@@ -147,19 +149,18 @@ Second review
        and two project rows on detector_mc hold its measured mean and 3 sigma
        within 0.8 dB, so 0.8 dB is always the larger of the two (mean
        -0.11 dB, 3 sigma -0.66 to +0.44 dB in the clean-clone run of
-       f659325). detector_mc samples mismatch at tt only.
+       bba23b1). detector_mc samples mismatch at tt only.
      - model bench (row calibration), detector_mc (rows
        detector_error_mean_budget and detector_error_3sigma_budget).
 
 Third review: the bias scheme after the first whole-circuit run
 ---------------------------------------------------------------
 
-The first whole-circuit run missed both headroom rows, and the plan was revised
-with a budget for the bias current's spread, a new Vcas generator and a window
-for the collector swing. That revision was read again against the
-specification by hand from the kit's npn13G2 card and the first run's figures.
-The last column names the bench or row that covers each case; whether it is
-met is in the README's results table and in ``signoff/pending``.
+The first whole-circuit run missed both headroom rows, and the bias scheme was
+revised with a budget for the bias current's spread, a new Vcas generator and a
+window for the collector swing. A reviewer new to the design read that revision
+against the specification and worked it out by arithmetic from the kit's
+npn13G2 card and the first run's figures.
 
 .. list-table::
    :header-rows: 1
@@ -220,17 +221,17 @@ met is in the README's results table and in ``signoff/pending``.
        its RX devices at the other, the replica and grounded dummies between
        them under a Metal4 shield, and the port feeds from opposite sides.
      - sparams bench on the extracted core (rows onoff, onoff_stretch):
-       56.9 dB at worst (ss_hot) in the clean-clone run of commit ffe6267,
-       against 60.9 dB on the schematic. The planted layout fault (a TX
-       output run under the RX output run) takes it to 25.7 dB and is
-       caught by row onoff.
+       66.3 dB at worst (ss_hot) in the clean-clone run of commit bba23b1
+       (56.9 dB in that of ffe6267, before the step-up output). The planted
+       layout fault (a TX output run under the RX output run) takes it to
+       26.0 dB in the same run and is caught by row onoff.
    * - B6
      - The model's compression fitted and compared at the same codes and
        drive only shows the fit's residual.
      - minor
      - The model is fitted from the small-signal gain and the outputs at -5
-       and -1 dBm, and compared at -2 dBm: 0.01 to 0.19 dB at codes 0 and 7
-       in the clean-clone run of f659325.
+       and -1 dBm, and compared at -2 dBm: 0.02 to 0.18 dB at codes 0 and 7
+       in the clean-clone run of bba23b1.
      - model bench (row model_match).
    * - B7
      - With the target 1 dB below the saturated output, code 6 can stay under
@@ -255,16 +256,18 @@ Under the second bias scheme the extracted core met every binding row except
 headroom_vbc (0.500, 0.419 and 0.340 V at ff, tt and ss against 0.3 V). A check
 of the drawn circuit also found a limit that no row held. With code 7 and -1
 dBm at ff_cold on its own 1.6 V rail, the upper device's highest Vce is 1.649
-V, above the 1.6 V of npn13G2. The first draft of the third scheme (Glenlo
-architecture, section "Operating point and headroom", "Third scheme: the output
-transformation restored") put a MOS in triode across the collectors and added 1
-ohm of emitter degeneration and more current. A reviewer new to the plan read
-that draft by hand from the kit's npn13G2 card and the quoted runs and found C1
-to C5. The plan then took up the published design's output transformation as a
-passive step-up section. No requirement was eased. The probe figures come from
-netlist edits of the extracted core that were not drawn, so they are
-approximate. The fixes below are those of the plan, and whether each is met is
-for the datasheet.
+V, above the 1.6 V of npn13G2. The first draft of a third scheme put a MOS in
+triode across the collectors and added 1 ohm of emitter degeneration and more
+current. A reviewer new to the design read that draft and worked it out by
+arithmetic from the kit's npn13G2 card and the quoted runs, and found C1 to C5.
+The design then took up the output transformation of the published amplifier
+("SPDT switch amplifier for a 5G frequency-conversion IC", Section 2), which
+matches its output with an R-C network and impedance transformation lines.
+Glenlo makes it a passive, lumped step-up section: the series MIM of the R-C
+network and a shunt coil of Q 15 across each output pair, outside the core. No
+requirement was eased. The probe figures come from netlist edits of the
+extracted core that were not drawn, so they are approximate. The fixes below are
+those that the design took up.
 
 .. list-table::
    :header-rows: 1
@@ -331,3 +334,88 @@ for the datasheet.
        ratio. The probe gave 9.95 dB at ss_hot and 24.4 mA at tt. The budgets
        become 10 dB of S21 and 24 mA of the 28 mA allowed.
      - sparams bench (row s21), pout bench (row current_on).
+
+Fifth review: beyond the specification
+---------------------------------------
+
+With every row of the specification met, further work was proposed: a shorter
+sign-off run, the input network and the comparator drawn, a detector target
+that can be set over a wider range, and a manual gain mode. A reviewer new to
+the design read the proposal against the specification, the locked limits, the
+landed design and the logged figures of a clean-clone sign-off run, worked it
+out by arithmetic and ran no simulation, and found D1 to D5. No requirement was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At vlevel 0.7 V, every corner: a row asking the trip to follow
+       20 log10(vlevel) within 0.5 dB fails by design. The detector and
+       replica balance where 2 I0(Vpk/Vt) - 1 = exp(Vth/Vt), so going from
+       1.3 to 0.7 V moves the trip by -4.71 to -4.84 dB, not -5.38 dB, a miss
+       of 0.53 to 0.67 dB at every corner.
+     - serious
+     - Rows rest on the trip that detector_threshold measures at each vlevel
+       and corner, which must fall with vlevel and span at least 4.5 dB, and
+       the model takes that measured trip.
+     - detector_threshold at vlevel 0.7, 1.0 and 1.3 V at every corner, and
+       the model bench at 0.7 V. Neither is built yet (both run at 1.3 V
+       today).
+   * - D2
+     - Whole CI: the proposed savings (segment lengths, an 8 ns pout run, 3
+       and 2.5 ns model segments) were already in place and saved nothing.
+       What remains comes to 250 to 375 CPU minutes against 200, with the new
+       rows not counted, and the 400-minute baseline was cores times minutes,
+       not a measurement.
+     - serious
+     - The baseline and each bench are measured alone with ``/usr/bin/time``.
+       Only changes that do save are made (reltol and maximum step on the
+       1e-4 transients, settle cut to about 12 ns, the model bench's
+       information points dropped, a narrower detector_mc bracket), the new
+       rows are counted, and the figures are recorded if the aim is still
+       missed.
+     - ``/usr/bin/time -v bash .ci/run`` on a clean clone, and a table of
+       each bench's CPU time in ``doc/design_notes.rst``. Neither is done
+       yet.
+   * - D3
+     - At ss_cold and vlevel 0.7 V, lowering the threshold with tapdet fixed
+       moves the decision common mode from 0.294 V to about 0.21 V (0.14 V if
+       the taps follow vcc_bias at 1.4 V), below the comparator bench's low
+       end of 0.29 V and below the common mode the bleeds were sized for.
+     - minor
+     - The taps hold the decision common mode within 0.29 to 0.43 V at every
+       level, or the comparator and the bleeds are shown to work at the new
+       low end and the comparator bench's low end moves there.
+     - comparator bench at the lowest decision common mode, and
+       detector_threshold printing that common mode at each level. Not built
+       yet (both cover 1.3 V only today).
+   * - D4
+     - At ss_hot the proposed target range reached +1.7 dBm with vlevel up
+       to 1.4 V, where the trip would be 1.84 dBm and code 6's margin only
+       0.08 dB.
+     - minor
+     - vlevel from 0.7 to 1.3 V, and the target range recomputed with each
+       level's own error.
+     - model bench at vlevel 0.7 V (not built yet) and 1.3 V (built), and
+       the row code6_margin (built).
+   * - D5
+     - The proposed port list of the core kept tx_vb and rx_vb, which become
+       internal once the input network is inside the core, and missed that
+       core_supply and both configurations name the old ports.
+     - minor
+     - The core's 28 ports are listed, and every deck, fixture and
+       configuration that names the old ports follows.
+     - LVS of the core and the row core_supply, to be run when the input
+       network is drawn into the core. Not built yet (both run on the
+       present core).
+
+Of the benches and rows that cover D1 to D5, only the model bench at vlevel
+1.3 V and the row code6_margin run today. The rest is not built yet and comes
+with the work that it checks.
