@@ -14,6 +14,7 @@ from collections import defaultdict
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -42,6 +43,15 @@ FIXED_SOURCES = {
 POINT = re.compile(
     r"^point: code (\d+), input (\S+) dBm, transistor (\S+) dBm, model (\S+) dBm\s*$", re.MULTILINE
 )
+# The lines that benches/stability_post.py prints for mu_min, the second from glenlo.rf.Extreme.describe
+MU_VALUE = re.compile(r"^mu_min = (\S+)\s*$", re.MULTILINE)
+MU_WHERE = re.compile(
+    r"^mu_min is from (st_(?:tx|rx)_c(\d)\.s6p), (tx|rx) path, (differential|common) mode, at (\S+) GHz\s*$",
+    re.MULTILINE,
+)
+
+# The pout bench prints the off path's current in mA with its sign, which reads better in uA
+SHOWN_UNITS = {"current_off": (1000, "uA")}
 
 PORTS = [
     ("lo_inp, lo_inn", "in", "RF, 100 ohm differential", "LO input, -5 to -1 dBm"),
@@ -204,6 +214,38 @@ def model_points(spec, corner):
     return points
 
 
+def mu_lowest(spec, corner):
+    """Where the stability bench found its lowest mu at one corner, and that two-port's terms there."""
+    folder = need(spec / "stability" / corner, "stability run folder")
+    found, printed = set(), set()
+    for log in sorted(folder.glob("*.log")):
+        text = log.read_text()
+        found.update(MU_WHERE.findall(text))
+        printed.update(float(value) for value in MU_VALUE.findall(text))
+    if len(found) != 1 or len(printed) != 1:
+        raise DatasheetError(f"{folder}: expected one 'mu_min = ...' and one 'mu_min is from ...' line in its logs, "
+                             f"found {len(printed)} and {len(found)}")
+    name, code, path, mode, ghz = found.pop()
+    network = rf.mixed_mode(rf.read_touchstone(need(folder / name, "stability S-parameters"), ports=6))
+    hertz = float(ghz) * 1e9
+    index = int(np.argmin(abs(network.f - hertz)))
+
+    # The log prints the frequency to 1 MHz
+    if abs(network.f[index] - hertz) > 1e6:
+        raise DatasheetError(f"{folder / name}: no sample at {ghz} GHz")
+    s = rf.two_port(network, rf.PATHS[path], mode)[index]
+    value = float(rf.mu(s[np.newaxis])[0])
+
+    # The log prints mu to four decimals
+    if abs(value - printed.pop()) > 6e-5:
+        raise DatasheetError(f"{folder / name}: mu at {ghz} GHz is {value:.5f}, not the printed mu_min")
+    return {
+        "path": path.upper(), "code": int(code), "mode": mode, "ghz": float(ghz),
+        "mu": value, "s11": abs(s[0, 0]), "s22": abs(s[1, 1]),
+        "loop": abs(s[0, 1] * s[1, 0]),
+    }
+
+
 def read_table(path, columns):
     with open(need(path, "model curves"), newline="") as handle:
         reader = csv.DictReader(handle)
@@ -261,6 +303,16 @@ def worst_margin(row, by_corner):
     return f"{least:+.3g}{unit} ({corner})"
 
 
+def shown_in(row, by_corner):
+    """A row and its values in the unit of SHOWN_UNITS, sign kept."""
+    scale, unit = SHOWN_UNITS[row["name"]]
+    row = dict(row, unit=unit)
+    for bound in ("min", "max"):
+        if bound in row:
+            row[bound] = row[bound] * scale
+    return row, {corner: [value * scale for value in values] for corner, values in by_corner.items()}
+
+
 def corner_cell(row, values, places):
     if not values:
         return ""
@@ -296,6 +348,9 @@ def row_table(rows, corners, values, states, sources, pending):
         name = row["name"]
         by_corner = values.get(name, {})
         label = f"``{name}``, {row['about']}"
+        if name in SHOWN_UNITS:
+            row, by_corner = shown_in(row, by_corner)
+            label += f" (in {row['unit']}, negative where the path returns current into its rail)"
         if "at" in row:
             condition = ", ".join(f"{value} {'C' if key == 'temp' else 'V'}" for key, value in row["at"].items())
             label += f" (run at {condition})"
@@ -587,6 +642,35 @@ def main():
         for key, reason in parts.items():
             lines += [f"``{key}``", f"   {reason}", ""]
 
+    lines += heading("Stability")
+    lowest = {corner: mu_lowest(spec, corner) for corner in corners}
+    lines += paragraph(
+        "Rollett K and mu are taken from 1 to 100 GHz over both paths, every code and the differential-mode and "
+        f"common-mode two-ports (rows rollett_k and mu, stability testbench, {sources['stability']}). The table "
+        "gives where mu is lowest at each corner, as the testbench's log names it, and the terms of that "
+        "two-port there (port 1 the LO input, port 2 the output of the path that is on).")
+    lines += list_table(
+        ["Corner", "mu", "Path on", "Code", "Mode", "GHz", "``|S11|``", "``|S22|``", "``|S12 S21|``"],
+        [[corner, number(found["mu"], 5), found["path"], found["code"], found["mode"], f"{found['ghz']:.3f}",
+          f"{found['s11']:.4f}", f"{found['s22']:.4f}", f"{found['loop']:.2g}"] for corner, found in lowest.items()],
+        [12, 10, 8, 7, 12, 10, 10, 10, 11])
+
+    # mu of a two-port with no reverse transmission is 1/|S11| or 1/|S22|, whichever is lower
+    reflecting = {"input" if found["s11"] > found["s22"] else "output" for found in lowest.values()}
+    unilateral = all(abs(found["mu"] * max(found["s11"], found["s22"]) - 1) < 0.01 for found in lowest.values())
+    if unilateral:
+        largest = max(max(found["s11"], found["s22"]) for found in lowest.values())
+        nearest = min(found["mu"] for found in lowest.values())
+        lines += paragraph(
+            "The cascode passes almost nothing backwards, and with S12 near zero mu reduces to ``1/|S11|`` or "
+            "``1/|S22|``, whichever port reflects more, so it approaches 1 from above wherever that port is nearly "
+            f"lossless. At the points above that is the {' or the '.join(sorted(reflecting))}, which reflects up to "
+            f"{largest:.4f} of the wave it is sent, so mu comes within {nearest - 1:.2g} of 1.")
+    else:
+        lines += paragraph(
+            "At some of these points mu differs from ``1/|S11|`` and ``1/|S22|`` by more than 1 %, so the reverse "
+            "transmission takes part in setting it.")
+
     lines += heading("Cascode and off path")
     own_rail = []
     for corner, entry in zip(corners, corner_entries):
@@ -600,13 +684,15 @@ def main():
         f"amplifiers, each corner on its own rail, is {', '.join(own_rail)} (row upper_vce_max, headroom "
         f"testbench, {sources['headroom']}), against the kit's vce_max of {VCE_MAX_V} V for npn13G2. "
         "The collector swings above the rail, so the highest rail is the worst case.")
+    scale, unit = SHOWN_UNITS["current_off"]
     off = ", ".join(
-        f"{1000 * read_log_value(spec / 'pout' / corner / 'run.log', 'i_off_ma'):.3g} uA at {corner}"
+        f"{scale * read_log_value(spec / 'pout' / corner / 'run.log', 'i_off_ma'):.3g} {unit} at {corner}"
         for corner in corners)
     lines += paragraph(
         "A path that is off has its bias DAC powered down by its enable, which holds its lower and upper "
         "bases low, so it draws only leakage. The off path's current with the other path on at code 7 and "
-        f"a -2 dBm input is {off} (pout testbench, {sources['pout']}).")
+        f"a -2 dBm input is {off} (pout testbench, {sources['pout']}). A negative figure is current that "
+        "the path returns into its rail.")
 
     lines += heading("Plots")
     if arguments.no_model:
