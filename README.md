@@ -100,16 +100,17 @@ way), with notes on the detector, layout, logic, model and RF measurement in
 
 ## Use
 
-The first call of `make` or `make test` makes a virtual environment in `build/venv` (about 30 s)
-and installs `requirements.txt` into it (scikit-rf, numpy, pytest); `.ci/run`
-uses the same one. The other tools come with the machine: ngspice 45, Icarus
-Verilog, OpenVAF, Yosys, OpenROAD with its flow in `$FLOW_HOME`, the IHP SG13G2
-kit under `$PDK_ROOT`, and `signoff`.
+The first call of `make` or `make test` makes a virtual environment in
+`build/venv` (about 30 s) and installs `requirements.txt` into it (scikit-rf,
+numpy, pytest); `.ci/run` uses the same one and then runs `make test`. The
+other tools come with the machine: ngspice 45, Icarus Verilog, OpenVAF, Yosys,
+OpenROAD with its flow in `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`,
+and `signoff`.
 
 | Target | Action |
 |---|---|
 | `make` | builds the logic and runs the whole circuit at tt (TX search, switch to RX, RX search at -2 dBm), printing the output after each search and the final codes |
-| `make test` | the unit tests beside `signoff run` on every configuration in `signoff/`, as CI runs them, with the tests' log printed at the end |
+| `make test` | the unit tests beside `signoff run` on every configuration in `signoff/`, with the tests' log printed at the end |
 | `make signoff` | `signoff run` on every configuration in `signoff/` alone |
 | `make extracted` | draws the core, has `signoff extract` run Magic on it and merges the MOS fingers into `build/extracted/glenlo_core.merged.spice`, which the benches simulate (`make`, `make test` and `make crossed` run it first) |
 | `make layout`, `make layout-png` | the core and its cells into `build/layout` with `$PYTHON_EXE`, a Python with the klayout module; `layout-png` also redraws the pictures under `doc/` |
