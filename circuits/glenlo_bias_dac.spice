@@ -64,20 +64,20 @@ xrg2 gb vss vss rppd w=2u l=23.8u
 * pdn clamps both bases to ground and en takes the legs off the mirror
 
 * pdn from en
-* 81 kOhm pull-up, 17 uA with the path on and only leakage with it off. The 2 um NMOS holds
-* pdn within 50 mV of ground against it.
+* 81 kOhm pull-up, about 17 uA with the path on and only leakage with it off. The 2 um NMOS
+* holds pdn within 0.1 V of ground against it.
 xrpu vcc pdn vss rhigh w=0.5u l=25u
 xmpd1 pdn en vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * buffers, tapered by 4
-* The second stage's 0.8 kOhm up and 0.4 kOhm down give the feed switch's gate a time
+* The second stage's 0.8 kOhm up and 0.4 kOhm down (tt) give the feed switch's gate a time
 * constant of 0.4 to 0.7 ns.
 xmi1p pu pdn vcc vcc sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmi1n pu pdn vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmi2p pds pu vcc vcc sg13_hv_pmos w=16u l=0.45u ng=4 ad=2.72p as=4.08p pd=9.36u ps=14.04u
 xmi2n pds pu vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u
 
-* base clamps, about 0.8 kOhm each, so the off devices see the rail from a low-impedance base
+* base clamps, 0.6 to 1.3 kOhm each, so the off devices see the rail from a low-impedance base
 xmcb vb pdn vss vss sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmcc vcas pdn vss vss sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 .ends glenlo_bias_dac
