@@ -664,8 +664,8 @@ def main():
         lines += paragraph(
             "The cascode passes almost nothing backwards, and with S12 near zero mu reduces to ``1/|S11|`` or "
             "``1/|S22|``, whichever port reflects more, so it approaches 1 from above wherever that port is nearly "
-            f"lossless. At the points above that is the {' or the '.join(sorted(reflecting))}, which reflects up to "
-            f"{largest:.4f} of the wave it is sent, so mu comes within {nearest - 1:.2g} of 1.")
+            f"lossless. At the points above that is the {' or the '.join(sorted(reflecting))}, whose reflection "
+            f"reaches {largest:.4f}, so mu comes within {nearest - 1:.2g} of 1.")
     else:
         lines += paragraph(
             "At some of these points mu differs from ``1/|S11|`` and ``1/|S22|`` by more than 1 %, so the reverse "
