@@ -34,6 +34,16 @@ MODEL_PLOTS = ("pout_pin.png", "calibrated.png")
 DPI = 80
 VCE_MAX_V = 1.6
 EXTRACTED_LINE = "* glenlo_core, extracted by the project"
+# Blocks that stay schematics beside the extracted core, as a row's source names them
+SCHEMATIC_BLOCKS = {
+    "glenlo_input_net": "input network",
+    "glenlo_comparator": "comparator",
+    "glenlo_inductor": "coils",
+    "glenlo_detector": "detector",
+}
+# code6_margin sets a transistor output (extracted core in the model bench) against the detector
+# deck's trip level (detector and comparator schematics)
+ROW_SOURCES = {"code6_margin": "extracted core, input network, coils, detector and comparator schematic"}
 FIXED_SOURCES = {
     "model": "model",
     "sar_bench": "model and RTL (ngspice, d_cosim)",
@@ -167,15 +177,27 @@ def bench_sources(spec):
 def netlist_kind(folder):
     kinds = set()
     for cells in folder.glob("*/cells.spice"):
-        with open(cells) as handle:
-            head = [handle.readline().strip() for _ in range(5)]
-        kinds.add("extracted core" if EXTRACTED_LINE in head else "schematic")
+        text = cells.read_text()
+        schematic = [name for cell, name in SCHEMATIC_BLOCKS.items()
+                     if re.search(rf"^\.subckt {cell}\b", text, re.MULTILINE | re.IGNORECASE)]
+        if EXTRACTED_LINE not in text.splitlines()[:5]:
+            kinds.add("schematic")
+        elif schematic:
+            kinds.add(f"extracted core, {list_words(schematic)} schematic")
+        else:
+            kinds.add("extracted core")
     if not kinds:
         raise DatasheetError(f"{folder}: no cells.spice in any corner folder")
     return " and ".join(sorted(kinds))
 
 
+def list_words(words):
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
 def row_source(row, sources):
+    if row["name"] in ROW_SOURCES:
+        return ROW_SOURCES[row["name"]]
     bench = row["figure"].split(".")[0]
     if bench in FIXED_SOURCES:
         return FIXED_SOURCES[bench]
@@ -603,8 +625,10 @@ def main():
     lines += paragraph(
         "The source of a row follows from its testbench's run folder. A testbench whose ``cells.spice`` "
         f"holds the line ``{EXTRACTED_LINE}`` simulated the core as extracted from its layout "
-        "(capacitance only), with the schematic input network, coils and comparator around it, and is "
-        "marked extracted core. The other transistor testbenches are marked schematic. The model testbench "
+        "(capacitance only), and its row names the blocks that the testbench held as schematics beside "
+        "it (the input network, the comparator and the coils are not drawn yet). The other transistor "
+        "testbenches are marked schematic. code6_margin sets code 6's output on the extracted core "
+        "against the detector deck's trip level, so it names both. The model testbench "
         "gives the model rows, ``sar_bench`` runs the RTL around the model in ngspice through d_cosim, "
         "``sar_reset`` runs the RTL in Icarus, and the flow rows come from the OpenROAD flow. Note that "
         "signoff itself records every transistor row as schematic in its ``values.csv``.")

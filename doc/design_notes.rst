@@ -77,9 +77,11 @@ devices run into high injection at the peaks, and their base current pulled
 the detector tap down by 0.1 V. After a gain step down it recovered through
 the 0.49 pF tap capacitor in about 10 ns, so the settle bench read 11.6 ns at
 tt. The divider now draws 150 uA (rppd 6 um wide, same lengths, so the ratio
-is kept) and each tap is about 1.5 kohm. The threshold moved by 0.08 dB
-because of the larger drop across the vlevel source, and the middle resistor
-was lengthened from 28.9 to 29.3 um to put it back.
+is kept), and the taps' source resistance is about 1.5 kohm (tapdet) and
+0.66 kohm (tapref). The threshold moved by 0.08 dB because of the larger drop
+across the vlevel source, and the middle resistor was lengthened from 28.9 to
+29.3 um to put it back. It was later shortened to 28.55 um to lower the trip
+level by 0.18 dB (see the attempts on the Vbc row).
 
 Gain step settling at code 0
 ----------------------------
@@ -180,7 +182,8 @@ of the output. Three attempts were made and recorded; none met both rows.
 What is left is the output spread over the corners (2.1 dBm at ss_hot with
 -2 dBm in, against 7.5 dBm at ff_cold with -1 dBm in), which comes from the
 bias current spread and from the gain still rising at the cold corners. Both
-rows stay open in ``signoff/pending`` with their best figures.
+rows were left open in ``signoff/pending`` with their best figures until the
+later schemes below met them.
 
 Cascode headroom on the second bias scheme
 ------------------------------------------
@@ -198,8 +201,8 @@ the Vbc row is not.
 1. Gate-line DAC with a cascode, Vbe multiplier with a 0.41 V offset (Vcas
    1.33 V), upper devices two Nx = 10 a side, coil coupling 0.8, MIM across
    the collectors 5.3 um: lower Vce 0.363, 0.361 and 0.365 V and upper Vbc
-   0.353, 0.279 and 0.430 V at tt, ss and ff (the headroom deck run by hand
-   in ngspice with the kit's corner libraries, not through signoff); pout
+   0.353, 0.279 and 0.430 V at tt, ss and ff (the headroom deck run on its
+   own in ngspice with the kit's corner libraries, not through signoff); pout
    2.06 dBm at ss_hot.
 2. As 1, with the base feeds taken from a tap 1.4 % below the mirror
    reference for a rising current over temperature, the PMOS ratio raised by

@@ -55,7 +55,7 @@ for both `signoff/glenlo.toml` and `signoff/glenlo_core.toml`. The datasheet,
 | Current of the off path | at most 500 uA | -0.0127 uA (13 nA back into its rail) | tt | extracted core, input network, comparator and coils schematic |
 | Output after the search, -5 to -1 dBm in | 0 to 4 dBm | 0.60 to 3.63 dBm | ss_cold, ss_hot | model |
 | Whole circuit, TX then RX searched, -2 dBm | 0 to 4 dBm | 2.04 and 2.03 dBm (code 5) | tt | extracted core, input network, comparator and coils schematic, logic in Icarus |
-| Code 6 over the detector's trip, -2 dBm | at least 0.3 dB | 0.73 dB | ss_hot | extracted core, detector schematic |
+| Code 6 over the detector's trip, -2 dBm | at least 0.3 dB | 0.73 dB | ss_hot | extracted core, input network, coils, detector and comparator schematic |
 
 The drawn core alone has no DRC errors, matches its schematic in LVS, covers
 99,619 um2 (518.85 um by 192.0 um) and draws 19.7 to 25.5 mA from its three
