@@ -51,7 +51,7 @@ def figures_of(stdout):
     return values
 
 
-# Two-port stability, worked by hand
+# Two-port stability, worked out by arithmetic
 
 
 def test_matched_attenuator():
@@ -220,7 +220,7 @@ def test_sixport_known_deck(tmp_path):
     assert np.abs(measured.s - hand_six_port(measured.f)).max() < 1e-6
     assert hand_six_port([1e11 / np.pi])[0, 4, 4] == pytest.approx(-1j)
 
-    # Mixed mode by hand from the matrix above:
+    # Mixed mode worked out from the matrix above:
     # Sdd11 = (0.25 + 0.5) / 2 = 0.375, Scd11 = (0.25 - 0.5) / 2 = -0.125
     # TX: Sdd21 = Scc21 = Scd21 = Sdc21 = S31 / 2 = 0.25
     # RX: Sdd21 = Scc21 = S62 / 2 = 0.75, Scd21 = Sdc21 = -S62 / 2 = -0.75
