@@ -696,18 +696,35 @@ def main():
             "transmission takes part in setting it.")
 
     lines += heading("Cascode and off path")
-    own_rail = []
+    own_rail, off_rail, harmonics = [], [], []
     for corner, entry in zip(corners, corner_entries):
-        log = need(spec / "headroom" / corner / "run.log", f"headroom log at {corner} on its own rail")
-        found = re.findall(r"^upper_vce_max_v = (\S+)$", log.read_text(), re.MULTILINE)
-        if len(found) != 2:
-            raise DatasheetError(f"{log}: expected the upper Vce of both amplifiers, found {len(found)}")
-        own_rail.append(f"{number(max(float(value) for value in found))} V at {corner} ({entry['vdd']} V)")
+        log = need(spec / "headroom" / corner / "run.log", f"headroom log at {corner} on its own rail").read_text()
+        on = re.findall(r"^upper_vce_max_v = (\S+)$", log, re.MULTILINE)
+        off = re.findall(r"^upper_vce_off_max_v = (\S+)$", log, re.MULTILINE)
+        second = re.findall(r"^path \d: second harmonic at the pins (\S+) dBc common mode, (\S+) dBc differential$",
+                            log, re.MULTILINE)
+        if len(on) != 2 or len(off) != 2 or len(second) != 2:
+            raise DatasheetError(f"headroom log at {corner}: expected the upper Vce, the off amplifier's upper Vce "
+                                 f"and the second harmonic of both paths, found {len(on)}, {len(off)} and {len(second)}")
+        own_rail.append(f"{number(max(float(value) for value in on))} V at {corner} ({entry['vdd']} V)")
+        off_rail.append(f"{number(max(float(value) for value in off))} V at {corner}")
+        common = max(float(cm) for cm, _ in second)
+        differential = max(float(dm) for _, dm in second)
+        harmonics.append([corner, f"{entry['vdd']} V", f"{common:.1f}", f"{differential:.1f}"])
     lines += paragraph(
         f"With code 7 and a -1 dBm input, the highest instantaneous Vce of the upper devices of both "
         f"amplifiers, each corner on its own rail, is {', '.join(own_rail)} (row upper_vce_max, headroom "
         f"testbench, {sources['headroom']}), against the kit's vce_max of {VCE_MAX_V} V for npn13G2. "
         "The collector swings above the rail, so the highest rail is the worst case.")
+    lines += paragraph(
+        "In the same runs the amplifier that is off keeps its collectors at the rail and its upper bases low, "
+        "while the LO reaches its upper emitters through its lower pair. Its upper devices' highest Vce is "
+        f"{', '.join(off_rail)} (row upper_vce_off_max).")
+    lines += paragraph(
+        "The second harmonic at the output pins, against the fundamental at a pin, in the same runs (worse "
+        "path). The common-mode part is the same at both pins of a port, and a differential mixer input "
+        "rejects it.")
+    lines += list_table(["Corner", "Rail", "Common mode (dBc)", "Differential (dBc)"], harmonics, [10, 6, 19, 20])
     scale, unit = SHOWN_UNITS["current_off"]
     off = ", ".join(
         f"{scale * read_log_value(spec / 'pout' / corner / 'run.log', 'i_off_ma'):.3g} {unit} at {corner}"
