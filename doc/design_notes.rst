@@ -528,3 +528,51 @@ a nanosecond. The run also does more work than the second scheme's, whose clean-
 28.3 minutes (the headroom bench on both amplifiers at seven conditions, the Vcas step, the
 longer RX window of the switching run), and no run here separated that from the machine's own
 speed. No bench was cut to meet the aim, which stays unmet.
+
+The off amplifier's upper devices
+---------------------------------
+
+The row upper_vce_max read only the amplifier that is on, so the headroom bench now measures the
+other amplifier in the same run (row upper_vce_off_max, at most 1.6 V on each corner's own rail).
+The amplifier that is off keeps its collectors at the rail through its coil and its upper bases
+low, and the LO still reaches its upper emitters through its lower pair, whose bases sit on the
+shared input network. At ff_cold on 1.6 V the emitters swing about -48 to +43 mV, so the upper
+Vce reaches 1.649 V on both paths, and 1.552 V at tt (``signoff sim`` of the headroom bench on the
+extracted core, commit 46e2c0b). The row is listed in ``signoff/pending`` with that figure. The
+repair belongs to the circuit (the off amplifier's emitters held, or its collectors taken below
+the rail), and it comes with the next drawing of the core.
+
+Vcas regulator's loop measured as a loop
+----------------------------------------
+
+The rows vcas_overshoot and vcas_ringing took the Vcas step's "final value" as its 4 to 5 ns
+average, but after the 300 ps edge Vcas keeps creeping up for several nanoseconds as the shunt
+device cools (a time constant near the Nx = 2 device's thermal resistance times its thermal
+capacitance). The old figures were mostly that creep. The step is now measured against the level
+0.5 ns after the edge (1.75 to 1.85 ns), and the creep from there to 5 ns is printed beside it:
+0.24 mV (4.6 % of the 5.1 mV step) at tt and 0.30 mV (8.3 % of 3.6 mV) at ff_cold. The undershoot
+is then 0 and 1.3 % and the rebound 1.0 and 0.4 % (``signoff sim`` of vcas_step, commit f208eaf).
+
+The loop itself is now a row. The extracted core has no branch to cut, so the bench
+``vcas_loop`` takes Vcas's output impedance twice in AC analysis: with the loop closed, and with
+the generator's base held at AC ground by a 1 F capacitor, which leaves the operating point alone.
+Their ratio is one plus the loop gain. The divider's top resistor (about 1.3 kOhm) then loads Vcas
+to ground instead of the base, which is small beside the node's own conductance (tens of mS). A
+linear test loop of two poles, run on its own in ngspice the same way, gave the crossover (1.030
+GHz) and phase margin (90.1 deg) of its analytic loop gain to the printed digit. ``signoff sim``
+of vcas_loop on the extracted core (commit f208eaf), both amplifiers, maximum code, no LO:
+
+=========  ===================  ==============  ============  ================
+Corner     Loop gain at 1 MHz   Crossover       Phase margin  Vcas impedance
+=========  ===================  ==============  ============  ================
+tt         2.4 dB               2.57 GHz        151 deg       28.9 ohm
+ss_cold    -0.3 dB              0.51 GHz        167 deg       36.0 ohm
+ss_hot     1.5 dB               0.94 GHz        159 deg       38.9 ohm
+ff_cold    3.4 dB               5.40 GHz        143 deg       22.1 ohm
+=========  ===================  ==============  ============  ================
+
+The loop gain is small, because the feed resistor is only tens of ohms, so Vcas is held mostly by
+that resistor and the node's decoupling, and the loop rises a little above unity between the
+thermal corner and its crossover. The phase lag stays below 150 deg out to 300 GHz, so there is no
+-180 deg point to take a gain margin from in the sweep. The new row vcas_phase_margin asks for at
+least 60 deg at every corner; the step rows stay, measured as above.
