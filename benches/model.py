@@ -26,8 +26,9 @@ STEP_NS = 2.5
 WINDOW_NS = 0.5
 
 # ngspice runs at once, each on one thread in a folder of its own. signoff counts the bench as one
-# core and starts it beside the whole-circuit runs, so more workers only crowd the machine.
-WORKERS = 2
+# core, but a planted fault reruns it at every corner on a share of the cores after the other
+# benches, where its wall time is the sign-off's, so each corner runs its transients side by side.
+WORKERS = 4
 
 
 # LO source resistance and mixer loads, 50 ohm a side
@@ -376,7 +377,8 @@ def main(argv):
     compile_model(folder)
 
     runs = {**LARGE_RUNS, **(POINTS_RUNS if points else {})}
-    decks = {"small_signal": small_signal_deck(), "threshold": threshold_deck(), **large_signal_decks(runs)}
+    # longest first
+    decks = {**large_signal_decks(runs), "threshold": threshold_deck(), "small_signal": small_signal_deck()}
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = {name: pool.submit(ngspice, folder, name, deck) for name, deck in decks.items()}
         logs = {name: future.result() for name, future in futures.items()}
