@@ -209,8 +209,11 @@ LARGE_RUNS = {
     "large_code7": [(7, pin) for pin in (-5.0, -2.0, -1.0)],
     "large_code6": [(5, MATCH_INPUT), (6, MATCH_INPUT)],
 }
+# Code 4 starts a run of its own: 2.5 ns after the step from code 3, where every bit changes, it
+# still reads about 0.6 dB high.
 POINTS_RUNS = {
-    "large_codes1to4": [(code, MATCH_INPUT) for code in (1, 2, 3, 4)],
+    "large_codes1to3": [(code, MATCH_INPUT) for code in (1, 2, 3)],
+    "large_codes4to5": [(code, MATCH_INPUT) for code in (4, 5)],
 }
 
 
@@ -376,6 +379,7 @@ def main(argv):
     points = "--points" in argv
     compile_model(folder)
 
+    # code 5 is in both sets, and the information run's value (after code 4) is the one kept
     runs = {**LARGE_RUNS, **(POINTS_RUNS if points else {})}
     # longest first
     decks = {**large_signal_decks(runs), "threshold": threshold_deck(), "small_signal": small_signal_deck()}

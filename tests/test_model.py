@@ -153,7 +153,8 @@ def test_rows_need_only_their_points():
     assert points == needed | {(5, model.MATCH_INPUT), (6, model.MATCH_INPUT)}
     assert model.LARGE_RUNS["large_code6"][-1] == (6, model.MATCH_INPUT)
     extra = {point for segments in model.POINTS_RUNS.values() for point in segments}
-    assert extra == {(code, model.MATCH_INPUT) for code in (1, 2, 3, 4)}
+    assert extra == {(code, model.MATCH_INPUT) for code in (1, 2, 3, 4, 5)}
+    assert [segments[0][0] for segments in model.POINTS_RUNS.values()] == [1, 4]
 
 
 # Figures of the rows
