@@ -576,3 +576,100 @@ that resistor and the node's decoupling, and the loop rises a little above unity
 thermal corner and its crossover. The phase lag stays below 150 deg out to 300 GHz, so there is no
 -180 deg point to take a gain margin from in the sweep. The new row vcas_phase_margin asks for at
 least 60 deg at every corner; the step rows stay, measured as above.
+
+Sign-off cost
+-------------
+
+A clean-clone ``.ci/run`` of 1ebe472 (the locked limits with the whole-circuit and model rows
+first), timed with ``/usr/bin/time -v`` and an empty HOME, used 15,530 s of user and 225 s of
+system time (262.6 CPU minutes) in 48.4 minutes, and failed. The model bench at ss_cold passed
+its 30-minute limit, so code6_margin and model_loop_code had no figure there, and the planted
+detector fault, whose catch rests on the model's calibration row, was judged unable to catch
+anything. The model bench ran its four ngspice runs at nice 10, which was meant to leave the cores
+to the switching run when the model started beside it. With the new order every whole-circuit
+run and all four model corners start together, and the niced runs got only what five
+whole-circuit runs left. The bench now runs at normal priority and does less than half the work.
+
+Each bench was then run with ``/usr/bin/time -v signoff sim signoff/glenlo.toml BENCH --corner C``
+on the extracted core, the decks of 1ebe472 and those of c32f5b9 side by side, five runs at a
+time on the 8 cores and nothing else running. CPU time is user plus system time of the run's
+whole process tree:
+
+==================  =======================  ==========  ==========  ===================================
+Bench               Runs in the sign-off     Before (s)  After (s)   Change
+==================  =======================  ==========  ==========  ===================================
+top_switch          1 (tt)                   1093        908         KLU
+top                 4, at tt                 527         426         KLU
+top                 at ff_cold               638         520
+model               4, at tt                 653         265         points the rows need, KLU
+model               at ff_cold               710         390
+detector_mc         30 samples (tt)          1685        1382        seven bisection runs, not eight
+detector_threshold  4, at tt                 59          49          seven bisection runs
+settle              4, at tt                 247         156         14 ns, not 18, KLU
+settle              at ff_cold               295         192
+headroom            7, two at tt             229         147         5 ns, not 6, KLU
+pout                4, at tt                 130         77          5 ns, not 8, KLU
+vcas_step           4, at tt                 35          38          measurement only
+vcas_loop           4, at tt                 (new)       10          AC, new row
+sparams             4, at tt                 10          10
+stability           4, at tt                 33          33
+gain_code           4, at tt                 24          24
+comparator          4, at tt                 9           9
+logic_cosim         4, at tt                 6           6
+sar_bench           1                        78          78
+sar_reset           1                        2           2
+flow                1                        210         210
+==================  =======================  ==========  ==========  ===================================
+
+Benches that did not change were run once, with the decks of 1ebe472. The planted detector fault
+reruns the model bench at all four corners, so the model costs twice its four corners, about 91
+CPU minutes before and 44 after. The unit tests run seven copies of the logic bench (about 9 CPU
+minutes) beside the sign-off.
+
+Each change was held to the figures of the 1ebe472 run at tt and ff_cold (the model's, whose
+ss_cold corner timed out there, to the runs of the table):
+
+- KLU in place of ngspice's default sparse solver (``.option klu`` in the large-signal, whole-
+  circuit and model fixtures) gave the same figures to the printed digit on top, top_switch, pout
+  and headroom, in 17 % (top_switch) to about 25 % less CPU. It gave nothing on the detector deck,
+  which is small, and is not used there. vcas_step, which has no LO, gets it through its fixture
+  and runs in the same time.
+- reltol 1e-3 in place of 1e-4 gave the same figures to the printed digit on pout, headroom and
+  vcas_step, and the same CPU time within the noise, because the 1 ps maximum step binds. It was
+  not kept. A 3 ps step on the detector deck moved the trip level by 0.03 dB at tt and ff_cold for
+  no clear saving, and was not kept either.
+- pout over 5 ns (measured over 4 to 5 ns): 5.2245 to 5.2212 dBm at tt and 6.2515 to 6.2439 dBm
+  at ff_cold.
+- headroom over 5 ns (measured over 4 to 5 ns): Vbc and the lower and upper Vce moved by 0.1 mV
+  at most at every condition.
+- settle over 14 ns, its final level taken over 12 to 14 ns: 3.9944 to 4.0255 ns at tt, 3.8923 to
+  3.9251 ns at ff_cold and 4.3866 to 4.4167 ns at ss_cold. A 12 ns run with the level over 10 to
+  12 ns read 4.14 ns at ss_cold, 0.25 ns early, because the detector is still falling there and
+  undershoots its final level slightly before it settles (the waveform of the 18 ns run, taken
+  over each window).
+- model: codes 0 and 7 at -5, -2 and -1 dBm and code 6 at -2 dBm, 21.5 simulated ns against 32.
+  pout_error_db moved by 0.001 dB, the searched outputs by 0.0008 dB with the same codes, and
+  code6_margin from 2.7487 to 2.7311 dB at tt and from 4.0441 to 4.0161 dB at ff_cold. A first
+  cut ran code 6 for 3 ns from the operating point and read 0.084 dB low at tt, so code 6 now
+  follows 3 ns at code 5, as it did.
+- detector_mc brackets the trip within 1.25 dB either side in seven runs, with a second pass out
+  to 3.75 dB when one end never moves. The 30 samples and the four trip levels came out identical,
+  because both brackets put their midpoints on the same 0.02 dB grid. The second pass was run on a
+  copy with vlevel at 1.0 and 1.6 V, whose trips lie outside the first bracket (-1.03 and 2.69
+  dBm). The planted detector fault lowers the trip by about 1.5 dB, so it takes the second pass.
+
+The clean-clone run of 705af2a with these changes used 11,058 s of user and 237 s of system time
+(188.3 CPU minutes) in 30.5 minutes, SIGNOFF OPEN for glenlo.toml with only upper_vce_off_max
+open, all four faults caught, SIGNOFF PASS for the core and 110 unit tests passed. Its benches took
+19.9 minutes and its faults 9.3 minutes, almost all of it the detector fault's model runs, which
+signoff gave two cores. The model bench now runs four ngspice at a time, longest first.
+
+CI_RUN_2
+
+That is within the 200 CPU minutes but short of the 160 aimed at. The whole-circuit runs (top at
+four corners and top_switch, about 47 CPU minutes), the model bench with its fault (about 44) and
+the detector's 30 samples (about 23) dominate. The next lever is the logic's hold-off after reset
+and after a path change, four clock periods against about 5 ns of bias and detector settling. Two
+periods would take about 10 ns from each top run and 20 ns from top_switch, about 8 CPU minutes
+and 3 minutes of the switching run, which sets the sign-off's wall time. It is a change of the
+logic, its testbenches and its flow, and was not made here.

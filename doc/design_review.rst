@@ -382,8 +382,9 @@ eased.
        rows are counted, and the figures are recorded if the aim is still
        missed.
      - ``/usr/bin/time -v bash .ci/run`` on a clean clone, and a table of
-       each bench's CPU time in ``doc/design_notes.rst``. Neither is done
-       yet.
+       each bench's CPU time in ``doc/design_notes.rst`` (section Sign-off
+       cost). Both are done: reltol proved no lever, because the 1 ps
+       maximum step binds, and the settle run stops at 14 ns, not 12.
    * - D3
      - At ss_cold and vlevel 0.7 V, lowering the threshold with tapdet fixed
        moves the decision common mode from 0.294 V to about 0.21 V (0.14 V if
@@ -419,3 +420,13 @@ eased.
 Of the benches and rows that cover D1 to D5, only the model bench at vlevel
 1.3 V and the row code6_margin run today. The rest is not built yet and comes
 with the work that it checks.
+
+A review of the landed circuit, made with three single-corner runs of copies of
+the sign-off's decks with their waveforms, found two rows that measured less
+than they claimed. upper_vce_max read only the amplifier that is on, while the
+one that is off reaches 1.649 V at ff_cold on its 1.6 V rail. The headroom
+bench now measures it as row upper_vce_off_max, which stays open until the
+circuit is repaired. vcas_overshoot and vcas_ringing took the shunt device's
+slow thermal creep for the loop's settling. The Vcas step is now measured
+against the level 0.5 ns after its edge, and the new bench vcas_loop gives the
+regulator's phase margin (row vcas_phase_margin, at least 60 deg).
