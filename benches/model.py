@@ -26,9 +26,8 @@ STEP_NS = 2.5
 WINDOW_NS = 0.5
 
 # ngspice runs at once, each on one thread in a folder of its own. signoff counts the bench as one
-# core, but a planted fault reruns it at every corner on a share of the cores after the other
-# benches, where its wall time is the sign-off's, so each corner runs its transients side by side.
-WORKERS = 4
+# core, so more workers crowd the machine, and four cost about a tenth more CPU over the sign-off.
+WORKERS = 2
 
 
 # LO source resistance and mixer loads, 50 ohm a side
@@ -84,7 +83,10 @@ def ngspice(folder, name, deck):
     run.mkdir(parents=True, exist_ok=True)
     spiceinit(run, folder / "glenlo.osdi")
     (run / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
+    # A little below normal priority: the sign-off starts all four corners beside the whole-circuit
+    # runs, and the switching run among them sets its wall time. At nice 10 with four workers and
+    # twice the work, the bench once ran past its 30-minute limit.
+    result = subprocess.run(["nice", "-n", "5", "ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (run / "run.log").write_text(log)
     if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Transient solution failed", log, re.M):

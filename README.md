@@ -117,6 +117,7 @@ and `signoff`.
 | `make model` | compiles the model |
 | `make flow` | the OpenROAD flow of the logic into `build/flow` |
 | `make -j3 crossed` | the shortest bench of each block at crossed corners, outside CI (`signoff/crossed`, results in `doc/crossed_corners.rst`) |
+| `make model-points` | the model bench with the transistor points of codes 1 to 5 as well, at `CORNER` (tt by default), as information outside CI |
 | `make model-curves`, `make model-params` | after a finished sign-off run, the model's curves at every corner into `build/model`, and the tt card into `model/glenlo_tt.inc` |
 | `make datasheet` | `doc/datasheet.rst` and its plots from a finished run (`RUN=FOLDER`, by default `build/signoff/glenlo`) and the model's curves; `RUN_NAME` names the run and `DATASHEET_FLAGS=--no-model` leaves the model out; not part of CI |
 | `make clean` | removes `build/` |
