@@ -26,7 +26,7 @@ STEP_NS = 2.5
 WINDOW_NS = 0.5
 
 # ngspice runs at once, each on one thread in a folder of its own. signoff counts the bench as one
-# core, so more workers crowd the machine, and four cost about a tenth more CPU over the sign-off.
+# core, so more workers crowd the machine: with four, the sign-off's CPU time rose by about a tenth.
 WORKERS = 2
 
 
@@ -83,10 +83,9 @@ def ngspice(folder, name, deck):
     run.mkdir(parents=True, exist_ok=True)
     spiceinit(run, folder / "glenlo.osdi")
     (run / "run.sp").write_text(deck)
-    # A little below normal priority: the sign-off starts all four corners beside the whole-circuit
-    # runs, and the switching run among them sets its wall time. At nice 10 with four workers and
-    # twice the work, the bench once ran past its 30-minute limit.
-    result = subprocess.run(["nice", "-n", "5", "ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
+    # Normal priority: a niced bench holds its sign-off slot longer and the benches behind it
+    # start later, and at nice 10 it once ran past its 30-minute limit
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (run / "run.log").write_text(log)
     if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Transient solution failed", log, re.M):

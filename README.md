@@ -37,12 +37,14 @@ the coils.
 
 ## Key results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit bba23b1,
-which took 49.6 minutes (2977 s) on 8 cores. It ran the unit tests and `signoff
-run` on both configurations in `signoff/` at the four corners of the locked
-limits: tt (1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot (1.4 V,
-1.08 V, 105 C) and ff_cold (1.6 V, 1.32 V, -40 C). The verdict was SIGNOFF PASS
-for both `signoff/glenlo.toml` and `signoff/glenlo_core.toml`. The datasheet,
+Every figure below comes from one `.ci/run` on a clean clone of commit CI_COMMIT
+with an empty HOME, which used CI_CPU CPU minutes (user plus system time) in
+CI_WALL minutes on 8 cores. It ran the unit tests and `signoff run` on both
+configurations in `signoff/` at the four corners of the locked limits: tt
+(1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot (1.4 V, 1.08 V,
+105 C) and ff_cold (1.6 V, 1.32 V, -40 C). The verdict was SIGNOFF OPEN for
+`signoff/glenlo.toml`, whose one open row is listed in `signoff/pending`, and
+SIGNOFF PASS for `signoff/glenlo_core.toml`. The datasheet,
 `doc/datasheet.rst`, gives every row at every corner with its margin.
 
 | Row | Limit | Worst | Corner | Source |
@@ -51,11 +53,13 @@ for both `signoff/glenlo.toml` and `signoff/glenlo_core.toml`. The datasheet,
 | ON/OFF ratio at code 7 | at least 40 dB | 66.3 dB | ss_hot | extracted core, input network, comparator and coils schematic |
 | Rollett K and mu, 1 to 100 GHz, DM and CM, every code | at least 1 | 3.71 and 1.0004 | ff_cold, tt | extracted core, input network, comparator and coils schematic |
 | Output at 32 GHz, -2 dBm in, code 7 | at least 2 dBm | 3.44 dBm | ss_hot | extracted core, input network, comparator and coils schematic |
-| Current, all 1.5 V rails, one path on | at most 28 mA | 25.06 mA | tt | extracted core, input network, comparator and coils schematic |
-| Current of the off path | at most 500 uA | -0.0127 uA (13 nA back into its rail) | tt | extracted core, input network, comparator and coils schematic |
+| Current, all 1.5 V rails, one path on | at most 28 mA | 25.05 mA | tt | extracted core, input network, comparator and coils schematic |
+| Current of the off path | at most 500 uA | -0.0130 uA (13 nA back into its rail) | tt | extracted core, input network, comparator and coils schematic |
 | Output after the search, -5 to -1 dBm in | 0 to 4 dBm | 0.60 to 3.63 dBm | ss_cold, ss_hot | model |
 | Whole circuit, TX then RX searched, -2 dBm | 0 to 4 dBm | 2.04 and 2.03 dBm (code 5) | tt | extracted core, input network, comparator and coils schematic, logic in Icarus |
-| Code 6 over the detector's trip, -2 dBm | at least 0.3 dB | 0.73 dB | ss_hot | extracted core, input network, coils, detector and comparator schematic |
+| Code 6 over the detector's trip, -2 dBm | at least 0.3 dB | 0.72 dB | ss_hot | extracted core, input network, coils, detector and comparator schematic |
+| Vcas regulator's phase margin, both amplifiers | at least 60 deg | 143 deg | ff_cold | extracted core, input network, comparator and coils schematic |
+| Upper Vce of the amplifier that is off, -1 dBm, own rail | at most 1.6 V | 1.649 V, open | ff_cold (1.6 V) | extracted core, input network, comparator and coils schematic |
 
 The drawn core alone has no DRC errors, matches its schematic in LVS, covers
 99,619 um2 (518.85 um by 192.0 um) and draws 19.7 to 25.5 mA from its three
