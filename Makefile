@@ -47,10 +47,9 @@ signoff: deps rtl extracted
 	@$(SIGNOFF_ALL)
 
 # The unit tests run beside the sign-off, which starts at once, and their log is printed at the
-# end; the target fails if either does. The tests run at lower priority, so that the switching
-# run, which sets the sign-off's wall time, keeps its core.
+# end; the target fails if either does
 test: deps rtl extracted
-	@nice -n 10 $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	status=0; ( $(SIGNOFF_ALL) ) || status=1; \
 	wait $$tests || status=1; \
 	echo "== unit tests (build/pytest.log)"; cat build/pytest.log; exit $$status

@@ -662,9 +662,23 @@ The clean-clone run of 705af2a with these changes used 11,058 s of user and 237 
 (188.3 CPU minutes) in 30.5 minutes, SIGNOFF OPEN for glenlo.toml with only upper_vce_off_max
 open, all four faults caught, SIGNOFF PASS for the core and 110 unit tests passed. Its benches took
 19.9 minutes and its faults 9.3 minutes, almost all of it the detector fault's model runs, which
-signoff gave two cores. The model bench now runs four ngspice at a time, longest first.
+signoff gave two cores. Three more clean-clone runs tried to take wall time from that fault,
+each with the same figures to the printed digit:
 
-CI_RUN_2
+============================================  ============  ============  =======  =======
+Run                                           CPU minutes   Wall (min)    Benches  Faults
+============================================  ============  ============  =======  =======
+705af2a, model bench with two workers         188.3         30.5          19.9     9.3
+60658e8, four workers, longest run first      209.8         30.0          21.6     7.1
+3f2609b, two workers at nice 5                213.7         35.5          24.2     9.9
+CI4_ROW
+============================================  ============  ============  =======  =======
+
+Four workers shortened the faults but crowded the benches, and cost 21 CPU minutes more. At nice 5
+the model benches held their sign-off slots longer, so the benches behind them started later.
+The same work cost 188 to 214 CPU minutes, more in the runs that kept more processes than cores
+for longer, so CPU time on this machine rises with its load. The model bench is back to two
+workers at normal priority, and CI4_SENTENCE
 
 That is within the 200 CPU minutes but short of the 160 aimed at. The whole-circuit runs (top at
 four corners and top_switch, about 47 CPU minutes), the model bench with its fault (about 44) and
