@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PDK_OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
 
 FREQUENCY = 32e9
+CODES = range(8)
 FIT_INPUTS = (-5.0, -1.0)
 MATCH_INPUT = -2.0
 MATCH_CODES = (0, 7)

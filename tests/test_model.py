@@ -204,3 +204,11 @@ def test_code_at_strongest_input_takes_the_strongest_input_and_the_nominal_thres
     # would be code 7, and with the threshold 0.8 dB higher code 5
     assert model.code_at_strongest_input(search_table(), 0.0) == 4
     assert model.code_at_strongest_input(search_table(), -0.8) == 3
+
+
+def test_curves_script_finds_what_it_uses():
+    # benches/model_curves.py imports the bench and uses these names
+    text = (ROOT / "benches" / "model_curves.py").read_text()
+    for name in ("CODES", "THRESHOLD_ERROR_DB", "compile_model", "model_outputs", "search"):
+        assert f"model.{name}" in text
+        assert hasattr(model, name), name
