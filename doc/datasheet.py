@@ -721,9 +721,9 @@ def main():
         "while the LO reaches its upper emitters through its lower pair. Its upper devices' highest Vce is "
         f"{', '.join(off_rail)} (row upper_vce_off_max).")
     lines += paragraph(
-        "The second harmonic at the output pins, against the fundamental at a pin, in the same runs (worse "
-        "path). The common-mode part is the same at both pins of a port, and a differential mixer input "
-        "rejects it.")
+        "The table gives the second harmonic at the output pins in the same runs, against the fundamental at "
+        "a pin, for the worse path. The common-mode part is the same at both pins of a port, and a "
+        "differential mixer input rejects it.")
     lines += list_table(["Corner", "Rail", "Common mode (dBc)", "Differential (dBc)"], harmonics, [10, 6, 19, 20])
     scale, unit = SHOWN_UNITS["current_off"]
     off = ", ".join(
