@@ -671,18 +671,24 @@ Run                                           CPU minutes   Wall (min)    Benche
 705af2a, model bench with two workers         188.3         30.5          19.9     9.3
 60658e8, four workers, longest run first      209.8         30.0          21.6     7.1
 3f2609b, two workers at nice 5                213.7         35.5          24.2     9.9
-CI4_ROW
+cd24453, two workers, unit tests at nice 10     210.3         33.4          22.7     9.7
+f728d48, two workers, normal priority         141.4         23.7          14.4     8.3
 ============================================  ============  ============  =======  =======
 
 Four workers shortened the faults but crowded the benches, and cost 21 CPU minutes more. At nice 5
 the model benches held their sign-off slots longer, so the benches behind them started later.
 The same work cost 188 to 214 CPU minutes, more in the runs that kept more processes than cores
 for longer, so CPU time on this machine rises with its load. The model bench is back to two
-workers at normal priority, and CI4_SENTENCE
+workers at normal priority, and the unit tests too, whose niced run stretched from 3 to 15
+minutes. f728d48 does the same work as 705af2a and cd24453 (their figures agree to the printed
+digit), and its run took 141.4 CPU minutes in 23.7 minutes, on a machine that was evidently less
+loaded from outside.
 
-That is within the 200 CPU minutes but short of the 160 aimed at. The whole-circuit runs (top at
-four corners and top_switch, about 47 CPU minutes), the model bench with its fault (about 44) and
-the detector's 30 samples (about 23) dominate. The next lever is the logic's hold-off after reset
+So the budget of 200 CPU minutes and 30 minutes was met by one run of five, and the aim of 160 by
+that same run. The other four took 188 to 214 CPU minutes, and three of them passed 30 minutes,
+so the margin depends on the machine's own load. The whole-circuit runs (top at four corners and
+top_switch, about 47 CPU minutes at the single-run rates above), the model bench with its fault
+(about 44) and the detector's 30 samples (about 23) dominate. The next lever is the logic's hold-off after reset
 and after a path change, four clock periods against about 5 ns of bias and detector settling. Two
 periods would take about 10 ns from each top run and 20 ns from top_switch, about 8 CPU minutes
 and 3 minutes of the switching run, which sets the sign-off's wall time. It is a change of the

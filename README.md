@@ -37,15 +37,20 @@ the coils.
 
 ## Key results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit CI_COMMIT
-with an empty HOME, which used CI_CPU CPU minutes (user plus system time) in
-CI_WALL minutes on 8 cores. It ran the unit tests and `signoff run` on both
+Every figure below comes from one `.ci/run` on a clean clone of commit f728d48
+with an empty HOME, which used 141.4 CPU minutes (user plus system time,
+`/usr/bin/time -v`) in 23.7 minutes on 8 cores. Four earlier runs of the same
+work on the same machine took 188 to 214 CPU minutes and 30 to 35.5 minutes,
+because CPU time here rises with the machine's load (`doc/design_notes.rst`,
+section Sign-off cost). It ran the unit tests and `signoff run` on both
 configurations in `signoff/` at the four corners of the locked limits: tt
 (1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot (1.4 V, 1.08 V,
 105 C) and ff_cold (1.6 V, 1.32 V, -40 C). The verdict was SIGNOFF OPEN for
 `signoff/glenlo.toml`, whose one open row is listed in `signoff/pending`, and
-SIGNOFF PASS for `signoff/glenlo_core.toml`. The datasheet,
-`doc/datasheet.rst`, gives every row at every corner with its margin.
+SIGNOFF PASS for `signoff/glenlo_core.toml`, with the four planted faults
+caught and 111 unit tests passed. The datasheet, `doc/datasheet.rst`, gives
+every row at every corner with its margin, from the run of cd24453, whose
+figures are the same to the printed digit.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -69,6 +74,11 @@ flatness of 2 dB is not (2.54 dB at ff_cold). The run also caught the four
 planted faults of `tests/faults/`: a miswired DAC leg, a TX output run under
 the RX output run, a short detector divider resistor and logic that samples
 `cmp` too early.
+
+`signoff run --release` gave SIGNOFF PASS for `signoff/glenlo_core.toml` (on
+commit 402c431). No release run of `signoff/glenlo.toml` was completed for
+this commit. With upper_vce_off_max open it cannot pass the release bar, which
+allows nothing open.
 
 ![S-parameters over the band](doc/sparams.png)
 
