@@ -662,8 +662,8 @@ The clean-clone run of 705af2a with these changes used 11,058 s of user and 237 
 (188.3 CPU minutes) in 30.5 minutes, SIGNOFF OPEN for glenlo.toml with only upper_vce_off_max
 open, all four faults caught, SIGNOFF PASS for the core and 110 unit tests passed. Its benches took
 19.9 minutes and its faults 9.3 minutes, almost all of it the detector fault's model runs, which
-signoff gave two cores. Three more clean-clone runs tried to take wall time from that fault,
-each with the same figures to the printed digit:
+signoff gave two cores. Four more clean-clone runs followed, the first two to take wall time from
+that fault, each with the same figures to the printed digit:
 
 ============================================  ============  ============  =======  =======
 Run                                           CPU minutes   Wall (min)    Benches  Faults
@@ -671,18 +671,18 @@ Run                                           CPU minutes   Wall (min)    Benche
 705af2a, model bench with two workers         188.3         30.5          19.9     9.3
 60658e8, four workers, longest run first      209.8         30.0          21.6     7.1
 3f2609b, two workers at nice 5                213.7         35.5          24.2     9.9
-cd24453, two workers, unit tests at nice 10     210.3         33.4          22.7     9.7
-f728d48, two workers, normal priority         141.4         23.7          14.4     8.3
+cd24453, unit tests at nice 10                210.3         33.4          22.7     9.7
+f728d48, all at normal priority               141.4         23.7          14.4     8.3
 ============================================  ============  ============  =======  =======
 
 Four workers shortened the faults but crowded the benches, and cost 21 CPU minutes more. At nice 5
 the model benches held their sign-off slots longer, so the benches behind them started later.
 The same work cost 188 to 214 CPU minutes, more in the runs that kept more processes than cores
-for longer, so CPU time on this machine rises with its load. The model bench is back to two
+for longer, so CPU time on this machine appears to rise with its load. The model bench is back to two
 workers at normal priority, and the unit tests too, whose niced run stretched from 3 to 15
 minutes. f728d48 does the same work as 705af2a and cd24453 (their figures agree to the printed
-digit), and its run took 141.4 CPU minutes in 23.7 minutes, on a machine that was evidently less
-loaded from outside.
+digit), and its run took 141.4 CPU minutes in 23.7 minutes, which suggests a machine less loaded
+from outside. Nothing here measured that load.
 
 So the budget of 200 CPU minutes and 30 minutes was met by one run of five, and the aim of 160 by
 that same run. The other four took 188 to 214 CPU minutes, and three of them passed 30 minutes,
