@@ -27,7 +27,7 @@ STEP_NS = 2.5
 WINDOW_NS = 0.5
 
 # ngspice runs at once, each on one thread in a folder of its own. signoff counts the bench as one
-# core, so more workers crowd the machine: with four, the sign-off's CPU time rose by about a tenth.
+# core, so more workers crowd the machine (one sign-off run with four took a tenth more CPU).
 WORKERS = 2
 
 
