@@ -76,9 +76,10 @@ the RX output run, a short detector divider resistor and logic that samples
 `cmp` too early.
 
 `signoff run --release` gave SIGNOFF PASS for `signoff/glenlo_core.toml` (on
-commit 402c431). No release run of `signoff/glenlo.toml` was completed for
-this commit. With upper_vce_off_max open it cannot pass the release bar, which
-allows nothing open.
+commit 402c431). No valid release run of `signoff/glenlo.toml` was made for
+this commit. The one started was run outside `build/venv`, so the RF scripts
+found no scikit-rf, and it was stopped. With upper_vce_off_max open it cannot
+pass the release bar, which allows nothing open.
 
 ![S-parameters over the band](doc/sparams.png)
 
