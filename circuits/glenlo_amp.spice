@@ -1,8 +1,8 @@
 * Glenlo amplifier: tailless pseudo-differential npn13G2 cascode
 .subckt glenlo_amp xp xn bp bn vb vcas colp coln outp outn vcc vss cow=16u csw=9u
 
-* lower pair: two Nx=10 a side, about 0.4 mA per emitter at full scale, low
-* density for small Vbe and re
+* lower pair: two Nx=10 a side, 0.44 to 0.54 mA per emitter at full scale
+* over the corners, low density for small Vbe and re
 xq1pa mp bp vss vss npn13G2 Nx=10
 xq1pb mp bp vss vss npn13G2 Nx=10
 xq1na mn bn vss vss npn13G2 Nx=10

@@ -40,28 +40,33 @@ xd7b d7a code1 d7b vss sg13_lv_nmos w={wsw} l=0.13u ad=1.36p as=1.36p pd=8.68u p
 xd7c d7b code0 s7 vss sg13_lv_nmos w={wsw} l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * cascode on the reference's cascode line holds the leg drains near the
-* reference drain; wide enable, about 10 mV drop
+* reference drain
 xmcs sumc ncas sumn vss sg13_lv_nmos w=16.5u l=0.5u ng=2 ad=2.81p as=5.61p pd=8.93u ps=17.85u
-xmen sum en sumc vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=22.72u ps=28.4u
 
-* PMOS mirror to the base feed, 1:3.87 (59 fingers against 16 of 6 um), for
-* the full-scale current of the step-up output. Short, so the gate settles
+* enable switch: thick oxide, because with the path off its drain floats up to
+* a threshold under the rail; driven from pu, the 1.5 V copy of en
+xmen sum pu sumc vss sg13_hv_nmos w=96u l=0.45u ng=4 ad=16.3p as=24.5p pd=97.4u ps=146u
+
+* PMOS mirror to the base feed, 1:3.875 (62 fingers against 16, all 5.75 um),
+* for the full-scale current of the step-up output. Short, so the gate settles
 * within 1 ns of a code change.
 xmp0 sum sum vcc vcc sg13_hv_pmos w=92u l=0.5u ng=16 ad=15.6p as=16.5p pd=101u ps=107u
-xmpb vb sum vcc vcc sg13_hv_pmos w=356.36u l=0.5u ng=59 ad=60.6p as=61.6p pd=377u ps=384u
+xmpb vb sum vcc vcc sg13_hv_pmos w=356.5u l=0.5u ng=62 ad=63.7p as=64.7p pd=396u ps=403u
 
 * Vcas generator: shunt Vbe multiplier, Vcas = Vbe (1 + R1/R2), offset a
-* ratio of like rppd. Nx=2 keeps its device near the upper devices' peak
-* density from 1.0 mA at 1.4 V to 2.4 mA a emitter at 1.6 V. Feed: wide
-* switch and rppd, about 0.1 V at 1.4 V.
+* ratio of like rppd. Its Nx=2 device runs from about 0.45 mA a emitter at
+* ss_cold on 1.4 V to 2 mA at ff_cold on 1.6 V, so at 1.4 V its Vbe sits
+* about 55 mV under the upper devices' peak; R1 is long enough that Vcas
+* still clears both headroom rows by 40 mV. Feed: wide switch and rppd,
+* about 80 mV at 1.4 V.
 xmpv vf pds vcc vcc sg13_hv_pmos w=400u l=0.45u ng=20 ad=68p as=74.8p pd=206.8u ps=227.5u
 xrfeed vf vcas vss rppd w=10u l=1u
 xqg vcas gb vss vss npn13G2 Nx=2
-xrg1 vcas gb vss rppd w=2u l=9.9u
+xrg1 vcas gb vss rppd w=2u l=11u
 xrg2 gb vss vss rppd w=2u l=23.8u
 
 * power-down: pdn = not en, buffered twice for the feed switch's gate (about 0.9 pF);
-* pdn clamps both bases to ground and en takes the legs off the mirror
+* pdn clamps the lower bases to ground, and pu takes the legs off the mirror
 
 * pdn from en
 * 81 kOhm pull-up, about 17 uA with the path on and only leakage with it off. The 2 um NMOS
@@ -72,12 +77,19 @@ xmpd1 pdn en vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.6
 * buffers, tapered by 4
 * The second stage's 0.8 kOhm up and 0.4 kOhm down (tt) give the feed switch's gate a time
 * constant of 0.4 to 0.7 ns.
-xmi1p pu pdn vcc vcc sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmi1n pu pdn vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmi1p pu pdn vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.72u
+xmi1n pu pdn vss vss sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmi2p pds pu vcc vcc sg13_hv_pmos w=16u l=0.45u ng=4 ad=2.72p as=4.08p pd=9.36u ps=14.04u
 xmi2n pds pu vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u
 
-* base clamps, 0.6 to 1.3 kOhm each, so the off devices see the rail from a low-impedance base
+* lower bases clamped to ground, 0.6 to 1.3 kOhm, so the off pair sees the LO
+* from a low-impedance base
 xmcb vb pdn vss vss sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmcc vcas pdn vss vss sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* With the path off, Vcas is held at about 0.4 of the rail by this switch and
+* rppd against the multiplier's own rppd, so the off upper devices' emitters
+* stay well above ground and their Vce well under vce_max, whatever the LO
+* coupled through the off lower pair does.
+xmpo vo pu vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.72u
+xroff vo vcas vss rppd w=1u l=25u
 .ends glenlo_bias_dac

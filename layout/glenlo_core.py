@@ -823,12 +823,12 @@ DAC_TRACK_PITCH = 1.0
 DAC_TRACK_HALF = 0.25
 DAC_TRACKS = ["code0", "code1", "code2", "en", "ngate", "ncas", "sumn", "s1", "s2", "s3", "s4",
               "s5", "s6", "s7", "d3", "d5", "d6", "d7a", "d7b", "sumc", "sum", "vb", "vf", "vcas",
-              "gb", "pdn", "pu", "pds"]
+              "gb", "pdn", "pu", "pds", "vo"]
 DAC_VCC_Y = DAC_CHANNEL_Y + DAC_TRACK_PITCH * len(DAC_TRACKS) + 0.5
 DAC_VCC = (DAC_VCC_Y, DAC_VCC_Y + 1.7)
 DAC_PMOS_Y = DAC_VCC[1] + 0.5
 DAC_GAP = 0.6
-DAC_RG1_LENGTH = 9.9
+DAC_RG1_LENGTH = 11.0
 DAC_QG = {"Nx": 2}
 
 # name, PCell, w, l, ng, strip nets from the left, gate
@@ -853,21 +853,21 @@ DAC_SWITCHES = [
 ]
 DAC_CASCODE = [
     ("xmcs", "nmos", 16.5, 0.5, 2, ["sumn", "sumc", "sumn"], "ncas"),
-    ("xmen", "nmos", 40.0, 0.13, 8, ["sumc", "sum"] * 4 + ["sumc"], "en"),
 ]
 DAC_POWER_DOWN = [
     ("xmpd1", "nmosHV", 2.0, 0.45, 1, ["vss", "pdn"], "en"),
-    ("xmi1n", "nmosHV", 2.0, 0.45, 1, ["vss", "pu"], "pdn"),
+    ("xmi1n", "nmosHV", 4.0, 0.45, 1, ["vss", "pu"], "pdn"),
     ("xmi2n", "nmosHV", 8.0, 0.45, 2, ["vss", "pds", "vss"], "pu"),
     ("xmcb", "nmosHV", 4.0, 0.45, 1, ["vss", "vb"], "pdn"),
-    ("xmcc", "nmosHV", 4.0, 0.45, 1, ["vss", "vcas"], "pdn"),
+    ("xmen", "nmosHV", 96.0, 0.45, 4, ["sumc", "sum"] * 2 + ["sumc"], "pu"),
 ]
 DAC_PMOS = [
     ("xmp0", 92.0, 0.5, 16, "sum", "sum"),
-    ("xmpb", 356.36, 0.5, 59, "vb", "sum"),
+    ("xmpb", 356.5, 0.5, 62, "vb", "sum"),
     ("xmpv", 400.0, 0.45, 20, "vf", "pds"),
-    ("xmi1p", 4.0, 0.45, 1, "pu", "pdn"),
+    ("xmi1p", 8.0, 0.45, 2, "pu", "pdn"),
     ("xmi2p", 16.0, 0.45, 4, "pds", "pu"),
+    ("xmpo", 8.0, 0.45, 2, "vo", "pu"),
 ]
 
 
@@ -970,6 +970,12 @@ def draw_dac_generator(router, x):
     router.rise("gb", x + 0.85, y + 23.93, x + 1.14, y + 24.23)
     drawing.box("Metal1", x + 0.7, DAC_VSS[1], x + 1.3, y - 0.13)
     x += 3.0
+
+    # xroff from vo down to vcas
+    drawing.device("rppd", {"w": "1u", "l": "25u"}, x, y)
+    router.rise("vo", x + 0.66, y + 25.13, x + 0.95, y + 25.43)
+    router.rise("vcas", x + 0.05, y - 0.43, x + 0.34, y - 0.13)
+    x += 2.5
 
     # xrfeed from vf down to vcas, two columns a terminal for the feed current
     drawing.device("rppd", {"w": "10u", "l": "1u"}, x, y)
@@ -1144,7 +1150,7 @@ def core_dac_side(drawing, side):
 
     # vb: track out to its column, down to the input channel, across to the amplifier's vb bus
     low, high = track("vb")
-    drawing.sbox("Metal3", side, 78.0, low, CORE_VB_X[1], high)
+    drawing.sbox("Metal3", side, 72.0, low, CORE_VB_X[1], high)
     drawing.svia("Via2", side, CORE_VB_X[0], low, CORE_VB_X[1], high)
     bus_low, bus_high = CORE_AMP[1] + AMP_VB_BUS[0], CORE_AMP[1] + AMP_VB_BUS[1]
     drawing.sbox("Metal2", side, CORE_VB_X[0], bus_low, CORE_VB_X[1], high)
@@ -1155,7 +1161,7 @@ def core_dac_side(drawing, side):
 
     # vcas: track out to its column, down to the amplifier's vcas line on Metal1
     low, high = track("vcas")
-    drawing.sbox("Metal3", side, 106.0, low, CORE_VCAS_X[1], high)
+    drawing.sbox("Metal3", side, 105.0, low, CORE_VCAS_X[1], high)
     drawing.svia("Via2", side, CORE_VCAS_X[0], low, CORE_VCAS_X[1], high)
     vcas_y = CORE_AMP[1] + 4.72
     drawing.sbox("Metal2", side, CORE_VCAS_X[0], vcas_y - 0.3, CORE_VCAS_X[1], high)
