@@ -53,12 +53,47 @@ bdm1s dm1s 0 v={(v(out)-v(outo))/2*sin(2*pi*32e9*time)}
 .control
 set num_threads=1
 option method=gear reltol=1e-4
+
+* ngspice's SOA check for benches/rating_post.py. It prints at most maxwarns
+* warnings of each kind per analysis, so the cap sits far above the time points
+* of one run, and the script fails if a count reaches it.
+option warn=1 maxwarns=1000000
+
+* inner nets of the core's thin-oxide devices, as the extracted core names them
+set thin_oxide = ( ngate idet xref_pref )
+foreach dac xdactx xdacrx
+  foreach net sum sumc sumn s1 s2 s3 s4 s5 s6 s7 d3 d5 d6 d7a d7b
+    set thin_oxide = ( $thin_oxide {$dac}_{$net} )
+  end
+end
+
 foreach path 0 1
   alterparam sel=$path
   reset
   save vcep vcen vbep vben vcup vcun vbcp vbcn colc cols outc outs vcc colp vcas gb feed
   save vcuoffp vcuoffn cm2c cm2s dm2c dm2s dm1c dm1s
+  save c2 c1 c0 etx erx iref xdut.det xdut.ref
+  foreach net $thin_oxide
+    save xdut.xcore.$net
+  end
   tran 1p 5n 0 1p
+
+  * thin-oxide nets for the post script, ports by their names in the core
+  foreach net $thin_oxide
+    let $net = v(xdut.xcore.$net)
+  end
+  let code_tx2 = v(c2)
+  let code_tx1 = v(c1)
+  let code_tx0 = v(c0)
+  let code_rx2 = v(c2)
+  let code_rx1 = v(c1)
+  let code_rx0 = v(c0)
+  let en_tx = v(etx)
+  let en_rx = v(erx)
+  let det = v(xdut.det)
+  let ref = v(xdut.ref)
+  set filetype=binary
+  write thin_oxide_{$path}.raw $thin_oxide code_tx2 code_tx1 code_tx0 code_rx2 code_rx1 code_rx0 en_tx en_rx iref det ref
 
   * headroom rows
   meas tran vcepmin min v(vcep) from=4n to=5n

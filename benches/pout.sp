@@ -12,6 +12,11 @@ bvs vs 0 v={v(vd)*sin(2*pi*32e9*time)}
 .control
 set num_threads=1
 option method=gear reltol=1e-4
+
+* ngspice's SOA check for benches/rating_post.py, with the cap on warnings of
+* each kind far above the time points of one run
+option warn=1 maxwarns=1000000
+
 let pmin = 100
 let ionmax = 0
 let ioffmax = -100
