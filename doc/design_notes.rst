@@ -693,3 +693,73 @@ and after a path change, four clock periods against about 5 ns of bias and detec
 periods would take about 10 ns from each top run and 20 ns from top_switch, about 8 CPU minutes
 and 3 minutes of the switching run, which sets the sign-off's wall time. It is a change of the
 logic, its testbenches and its flow, and was not made here.
+
+Device ratings in the large-signal benches
+------------------------------------------
+
+The headroom and pout benches run ngspice's safe-operating-area check (``option warn=1``), and
+``benches/rating_post.py`` counts its warnings in each run's log as ``soa_warnings`` (rows
+device_rating_warnings and device_rating_warnings_pout, at most 0). ngspice makes this check after
+each converged point, against the limits on the kit's model cards. In Glenlo only the npn13G2
+cards carry such limits (vbe_max and vce_max of 1.6 V, vbc_max of 5.1 V). The MOS cards carry
+VDS_MAX and the like as well, but PSP tests them only when the kit's parameter ``SWSOA`` is 1, and
+the kit sets it to 0. A scratch deck with ``.param SWSOA=1`` after the kit's library printed the
+MOS warning four times over one operating point of one device at 1.7 V, once for each evaluation
+of the model, so that check stays off and the thin-oxide devices get their own figure (below).
+
+The count takes every line of ngspice's check in the log (``Instance: ... has exceeded ...``), over
+both paths and the whole run from the operating point on. ngspice prints at most ``maxwarns``
+lines of each kind in one analysis, so the decks set it to 1,000,000 and the script fails if a
+count reaches it. It also fails on a missing or unreadable log, on a deck without ``warn=1``, on a
+run that did not reach its second path, and on any other warning line that names a limit, with
+one exception.
+
+That exception is "V(i1,c) voltage is greater than specified by vmax" (and the same for i2) from
+the kit's rppd. We read the rppd subcircuit and its card ``res_rppd`` in the kit's
+``resistors_mod.lib``, the r3_cmc source in ``libs.tech/verilog-a/r3_cmc``, and ngspice's
+resistor check (``bv_max``, which belongs to ngspice's own R device and never sees an OSDI
+resistor). The message comes from r3_cmc itself, which compares the voltage of each end against
+the body terminal with its parameter vmax on every evaluation, converged or not. The kit sets no
+vmax, so the model's default of 9.9e9 V applies (``showmod`` on an rppd prints it), and a scratch
+deck confirmed it, with nothing printed at 100 V and the warning at 1e11 V. In the benches the
+lines come only between "Starting dynamic gmin stepping" and its end, where an iterate passes
+9.9 GV. At ff_cold on 1.4 V they named four rppd on the RX Vcas net (the generator's two, its
+feed and the cascode base resistor, x143, x349, x15 and x72 of the extracted core), and at ss_hot
+the tank load resistors, the TX cascode base resistor and the input network's base feeds. So
+these lines are not a rating, and the script leaves them out and prints how many it left out. It
+reads the kit's r3_cmc cards in every run and counts the lines again once one of them sets vmax.
+
+The thin-oxide devices (sg13_lv_nmos) on the 1.5 V rails are the 27 of each DAC (legs, decode,
+cascode and enable), three in the bias reference and eleven in the detector's bleed mirrors, which
+are 60 instances in the extracted core after its fingers are merged. Our rule allows 1.32 V across
+any two terminals of such a device. The headroom bench writes the voltage of each of their nets
+for both paths (``thin_oxide_0.raw`` and ``thin_oxide_1.raw``). The script takes each device's
+nets from the core that the run simulated (``cells.spice``) and prints the largest voltage
+between any two terminals of any device at any time point as ``thin_oxide_v_max`` (row
+thin_oxide_v_max). A device whose net the deck does not write fails the run.
+
+``signoff sim`` of both benches at each corner on its own rail (extracted core, commit dc32b4a):
+
+=======  ============  ============  ================  =========================================
+Corner   headroom      pout          thin_oxide_v_max  Worst thin-oxide device
+         soa_warnings  soa_warnings
+=======  ============  ============  ================  =========================================
+tt       0             0             1.2388 V          enable of the DAC that is off, D to S
+ss_cold  0             0             1.1231 V          both DACs' cascodes and xmc0, gate to bulk
+ss_hot   0             0             1.2252 V          enable of the DAC that is off, D to S
+ff_cold  31158         30501         1.3239 V          enable of the DAC that is on, gate to bulk
+=======  ============  ============  ================  =========================================
+
+Every warning at ff_cold is Vce_max on an upper npn13G2. The extracted core draws each upper
+device as three instances. The six of the amplifier that is off are flagged over the whole run,
+up to 1.656 V (headroom) and 1.649 V (pout), which is the fault that row upper_vce_off_max
+reports. The six of the amplifier that is on are flagged too, at 1 to 4 time points between 0.084
+and 0.102 ns, up to 1.642 V (headroom) and 1.612 V (pout). They fall in the first three LO
+periods, while the output tank rings up after the fixture starts the LO at full amplitude, so
+they are likely to outlast the repair of the off state unless the LO is brought up more slowly.
+
+The thin-oxide figure at ff_cold is not the powered-down enable (1.2905 V there, from its drain
+at 1.290 V). It comes from the gates driven by the codes and enables, which sit at the 1.32 V
+logic rail of that corner, so our limit leaves them no margin at all. A few millivolts more
+reach them through the fixture's 1 kOhm drive, and the enable of the DAC that is on reads
+1.3239 V at 0.31 ns and 1.3205 V from 4 to 5 ns, and the code-driven decode switches 1.3202 V.
