@@ -706,6 +706,10 @@ VDS_MAX and the like as well, but PSP tests them only when the kit's parameter `
 the kit sets it to 0. A scratch deck with ``.param SWSOA=1`` after the kit's library printed the
 MOS warning four times over one operating point of one device at 1.7 V, once for each evaluation
 of the model, so that check stays off and the thin-oxide devices get their own figure (below).
+Nothing checks the thick-oxide devices' limits then. In a scratch copy of the ff_cold headroom
+deck that saved every node, seven of them on each path passed their VDB_MAX or VSB_MAX of 1.6 V
+by 0.1 to 4.1 mV, each with a junction across the whole rail (both DACs' power-down buffers, and
+the feed switch and the mirror output of the DAC that is off).
 
 The count takes every line of ngspice's check in the log (``Instance: ... has exceeded ...``), over
 both paths and the whole run from the operating point on. ngspice prints at most ``maxwarns``
