@@ -54,15 +54,16 @@ xmp0 sum sum vcc vcc sg13_hv_pmos w=92u l=0.5u ng=16 ad=15.6p as=16.5p pd=101u p
 xmpb vb sum vcc vcc sg13_hv_pmos w=356.5u l=0.5u ng=62 ad=63.7p as=64.7p pd=396u ps=403u
 
 * Vcas generator: shunt Vbe multiplier, Vcas = Vbe (1 + R1/R2), offset a
-* ratio of like rppd. Its Nx=2 device runs from about 0.45 mA a emitter at
-* ss_cold on 1.4 V to 2 mA at ff_cold on 1.6 V, so at 1.4 V its Vbe sits
-* about 55 mV under the upper devices' peak; R1 is long enough that Vcas
-* still clears both headroom rows by 40 mV. Feed: wide switch and rppd,
-* about 80 mV at 1.4 V.
+* ratio of like rppd. Its loop gain is about V(feed)/(Vt + Ic re) times the
+* divider ratio, so the feed is a narrow rppd (about 0.8 to 2.5 mA over the
+* corners) and the device is Nx=4 for a small Ic re: with only 75 mV across
+* the feed at 1.4 V, the loop still crosses unity at ss_cold. R1 puts Vcas
+* where the lower devices' Vce and the upper devices' base-collector voltage
+* both clear their 0.3 V limits by at least 40 mV at -40 C and 1.4 V.
 xmpv vf pds vcc vcc sg13_hv_pmos w=400u l=0.45u ng=20 ad=68p as=74.8p pd=206.8u ps=227.5u
-xrfeed vf vcas vss rppd w=10u l=1u
-xqg vcas gb vss vss npn13G2 Nx=2
-xrg1 vcas gb vss rppd w=2u l=11u
+xrfeed vf vcas vss rppd w=5u l=1u
+xqg vcas gb vss vss npn13G2 Nx=4
+xrg1 vcas gb vss rppd w=2u l=12.4u
 xrg2 gb vss vss rppd w=2u l=23.8u
 
 * power-down: pdn = not en, buffered twice for the feed switch's gate (about 0.9 pF);

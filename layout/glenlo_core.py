@@ -828,8 +828,8 @@ DAC_VCC_Y = DAC_CHANNEL_Y + DAC_TRACK_PITCH * len(DAC_TRACKS) + 0.5
 DAC_VCC = (DAC_VCC_Y, DAC_VCC_Y + 1.7)
 DAC_PMOS_Y = DAC_VCC[1] + 0.5
 DAC_GAP = 0.6
-DAC_RG1_LENGTH = 11.0
-DAC_QG = {"Nx": 2}
+DAC_RG1_LENGTH = 12.4
+DAC_QG = {"Nx": 4}
 
 # name, PCell, w, l, ng, strip nets from the left, gate
 DAC_LEGS = [
@@ -978,12 +978,12 @@ def draw_dac_generator(router, x):
     x += 2.5
 
     # xrfeed from vf down to vcas, two columns a terminal for the feed current
-    drawing.device("rppd", {"w": "10u", "l": "1u"}, x, y)
-    for offset in (5.5, 7.5):
+    drawing.device("rppd", {"w": "5u", "l": "1u"}, x, y)
+    for offset in (2.9, 4.1):
         router.rise("vf", x + offset, y + 1.13, x + offset + 0.29, y + 1.43)
-    for offset in (1.5, 3.5):
+    for offset in (0.5, 1.7):
         router.rise("vcas", x + offset, y - 0.43, x + offset + 0.29, y - 0.13)
-    x += 14.0
+    x += 9.0
 
     # xqg: collector up to vcas, base out to the right, emitter and ring to vss
     y = 4.0
@@ -1161,7 +1161,7 @@ def core_dac_side(drawing, side):
 
     # vcas: track out to its column, down to the amplifier's vcas line on Metal1
     low, high = track("vcas")
-    drawing.sbox("Metal3", side, 105.0, low, CORE_VCAS_X[1], high)
+    drawing.sbox("Metal3", side, 100.0, low, CORE_VCAS_X[1], high)
     drawing.svia("Via2", side, CORE_VCAS_X[0], low, CORE_VCAS_X[1], high)
     vcas_y = CORE_AMP[1] + 4.72
     drawing.sbox("Metal2", side, CORE_VCAS_X[0], vcas_y - 0.3, CORE_VCAS_X[1], high)
