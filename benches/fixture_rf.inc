@@ -1,5 +1,5 @@
 * Glenlo large-signal fixture: rails and references at their values from the
-* operating point on (the LO starts at zero phase),
+* operating point on (the LO starts at zero phase and ramps up),
 * fixed code and enables through 1k, LO through 50 ohm a side at pin_dbm,
 * 50 ohm mixer loads. Set code, sel and pin_dbm; code_next and tstep give a
 * code step with 50 ps edges.
@@ -25,8 +25,11 @@ retx etxs etx 1k
 rerx erxs erx 1k
 vclk clk 0 0
 
-vsp sp 0 sin(0 {vside} 32g)
-vsn sn 0 sin(0 {-vside} 32g)
+* The LO's envelope rises over the first ten periods, as a driver's does;
+* switched on at full amplitude, the output tank's ring-up alone takes the
+* upper devices past vce_max for a few picoseconds at ff_cold.
+bsp sp 0 v={vside}*sin(2*pi*32e9*time)*min(1, time/312.5p)
+bsn sn 0 v={-vside}*sin(2*pi*32e9*time)*min(1, time/312.5p)
 rsp sp lo_inp 50
 rsn sn lo_inn 50
 

@@ -19,6 +19,12 @@ THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
 GROUND = "vss"
 TERMINALS = ("drain", "gate", "source", "bulk")
 
+# The code and enable pins come from the 1.2 V logic. A logic pin above another terminal puts
+# at most the logic rail across the oxide (1.32 V at most by the specification's supply, the
+# thin oxide's own rating), so those pairs are printed apart. A terminal above a logic pin is
+# the 1.5 V domain's doing and counts, as does every pair without a logic pin.
+LOGIC_PINS = ("code_tx2", "code_tx1", "code_tx0", "en_tx", "code_rx2", "code_rx1", "code_rx0", "en_rx")
+
 # ngspice's SOA check (option warn=1) prints one such line for each device and
 # limit at every converged point where the limit is passed
 SOA_LINE = re.compile(r"Instance: (?P<instance>\S+) Model: (?P<model>\S+) (?:Time: (?P<time>\S+) )?(?P<message>.+)")
@@ -301,6 +307,7 @@ def thin_oxide_figures(folder: Path) -> list[str]:
     cells = folder / "cells.spice"
     devices = core_devices(read_text(cells), cells)
     worst_by_path = {}
+    logic_level = 0.0
     for path in PATHS:
         raw = folder / f"thin_oxide_{path}.raw"
         vectors = read_raw(raw)
@@ -314,17 +321,33 @@ def thin_oxide_figures(folder: Path) -> list[str]:
                     terminals.append(vectors[net])
                 else:
                     raise RatingError(f"{raw}: no voltage of {net}, a net of {device.name}; the deck must write it")
-            voltages = np.vstack(terminals)
-            spread = voltages.max(axis=0) - voltages.min(axis=0)
+            spread = np.zeros_like(time)
+            pair_at = np.zeros((len(time), 2), dtype=int)
+            for first in range(4):
+                for second in range(first + 1, 4):
+                    difference = np.abs(terminals[first] - terminals[second])
+                    logic = [index for index in (first, second) if device.nets[index] in LOGIC_PINS]
+                    if len(logic) == 1:
+                        other = second if logic[0] == first else first
+                        logic_high = terminals[logic[0]] >= terminals[other]
+                        if logic_high.any():
+                            logic_level = max(logic_level, float(difference[logic_high].max()))
+                        difference = np.where(logic_high, 0.0, difference)
+                    larger = difference > spread
+                    spread = np.where(larger, difference, spread)
+                    pair_at[larger] = (first, second)
             at = int(np.argmax(spread))
             if path not in worst_by_path or spread[at] > worst_by_path[path].value:
-                high = TERMINALS[int(np.argmax(voltages[:, at]))]
-                low = TERMINALS[int(np.argmin(voltages[:, at]))]
-                worst_by_path[path] = Worst(float(spread[at]), device, path, float(time[at]), high, low)
+                first, second = pair_at[at]
+                if terminals[first][at] < terminals[second][at]:
+                    first, second = second, first
+                worst_by_path[path] = Worst(float(spread[at]), device, path, float(time[at]),
+                                            TERMINALS[first], TERMINALS[second])
     worst = max(worst_by_path.values(), key=lambda entry: entry.value)
     lines = [f"thin_oxide_v_max = {worst.value:.4f}", f"thin_oxide_v_max is from {worst.describe()}"]
     for path, entry in worst_by_path.items():
         lines.append(f"thin oxide: {len(devices)} devices, worst on path {path} {entry.value:.4f} V, {entry.describe()}")
+    lines.append(f"thin oxide: code and enable pins above another terminal by at most {logic_level:.4f} V (the logic rail, not in the figure)")
     return lines
 
 

@@ -168,6 +168,30 @@ def test_known_deck_thin_oxide(known):
     assert result.stdout.count("thin oxide: 2 devices") == 2
 
 
+def test_thin_oxide_logic_pin_above_left_out(known, tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(known, folder)
+    shutil.copy(CASES / "cells_logic.spice", folder / "cells.spice")
+    result = post(folder, "--thin-oxide")
+    assert result.returncode == 0, result.stderr
+
+    # xe's gate is a logic pin above every other terminal (1.35 V over its grounded bulk), so
+    # none of its pairs counts; n2 is above no logic pin
+    assert figures_of(result.stdout)["thin_oxide_v_max"] == pytest.approx(1.1, abs=2e-3)
+    assert "code and enable pins above another terminal by at most 1.3500 V" in result.stdout
+    assert result.stdout.count("thin oxide: 3 devices") == 2
+
+
+def test_thin_oxide_terminal_above_logic_pin_counts(known, tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(known, folder)
+    shutil.copy(CASES / "cells_logic_low.spice", folder / "cells.spice")
+    result = post(folder, "--thin-oxide")
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout)["thin_oxide_v_max"] == pytest.approx(1.3, abs=2e-3)
+    assert "thin_oxide_v_max is from xg (n1 code_tx1 n2 vss), drain to gate" in result.stdout
+
+
 def test_thin_oxide_net_not_written(known, tmp_path):
     folder = tmp_path / "run"
     shutil.copytree(known, folder)
