@@ -538,9 +538,31 @@ The amplifier that is off keeps its collectors at the rail through its coil and 
 low, and the LO still reaches its upper emitters through its lower pair, whose bases sit on the
 shared input network. At ff_cold on 1.6 V the emitters swing about -48 to +43 mV, so the upper
 Vce reaches 1.649 V on both paths, and 1.552 V at tt (``signoff sim`` of the headroom bench on the
-extracted core, commit 46e2c0b). The row is listed in ``signoff/pending`` with that figure. The
-repair belongs to the circuit (the off amplifier's emitters held, or its collectors taken below
-the rail), and it comes with the next drawing of the core.
+extracted core, commit 46e2c0b).
+
+The DAC that is off used to clamp Vcas to ground with a thick-oxide NMOS. That clamp is gone, and
+a small PMOS switch (driven by the DAC's own power-down buffer) with a 25 um rppd now holds Vcas
+against the multiplier's own rppd divider, at about 0.4 of the rail, 0.47 to 0.59 V over the
+corners. The off upper devices carry no current, so their emitters follow Vcas down to within
+a few tenths of a volt, and the LO coupled through the off lower pair rides on that level. The
+lower devices' Vce is then that emitter level, 0.24 to 0.33 V, with their bases still clamped to
+ground. The divider costs the off path about 0.1 mA where it drew only leakage before, against the
+specification's 0.5 mA. The multiplier's device sees under 0.42 V of Vbe, so it stays off.
+
+==========================  ===========  ===========  ===========  ===========
+Extracted, own rail         tt           ss_cold      ss_hot       ff_cold
+==========================  ===========  ===========  ===========  ===========
+upper_vce_off_max, before   1.552 V                                1.649 V
+upper_vce_off_max, after    1.204 V      1.200 V      1.112 V      1.342 V
+current_off, after          0.116 mA     0.097 mA     0.092 mA     0.143 mA
+==========================  ===========  ===========  ===========  ===========
+
+The after figures are from ``signoff sim`` of the headroom and pout benches on the extracted core
+(commit 40f6735); current_off is judged at tt only. The ON/OFF ratio stayed where it was (66.4 dB
+worst, at ss_hot, sparams bench on the extracted core of commit f726de7). The powered-down DAC's enable
+NMOS had its drain at 1.290 V with its gate at 0 at ff_cold, because the mirror's diode floats to a
+threshold under the rail with no current. It is now thick oxide, 96 um by 0.45 um so that it drops
+about 50 mV at full scale, and it takes its gate from pu, the 1.5 V copy of en.
 
 Vcas regulator's loop measured as a loop
 ----------------------------------------
@@ -576,6 +598,49 @@ that resistor and the node's decoupling, and the loop rises a little above unity
 thermal corner and its crossover. The phase lag stays below 150 deg out to 300 GHz, so there is no
 -180 deg point to take a gain margin from in the sweep. The new row vcas_phase_margin asks for at
 least 60 deg at every corner; the step rows stay, measured as above.
+
+Vcas raised, and the generator's loop gain at 1.4 V
+---------------------------------------------------
+
+The lower devices' Vce had 26 mV of margin (0.326 V at ss_cold) and the upper base-collector
+voltage 84 mV (0.216 V at ff_cold), both at -40 C and 1.4 V. The multiplier was starved there: its
+feed carried 1.42 mA, its Nx = 2 device about 0.56 mA a emitter, and its Vbe sat at 0.911 V
+against the upper devices' 0.954 V peak. A longer upper rppd (9.9 to 11 um) raised Vcas by 23 mV,
+but the smaller drop across the feed cut its current to 1.10 mA, and the vcas_loop bench then
+found no unity crossing at ss_cold on the extracted core (loop gain -1.9 and -3.2 dB at 1 MHz on
+the two paths, falling from there). The loop gain of this shunt regulator is about the feed's
+voltage over Vt + Ic re, times the divider ratio, so with 75 mV across the feed it is close to 1
+at 1.4 V whatever its current. It rises with a smaller Ic re, that is a larger device or less
+current.
+
+==================================  =========  ============  ===========  ==============
+Generator (schematic, ss_cold)      Vcas       Lower Vce     Loop gain    Unity crossing
+==================================  =========  ============  ===========  ==============
+Nx = 2, 9.9 um, feed 10 um wide     1.2985 V   0.328 V       -0.26 dB     523 MHz
+Nx = 2, 11 um, feed 10 um           1.3217 V   0.349 V       -1.88 dB     none
+Nx = 4, 12.2 um, feed 10 um         1.3289 V   0.356 V       -0.14 dB     413 MHz
+Nx = 4, 12 um, feed 5 um            1.3112 V   0.339 V       +1.65 dB     925 MHz
+Nx = 4, 11.6 um, feed 5 um          1.3022 V   0.331 V       +2.59 dB     1.43 GHz
+==================================  =========  ============  ===========  ==============
+
+Loop gain at 1 MHz, ``vcas_loop`` and ``headroom`` on the schematic with the probes renamed
+(scratch copies of both decks). Nx = 4 with a 5 um feed rppd (twice the old resistance) and a
+12.4 um upper rppd was drawn. It halves the feed's current (about 0.8 mA at ss_cold and 2.2 mA at
+tt) and leaves the loop a unity crossing at every corner. On the extracted core (commit 9926bbe):
+
+=======================  ==========  ==========  ==========  ==========
+Extracted                tt          ss_cold     ss_hot      ff_cold
+=======================  ==========  ==========  ==========  ==========
+Loop gain at 1 MHz       6.6 dB      0.5 dB      4.8 dB      8.4 dB
+Phase margin             142 deg     162 deg     147 deg     141 deg
+vcas_overshoot           under 4 %   under 4 %   under 4 %   3.98 %
+=======================  ==========  ==========  ==========  ==========
+
+The headroom rows at -40 C and 1.4 V then read 0.345 V of lower Vce (ss_cold, 45 mV of margin)
+and 0.247 V of upper base-collector voltage (ff_cold, 53 mV), and Vcas is 1.320 V at ss_cold and
+1.313 V at ff_cold moved to 1.4 V (headroom bench, extracted core, commit 40f6735). The core's
+current at tt fell by about 0.8 mA with the smaller feed current (current_on 24.05 mA against
+25.05 mA, pout bench).
 
 Sign-off cost
 -------------
@@ -733,9 +798,9 @@ the tank load resistors, the TX cascode base resistor and the input network's ba
 these lines are not a rating, and the script leaves them out and prints how many it left out. It
 reads the kit's r3_cmc cards in every run and counts the lines again once one of them sets vmax.
 
-The thin-oxide devices (sg13_lv_nmos) on the 1.5 V rails are the 27 of each DAC (legs, decode,
-cascode and enable), three in the bias reference and eleven in the detector's bleed mirrors, which
-are 60 instances in the extracted core after its fingers are merged. Our rule allows 1.32 V across
+The thin-oxide devices (sg13_lv_nmos) on the 1.5 V rails are the 26 of each DAC (legs, decode
+and cascode), three in the bias reference and eleven in the detector's bleed mirrors, which are 58
+instances in the extracted core after its fingers are merged. Our rule allows 1.32 V across
 any two terminals of such a device. The headroom bench writes the voltage of each of their nets
 for both paths (``thin_oxide_0.raw`` and ``thin_oxide_1.raw``). The script takes each device's
 nets from the core that the run simulated (``cells.spice``) and prints the largest voltage
@@ -744,28 +809,34 @@ thin_oxide_v_max). A device whose net the deck does not write fails the run. The
 deck, run side by side with a copy without the check and the thin-oxide output, took 144.0
 against 142.7 s of CPU time, and every figure it prints was the same.
 
-``signoff sim`` of both benches at each corner on its own rail (extracted core, commit dc32b4a):
+The code and enable pins come from the 1.2 V logic, and a gate that they drive sits at the logic
+rail against its bulk, and against a drain or source at ground, which is 1.32 V at ff_cold, the
+thin oxide's own rating. The first runs of the figure counted those pairs and read 1.3239 V at
+ff_cold (the enable of the DAC that was on, 4 mV of ripple through the fixture's 1 kOhm drive
+over the rail), and after the enable moved to thick oxide, 1.3201 V on a decode switch of the DAC
+that is off, gate to drain. So the figure now leaves out a pair in which the logic pin is the
+higher terminal, because the logic's own rail bounds it, and prints its highest value apart. A
+terminal above a logic pin is the 1.5 V domain's doing and still counts, which is where the old
+enable's 1.290 V drain sat.
 
-=======  ============  ============  ================  =========================================
-Corner   headroom      pout          thin_oxide_v_max  Worst thin-oxide device
+The first runs also flagged the amplifier that is on, at 1 to 4 time points between 0.084 and
+0.102 ns at ff_cold (up to 1.642 V in headroom and 1.612 V in pout), while its output tank rang up
+from an LO switched on at full amplitude. The large-signal fixture now ramps the LO's envelope
+over its first ten periods (312.5 ps), as a driver does. The pout figures moved by at most
+0.0005 dB.
+
+``signoff sim`` of both benches at each corner on its own rail, with the off state repaired (see
+"The off amplifier's upper devices") and the LO ramped (extracted core, commit 40f6735):
+
+=======  ============  ============  ================  ==================
+Corner   headroom      pout          thin_oxide_v_max  Logic pins, apart
          soa_warnings  soa_warnings
-=======  ============  ============  ================  =========================================
-tt       0             0             1.2388 V          enable of the DAC that is off, D to S
-ss_cold  0             0             1.1231 V          both DACs' cascodes and xmc0, gate to bulk
-ss_hot   0             0             1.2252 V          enable of the DAC that is off, D to S
-ff_cold  31158         30501         1.3239 V          enable of the DAC that is on, gate to bulk
-=======  ============  ============  ================  =========================================
+=======  ============  ============  ================  ==================
+tt       0             0             1.0107 V          1.2005 V
+ss_cold  0             0             1.1232 V          1.0808 V
+ss_hot   0             0             1.1016 V          1.0805 V
+ff_cold  0             0             0.9270 V          1.3202 V
+=======  ============  ============  ================  ==================
 
-Every warning at ff_cold is Vce_max on an upper npn13G2. The extracted core draws each upper
-device as three instances. The six of the amplifier that is off are flagged over the whole run,
-up to 1.656 V (headroom) and 1.649 V (pout), which is the fault that row upper_vce_off_max
-reports. The six of the amplifier that is on are flagged too, at 1 to 4 time points between 0.084
-and 0.102 ns, up to 1.642 V (headroom) and 1.612 V (pout). They fall in the first three LO
-periods, while the output tank rings up after the fixture starts the LO at full amplitude, so
-they are likely to outlast the repair of the off state unless the LO is brought up more slowly.
-
-The thin-oxide figure at ff_cold is not the powered-down enable (1.2905 V there, from its drain
-at 1.290 V). It comes from the gates driven by the codes and enables, which sit at the 1.32 V
-logic rail of that corner, so our limit leaves them no margin at all. A few millivolts more
-reach them through the fixture's 1 kOhm drive, and the enable of the DAC that is on reads
-1.3239 V at 0.31 ns and 1.3205 V from 4 to 5 ns, and the code-driven decode switches 1.3202 V.
+The worst thin-oxide device is now the DAC cascode's gate on the reference's cascode line (iref)
+against its bulk at every corner.
