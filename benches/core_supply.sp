@@ -1,9 +1,7 @@
 Glenlo core supply current at maximum code, TX on, no RF
-* The core with the input network and both coils around it, 50 uA into iref,
-* the TX path at code 7 and the RX path powered down; the three 1.5 V rails
-* are summed. The input network and the coils stay outside the drawn core, so
-* the bench takes them from their schematics as its fixture.
-.include "$ROOT/circuits/glenlo_input_net.spice"
+* The core with its coils around it, 50 uA into iref, the TX path at code 7
+* and the RX path powered down; the three 1.5 V rails are summed. The coils
+* stay outside the drawn core, so the bench takes them from their schematic.
 .include "$ROOT/circuits/glenlo_inductor.spice"
 vcctx vcc_tx 0 {vdd}
 vccrx vcc_rx 0 {vdd}
@@ -24,11 +22,10 @@ rtp tx_outp 0 50
 rtn tx_outn 0 50
 rrp rx_outp 0 50
 rrn rx_outn 0 50
-xin lo_inp lo_inn xp xn tx_bp tx_bn rx_bp rx_bn tx_vb rx_vb 0 glenlo_input_net
 xlin xp xn 0 glenlo_inductor lhalf=63p
 xltx tx_colp tx_coln vcc_tx glenlo_inductor lhalf=70p kc=0.85
 xlrx rx_colp rx_coln vcc_rx glenlo_inductor lhalf=70p kc=0.85
-xcore xp xn tx_bp tx_bn rx_bp rx_bn tx_vb rx_vb tx_colp tx_coln rx_colp rx_coln
+xcore lo_inp lo_inn xp xn tx_colp tx_coln rx_colp rx_coln
 + tx_outp tx_outn rx_outp rx_outn c2 c1 c0 etx c2 c1 c0 erx
 + iref vlevel det ref vcc_tx vcc_rx vcc_bias 0 glenlo_core
 .control

@@ -3,13 +3,12 @@
 + iref vlevel code_tx2 code_tx1 code_tx0 en_tx code_rx2 code_rx1 code_rx0 en_rx clk cmp
 + lin=60p lout=62p kout=0.85 lstep=120p kstep=0
 
-xin lo_inp lo_inn xp xn tx_bp tx_bn rx_bp rx_bn tx_vb rx_vb vss glenlo_input_net
 * coils tuned on the extracted core: input match and output tank centred on
 * the band with the drawn wiring, step-up section for a port swing of about
 * 1.45 times the collector's
 xlin xp xn vss glenlo_inductor lhalf={lin}
 
-xcore xp xn tx_bp tx_bn rx_bp rx_bn tx_vb rx_vb tx_colp tx_coln rx_colp rx_coln
+xcore lo_inp lo_inn xp xn tx_colp tx_coln rx_colp rx_coln
 + tx_outp tx_outn rx_outp rx_outn code_tx2 code_tx1 code_tx0 en_tx code_rx2 code_rx1 code_rx0 en_rx
 + iref vlevel det ref vcc_tx vcc_rx vcc_bias vss glenlo_core
 

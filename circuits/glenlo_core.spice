@@ -1,7 +1,9 @@
-* Glenlo core: both amplifiers, their DACs, the bias reference and the detector
-.subckt glenlo_core xp xn tx_bp tx_bn rx_bp rx_bn tx_vb rx_vb tx_colp tx_coln rx_colp rx_coln
+* Glenlo core: the input network, both amplifiers, their DACs, the bias reference and the detector
+.subckt glenlo_core lo_inp lo_inn xp xn tx_colp tx_coln rx_colp rx_coln
 + tx_outp tx_outn rx_outp rx_outn code_tx2 code_tx1 code_tx0 en_tx code_rx2 code_rx1 code_rx0 en_rx
 + iref vlevel det ref vcc_tx vcc_rx vcc_bias vss
+
+xin lo_inp lo_inn xp xn tx_bp tx_bn rx_bp rx_bn tx_vb rx_vb vss glenlo_input_net
 
 xref iref ngate idet vcc_bias vss glenlo_bias_ref
 

@@ -1057,11 +1057,12 @@ def draw_bias_dac(layout):
 
 
 # Core floorplan, in um. The TX amplifier sits above the x axis and the RX amplifier is its
-# mirror image below, so the two face each other across the input channel, where their bases
-# and vb lines meet the input network's pins and xp and xn join the two amplifiers at short,
-# equal lengths at the left and right ends. The bias DACs stand behind them at the left, with
-# the bias reference between the two DACs, and the detector stands at the right, turned so that
-# its TX end faces the TX outputs above and its RX end the RX outputs below.
+# mirror image below, so the two face each other across the input channel. The input network
+# lies in that channel and under the amplifiers' base buses, about their centre line: the LO
+# comes in on the series MIMs' top plates at the centre, and each DC block and base feed of TX
+# has its mirror image in RX. The bias DACs stand behind the amplifiers at the left, with the
+# bias reference between the two DACs, and the detector stands at the right, turned so that its
+# TX end faces the TX outputs above and its RX end the RX outputs below.
 CORE_DAC_Y = 15.0            # TX DAC origin; the RX DAC is its mirror image
 CORE_REF = (119.53, -9.2)    # bias reference origin, between the two DACs' vss links
 CORE_AMP = (207.0, 32.0)     # TX amplifier origin; bottom edge at y = 6
@@ -1075,10 +1076,11 @@ CORE_VB_X = (137.0, 137.6)
 CORE_VCAS_X = (139.0, 139.6)
 CORE_VSS_X = (141.0, 143.0)   # Metal3 spine
 
-# input channel lines, left reference to the detector
-CORE_VSS_LINE = (-3.0, -1.0)     # Metal3
-CORE_VCC_LINE = (0.0, 1.0)       # Metal1
-CORE_IDET_LINE = (1.6, 2.2)      # Metal2
+# input channel lines, left reference to the detector, in the gap between the TX and RX DC
+# blocks so that neither path's bases lie over them
+CORE_VSS_LINE = (-1.0, 1.0)      # Metal3
+CORE_VCC_LINE = (-2.2, -1.3)     # Metal1
+CORE_IDET_LINE = (1.3, 1.9)      # Metal2
 CORE_IDET_X = (364.0, 365.0)     # Metal4 risers beside the detector
 CORE_VCCB_X = (367.0, 368.0)
 CORE_IDET_Y = (63.0, 64.0)       # Metal4 runs over the detector's TX end
@@ -1087,6 +1089,16 @@ CORE_VCCB_Y = (60.0, 61.0)
 # outputs: TopMetal1 runs above the TX amplifier, the inner one (n) lower
 CORE_OUTN_Y = (80.0, 82.0)
 CORE_OUTP_Y = (86.0, 88.0)
+
+# input network, in distances from the amplifiers' centre line: p to the left, n its mirror
+# image to the right
+INPUT_SERIES = (2.0, 16.0)       # series MIM, 14 um, centred on the axis
+INPUT_BLOCK = (24.0, 44.0)       # DC blocks, 20 um, from y = 2.5 out
+INPUT_BLOCK_Y = 2.5
+INPUT_SHUNT = (6.0, 9.4)         # shunt rppd body, turned to lie along the axis
+INPUT_FEED = (9.75, 10.25)       # base feed body, from y = 9 out
+INPUT_FEED_Y = 9.0
+INPUT_LANDING = (8.6, 11.6)      # on the amplifier's base bus
 
 
 class CoreDrawing(Drawing):
@@ -1178,23 +1190,9 @@ def core_dac_side(drawing, side):
 
 
 def core_amp_side(drawing, side):
-    """One amplifier's base pins, xp and xn stubs, coil pins and output runs to the detector."""
+    """One amplifier's coil pins and output runs to the detector."""
     name = "tx" if side > 0 else "rx"
     ax = CORE_AMP[0]
-
-    # bp and bn down to pads in the input channel
-    for net, bus, strip in (("bp", AMP_BASE["p"], 12.0), ("bn", AMP_BASE["n"], 38.0)):
-        bus_low, bus_high = CORE_AMP[1] + bus[0], CORE_AMP[1] + bus[1]
-        drawing.sstack("Metal2", "Metal4", side, ax + strip, bus_low, ax + strip + 1.0, bus_high)
-        drawing.sbox("Metal4", side, ax + strip, 2.5, ax + strip + 1.0, bus_high)
-        drawing.slabel("Metal4", "%s_%s" % (name, net), side, ax + strip + 0.5, 3.5, 0.8)
-    drawing.slabel("Metal3", "%s_vb" % name, side, ax + 40.0, CORE_AMP[1] + sum(AMP_VB_BUS) / 2, 0.8)
-
-    # xp and xn feeds out to the joins beside the amplifier
-    feed_low, feed_high = CORE_AMP[1] - 9.2, CORE_AMP[1] - 7.2
-    drawing.sbox("TopMetal1", side, ax + AMP_LEFT - 3.0, feed_low, ax + AMP_LEFT + 1.0, feed_high)
-    right = ax + amp_mirror(AMP_LEFT, -1)
-    drawing.sbox("TopMetal1", side, right - 1.0, feed_low, right + 3.0, feed_high)
 
     # coil pins: TopMetal1 is taken by the outputs, so the collectors rise on Metal5
     for net, bus, x in (("colp", AMP_COLLECTOR["p"], 29.0), ("coln", AMP_COLLECTOR["n"], 60.65)):
@@ -1218,17 +1216,77 @@ def core_amp_side(drawing, side):
         drawing.slabel("Metal5", "%s_out%s" % (name, polarity), side, ax + x + 1.0, CORE_TOP - 1.0, 1.6)
 
 
-def core_joins(drawing):
-    """xp and xn joins, the bias reference's hook-ups and the input channel's lines."""
-    ax = CORE_AMP[0]
-    feed_high = CORE_AMP[1] - 7.2
-    left = ax + AMP_LEFT
-    right = ax + amp_mirror(AMP_LEFT, -1)
-    drawing.box("TopMetal1", left - 3.0, -feed_high, left - 1.0, feed_high)
-    drawing.box("TopMetal1", right + 1.0, -feed_high, right + 3.0, feed_high)
-    drawing.label("TopMetal1", "xp", left - 2.0, 0.0, 1.64)
-    drawing.label("TopMetal1", "xn", right + 2.0, 0.0, 1.64)
+def core_input_network(drawing):
+    """Series MIMs and shunt rppd on the axis, DC blocks and base feeds of TX and their mirror
+    images in RX. A DC block's top plate is xp or xn and its bottom plate the base."""
+    centre = CORE_AMP[0] + AMP_CENTRE
+    reference = AMP_CENTRE + 20.3      # where the amplifier's own xp wire ends, at its reference MIM
+    series = {"w": "14u", "l": "14u"}
+    block = {"w": "20u", "l": "20u"}
+    shunt = {"w": "2u", "l": "3.4u"}
+    feed = {"w": "0.5u", "l": "1.5u"}
 
+    for polarity, sign in (("p", -1), ("n", 1)):
+        def span(near, far):
+            return sorted((centre + sign * near, centre + sign * far))
+
+        # series MIM: lo_inp or lo_inn on the top plate, xp or xn on the bottom plate, which
+        # rises to TopMetal1 beside the MIM
+        drawing.device("cmim", series, span(*INPUT_SERIES)[0], -7.0)
+        drawing.label("TopMetal1", "lo_in" + polarity, centre + sign * sum(INPUT_SERIES) / 2, 0.0, 1.64)
+        left, right = span(16.0, 22.0)
+        drawing.box("Metal5", left, -1.0, right, 1.0)
+        left, right = span(19.0, 22.0)
+        drawing.stack("Metal5", "TopMetal1", left, -1.0, right, 1.0)
+
+        # the TX and RX DC blocks' top plates joined across the axis, with the coil's pin
+        left, right = span(19.0, 27.0)
+        drawing.box("TopMetal1", left, -3.05, right, 3.05)
+        drawing.label("TopMetal1", "x" + polarity, centre + sign * 23.0, 0.0, 1.64)
+
+        # shunt rppd under the series MIM: one end up to its bottom plate, the other onto the
+        # vss line
+        drawing.device("rppd", shunt, span(*INPUT_SHUNT)[1], -1.0, rotation=90)
+        left, right = span(5.57, 5.87)
+        drawing.box("Metal1", left, 0.9, right, 3.2)
+        left, right = span(5.3, 6.1)
+        drawing.stack("Metal1", "Metal5", left, 2.2, right, 3.2)
+        left, right = span(9.5, 10.0)
+        drawing.stack("Metal1", "Metal3", left, -0.8, right, 0.8)
+
+        for side in (1, -1):
+            bus = AMP_BASE[polarity]
+            bus_low, bus_high = CORE_AMP[1] + bus[0], CORE_AMP[1] + bus[1]
+
+            # DC block, its bottom plate up to the base bus on Metal5
+            drawing.device("cmim", block, span(*INPUT_BLOCK)[0], side * INPUT_BLOCK_Y, mirror=side < 0)
+            left, right = span(23.6, 26.0)
+            drawing.sbox("Metal5", side, left, 22.0, right, bus_high)
+            left, right = span(INPUT_LANDING[0], 26.0)
+            drawing.sbox("Metal5", side, left, bus_high - 2.0, right, bus_high)
+            left, right = span(*INPUT_LANDING)
+            drawing.sstack("Metal1", "Metal5", side, left, bus_low, right, bus_high)
+
+            # top plate out to the amplifier's own xp or xn wire at its reference MIM, 0.6 um
+            # clear of the DC block (MIM.e)
+            wire_low, wire_high = CORE_AMP[1] - 8.9, CORE_AMP[1] - 7.2
+            left, right = span(41.45, 43.45)
+            drawing.sbox("TopMetal1", side, left, 20.0, right, wire_high)
+            left, right = span(41.45, reference + 0.4)
+            drawing.sbox("TopMetal1", side, left, wire_low, right, wire_high)
+
+            # base feed: vb end onto the amplifier's vb bus, base end up to the landing
+            drawing.device("rppd", feed, span(*INPUT_FEED)[0], side * INPUT_FEED_Y, mirror=side < 0)
+            vb_low, vb_high = CORE_AMP[1] + AMP_VB_BUS[0], CORE_AMP[1] + AMP_VB_BUS[1]
+            left, right = span(INPUT_FEED[0] + 0.02, INPUT_FEED[1] - 0.02)
+            drawing.sbox("Metal1", side, left, vb_low, right, INPUT_FEED_Y - 0.13)
+            drawing.sbox("Metal1", side, left, INPUT_FEED_Y + 1.63, right, bus_high)
+            left, right = span(INPUT_FEED[0] - 0.05, INPUT_FEED[1] + 0.05)
+            drawing.sstack("Metal1", "Metal3", side, left, vb_low, right, vb_high)
+
+
+def core_joins(drawing):
+    """The bias reference's hook-ups and the input channel's lines."""
     # bias reference: ngate and iref (ncas) across to their columns on Metal1
     rx, ry = CORE_REF
     ngate_y = ry + 6.4
@@ -1246,12 +1304,12 @@ def core_joins(drawing):
     drawing.box("Metal3", CORE_VSS_X[0], -spine_top, CORE_VSS_X[1], spine_top)
     drawing.label("Metal3", "vss", sum(CORE_VSS_X) / 2, 20.0, 1.0)
 
-    # vcc_bias: the reference's rail, up to the input channel and along it
+    # vcc_bias: the reference's rail, down to the input channel and along it
     vcc_low, vcc_high = ry + 9.0, ry + 9.7
     drawing.box("Metal1", rx + 13.0, vcc_low, 135.5, vcc_high)
-    drawing.box("Metal1", 134.5, vcc_low, 135.5, CORE_VCC_LINE[1])
+    drawing.box("Metal1", 134.5, vcc_high, 135.5, CORE_VCC_LINE[0])
     drawing.box("Metal1", 134.5, CORE_VCC_LINE[0], CORE_VCCB_X[1], CORE_VCC_LINE[1])
-    drawing.label("Metal1", "vcc_bias", 150.0, 0.5, 0.6)
+    drawing.label("Metal1", "vcc_bias", 150.0, sum(CORE_VCC_LINE) / 2, 0.6)
 
     # idet: the reference's column along the input channel
     idet_x = rx + 9.53
@@ -1288,7 +1346,8 @@ def core_detector(drawing):
 
 
 def draw_core(layout):
-    """Draw glenlo_core: both amplifiers, their DACs, the bias reference and the detector."""
+    """Draw glenlo_core: the input network, both amplifiers, their DACs, the bias reference and
+    the detector."""
     Drawing.labels = False
     amp = draw_amp(layout)
     dac = draw_bias_dac(layout)
@@ -1308,6 +1367,7 @@ def draw_core(layout):
     for side in (1, -1):
         core_dac_side(drawing, side)
         core_amp_side(drawing, side)
+    core_input_network(drawing)
     core_joins(drawing)
     core_detector(drawing)
     return cell
