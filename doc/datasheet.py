@@ -36,14 +36,13 @@ VCE_MAX_V = 1.6
 EXTRACTED_LINE = "* glenlo_core, extracted by the project"
 # Blocks that stay schematics beside the extracted core, as a row's source names them
 SCHEMATIC_BLOCKS = {
-    "glenlo_input_net": "input network",
     "glenlo_comparator": "comparator",
     "glenlo_inductor": "coils",
     "glenlo_detector": "detector",
 }
 # code6_margin sets a transistor output (extracted core in the model bench) against the detector
 # deck's trip level (detector and comparator schematics)
-ROW_SOURCES = {"code6_margin": "extracted core, input network, coils, detector and comparator schematic"}
+ROW_SOURCES = {"code6_margin": "extracted core, coils, detector and comparator schematic"}
 FIXED_SOURCES = {
     "model": "model",
     "sar_bench": "model and RTL (ngspice, d_cosim)",
@@ -626,7 +625,7 @@ def main():
         "The source of a row follows from its testbench's run folder. A testbench whose ``cells.spice`` "
         f"holds the line ``{EXTRACTED_LINE}`` simulated the core as extracted from its layout "
         "(capacitance only), and its row names the blocks that the testbench held as schematics beside "
-        "it (the input network, the comparator and the coils are not drawn yet). The other transistor "
+        "it (the comparator and the coils are not drawn). The other transistor "
         "testbenches are marked schematic. code6_margin sets code 6's output on the extracted core "
         "against the detector deck's trip level, so it names both. The model testbench "
         "gives the model rows, ``sar_bench`` runs the RTL around the model in ngspice through d_cosim, "

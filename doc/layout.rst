@@ -1,14 +1,15 @@
 Core layout
 ===========
 
-``layout/glenlo_core.py`` draws the core, ``glenlo_core``: both amplifiers, their bias DACs, the
-bias reference and the detector, placed from the kit's PCells with every wire at the script's own
-coordinates. Each block is a cell of its own (``glenlo_amp``, ``glenlo_bias_dac``, ``glenlo_bias_ref`` and
-``glenlo_detector``, see ``doc/detector.rst`` for the detector), and the core places them and
-draws the wires between them. ``make layout`` writes the core and each cell to ``build/layout``
-(never committed), and ``make layout-png`` also redraws the pictures under ``doc/``, which are
-committed and made by that script. The input network, the coils and the comparator are not drawn:
-they stay schematics outside the core, reached through its pins.
+``layout/glenlo_core.py`` draws the core, ``glenlo_core``: the input network, both amplifiers,
+their bias DACs, the bias reference and the detector, placed from the kit's PCells with every wire
+at the script's own coordinates. Each block but the input network is a cell of its own
+(``glenlo_amp``, ``glenlo_bias_dac``, ``glenlo_bias_ref`` and ``glenlo_detector``, see
+``doc/detector.rst`` for the detector), and the core places them and draws the input network and
+the wires between them. ``make layout`` writes the core and each cell to ``build/layout`` (never
+committed), and ``make layout-png`` also redraws the pictures under ``doc/``, which are committed and
+made by that script. The coils and the comparator are not drawn: they stay schematics outside the
+core, reached through its pins.
 
 Core
 ----
@@ -17,22 +18,41 @@ Core
 
 The core is 518.9 um wide and 192.0 um tall. The TX amplifier sits above the x axis and the RX
 amplifier is its mirror image below, so the two face each other across a 12 um input channel. The
-channel carries each amplifier's base pins (bp and bn on Metal4 pads, vb on its Metal3 bus), and
-xp and xn join the two amplifiers on TopMetal1 at the left and right ends at equal lengths
-(about 50 um each), so the input stays balanced. The bias DACs stand behind the amplifiers at the
-left, the TX DAC above and the RX DAC mirrored below, with the bias reference between them, so the
-reference diode and the DAC legs that mirror it lie about 90 to 130 um apart. A column of
-Metal2 lines in the left channel carries ngate and ncas from the reference to both DACs, and each
-DAC's vb and vcas to its amplifier; a Metal3 spine joins every vss.
+input network is drawn in that channel and under the amplifiers' base buses, about their centre line,
+with xp and its parts to the left and xn's mirror image to the right. Every part of TX has its
+mirror image in RX about the x axis, so both paths see the same input wiring.
+
+The LO comes in at the centre of the core on the top plates of the two series MIMs, which sit on the
+axis 4 um apart with lo_inp to the left and lo_inn to the right. A series MIM's bottom plate is xp
+(or xn), and it rises to TopMetal1 beside the MIM, where a strap across the axis joins the top
+plates of the TX and RX DC blocks. The coil pins xp and xn are on those straps. Each DC block stands
+beside the series MIMs, TX's above the axis and RX's below, and reaches under its amplifier's lower
+row, where its bottom plate (the base) rises on Metal5 to the base bus. The p DC blocks land on the
+p bus and the n blocks on the n bus at mirrored points 8.6 to 11.6 um from the centre line, because
+the n bus spans only the two middle devices. The base feeds stand between the series MIMs and the
+base buses: the vb end of each sits on the amplifier's own vb bus and the base end rises on Metal1
+to the landing. Each shunt rppd lies under its series MIM, turned along the axis, with its xp end up
+to the bottom plate and its vss end on the channel's vss line. From the top plates of the DC blocks,
+xp and xn also run out on TopMetal1 to each amplifier's reference MIM. The amplifier cell's own xp
+and xn wire goes on from that MIM to the cell's outer edge, where the coil joined the two amplifiers
+before the input network was drawn, and is left as the cell draws it.
+
+The bias DACs stand behind the amplifiers at the left, the TX DAC above and the RX DAC mirrored
+below, with the bias reference between them, so the reference diode and the DAC legs that mirror it
+lie about 90 to 130 um apart. A column of Metal2 lines in the left channel carries ngate and ncas
+from the reference to both DACs, and each DAC's vb and vcas to its amplifier; a Metal3 spine joins
+every vss. vss (Metal3), vcc_bias (Metal1) and idet (Metal2) run along the input channel from the
+reference to the detector in the 3.8 um gap between the TX and RX DC blocks, so that no base plate
+lies over them.
 
 The detector stands at the right, turned by -90 degrees so that its TX end faces up and its RX end
 down. The TX outputs leave the top of the TX amplifier on Metal5 from the output MIMs' bottom
 plates and run on TopMetal1 above it to the detector's TX feeds; the RX outputs do the same below.
 The inner output (n) runs lower than the outer one (p), so the two never cross, and the TX and RX
 runs are the whole height of the core apart. The coil pins (colp and coln) rise on Metal5 from the
-collector buses to the top and bottom edges, beside the output pins. vcc_bias and idet run along the
-input channel on Metal1 and Metal2 and rise on Metal4 beside the detector to its TX end, where
-its vcc, ibias, det and ref lines are brought out past the coupling MIMs.
+collector buses to the top and bottom edges, beside the output pins. vcc_bias and idet rise on
+Metal4 beside the detector to its TX end, where its vcc, ibias, det and ref lines are brought out
+past the coupling MIMs.
 
 Inside each amplifier, a 1.7 um MIM from each collector to the other side's midpoint (4.6 fF)
 cancels the upper devices' own collector-emitter coupling; without it the extracted core was not
@@ -42,9 +62,8 @@ Rollett K).
 ============================================ =========== ==================================
 Port                                         Layer       Place
 ============================================ =========== ==================================
-xp, xn                                       TopMetal1   joins at the left and right ends
-tx_bp, tx_bn, rx_bp, rx_bn                   Metal4      pads in the input channel
-tx_vb, rx_vb                                 Metal3      amplifier vb buses at the channel
+lo_inp, lo_inn                               TopMetal1   series MIMs' top plates at the centre
+xp, xn                                       TopMetal1   straps across the axis, beside the centre
 tx_colp, tx_coln, rx_colp, rx_coln           Metal5      top and bottom edges
 tx_outp, tx_outn, rx_outp, rx_outn           Metal5      top and bottom edges
 code_tx0 to code_tx2, en_tx, and the RX ones Metal3      left edge, DAC tracks
@@ -59,8 +78,8 @@ vss                                          Metal3      spine in the left chann
 The core has its own configuration, ``signoff/glenlo_core.toml`` (kind analog), which runs DRC in
 the kit's KLayout deck, LVS with Magic and netgen against ``circuits/glenlo_core.spice`` and its
 blocks, a capacitance-only extraction, and one row: the core's supply current at maximum code
-(``benches/core_supply.sp``, TX at code 7, RX powered down, no RF, with the input network and the
-coils included from their schematics as the bench's fixture). ``signoff/glenlo.toml`` gives the
+(``benches/core_supply.sp``, TX at code 7, RX powered down, no RF, with the coils included from
+their schematic as the bench's fixture). ``signoff/glenlo.toml`` gives the
 core the same layout key, so every bench that uses the core simulates the extracted netlist.
 
 Amplifier

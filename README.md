@@ -27,9 +27,9 @@ gain search) picks the least bias that puts the LO between 0 and 4 dBm.
                             | centre tap [centre-tapped L, Q 15] <- vcc_rx 1.5 V   iref 50 uA -> [bias reference]
 ```
 
-The core (both amplifiers, their bias DACs, the bias reference and the
-detector) is drawn by `layout/glenlo_core.py` and every bench that uses it
-simulates it as extracted (capacitance only). The coils, the input network and
+The core (the input network, both amplifiers, their bias DACs, the bias
+reference and the detector) is drawn by `layout/glenlo_core.py` and every
+bench that uses it simulates it as extracted (capacitance only). The coils and
 the comparator stay schematics outside the core, as the specification asks of
 the coils.
 
