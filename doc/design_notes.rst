@@ -693,3 +693,45 @@ and after a path change, four clock periods against about 5 ns of bias and detec
 periods would take about 10 ns from each top run and 20 ns from top_switch, about 8 CPU minutes
 and 3 minutes of the switching run, which sets the sign-off's wall time. It is a change of the
 logic, its testbenches and its flow, and was not made here.
+
+Input network in the core
+-------------------------
+
+The input network is now drawn in the core (``doc/layout.rst``, Core), so the benches simulate its
+wiring with the rest of the extracted core. Its extraction put 31.6 fF on xp (31.0 fF on xn), where
+the core of 0bad0ee had 14.7 fF on xp (the coil's joins and the amplifiers' own xp wires), and
+26.7 fF on each p base and 22.3 fF on each n base, against 15.7 and 11.6 fF for the base pads
+alone. By the extraction deck's Metal5 coefficients, about 5.5 fF of each base's share is the DC
+block's bottom plate over the substrate. The match moved down in frequency, and the input coil was
+retuned from 60 to 54.6 pH a half on the new core with the sparams bench at the four corners, where
+54.6 pH balances ss_hot at the upper band edge against ff_cold at the lower one.
+
+The first drawing ran xp and xn along the channel on TopMetal1 from the network out to the old joins
+at the amplifiers' ends. It put 41 fF on xp, and the best of the coils tried (50 to 56 pH) gave
+-6.76 dB of S11 at ff_cold. Taking xp and xn straight from the DC blocks to each amplifier's
+reference MIM, and the shunt rppd under the series MIM, brought xp down to 31.6 fF.
+
+The drawn wiring costs about 0.27 dB of S11 at the worst corner, which the schematic network did
+not carry, and the -7 dB we aim at is missed by 0.14 dB. We ran scratch copies of the extracted
+netlist at 55 pH and estimated the best balance from the slopes of the coil sweep (about 0.47 dB
+per pH at either corner). Taking 8 fF off xp and xn gained about 0.06 dB, and taking 7 fF off each
+base about 0.12 dB, so the bases count about twice as much as xp. A DC block turned the other way
+(base on the top plate) moves its bottom plate onto xp, and a scratch run with that shift gave the
+same S11 to about 0.01 dB. A shunt rppd of 2.2 um in place of 2 um, in the schematic and the
+netlist alike, gained about 0.1 dB and took S21 at ss_hot from 10.13 to 10.09 dB. Neither change
+was made.
+
+========== ============================== ==============================
+Corner     0bad0ee, 60 pH                 Drawn network, 54.6 pH
+========== ============================== ==============================
+tt         S11 -8.56 dB, S21 13.27 dB     S11 -8.35 dB, S21 13.01 dB
+ss_cold    S11 -7.63 dB, S21 13.61 dB     S11 -7.38 dB, S21 13.38 dB
+ss_hot     S11 -7.13 dB, S21 10.32 dB     S11 -6.86 dB, S21 10.13 dB
+ff_cold    S11 -7.20 dB, S21 15.21 dB     S11 -6.89 dB, S21 14.89 dB
+========== ============================== ==============================
+
+S11 is the highest and S21 the lowest over the band and both paths, from ``signoff sim`` of the
+sparams bench at each corner. The TX and RX paths agree within 0.002 dB of S11 and 0.015 dB of S21,
+as the mirrored drawing should give. The ON/OFF ratio moved by less than 0.03 dB (66.33 dB at
+ss_hot). The output at 32 GHz with -2 dBm in fell by 0.11 to 0.29 dB (3.33 dBm at ss_hot, pout
+bench), and the headroom bench's figures moved by at most 0.011 V.
