@@ -22,7 +22,7 @@ rtp tx_outp 0 50
 rtn tx_outn 0 50
 rrp rx_outp 0 50
 rrn rx_outn 0 50
-xlin xp xn 0 glenlo_inductor lhalf=54.6p
+xlin xp xn 0 glenlo_inductor lhalf=55.9p
 xltx tx_colp tx_coln vcc_tx glenlo_inductor lhalf=70p kc=0.85
 xlrx rx_colp rx_coln vcc_rx glenlo_inductor lhalf=70p kc=0.85
 xcore lo_inp lo_inn xp xn tx_colp tx_coln rx_colp rx_coln

@@ -1,7 +1,7 @@
 * Glenlo LO switch amplifier, top level
 .subckt glenlo lo_inp lo_inn tx_outp tx_outn rx_outp rx_outn vcc_tx vcc_rx vcc_bias vdig vss
 + iref vlevel code_tx2 code_tx1 code_tx0 en_tx code_rx2 code_rx1 code_rx0 en_rx clk cmp
-+ lin=54.6p lout=62p kout=0.85 lstep=120p kstep=0
++ lin=55.9p lout=62p kout=0.85 lstep=120p kstep=0
 
 * coils tuned on the extracted core: input match and output tank centred on
 * the band with the drawn wiring, step-up section for a port swing of about

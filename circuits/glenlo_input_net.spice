@@ -8,8 +8,8 @@ xcsn lo_inn xn cap_cmim w=14u l=14u
 
 * shunt rppd sets the real part; the lumped coil, on pins xp and xn outside
 * the core, tunes out the bases
-xrsp xp vss vss rppd w=2u l=3.4u
-xrsn xn vss vss rppd w=2u l=3.4u
+xrsp xp vss vss rppd w=2.2u l=3.4u
+xrsn xn vss vss rppd w=2.2u l=3.4u
 
 * DC blocks, one per amplifier, 0.60 pF (8 ohm at 32 GHz), small enough for the
 * base feed below to settle

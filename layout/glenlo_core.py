@@ -651,8 +651,8 @@ def draw_amp_reference(drawing, side):
     cap_x = -21.0 if side > 0 else amp_mirror(-21.0, side) - 4.4
     drawing.device("cmim", {"w": "4.4u", "l": "4.4u"}, cap_x, -10.4)
 
-    # xp or xn on TopMetal1 from the edge
-    amp_box(drawing, "TopMetal1", side, AMP_LEFT, -9.2, -20.3, -7.2)
+    # xp or xn on TopMetal1, a short landing on the MIM for the core's input wiring
+    amp_box(drawing, "TopMetal1", side, -23.0, -9.2, -20.3, -7.2)
 
     # vb: collector round the device to the outer segment, and down to the vb bus
     amp_box(drawing, "Metal1", side, -12.3, 1.01, -10.9, 1.25)
@@ -736,8 +736,8 @@ def draw_amp(layout):
     draw_amp_output(drawing)
 
     right = amp_mirror(AMP_LEFT, -1)
-    drawing.label("TopMetal1", "xp", AMP_LEFT + 1.0, -8.2, 1.64)
-    drawing.label("TopMetal1", "xn", right - 1.0, -8.2, 1.64)
+    drawing.label("TopMetal1", "xp", -22.0, -8.2, 1.0)
+    drawing.label("TopMetal1", "xn", amp_mirror(-22.0, -1), -8.2, 1.0)
     drawing.label("Metal2", "bp", 9.0, sum(AMP_BASE["p"]) / 2, 0.6)
     drawing.label("Metal2", "bn", AMP_PITCH + 9.0, sum(AMP_BASE["n"]) / 2, 0.6)
     drawing.label("Metal3", "vb", 0.0, sum(AMP_VB_BUS) / 2, 0.8)
@@ -1229,7 +1229,7 @@ def core_input_network(drawing):
     reference = AMP_CENTRE + 20.3      # where the amplifier's own xp wire ends, at its reference MIM
     series = {"w": "14u", "l": "14u"}
     block = {"w": "20u", "l": "20u"}
-    shunt = {"w": "2u", "l": "3.4u"}
+    shunt = {"w": "2.2u", "l": "3.4u"}
     feed = {"w": "0.5u", "l": "1.5u"}
 
     for polarity, sign in (("p", -1), ("n", 1)):
