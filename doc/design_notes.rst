@@ -865,8 +865,7 @@ per pH at either corner). Taking 8 fF off xp and xn gained about 0.06 dB, and ta
 base about 0.12 dB, so the bases count about twice as much as xp. A DC block turned the other way
 (base on the top plate) moves its bottom plate onto xp, and a scratch run with that shift gave the
 same S11 to about 0.01 dB. A shunt rppd of 2.2 um in place of 2 um, in the schematic and the
-netlist alike, gained about 0.1 dB and took S21 at ss_hot from 10.13 to 10.09 dB. Neither change
-was made.
+netlist alike, gained about 0.1 dB and took S21 at ss_hot from 10.13 to 10.09 dB.
 
 ========== ============================== ==============================
 Corner     0bad0ee, 60 pH                 Drawn network, 54.6 pH
@@ -882,3 +881,45 @@ sparams bench at each corner. The TX and RX paths agree within 0.002 dB of S11 a
 as the mirrored drawing should give. The ON/OFF ratio moved by less than 0.03 dB (66.33 dB at
 ss_hot). The output at 32 GHz with -2 dBm in fell by 0.11 to 0.29 dB (3.33 dBm at ss_hot, pout
 bench), and the headroom bench's figures moved by at most 0.011 V.
+
+Two of those changes were then made. The shunt rppd is 2.2 um wide, and each amplifier's own xp or
+xn wire, which ran 40 um on from its reference MIM to the cell's edge with nothing at its end,
+was cut back to a 2.7 um landing, which took xp from 31.6 to 24.4 fF. A series MIM of 13 or 15 um
+in place of 14 um was also tried with the coil swept over 52.6 to 56.6 pH, and it balanced the
+two corners no better (about -6.82 and -6.89 dB at best). The coil was then swept again on the
+new extraction.
+
+========== ============================== ==============================
+Corner     2.2 um rppd, stubs cut, 54.6   2.2 um rppd, stubs cut, 55.9 pH
+========== ============================== ==============================
+tt         S11 -9.07 dB, S21 12.85 dB     S11 -8.59 dB, S21 13.00 dB
+ss_cold    S11 -8.28 dB, S21 13.26 dB     S11 -7.59 dB, S21 13.39 dB
+ss_hot     S11 -7.61 dB, S21 10.22 dB     S11 -7.01 dB, S21 10.11 dB
+ff_cold    S11 -6.42 dB, S21 14.70 dB     S11 -7.03 dB, S21 14.91 dB
+========== ============================== ==============================
+
+The coil is 55.9 pH a half, which meets the -7 dB and 10 dB we aim at by 0.01 and 0.11 dB at
+ss_hot (sparams bench on the extracted core of commit 2d4230a, the 55.9 pH column from scratch
+copies of the deck with the coil set at the instance).
+
+Gain flatness at ff_cold
+------------------------
+
+The stretch row flatness_stretch (at most 2 dB) reads 2.66 dB at ff_cold with the 55.9 pH input
+coil, where the step-up output tilts S21 up towards the top of the band. The step-up section's
+shunt coil and the output coil were swept on the core of commit 83c8230 (input coil 54.6 pH,
+sparams bench, scratch copies with the coil set at the instance):
+
+==================  =================  =================  ==============
+Output coils        Flatness, ff_cold  Flatness, ss_hot   S21, ss_hot
+==================  =================  =================  ==============
+120 pH, 62 pH       2.70 dB            1.01 dB            10.12 dB
+135 pH, 62 pH       2.19 dB            1.74 dB            9.85 dB
+105 pH, 62 pH       3.16 dB            1.13 dB            9.30 dB
+120 pH, 66 pH       2.58 dB            1.16 dB            9.94 dB
+120 pH, 58 pH       2.83 dB            0.85 dB            10.30 dB
+==================  =================  =================  ==============
+
+A larger shunt coil flattens ff_cold but costs S21 at ss_hot, below the 10 dB we aim at, and no
+value brings ff_cold under 2 dB. The coils stay at 120 and 62 pH, and the stretch row stays
+missed.
