@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl model deps top test pytest signoff crossed layout layout-png extracted flow datasheet model-curves model-params model-points clean
+.PHONY: all rtl model deps top test pytest signoff crossed layout layout-png extracted comparator-offset flow datasheet model-curves model-params model-points clean
 
 all: top
 
@@ -39,7 +39,8 @@ top: deps rtl extracted
 pytest: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-# the benches simulate the core as extracted from its layout, so the core is drawn and extracted first.
+# the benches simulate the core and the comparator as extracted from their layouts, so both are drawn
+# and the core is extracted first (signoff extracts the comparator itself).
 # Every configuration is run even after one fails, and the target fails if any did.
 SIGNOFF_ALL = status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; test $$status = 0
 
@@ -69,19 +70,27 @@ build/crossed/%.log: | build/rtl/glenlo_sar.vvp
 	signoff sim $(CROSSED_CONFIG) $(notdir $*) --corner $(notdir $(patsubst %/,%,$(dir $*))) -j 1 --out build/crossed/$* > $@ 2>&1 || { cat $@; exit 1; }
 	cat $@
 
-# Core and its cells into build/layout, each on its own; needs the klayout module.
-# make layout-png redraws the layout pictures under doc/ as well.
+# Core and its cells, and the comparator, into build/layout, each on its own; needs the klayout
+# module. make layout-png redraws the layout pictures under doc/ as well.
 layout:
 	$(PYTHON_EXE) layout/glenlo_core.py
+	$(PYTHON_EXE) layout/glenlo_comparator.py
 
 layout-png:
 	$(PYTHON_EXE) layout/glenlo_core.py --png
+	$(PYTHON_EXE) layout/glenlo_comparator.py --png
 
 # The core's extracted netlist that the benches simulate: Magic's extraction by signoff, with
 # each MOS's parallel fingers merged into one instance
 extracted: layout
 	signoff extract signoff/extract/glenlo_core.toml glenlo_core
 	python3 layout/merge_parallel.py build/extracted/glenlo_core.spice build/extracted/glenlo_core.merged.spice
+
+# The drawn comparator's input offset with no mismatch, extracted and schematic, at one corner
+# (not part of CI): make comparator-offset CORNER=ss_hot
+comparator-offset: deps layout
+	signoff sim signoff/glenlo_comparator.toml comparator_offset --corner $(CORNER) -j 1 --out build/comparator_offset/$(CORNER)
+	signoff sim signoff/glenlo_comparator.toml comparator_offset --corner $(CORNER) -j 1 --schematic --out build/comparator_offset/$(CORNER)_schematic
 
 # OpenROAD flow of the logic into build/flow (signoff runs it as the bench flow)
 flow:
