@@ -40,7 +40,7 @@ pytest: deps rtl
 	$(PYTHON) -m pytest -q tests
 
 # the benches simulate the core and the comparator as extracted from their layouts, so both are drawn
-# and the core is extracted first (signoff extracts the comparator itself).
+# and extracted first.
 # Every configuration is run even after one fails, and the target fails if any did.
 SIGNOFF_ALL = status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; test $$status = 0
 
@@ -80,11 +80,13 @@ layout-png:
 	$(PYTHON_EXE) layout/glenlo_core.py --png
 	$(PYTHON_EXE) layout/glenlo_comparator.py --png
 
-# The core's extracted netlist that the benches simulate: Magic's extraction by signoff, with
-# each MOS's parallel fingers merged into one instance
+# The core's and the comparator's extracted netlists that the benches simulate: Magic's extraction
+# by signoff, with each MOS's parallel fingers merged into one instance
 extracted: layout
 	signoff extract signoff/extract/glenlo_core.toml glenlo_core
 	python3 layout/merge_parallel.py build/extracted/glenlo_core.spice build/extracted/glenlo_core.merged.spice
+	signoff extract signoff/extract/glenlo_comparator.toml glenlo_comparator
+	python3 layout/merge_parallel.py build/extracted/glenlo_comparator.spice build/extracted/glenlo_comparator.merged.spice
 
 # The drawn comparator's input offset with no mismatch, extracted and schematic, at one corner
 # (not part of CI): make comparator-offset CORNER=ss_hot
