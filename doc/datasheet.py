@@ -33,8 +33,10 @@ MODEL_PLOTS = ("pout_pin.png", "calibrated.png")
 
 DPI = 80
 VCE_MAX_V = 1.6
-EXTRACTED_LINE = "* glenlo_core, extracted by the project"
-# Blocks that stay schematics beside the extracted core, as a row's source names them
+EXTRACTED_LINE = "* {cell}, extracted by the project"
+# Drawn blocks, which a testbench holds as extracted when its cells.spice marks them so
+DRAWN_BLOCKS = {"glenlo_core": "core", "glenlo_comparator": "comparator"}
+# Blocks that stay schematics beside the extracted ones, as a row's source names them
 SCHEMATIC_BLOCKS = {
     "glenlo_input_net": "input network",
     "glenlo_comparator": "comparator",
@@ -42,8 +44,8 @@ SCHEMATIC_BLOCKS = {
     "glenlo_detector": "detector",
 }
 # code6_margin sets a transistor output (extracted core in the model bench) against the detector
-# deck's trip level (detector and comparator schematics)
-ROW_SOURCES = {"code6_margin": "extracted core, input network, coils, detector and comparator schematic"}
+# deck's trip level (detector schematic, comparator extracted)
+ROW_SOURCES = {"code6_margin": "extracted core and comparator, input network, coils and detector schematic"}
 FIXED_SOURCES = {
     "model": "model",
     "sar_bench": "model and RTL (ngspice, d_cosim)",
@@ -178,14 +180,17 @@ def netlist_kind(folder):
     kinds = set()
     for cells in folder.glob("*/cells.spice"):
         text = cells.read_text()
+        lines = text.splitlines()
+        drawn = [name for cell, name in DRAWN_BLOCKS.items() if EXTRACTED_LINE.format(cell=cell) in lines]
         schematic = [name for cell, name in SCHEMATIC_BLOCKS.items()
-                     if re.search(rf"^\.subckt {cell}\b", text, re.MULTILINE | re.IGNORECASE)]
-        if EXTRACTED_LINE not in text.splitlines()[:5]:
+                     if re.search(rf"^\.subckt {cell}\b", text, re.MULTILINE | re.IGNORECASE)
+                     and EXTRACTED_LINE.format(cell=cell) not in lines]
+        if not drawn:
             kinds.add("schematic")
         elif schematic:
-            kinds.add(f"extracted core, {list_words(schematic)} schematic")
+            kinds.add(f"extracted {list_words(drawn)}, {list_words(schematic)} schematic")
         else:
-            kinds.add("extracted core")
+            kinds.add(f"extracted {list_words(drawn)}")
     if not kinds:
         raise DatasheetError(f"{folder}: no cells.spice in any corner folder")
     return " and ".join(sorted(kinds))
@@ -624,9 +629,10 @@ def main():
         "nearer limit at the worst value (negative when the limit is missed).")
     lines += paragraph(
         "The source of a row follows from its testbench's run folder. A testbench whose ``cells.spice`` "
-        f"holds the line ``{EXTRACTED_LINE}`` simulated the core as extracted from its layout "
-        "(capacitance only), and its row names the blocks that the testbench held as schematics beside "
-        "it (the input network, the comparator and the coils are not drawn yet). The other transistor "
+        f"holds the line ``{EXTRACTED_LINE.format(cell='glenlo_core')}`` simulated the core as extracted "
+        "from its layout (capacitance only), and the same line for ``glenlo_comparator`` marks the "
+        "comparator. The row names the drawn blocks and those that the testbench held as schematics "
+        "beside them (the input network and the coils are not drawn yet). The other transistor "
         "testbenches are marked schematic. code6_margin sets code 6's output on the extracted core "
         "against the detector deck's trip level, so it names both. The model testbench "
         "gives the model rows, ``sar_bench`` runs the RTL around the model in ngspice through d_cosim, "
