@@ -693,3 +693,82 @@ and after a path change, four clock periods against about 5 ns of bias and detec
 periods would take about 10 ns from each top run and 20 ns from top_switch, about 8 CPU minutes
 and 3 minutes of the switching run, which sets the sign-off's wall time. It is a change of the
 logic, its testbenches and its flow, and was not made here.
+
+Comparator offset from its layout
+---------------------------------
+
+The comparator is drawn by ``layout/glenlo_comparator.py`` (``doc/layout.rst``, Comparator). Its
+systematic offset is the differential input that trips it with no mismatch.
+``benches/comparator_offset.sp`` finds it by bisection over -5 to +5 mV in ten runs (10 uV) at the
+lowest (0.29 V) and highest (0.43 V) decision common mode, in the fixture of the decision-time
+bench, once with the set-reset latch holding each answer. It prints the mean of the two
+(offset_mv_cm_low, offset_mv_cm_high) and half their difference (latch_mv_cm_low,
+latch_mv_cm_high). A positive offset means inp must sit above inn to be taken as the higher input.
+The bench belongs to ``signoff/glenlo_comparator.toml`` and no row uses it, so ``make
+comparator-offset CORNER=...`` runs it, on Magic's extraction and on the schematic. The figures
+below are from that target at each of the four corners, on the layout committed with this section:
+
+=======  ==================  ===================  ==================  ===================
+Corner   Extracted, 0.29 V   Extracted, 0.43 V    Schematic, 0.29 V   Schematic, 0.43 V
+=======  ==================  ===================  ==================  ===================
+tt       +0.029 mV           +0.020 mV            0.000 mV            0.000 mV
+ss_cold  +0.024 mV           +0.015 mV            0.000 mV            0.000 mV
+ss_hot   +0.029 mV           +0.020 mV            0.000 mV            0.000 mV
+ff_cold  +0.039 mV           +0.029 mV            0.000 mV            0.000 mV
+=======  ==================  ===================  ==================  ===================
+
+The latch term was at most 0.005 mV, one bisection step, in every run. So the layout adds about
+0.03 mV, against the 0.45 mV of threshold mismatch that the input pair was sized for.
+
+The wiring, more than the devices, sets the offset. The first drawing ran the tail bus
+beside the xa buses only, which gave xa 40 fF of wiring and xb 34 fF, and at tt the decision-time
+bench took a -1 mV input at 0.43 V as positive. The rows above the pair are now mirror images
+about the centre line down to the tracks, the well and substrate taps included, and a net that
+one side alone uses runs on that side's half of a split track. What is left unlike is the
+crossover of outa and outb (Metal4 against Metal5, which gives outb 0.045 fF more to vss in the
+extraction) and the latch and clock buffer's first stage, whose tracks differ from side to side.
+With the output inverters' gate columns 0.6 um from the latch's columns, outa saw 0.46 fF of
+cmp and cmpb and outb 0.38 fF, and the offset was -0.25 mV at 0.29 V and -0.15 mV at 0.43 V
+(tt). A scratch copy of that run folder with every outa and outb capacitance replaced by the mean
+of it and its mirror image read -0.015 mV (0.29 V, latch holding cmp low), so the whole offset lay
+in those capacitances. 1.2 um more room before the inverters gave the figures of the table.
+
+Note that the bench must preset the latch. Left to the operating point, cmp and cmpb sat at the
+latch's metastable point (0.585 V at tt) through the reset phase and resolved during the decision,
+and the coupling of that swing into outa and outb read as offsets of several mV that moved with
+every change of the latch's wiring.
+
+On the extraction the decision time at 1 mV grows by 0.13 to 0.47 ns, and the row of
+``signoff/glenlo_comparator.toml`` (at most 2.5 ns at 0.29 V) has 0.49 ns of margin at ss_hot. The
+extracted figures are from the ``signoff run`` of that configuration (SIGNOFF PASS), the
+schematic ones from ``signoff sim --schematic`` of the same bench:
+
+=======  ==================  ===================  ==================  ===================
+Corner   Extracted, 0.29 V   Extracted, 0.43 V    Schematic, 0.29 V   Schematic, 0.43 V
+=======  ==================  ===================  ==================  ===================
+tt       1.276 ns            1.297 ns             1.046 ns            1.049 ns
+ss_cold  1.926 ns            2.116 ns             1.519 ns            1.644 ns
+ss_hot   2.008 ns            2.109 ns             1.598 ns            1.654 ns
+ff_cold  0.831 ns            0.830 ns             0.699 ns            0.690 ns
+=======  ==================  ===================  ==================  ===================
+
+Most of the added time is wiring on the latch and clock nets and on outa and outb. Scratch runs
+of an earlier extraction at ss_hot, each with one group of extracted capacitors removed, gained
+0.56 ns from the latch's nets with seta, setb, clk and clkb, 0.40 ns from outa and outb, 0.17 ns
+from clki and 0.17 ns from xa and xb (0.29 V, against 2.33 ns). The tracks are therefore ordered
+so that no two nets that switch the opposite way at once lie side by side, and each gate column
+stands beside a rail strip rather than beside its drain, where the coupling is multiplied by the
+stage's gain.
+
+``signoff/glenlo.toml`` simulates the comparator's extraction with its parallel fingers merged, as
+for the core (94 MOS instances into 28). ``/usr/bin/time -v signoff sim signoff/glenlo.toml
+detector_mc --corner tt -j 2`` (30 samples, nice 10, beside other work on the machine) used
+1629 s of user and system time with the comparator as a schematic, 3147 s on the extraction
+finger by finger and 1620 s merged. The comparator bench at tt gave the same decision times from
+both extractions to 0.5 ps, and detector_threshold at tt the same trip (1.0461 dBm) as with the
+schematic. The 30 mismatch samples on the merged extraction gave a mean threshold error of
+-0.156 dB and -0.731 dB at 3 sigma about the mean, against -0.114 and -0.664 dB with the
+schematic, which leaves the row detector_error_3sigma_budget (0.8 dB) 0.07 dB of margin. The
+comparator's instances come in another order in each netlist, so the same seeds give its devices
+other draws (the detector's own figures, such as vref, came out identical), and nothing here
+separates the layout's share of that change from the draw.

@@ -7,8 +7,9 @@ coordinates. Each block is a cell of its own (``glenlo_amp``, ``glenlo_bias_dac`
 ``glenlo_detector``, see ``doc/detector.rst`` for the detector), and the core places them and
 draws the wires between them. ``make layout`` writes the core and each cell to ``build/layout``
 (never committed), and ``make layout-png`` also redraws the pictures under ``doc/``, which are
-committed and made by that script. The input network, the coils and the comparator are not drawn:
-they stay schematics outside the core, reached through its pins.
+committed and made by that script. ``layout/glenlo_comparator.py`` draws the comparator as a cell of
+its own (see Comparator below), which the core does not place yet. The input network and the coils
+are not drawn: they stay schematics outside the core, reached through its pins.
 
 Core
 ----
@@ -145,6 +146,44 @@ vcc                           Metal1      rail under the PMOS row
 vss                           Metal1      rail along the bottom edge
 ============================= =========== ==================================
 
+Comparator
+----------
+
+.. image:: layout_comparator.png
+
+The cell is 42.9 um wide and 47.1 um tall, with the inputs at the bottom edge and the clock buffer
+at the top, as far from inp and inn as the cell allows. The input pair fills the bottom in two rows
+of twelve two-finger units (2 um by 0.5 um a finger) with a dummy unit at each end of each row,
+whose gate, source and drain are tied to vdig, so LVS drops them. The lower row reads ABBA ABBA
+ABBA and the upper row, its mirror image about the bus channel between them, BAAB BAAB BAAB, so
+the two devices share one centroid in both directions. Each row's own drains take the inner of
+its two Metal3 buses, so xa and xb each have one bus beside the tail bus and one outside. Every
+other device stands above the pair in rows mirrored about the pair's centre line, the a side at
+the left: the cross-coupled PMOS with the tail switch split in two halves, a channel of Metal3
+tracks, the cross-coupled NMOS and the reset switches, the vss rail, and the output inverters,
+latch and clock buffer around a second channel. A net that one side alone uses runs on that
+side's half of a split track, so outa and outb change tracks once, at the centre line, as two
+mirror-image Z shapes on Metal4 and Metal5. The clock buffer's output stage is split in mirrored
+halves too, so that clki loads and kicks both sides alike.
+
+===== =========== ==============================================
+Port  Layer       Place
+===== =========== ==============================================
+inp   Metal2      bottom edge, left
+inn   Metal2      bottom edge, right
+clk   Metal5      top edge, on the centre line
+cmp   Metal5      top edge, right of the centre line
+vdig  Metal1      top rail, joined to both rails of the pair
+vss   Metal1      rail between the two NMOS rows
+===== =========== ==============================================
+
+The comparator has its own configuration, ``signoff/glenlo_comparator.toml`` (kind analog): DRC,
+LVS against ``circuits/glenlo_comparator.spice``, a capacitance-only extraction, and one row, the
+decision time at 1 mV of overdrive at the lowest common mode (``benches/comparator.sp``) at the
+four corners. ``signoff/glenlo.toml`` gives the comparator the same layout key, with its parallel
+fingers merged as for the core, so every bench that holds the comparator simulates its extraction.
+Its offset from the layout is in ``doc/design_notes.rst`` (Comparator offset from its layout).
+
 Checks of the cells alone
 -------------------------
 
@@ -175,4 +214,4 @@ Not run
 
 * The DAC's settling after a code change with the extracted sum and sumn loads, apart from what
   the whole-circuit runs show.
-* Resistance extraction: the core is extracted for capacitance only.
+* Resistance extraction: the core and the comparator are extracted for capacitance only.

@@ -28,10 +28,10 @@ gain search) picks the least bias that puts the LO between 0 and 4 dBm.
 ```
 
 The core (both amplifiers, their bias DACs, the bias reference and the
-detector) is drawn by `layout/glenlo_core.py` and every bench that uses it
-simulates it as extracted (capacitance only). The coils, the input network and
-the comparator stay schematics outside the core, as the specification asks of
-the coils.
+detector) is drawn by `layout/glenlo_core.py`, and the comparator, a cell of its
+own, by `layout/glenlo_comparator.py`. Every bench that uses either simulates it
+as extracted (capacitance only). The coils and the input network stay schematics
+outside the core, as the specification asks of the coils.
 
 ![Core layout](doc/layout_core.png)
 
