@@ -28,10 +28,10 @@ gain search) picks the least bias that puts the LO between 0 and 4 dBm.
 ```
 
 The core (the input network, both amplifiers, their bias DACs, the bias
-reference and the detector) is drawn by `layout/glenlo_core.py` and every
-bench that uses it simulates it as extracted (capacitance only). The coils and
-the comparator stay schematics outside the core, as the specification asks of
-the coils.
+reference and the detector) is drawn by `layout/glenlo_core.py`, and the
+comparator, a cell of its own, by `layout/glenlo_comparator.py`. Every bench
+that uses either simulates it as extracted (capacitance only). The coils stay
+lumped schematics outside the core, as the specification asks.
 
 ![Core layout](doc/layout_core.png)
 
