@@ -17,7 +17,7 @@ Core
 
 .. image:: layout_core.png
 
-The core is 518.9 um wide and 192.0 um tall. The TX amplifier sits above the x axis and the RX
+The core is 518.9 um wide and 193.8 um tall. The TX amplifier sits above the x axis and the RX
 amplifier is its mirror image below, so the two face each other across a 12 um input channel. The
 input network is drawn in that channel and under the amplifiers' base buses, about their centre line,
 with xp and its parts to the left and xn's mirror image to the right. Every part of TX has its
@@ -139,22 +139,23 @@ Bias DAC
 
 .. image:: layout_bias_dac.png
 
-The cell is 111.2 um wide and 83.1 um tall. The NMOS stand in one row at the bottom, over a vss
+The cell is 111.2 um wide and 84.1 um tall. The NMOS stand in one row at the bottom, over a vss
 rail with a substrate tap every 10 um. From the left, the row holds the eight legs with their
-gates on ngate, the 17 thermometer switches (4 um by 0.13 um each), xmcs and xmen, then the five
-hv NMOS of the power-down under one ThickGateOx, and at the right end xrpu, xrg1, xrg2, xrfeed and
-xqg. The hv PMOS (xmp0, xmpb, xmpv and the two inverter PMOS) share one well at the top. Between
-the rows runs a channel of 28 Metal3 tracks at a 1 um pitch, one for each net. Every NMOS-row
-terminal rises to its track on Metal2 and every PMOS terminal drops to its track on Metal4, so
-columns from the two rows never meet, whatever the order of the tracks. Sources on vss and vcc go
-straight down on Metal1 to their rails.
+gates on ngate, the 17 thermometer switches (4 um by 0.13 um each) and xmcs, then the five hv
+NMOS of the power-down and the hv enable xmen under one ThickGateOx, and at the right end xrpu,
+xrg1, xrg2, xroff, xrfeed and xqg (Nx = 4). The hv PMOS (xmp0, xmpb, xmpv, the two inverter PMOS
+and the off-state pull-up xmpo) share one well at the top; the mirror's xmp0 and xmpb are drawn
+from one 5.75 um finger, 16 and 62 of them. Between the rows runs a channel of 29 Metal3 tracks
+at a 1 um pitch, one for each net. Every NMOS-row terminal rises to its track on Metal2 and every
+PMOS terminal drops to its track on Metal4, so columns from the two rows never meet, whatever
+the order of the tracks. Sources on vss and vcc go straight down on Metal1 to their rails.
 
 The PMOS row has a tapped vcc rail below and above it, because the top of xmpv's 20 um fingers
 is more than 20 um from the lower taps (LU.a). The two rails are joined at the left end, and the
 lower one runs the full width to reach xrpu. Both thick-oxide groups are drawn under one
 ThickGateOx shape each, because the PCells' own shapes leave gaps under 0.86 um (TGO.e). The
 resistors sit 0.5 um above the vss rail, clear of their bottom contacts (M1.b), and xrfeed has
-two vias a terminal for its 1 to 1.6 mA.
+two vias a terminal for its 0.8 to 2.5 mA.
 
 ============================= =========== ==================================
 Port                          Layer       Place
