@@ -158,7 +158,9 @@ def segments_deck(title, segments):
     envelope = [f"{side_amplitude(pin):.6g}" for _, pin in segments]
     lines = [
         '.include "$ROOT/benches/fixture_supplies.inc"',
-        ".option klu",
+        # With KLU the operating point failed at ss_hot (gmin and source stepping both, at code
+        # 0 and at code 7), and a gmin of 0.1 nS, 0.1 nA at 1 V, lets it converge
+        ".option klu gmin=1e-10",
         f"vc2 c2s 0 {pwl(bits[2])}",
         f"vc1 c1s 0 {pwl(bits[1])}",
         f"vc0 c0s 0 {pwl(bits[0])}",
