@@ -1002,3 +1002,17 @@ schematic, which leaves the row detector_error_3sigma_budget (0.8 dB) 0.07 dB of
 comparator's instances come in another order in each netlist, so the same seeds give its devices
 other draws (the detector's own figures, such as vref, came out identical), and nothing here
 separates the layout's share of that change from the draw.
+
+Model bench's operating point at ss_hot
+---------------------------------------
+
+After the off state's repair and the drawn input network, the first full ``signoff run`` failed
+the model bench at ss_hot: the operating point of its large-signal deck at code 0 did not converge
+(dynamic and true gmin stepping and source stepping all failed, and the transient stopped on an
+upper npn13G2 of the amplifier that is off). The same deck converged without KLU, and with KLU
+and either a gmin of 0.1 nS or 1 TOhm from every node to ground; with the latter alone, code 7
+then failed the same way. The deck now sets ``gmin=1e-10`` beside KLU. The model bench at tt gave
+code6_margin 2.4588 dB and model_match 0.0868 dB with it, against 2.4588 and 0.0878 dB with the
+1 TOhm shunts, and all four corners ran (``signoff sim`` of the model bench, commit 9128b8c's
+deck).
+
