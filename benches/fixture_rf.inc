@@ -10,8 +10,9 @@
 
 .include "fixture_supplies.inc"
 
-* KLU gives the same figures as the default sparse solver in less time
-.option klu
+* No KLU here: with it the operating point failed at ss_cold, where the cascode
+* node of the amplifier that is off is held only by junction leakage, and the
+* default solver converges.
 
 vc2 c2s 0 pwl(0 {vdig*b2} {tstep} {vdig*b2} {tstep+50p} {vdig*n2})
 vc1 c1s 0 pwl(0 {vdig*b1} {tstep} {vdig*b1} {tstep+50p} {vdig*n1})

@@ -1016,3 +1016,13 @@ code6_margin 2.4588 dB and model_match 0.0868 dB with it, against 2.4588 and 0.0
 1 TOhm shunts, and all four corners ran (``signoff sim`` of the model bench, commit 9128b8c's
 deck).
 
+The first clean-clone run after that then failed the large-signal fixture's benches (headroom,
+pout and vcas_step) at ss_cold in the same way, on path 1: ngspice named the cascode node and the
+cascode base of the amplifier that is off as singular, because that node is held only by junction
+leakage once Vcas is up. A gmin of 0.1 nS with KLU did not help there. Without KLU the default
+solver converged (scratch copies of the pout and headroom decks at ss_cold, with and without the
+larger gmin, gave the same figures to 0.6 mV), so ``benches/fixture_rf.inc`` no longer sets KLU,
+which costs those four benches the CPU time that KLU saved. A bleed resistor across each upper
+device's base and emitter would give that node a path of its own and is the circuit's repair; it
+was not drawn here.
+

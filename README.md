@@ -93,9 +93,9 @@ pass the release bar, which allows nothing open.
 
 | File | Contents |
 |---|---|
-| `circuits/glenlo_input_net.spice` | series MIM, shunt rppd, pins for the lumped input coil, DC block and base feed for each amplifier |
+| `circuits/glenlo_input_net.spice` | series MIM, shunt rppd, pins for the lumped input coil, DC block and base feed for each amplifier (drawn in the core) |
 | `circuits/glenlo_amp.spice` | cascode (lower pair two Nx = 10 a side, upper three), bias mirror reference, R-C output network with the step-up section's series MIMs |
-| `circuits/glenlo_bias_dac.spice` | 3-bit DAC with geometric NMOS legs and NMOS decoding, PMOS mirror to the base feed, Vbe-multiplier Vcas generator, power-down |
+| `circuits/glenlo_bias_dac.spice` | 3-bit DAC with geometric NMOS legs and NMOS decoding, PMOS mirror to the base feed, Vbe-multiplier Vcas generator, power-down that holds Vcas at about 0.4 of the rail |
 | `circuits/glenlo_bias_ref.spice` | stacked diodes on the 50 uA pin current that set the DACs' leg and cascode lines, and the detector's bleed reference |
 | `circuits/glenlo_detector.spice` | npn13G2 peak detector on both outputs, replica, threshold divider from vlevel |
 | `circuits/glenlo_comparator.spice` | PMOS-input StrongARM latch and SR latch on 1.2 V |
@@ -103,9 +103,10 @@ pass the release bar, which allows nothing open.
 | `circuits/glenlo_core.spice`, `circuits/glenlo.spice` | hierarchy, and the coils tuned on the extracted core |
 | `rtl/glenlo_sar.sv` | path select and 3-bit gain search |
 | `layout/glenlo_core.py` | KLayout script of the core and its cells, every device and wire placed at the script's own coordinates |
-| `layout/merge_parallel.py` | merges the parallel MOS fingers of the extracted core for the benches |
+| `layout/glenlo_comparator.py` | KLayout script of the comparator: common-centroid input pair with dummies, mirrored latch |
+| `layout/merge_parallel.py` | merges the parallel MOS fingers of the extracted core and comparator for the benches |
 | `model/glenlo.va`, `model/glenlo_tt.inc` | behavioural model of both paths (Verilog-A, OpenVAF), and its card at tt |
-| `benches/` | testbenches and their shared fixtures, the model bench, the logic bench around the model and the OpenROAD flow script |
+| `benches/` | testbenches and their shared fixtures, the model bench, the logic bench around the model, the OpenROAD flow script, and `rating_post.py`, which counts ngspice's device-rating warnings and finds the worst voltage on the thin-oxide devices |
 | `doc/datasheet.py` | the datasheet and its plots from a finished run |
 
 The design reasons are in `doc/design_review.rst` (the reviews, and the bench
@@ -127,8 +128,9 @@ and `signoff`.
 | `make` | builds the logic and runs the whole circuit at tt (TX search, switch to RX, RX search at -2 dBm), printing the output after each search and the final codes |
 | `make test` | the unit tests beside `signoff run` on every configuration in `signoff/`, with the tests' log printed at the end |
 | `make signoff` | `signoff run` on every configuration in `signoff/` alone |
-| `make extracted` | draws the core, has `signoff extract` run Magic on it and merges the MOS fingers into `build/extracted/glenlo_core.merged.spice`, which the benches simulate (`make`, `make test` and `make crossed` run it first) |
-| `make layout`, `make layout-png` | the core and its cells into `build/layout` with `$PYTHON_EXE`, a Python with the klayout module; `layout-png` also redraws the pictures under `doc/` |
+| `make extracted` | draws the core and the comparator, has `signoff extract` run Magic on each and merges the MOS fingers into `build/extracted/*.merged.spice`, which the benches simulate (`make`, `make test` and `make crossed` run it first) |
+| `make layout`, `make layout-png` | the core, its cells and the comparator into `build/layout` with `$PYTHON_EXE`, a Python with the klayout module; `layout-png` also redraws the pictures under `doc/` |
+| `make comparator-offset` | the drawn comparator's input offset with no mismatch, extracted and schematic, at `CORNER`, outside CI |
 | `make model` | compiles the model |
 | `make flow` | the OpenROAD flow of the logic into `build/flow` |
 | `make -j3 crossed` | the shortest bench of each block at crossed corners, outside CI (`signoff/crossed`, results in `doc/crossed_corners.rst`) |
@@ -149,6 +151,7 @@ what is still open with its reason, and the run ends SIGNOFF OPEN.
 `signoff/glenlo_core.toml` signs off the drawn core alone: zero DRC errors in
 the kit's KLayout deck, an LVS match (Magic and netgen) against
 `circuits/glenlo_core.spice`, a capacitance-only extraction and the row
-core_supply at the four corners. `signoff/extract/glenlo_core.toml` serves only
-`make extracted`, and `signoff/crossed/glenlo_crossed.toml` only `make
+core_supply at the four corners. `signoff/glenlo_comparator.toml` does the same
+for the drawn comparator, with its decision time at 1 mV overdrive and the
+lowest common mode as its row. `signoff/extract/` serves only `make extracted`, and `signoff/crossed/glenlo_crossed.toml` only `make
 crossed`. CI runs only the configurations directly in `signoff/`.
