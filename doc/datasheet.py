@@ -722,8 +722,9 @@ def main():
         f"testbench, {sources['headroom']}), against the kit's vce_max of {VCE_MAX_V} V for npn13G2. "
         "The collector swings above the rail, so the highest rail is the worst case.")
     lines += paragraph(
-        "In the same runs the amplifier that is off keeps its collectors at the rail and its upper bases low, "
-        "while the LO reaches its upper emitters through its lower pair. Its upper devices' highest Vce is "
+        "In the same runs the amplifier that is off keeps its collectors at the rail, its lower bases low and "
+        "its upper bases at about 0.4 of the rail, while the LO reaches its upper emitters through its lower "
+        "pair. Its upper devices' highest Vce is "
         f"{', '.join(off_rail)} (row upper_vce_off_max).")
     lines += paragraph(
         "The table gives the second harmonic at the output pins in the same runs, against the fundamental at "
@@ -735,10 +736,10 @@ def main():
         f"{scale * read_log_value(spec / 'pout' / corner / 'run.log', 'i_off_ma'):.3g} {unit} at {corner}"
         for corner in corners)
     lines += paragraph(
-        "A path that is off has its bias DAC powered down by its enable, which holds its lower and upper "
-        "bases low, so it draws only leakage. The off path's current with the other path on at code 7 and "
-        f"a -2 dBm input is {off} (pout testbench, {sources['pout']}). A negative figure is current that "
-        "the path returns into its rail.")
+        "A path that is off has its bias DAC powered down by its enable, which holds its lower bases low and "
+        "its cascode bases at about 0.4 of the rail through a divider, so it draws about 0.1 mA. The off "
+        f"path's current with the other path on at code 7 and a -2 dBm input is {off} (pout testbench, "
+        f"{sources['pout']}).")
 
     lines += heading("Plots")
     if arguments.no_model:

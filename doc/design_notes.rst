@@ -1026,3 +1026,18 @@ which costs those four benches the CPU time that KLU saved. A bleed resistor acr
 device's base and emitter would give that node a path of its own and is the circuit's repair; it
 was not drawn here.
 
+Sign-off cost with the repairs and the drawn comparator
+-------------------------------------------------------
+
+The clean-clone run of commit 799fe19 (``/usr/bin/time -v bash .ci/run``, empty HOME, 8 cores
+with nothing else running) used 202.2 CPU minutes (11,908 s user and 221 s system) in 32.1
+minutes, and was green: SIGNOFF PASS for all three configurations, 129 unit tests passed. That
+is 2.2 CPU minutes and 2.1 minutes over the budget of 200 CPU minutes and 30 minutes. Against the
+141 to 214 CPU minutes of the same work before (section Sign-off cost), it added the comparator's
+configuration (about 1 CPU minute), the extracted comparator in every bench that holds it, and
+the large-signal fixture's four benches without KLU. The levers are those two: a bleed resistor
+across each upper device's base and emitter, so that the off amplifier's cascode node no longer
+rests on leakage and KLU can come back to the large-signal fixture (17 to 25 % of those benches),
+and the logic's hold-off of two clock periods in place of four (about 8 CPU minutes). Neither
+was made here, and no second clean-clone run was made after this one.
+
