@@ -425,8 +425,9 @@ A review of the landed circuit, made with three single-corner runs of copies of
 the sign-off's decks with their waveforms, found two rows that measured less
 than they claimed. upper_vce_max read only the amplifier that is on, while the
 one that is off reaches 1.649 V at ff_cold on its 1.6 V rail. The headroom
-bench now measures it as row upper_vce_off_max, which stays open until the
-circuit is repaired. vcas_overshoot and vcas_ringing took the shunt device's
+bench now measures it as row upper_vce_off_max. It was met once the DAC
+that is off held Vcas at about 0.4 of the rail (1.341 V at ff_cold, notes
+section "The off amplifier's upper devices"). vcas_overshoot and vcas_ringing took the shunt device's
 slow thermal creep for the loop's settling. The Vcas step is now measured
 against the level 0.5 ns after its edge, and the new bench vcas_loop gives the
 regulator's phase margin (row vcas_phase_margin, at least 60 deg).

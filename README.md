@@ -37,49 +37,57 @@ lumped schematics outside the core, as the specification asks.
 
 ## Key results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit f728d48
-with an empty HOME, which used 141.4 CPU minutes (user plus system time,
-`/usr/bin/time -v`) in 23.7 minutes on 8 cores. Four earlier runs of the same
-work on the same machine took 188 to 214 CPU minutes and 30 to 35.5 minutes,
-because CPU time here rises with the machine's load (`doc/design_notes.rst`,
-section Sign-off cost). It ran the unit tests and `signoff run` on both
-configurations in `signoff/` at the four corners of the locked limits: tt
-(1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot (1.4 V, 1.08 V,
-105 C) and ff_cold (1.6 V, 1.32 V, -40 C). The verdict was SIGNOFF OPEN for
-`signoff/glenlo.toml`, whose one open row is listed in `signoff/pending`, and
-SIGNOFF PASS for `signoff/glenlo_core.toml`, with the four planted faults
-caught and 111 unit tests passed. The datasheet, `doc/datasheet.rst`, gives
-every row at every corner with its margin, from the run of cd24453, whose
-figures are the same to the printed digit.
+Every figure below comes from one `.ci/run` on a clean clone of commit 799fe19
+with an empty HOME, which used 202.2 CPU minutes (user plus system time,
+`/usr/bin/time -v`) in 32.1 minutes on 8 cores with nothing else running. That
+is 2.2 CPU minutes and 2.1 minutes over the budget of 200 CPU minutes and 30
+minutes (`doc/design_notes.rst`, sections Sign-off cost and Model bench's
+operating point at ss_hot). It ran the unit tests (129 passed) and `signoff
+run` on the three configurations in `signoff/` at the four corners of the
+locked limits: tt (1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot
+(1.4 V, 1.08 V, 105 C) and ff_cold (1.6 V, 1.32 V, -40 C). All three ended
+SIGNOFF PASS, with the four planted faults caught and nothing in
+`signoff/pending`. The datasheet, `doc/datasheet.rst`, gives every row at
+every corner with its margin, from the same run.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| S21 at code 7, band, both paths | at least 9 dB | 10.32 dB | ss_hot | extracted core, input network, comparator and coils schematic |
-| ON/OFF ratio at code 7 | at least 40 dB | 66.3 dB | ss_hot | extracted core, input network, comparator and coils schematic |
-| Rollett K and mu, 1 to 100 GHz, DM and CM, every code | at least 1 | 3.71 and 1.0004 | ff_cold, tt | extracted core, input network, comparator and coils schematic |
-| Output at 32 GHz, -2 dBm in, code 7 | at least 2 dBm | 3.44 dBm | ss_hot | extracted core, input network, comparator and coils schematic |
-| Current, all 1.5 V rails, one path on | at most 28 mA | 25.05 mA | tt | extracted core, input network, comparator and coils schematic |
-| Current of the off path | at most 500 uA | -0.0130 uA (13 nA back into its rail) | tt | extracted core, input network, comparator and coils schematic |
-| Output after the search, -5 to -1 dBm in | 0 to 4 dBm | 0.60 to 3.63 dBm | ss_cold, ss_hot | model |
-| Whole circuit, TX then RX searched, -2 dBm | 0 to 4 dBm | 2.04 and 2.03 dBm (code 5) | tt | extracted core, input network, comparator and coils schematic, logic in Icarus |
-| Code 6 over the detector's trip, -2 dBm | at least 0.3 dB | 0.72 dB | ss_hot | extracted core, input network, coils, detector and comparator schematic |
-| Vcas regulator's phase margin, both amplifiers | at least 60 deg | 143 deg | ff_cold | extracted core, input network, comparator and coils schematic |
-| Upper Vce of the amplifier that is off, -1 dBm, own rail | at most 1.6 V | 1.649 V, open | ff_cold (1.6 V) | extracted core, input network, comparator and coils schematic |
+| S21 at code 7, band, both paths | at least 9 dB | 10.11 dB | ss_hot | extracted core and comparator, coils schematic |
+| S11 at code 7, band | at most -6 dB | -7.01 dB | ss_hot | extracted core and comparator, coils schematic |
+| ON/OFF ratio at code 7 | at least 40 dB | 66.3 dB | ss_hot | extracted core and comparator, coils schematic |
+| Rollett K and mu, 1 to 100 GHz, DM and CM, every code | at least 1 | 3.79 and 1.0003 | ff_cold | extracted core and comparator, coils schematic |
+| Output at 32 GHz, -2 dBm in, code 7 | at least 2 dBm | 3.29 dBm | ss_hot | extracted core and comparator, coils schematic |
+| Gain range, code 0 to 7 | at least 8 dB | 9.27 dB | ss_cold | extracted core and comparator, coils schematic |
+| Current, all 1.5 V rails, one path on | at most 28 mA | 23.69 mA | tt | extracted core and comparator, coils schematic |
+| Current of the off path | at most 500 uA | 116 uA | tt | extracted core and comparator, coils schematic |
+| Output after the search, -5 to -1 dBm in | 0 to 4 dBm | 0.42 to 3.48 dBm | ss_cold, ss_hot | model |
+| Whole circuit, TX then RX searched, -2 dBm | 0 to 4 dBm | 1.77 dBm | tt | extracted core and comparator, coils schematic, logic in Icarus |
+| Code 6 over the detector's trip, -2 dBm | at least 0.3 dB | 0.46 dB | ss_hot | extracted core and comparator, coils and detector schematic |
+| Lower Vce and upper Vbc at -40 C and 1.4 V | at least 0.3 V, at most 0.3 V | 0.347 V and 0.235 V | ss_cold, ff_cold | extracted core and comparator, coils schematic |
+| Upper Vce, amplifier on and off, -1 dBm, own rail | at most 1.6 V | 1.329 V and 1.341 V | ff_cold (1.6 V) | extracted core and comparator, coils schematic |
+| ngspice device-rating warnings, headroom and pout runs | at most 0 | 0 | every corner | extracted core and comparator, coils schematic |
+| Thin-oxide MOS, any two terminals | at most 1.32 V | 1.123 V | ss_cold | extracted core and comparator, coils schematic |
+| Vcas regulator's phase margin, both amplifiers | at least 60 deg | 141 deg | ff_cold | extracted core and comparator, coils schematic |
 
 The drawn core alone has no DRC errors, matches its schematic in LVS, covers
-99,619 um2 (518.85 um by 192.0 um) and draws 19.7 to 25.5 mA from its three
-1.5 V rails at code 7 with no RF (row core_supply, 16 to 28 mA). Of the stretch
-rows, which gate nothing, the ON/OFF ratio of 50 dB is met and the gain
-flatness of 2 dB is not (2.54 dB at ff_cold). The run also caught the four
+100,550 um2 (518.85 um by 193.8 um) and passes its row core_supply; the drawn
+comparator (42.86 um by 47.10 um) does the same, with a decision time at
+1 mV overdrive and 0.29 V of at most 2.01 ns (ss_hot). The comparator's offset
+from its layout, with no mismatch, is 0.015 to 0.039 mV. Of the stretch rows,
+which gate nothing, the ON/OFF ratio of 50 dB is met and the gain flatness of
+2 dB is not (2.66 dB at ff_cold); the attempts are in `doc/design_notes.rst`.
+The targets aimed at beyond the locked rows (S21 10 dB, S11 -7 dB, gain range
+8.8 dB, 2.5 dBm out, code 6 0.3 dB over the trip, 25 mA at tt) are all met,
+S11 and S21 by 0.01 and 0.11 dB at ss_hot. The run also caught the four
 planted faults of `tests/faults/`: a miswired DAC leg, a TX output run under
 the RX output run, a short detector divider resistor and logic that samples
 `cmp` too early.
 
-`signoff run --release` gave SIGNOFF PASS for `signoff/glenlo_core.toml` (on
-commit 402c431). No valid release run of `signoff/glenlo.toml` was made for
-this commit. The one started was run outside `build/venv`, so the RF scripts
-found no scikit-rf, and it was stopped. With upper_vce_off_max open it cannot
-pass the release bar, which allows nothing open.
+`signoff run --release` on each configuration, one after the other on an
+otherwise idle machine, gave SIGNOFF PASS for `signoff/glenlo_core.toml`,
+`signoff/glenlo_comparator.toml` and `signoff/glenlo.toml` (commit b7ca8e7,
+whose circuits, benches and configurations are those of 799fe19), the last
+with 42 of 42 rows and 4 of 4 faults.
 
 ![S-parameters over the band](doc/sparams.png)
 
