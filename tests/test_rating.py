@@ -61,6 +61,14 @@ def known(tmp_path_factory):
     return folder
 
 
+def known_with_cells(known, tmp_path, cells):
+    """A copy of the known run folder with another core as the run's cells."""
+    folder = tmp_path / "run"
+    shutil.copytree(known, folder)
+    shutil.copy(CASES / cells, folder / "cells.spice")
+    return folder
+
+
 # SOA warnings as ngspice prints them
 
 
@@ -169,10 +177,7 @@ def test_known_deck_thin_oxide(known):
 
 
 def test_thin_oxide_logic_pin_above_left_out(known, tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(known, folder)
-    shutil.copy(CASES / "cells_logic.spice", folder / "cells.spice")
-    result = post(folder, "--thin-oxide")
+    result = post(known_with_cells(known, tmp_path, "cells_logic.spice"), "--thin-oxide")
     assert result.returncode == 0, result.stderr
 
     # xe's gate is a logic pin above every other terminal (1.35 V over its grounded bulk), so
@@ -183,20 +188,14 @@ def test_thin_oxide_logic_pin_above_left_out(known, tmp_path):
 
 
 def test_thin_oxide_terminal_above_logic_pin_counts(known, tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(known, folder)
-    shutil.copy(CASES / "cells_logic_low.spice", folder / "cells.spice")
-    result = post(folder, "--thin-oxide")
+    result = post(known_with_cells(known, tmp_path, "cells_logic_low.spice"), "--thin-oxide")
     assert result.returncode == 0, result.stderr
     assert figures_of(result.stdout)["thin_oxide_v_max"] == pytest.approx(1.3, abs=2e-3)
     assert "thin_oxide_v_max is from xg (n1 code_tx1 n2 vss), drain to gate" in result.stdout
 
 
 def test_thin_oxide_net_not_written(known, tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(known, folder)
-    shutil.copy(CASES / "cells_unsaved_net.spice", folder / "cells.spice")
-    result = post(folder, "--thin-oxide")
+    result = post(known_with_cells(known, tmp_path, "cells_unsaved_net.spice"), "--thin-oxide")
     assert result.returncode != 0 and result.stdout == ""
     assert "no voltage of n4, a net of xd" in result.stderr
 
