@@ -75,7 +75,7 @@ xrg2 gb vss vss rppd w=2u l=23.8u
 xrpu vcc pdn vss rhigh w=0.5u l=25u
 xmpd1 pdn en vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* buffers, tapered by 4
+* buffers, tapered by 2
 * The second stage's 0.8 kOhm up and 0.4 kOhm down (tt) give the feed switch's gate a time
 * constant of 0.4 to 0.7 ns.
 xmi1p pu pdn vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.72u
