@@ -21,6 +21,21 @@ MATCH_CODES = (0, 7)
 SEARCH_INPUTS = (-5.0, -4.0, -3.0, -2.0, -1.0)
 THRESHOLD_ERROR_DB = 0.8
 
+# Trip level on the circuit: the amplifier at one code drives the detector, the input steps up at
+# rising clock edges, and det - ref is read at the falling edges where the comparator decides
+TRIP_INPUTS = (-5.0, -3.0, -1.0)
+TRIP_CENTRE = -3.0
+CLOCK_NS = 5.0
+# the first decision comes 5 ns after the operating point, the others 2.5 ns after each step,
+# within 0.01 dB of a decision 7.5 ns after it
+TRIP_FIRST_NS = 7.5
+# a crossing this far past the outputs of the levels is not trusted
+TRIP_REACH_DB = 1.0
+# past this, a neighbouring code is run too
+TRIP_NEIGHBOUR_DB = 0.25
+# the comparator must agree with the sign of det - ref wherever it is larger than this
+CMP_CLEAR_V = 2e-3
+
 # transient segments: the first settles from the operating point, the rest from the step before
 FIRST_NS = 3.0
 STEP_NS = 2.5
@@ -140,30 +155,29 @@ def small_signal_results(log):
     return gains, float(found[7][2])
 
 
-def segments_deck(title, segments):
-    """A transient that holds each (code, pin_dbm) segment in turn and measures its last window."""
-    times = [0.0]
-    for index in range(len(segments)):
-        times.append(times[-1] + (FIRST_NS if index == 0 else STEP_NS))
+def pwl(times, levels):
+    """Levels held between the edges at times[1:], with 50 ps steps."""
+    points = [f"0 {levels[0]}"]
+    for index in range(1, len(levels)):
+        edge = times[index]
+        points.append(f"{edge - 0.05}n {levels[index - 1]}")
+        points.append(f"{edge}n {levels[index]}")
+    return "pwl(" + " ".join(points) + ")"
 
-    def pwl(levels):
-        points = [f"0 {levels[0]}"]
-        for index in range(1, len(levels)):
-            edge = times[index]
-            points.append(f"{edge - 0.05}n {levels[index - 1]}")
-            points.append(f"{edge}n {levels[index]}")
-        return "pwl(" + " ".join(points) + ")"
 
+def stepped_fixture(times, segments, clock):
+    """Rails, the TX path on at each segment's code, the LO at each segment's level, and the
+    fundamental of the TX output and det - ref as nodes."""
     bits = {bit: [f"{{vdig*{(code >> bit) & 1}}}" for code, _ in segments] for bit in (2, 1, 0)}
     envelope = [f"{side_amplitude(pin):.6g}" for _, pin in segments]
-    lines = [
+    return [
         '.include "$ROOT/benches/fixture_supplies.inc"',
         # With KLU the operating point failed at ss_hot (gmin and source stepping both, at code
         # 0 and at code 7), and a gmin of 0.1 nS, 0.1 nA at 1 V, lets it converge
         ".option klu gmin=1e-10",
-        f"vc2 c2s 0 {pwl(bits[2])}",
-        f"vc1 c1s 0 {pwl(bits[1])}",
-        f"vc0 c0s 0 {pwl(bits[0])}",
+        f"vc2 c2s 0 {pwl(times, bits[2])}",
+        f"vc1 c1s 0 {pwl(times, bits[1])}",
+        f"vc0 c0s 0 {pwl(times, bits[0])}",
         "vetx etxs 0 {vdig}",
         "verx erxs 0 0",
         "rc2 c2s c2 1k",
@@ -171,37 +185,83 @@ def segments_deck(title, segments):
         "rc0 c0s c0 1k",
         "retx etxs etx 1k",
         "rerx erxs erx 1k",
-        "vclk clk 0 0",
+        *clock,
         "",
         "* LO with a stepped envelope, 50 ohm a side",
-        f"venv envelope 0 {pwl(envelope)}",
+        f"venv envelope 0 {pwl(times, envelope)}",
         f"bsp sp 0 v=v(envelope)*sin(2*pi*{FREQUENCY:g}*time)",
         f"bsn sn 0 v=-v(envelope)*sin(2*pi*{FREQUENCY:g}*time)",
         PORTS,
         '.include "$ROOT/benches/fixture_dut.inc"',
         "",
-        "* fundamental of the TX output by correlation",
+        "* fundamental of the TX output by correlation, and the detector against its replica",
         f"bvc vc 0 v={{(v(tx_outp)-v(tx_outn))*cos(2*pi*{FREQUENCY:g}*time)}}",
         f"bvs vs 0 v={{(v(tx_outp)-v(tx_outn))*sin(2*pi*{FREQUENCY:g}*time)}}",
+        "bdr detref 0 v={v(xdut.det)-v(xdut.ref)}",
         "",
         ".control",
         "set num_threads=1",
         "option method=gear reltol=1e-4",
-        "save vc vs",
-        f"tran 1p {times[-1]}n 0 1p",
     ]
+
+
+def fundamental_measures(start, stop):
+    return [
+        "let ic = 0",
+        "let is = 0",
+        f"meas tran ic integ v(vc) from={start}n to={stop}n",
+        f"meas tran is integ v(vs) from={start}n to={stop}n",
+        f"let amp = 2/({stop}n-{start}n)*sqrt(ic^2+is^2)",
+    ]
+
+
+def segments_deck(title, segments):
+    """A transient that holds each (code, pin_dbm) segment in turn and measures its last window,
+    with the comparator's clock held low."""
+    times = [0.0]
+    for index in range(len(segments)):
+        times.append(times[-1] + (FIRST_NS if index == 0 else STEP_NS))
+    lines = stepped_fixture(times, segments, ["vclk clk 0 0"])
+    lines += ["save vc vs detref", f"tran 1p {times[-1]}n 0 1p"]
     for index, (code, pin) in enumerate(segments):
         start, stop = times[index + 1] - WINDOW_NS, times[index + 1]
+        lines += fundamental_measures(start, stop)
         lines += [
-            "let ic = 0",
-            "let is = 0",
-            f"meas tran ic integ v(vc) from={start}n to={stop}n",
-            f"meas tran is integ v(vs) from={start}n to={stop}n",
-            f"let amp = 2/{WINDOW_NS}n*sqrt(ic^2+is^2)",
-            f'echo "segment {index} code {code} input {pin} amplitude $&amp"',
+            "let dr = 0",
+            f"meas tran dr avg v(detref) from={start}n to={stop}n",
+            f'echo "segment {index} code {code} input {pin} amplitude $&amp detref $&dr"',
         ]
     lines.append(".endc")
     return circuit_deck(title, "\n".join(lines))
+
+
+def trip_deck(code):
+    """The TX path held at code with the input stepped up through TRIP_INPUTS, the comparator
+    clocked at 200 MHz. Each level steps at a rising edge and is read at the next falling edge,
+    where the comparator decides: det - ref at that instant, the output over the 0.5 ns before it,
+    and cmp at the following rising edge, where the logic samples it."""
+    segments = [(code, pin) for pin in TRIP_INPUTS]
+    times = [0.0] + [TRIP_FIRST_NS + CLOCK_NS * index for index in range(len(segments))]
+    clock = [
+        "* clock as the logic's: falling edges at 5k ns, where the comparator decides, and rising",
+        "* edges at 5k + 2.5 ns, where the level steps",
+        "vclk clks 0 pulse(0 {vdig} 2.45n 100p 100p 2.4n 5n)",
+        "xrclk clks clk 0 rppd w=1u l=1.6u",
+    ]
+    lines = stepped_fixture(times, segments, clock)
+    lines += ["save vc vs detref cmp", f"tran 1p {times[-1]}n 0 1p"]
+    for index, (code, pin) in enumerate(segments):
+        decision = CLOCK_NS * (index + 1) - 0.05
+        lines += fundamental_measures(round(decision - WINDOW_NS, 3), decision)
+        lines += [
+            "let dr = 0",
+            "let cmpread = -1",
+            f"meas tran dr find v(detref) at={decision}n",
+            f"meas tran cmpread find v(cmp) at={decision + CLOCK_NS / 2 - 0.1:g}n",
+            f'echo "level {index} code {code} input {pin} amplitude $&amp detref $&dr cmp $&cmpread"',
+        ]
+    lines.append(".endc")
+    return circuit_deck(f"Glenlo model bench: trip level at code {code}", "\n".join(lines))
 
 
 # Transistor points that the rows need: the fit inputs and the comparison at codes 0 and 7, and
@@ -227,30 +287,67 @@ def large_signal_decks(runs):
 
 
 def large_signal_results(logs, runs):
-    results = {}
+    """Transistor output power and det - ref for each (code, input) point of the runs."""
+    outputs, detector = {}, {}
     for name, log in logs.items():
-        found = values(log, r"^segment (\d+) code (\d) input (\S+) amplitude (\S+)$", len(runs[name]), name)
-        for _, code, pin, amplitude in found:
+        found = values(log, r"^segment (\d+) code (\d) input (\S+) amplitude (\S+) detref (\S+)$",
+                       len(runs[name]), name)
+        for _, code, pin, amplitude, detref in found:
             amplitude = float(amplitude)
             if not amplitude > 0:
                 raise BenchError(f"{name}: no output at code {code}, {pin} dBm")
-            results[(int(code), float(pin))] = dbm(amplitude)
-    return results
+            outputs[(int(code), float(pin))] = dbm(amplitude)
+            detector[(int(code), float(pin))] = float(detref)
+    return outputs, detector
 
 
-def threshold_deck():
-    """Detector trip level in output power, with no mismatch (the detector_mc deck)."""
-    deck = (ROOT / "benches/detector_mc.sp").read_text().split("\n", 1)[1]
-    deck = deck.replace(".end\n", "").rstrip()
-    if deck.endswith(".end"):
-        deck = deck[:-4]
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    return f"Glenlo model bench: detector trip level\n.include {header}\n.include {netlist}\n{deck}\n.end\n"
+# Trip level on the circuit
+
+def zero_crossing(points, reach):
+    """Output power where det - ref crosses zero, from (pout_dbm, detref_v) points: linear between
+    the two outputs either side of it, or past the end pair when every point has one sign, up to
+    reach dB beyond the outputs."""
+    points = sorted(points)
+    if len(points) < 2:
+        raise BenchError("the trip level needs two points at least")
+    pairs = list(zip(points, points[1:]))
+    bracket = [pair for pair in pairs if pair[0][1] < 0 <= pair[1][1]]
+    if bracket:
+        (low, below), (high, above) = bracket[0]
+    elif points[0][1] >= 0:
+        (low, below), (high, above) = pairs[0]
+    else:
+        (low, below), (high, above) = pairs[-1]
+    if not above > below:
+        raise BenchError(f"det - ref does not rise with the output ({below:.4g} V at {low:.3f} dBm, "
+                         f"{above:.4g} V at {high:.3f} dBm)")
+    crossing = low + (high - low) * -below / (above - below)
+    if not points[0][0] - reach <= crossing <= points[-1][0] + reach:
+        raise BenchError(f"the trip level {crossing:.3f} dBm lies more than {reach} dB outside the "
+                         f"outputs {points[0][0]:.3f} to {points[-1][0]:.3f} dBm")
+    return crossing
 
 
-def threshold_result(log):
-    return float(values(log, r"^trip_dbm = (\S+)$", 1, "detector run")[0])
+def trip_code(model, estimate):
+    """The code whose model output at the middle input lies nearest the estimated trip level."""
+    return min(CODES, key=lambda code: abs(model[(code, TRIP_CENTRE)] - estimate))
+
+
+def trip_results(log, vdig):
+    """(code, pin, pout_dbm, detref_v, cmp) for each level of a trip run. cmp must agree with the
+    sign of det - ref wherever that is clear of the comparator's own offset."""
+    pattern = r"^level (\d+) code (\d) input (\S+) amplitude (\S+) detref (\S+) cmp (\S+)$"
+    levels = []
+    for _, code, pin, amplitude, detref, cmp in values(log, pattern, len(TRIP_INPUTS), "trip run"):
+        amplitude, detref, cmp = float(amplitude), float(detref), float(cmp)
+        if not amplitude > 0:
+            raise BenchError(f"trip run: no output at code {code}, {pin} dBm")
+        high = cmp > vdig / 2
+        if abs(detref) > CMP_CLEAR_V and high != (detref > 0):
+            raise BenchError(f"trip run: cmp {cmp:.3g} V against det - ref {detref * 1e3:.2f} mV "
+                             f"at code {code}, {pin} dBm")
+        levels.append((int(code), float(pin), dbm(amplitude), detref, int(high)))
+    return levels
 
 
 # Fit
@@ -377,28 +474,45 @@ def code_at_strongest_input(model, trip):
     return search(model, max(SEARCH_INPUTS), trip)[0]
 
 
+def circuit_trip(folder, model, transistor, detector, vdig):
+    """Trip level on the circuit and the levels it came from. The large-signal points place it
+    roughly, and the code whose output lies nearest that is run at the trip inputs; a neighbouring
+    code is run as well when the crossing lies beyond the first code's outputs."""
+    estimate = zero_crossing([(transistor[point], detector[point]) for point in transistor], 3.0)
+    codes = [trip_code(model, estimate)]
+    levels = trip_results(ngspice(folder, f"trip_code{codes[0]}", trip_deck(codes[0])), vdig)
+    crossing = zero_crossing([(pout, detref) for _, _, pout, detref, _ in levels], TRIP_REACH_DB)
+    outputs = [pout for _, _, pout, _, _ in levels]
+    if crossing < min(outputs) - TRIP_NEIGHBOUR_DB and codes[0] > 0:
+        codes.append(codes[0] - 1)
+    elif crossing > max(outputs) + TRIP_NEIGHBOUR_DB and codes[0] < 7:
+        codes.append(codes[0] + 1)
+    if len(codes) > 1:
+        levels += trip_results(ngspice(folder, f"trip_code{codes[1]}", trip_deck(codes[1])), vdig)
+        crossing = zero_crossing([(pout, detref) for _, _, pout, detref, _ in levels], TRIP_REACH_DB)
+    return crossing, estimate, levels
+
+
 def main(argv):
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "?")
+    vdig = float(os.environ["SIGNOFF_VDIG"])
     points = "--points" in argv
     compile_model(folder)
 
     # code 5 is in both sets, and the information run's value (after code 4) is the one kept
     runs = {**LARGE_RUNS, **(POINTS_RUNS if points else {})}
     # longest first
-    decks = {**large_signal_decks(runs), "threshold": threshold_deck(), "small_signal": small_signal_deck()}
+    decks = {**large_signal_decks(runs), "small_signal": small_signal_deck()}
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = {name: pool.submit(ngspice, folder, name, deck) for name, deck in decks.items()}
         logs = {name: future.result() for name, future in futures.items()}
     gains, leak = small_signal_results(logs.pop("small_signal"))
-    trip = threshold_result(logs.pop("threshold"))
-    transistor = large_signal_results(logs, runs)
+    transistor, detector = large_signal_results(logs, runs)
 
     vsat = {code: fit_vsat(gains[code], {pin: transistor[(code, pin)] for pin in FIT_INPUTS})
             for code in (0, 7)}
     card = model_card(gains, vsat[0], vsat[7], leak)
-    (folder / "glenlo_fit.inc").write_text(
-        f"* Glenlo model parameters fitted at {corner} by benches/model.py\n{card}.param trip_dbm={trip:.4f}\n")
 
     print(f"corner {corner}")
     for code, gain in enumerate(gains):
@@ -406,10 +520,18 @@ def main(argv):
     print(f"parameter vsat0_v: {vsat[0]:.4f} V")
     print(f"parameter vsat7_v: {vsat[7]:.4f} V")
     print(f"parameter leak_db: {leak:.2f} dB")
-    print(f"detector trip level: {trip:.3f} dBm")
 
-    inputs = sorted(set(SEARCH_INPUTS) | set(FIT_INPUTS) | {MATCH_INPUT})
+    inputs = sorted(set(SEARCH_INPUTS) | set(FIT_INPUTS) | {MATCH_INPUT, TRIP_CENTRE})
     model = model_outputs(folder, card, inputs)
+
+    trip, estimate, levels = circuit_trip(folder, model, transistor, detector, vdig)
+    (folder / "glenlo_fit.inc").write_text(
+        f"* Glenlo model parameters fitted at {corner} by benches/model.py\n{card}.param trip_dbm={trip:.4f}\n")
+    print(f"trip level placed by the large-signal points: {estimate:.3f} dBm")
+    for code, pin, pout, detref, high in levels:
+        print(f"trip level: code {code}, input {pin:g} dBm, output {pout:.3f} dBm, "
+              f"det - ref {detref * 1e3:.2f} mV, cmp {high}")
+    print(f"trip_dbm = {trip:.4f}")
 
     # fit points and the comparison at -2 dBm, which the fit does not use
     for (code, pin), pout in sorted(transistor.items()):

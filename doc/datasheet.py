@@ -42,9 +42,11 @@ SCHEMATIC_BLOCKS = {
     "glenlo_inductor": "coils",
     "glenlo_detector": "detector",
 }
-# code6_margin sets a transistor output (extracted core in the model bench) against the detector
-# deck's trip level (detector schematic, comparator extracted)
-ROW_SOURCES = {"code6_margin": "extracted core and comparator, coils and detector schematic"}
+# Rows of the model bench that come from its transistor runs, not from the model
+ROW_SOURCES = {
+    "code6_margin": "extracted core and comparator, coils schematic",
+    "threshold_trip": "extracted core and comparator, coils schematic",
+}
 FIXED_SOURCES = {
     "model": "model",
     "sar_bench": "model and RTL (ngspice, d_cosim)",
@@ -632,9 +634,8 @@ def main():
         "from its layout (capacitance only), and the same line for ``glenlo_comparator`` marks the "
         "comparator. The row names the drawn blocks and those that the testbench held as schematics "
         "beside them (the coils are not drawn). The other transistor "
-        "testbenches are marked schematic. code6_margin sets code 6's output on the extracted core "
-        "against the detector deck's trip level, so it names both. The model testbench "
-        "gives the model rows, ``sar_bench`` runs the RTL around the model in ngspice through d_cosim, "
+        "testbenches are marked schematic. The model testbench gives the model rows, and its transistor "
+        "runs give threshold_trip and code6_margin, ``sar_bench`` runs the RTL around the model in ngspice through d_cosim, "
         "``sar_reset`` runs the RTL in Icarus, and the flow rows come from the OpenROAD flow. Note that "
         "signoff itself records every transistor row as schematic in its ``values.csv``.")
 

@@ -119,8 +119,9 @@ def test_values_count():
 
 def test_large_signal_log():
     # 0.1, 0.2 and 0.4 V into 100 ohm: 0.05, 0.2 and 0.8 mW
-    found = model.large_signal_results({"large_code0": log("large_code0.log")}, model.LARGE_RUNS)
+    found, detector = model.large_signal_results({"large_code0": log("large_code0.log")}, model.LARGE_RUNS)
     assert found == pytest.approx({(0, -5.0): -13.0103, (0, -2.0): -6.9897, (0, -1.0): -0.9691}, abs=1e-4)
+    assert detector == {(0, -5.0): -0.15, (0, -2.0): -0.12, (0, -1.0): -0.11}
 
 
 def test_large_signal_log_garbled():
@@ -133,12 +134,20 @@ def test_large_signal_log_without_output():
         model.large_signal_results({"large_code0": log("large_no_output.log")}, model.LARGE_RUNS)
 
 
-def test_threshold_log():
-    assert model.threshold_result(log("threshold.log")) == -1.25
-    with pytest.raises(ValueError):
-        model.threshold_result(log("threshold_garbled.log"))
-    with pytest.raises(model.BenchError, match="expected 1 values, found 0"):
-        model.threshold_result(log("small_signal.log"))
+def test_trip_log():
+    # 0.2 V is -6.9897 dBm, and each level 1 dB up in amplitude
+    levels = model.trip_results(log("trip.log"), 1.2)
+    assert [(code, pin, high) for code, pin, _, _, high in levels] == [(5, -5.0, 0), (5, -3.0, 1), (5, -1.0, 1)]
+    assert [pout for _, _, pout, _, _ in levels] == pytest.approx([-6.9897, -5.9897, -4.9897], abs=1e-3)
+    assert [detref for _, _, _, detref, _ in levels] == [-0.01, -0.0005, 0.01]
+
+
+def test_trip_log_cmp_against_det_less_ref():
+    # cmp high with det 10 mV below ref is a reading that cannot be trusted
+    with pytest.raises(model.BenchError, match="cmp 1.2 V against det - ref -10.00 mV"):
+        model.trip_results(log("trip_cmp_disagrees.log"), 1.2)
+    with pytest.raises(model.BenchError, match="expected 3 values, found 0"):
+        model.trip_results(log("small_signal.log"), 1.2)
 
 
 def test_large_signal_log_counts_the_run_segments():
@@ -155,6 +164,38 @@ def test_rows_need_only_their_points():
     extra = {point for segments in model.POINTS_RUNS.values() for point in segments}
     assert extra == {(code, model.MATCH_INPUT) for code in (1, 2, 3, 4, 5)}
     assert [segments[0][0] for segments in model.POINTS_RUNS.values()] == [1, 4]
+
+
+# Trip level
+
+
+def test_zero_crossing_between_the_outputs_either_side():
+    # 20 mV/dB, zero at 1.5 dBm; the points come in any order
+    points = [(2.0, 0.010), (1.0, -0.010), (0.5, -0.020)]
+    assert model.zero_crossing(points, 1.0) == pytest.approx(1.5, abs=1e-12)
+
+
+def test_zero_crossing_past_the_outputs():
+    # all below: from the top pair, 0.5 dB above; all above: from the bottom pair, 0.25 dB below
+    assert model.zero_crossing([(0.0, -0.03), (1.0, -0.01)], 1.0) == pytest.approx(1.5, abs=1e-12)
+    assert model.zero_crossing([(1.0, 0.005), (2.0, 0.025)], 1.0) == pytest.approx(0.75, abs=1e-12)
+    with pytest.raises(model.BenchError, match="more than 1.0 dB outside"):
+        model.zero_crossing([(0.0, -0.05), (1.0, -0.03)], 1.0)
+
+
+def test_zero_crossing_refuses_a_falling_or_single_reading():
+    with pytest.raises(model.BenchError, match="does not rise"):
+        model.zero_crossing([(0.0, 0.01), (1.0, 0.005)], 1.0)
+    with pytest.raises(model.BenchError, match="two points"):
+        model.zero_crossing([(0.0, 0.01)], 1.0)
+
+
+def test_trip_code_is_nearest_at_the_middle_input():
+    table = {(code, pin): -4.5 + 1.5 * code + 0.25 * (pin + 3.0) for code in range(8) for pin in (-5.0, -3.0, -1.0)}
+    # code 4 gives 1.5 dBm and code 5 3.0 dBm at -3 dBm
+    assert model.trip_code(table, 2.1) == 4
+    assert model.trip_code(table, 2.4) == 5
+    assert model.trip_code(table, 20.0) == 7
 
 
 # Figures of the rows
