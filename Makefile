@@ -87,6 +87,8 @@ extracted: layout
 	python3 layout/merge_parallel.py build/extracted/glenlo_core.spice build/extracted/glenlo_core.merged.spice
 	signoff extract signoff/extract/glenlo_comparator.toml glenlo_comparator
 	python3 layout/merge_parallel.py build/extracted/glenlo_comparator.spice build/extracted/glenlo_comparator.merged.spice
+	signoff extract signoff/extract/glenlo_detector.toml glenlo_detector
+	python3 layout/merge_parallel.py build/extracted/glenlo_detector.spice build/extracted/glenlo_detector.merged.spice
 
 # The drawn comparator's input offset with no mismatch, extracted and schematic, at one corner
 # (not part of CI): make comparator-offset CORNER=ss_hot

@@ -1,5 +1,8 @@
 Glenlo detector threshold error, one mismatch sample
-.param level_db=0 amp={0.2570*10^(level_db/20)}
+* aref: the drawn detector's trip amplitude a side at tt with no mismatch (detector_threshold),
+* to which each sample's error is referred
+.param level_db=0 aref=0.2476 amp={aref*10^(level_db/20)}
+varef aref 0 {aref}
 
 * supplies
 vccsrc vccsrc 0 {vdd}
@@ -95,6 +98,7 @@ repeat 2
       meas tran vsupply avg v(vdig) from=1n to=2n
       meas tran cmpread find v(cmp) at=5.95n
       meas tran vref avg v(ref) from=1.5n to=3.5n
+      meas tran arefread find v(aref) at=1n
       set decision_cm = "$&vref"
       let aport = sqrt(icos^2 + isin^2)/1e-9
       let measured = (vsupply gt 0) and (cmpread gt -1) and (vref gt 0) and (aport gt 0)
@@ -125,7 +129,7 @@ end
 
 if $failed eq 0
   let atrip = sqrt($amplow*$amphigh)
-  let error_db = 20*log10(atrip/0.2570)
+  let error_db = 20*log10(atrip/arefread)
   let trip_dbm = 10*log10((2*atrip)^2/100/2/1e-3)
   echo "threshold_error_db = $&error_db"
   echo "trip_dbm = $&trip_dbm"

@@ -1,13 +1,15 @@
 * Glenlo peak detector on both outputs, with replica and threshold divider
 .subckt glenlo_detector txp txn rxp rxn vlevel ibias det ref vcc vss
 
-* threshold divider, 8.7 kOhm and 150 uA from vlevel: threshold 0.144 of
-* vlevel (187 mV), tapdet near 1.0 V and tapref near 1.19 V. One width, so the
-* ratio holds over the rppd corners; wide, about 1.5 kOhm a tap, because the
-* detector bases draw several uA in high injection at large swings.
+* threshold divider, 8.7 kOhm and 150 uA from vlevel: threshold 0.135 of
+* vlevel (175 mV), tapdet near 1.02 V and tapref near 1.19 V. The threshold puts
+* the trip between 0.8 and 1.4 dBm at every corner with the amplifier's own
+* output driving the detector. One width, so the ratio holds over the rppd
+* corners; wide, about 1.5 kOhm a tap, because the detector bases draw several
+* uA in high injection at large swings.
 xrdtop vlevel tapref vss rppd w=6u l=16.5u
-xrdmid tapref tapdet vss rppd w=6u l=28.55u
-xrdbot tapdet vss vss rppd w=6u l=153.4u
+xrdmid tapref tapdet vss rppd w=6u l=26.75u
+xrdbot tapdet vss vss rppd w=6u l=155.2u
 
 * tap decoupling, 0.49 pF (10 ohm at 32 GHz) so the on path's common mode stays off the other bases
 xcdref tapref vss cap_cmim w=18u l=18u

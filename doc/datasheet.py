@@ -35,7 +35,7 @@ DPI = 80
 VCE_MAX_V = 1.6
 EXTRACTED_LINE = "* {cell}, extracted by the project"
 # Drawn blocks, which a testbench holds as extracted when its cells.spice marks them so
-DRAWN_BLOCKS = {"glenlo_core": "core", "glenlo_comparator": "comparator"}
+DRAWN_BLOCKS = {"glenlo_core": "core", "glenlo_detector": "detector", "glenlo_comparator": "comparator"}
 # Blocks that stay schematics beside the extracted ones, as a row's source names them
 SCHEMATIC_BLOCKS = {
     "glenlo_comparator": "comparator",
@@ -631,8 +631,8 @@ def main():
     lines += paragraph(
         "The source of a row follows from its testbench's run folder. A testbench whose ``cells.spice`` "
         f"holds the line ``{EXTRACTED_LINE.format(cell='glenlo_core')}`` simulated the core as extracted "
-        "from its layout (capacitance only), and the same line for ``glenlo_comparator`` marks the "
-        "comparator. The row names the drawn blocks and those that the testbench held as schematics "
+        "from its layout (capacitance only), and the same line for ``glenlo_detector`` or "
+        "``glenlo_comparator`` marks the detector alone or the comparator. The row names the drawn blocks and those that the testbench held as schematics "
         "beside them (the coils are not drawn). The other transistor "
         "testbenches are marked schematic. The model testbench gives the model rows, and its transistor "
         "runs give threshold_trip and code6_margin, ``sar_bench`` runs the RTL around the model in ngspice through d_cosim, "

@@ -190,9 +190,9 @@ HOLD_CAP = {"w": "36.5u", "l": "36.5u"}
 TAP_CAP = {"w": "18u", "l": "18u"}
 BLEED = {"w": "10u", "l": "0.5u", "ng": "2"}
 DIVIDER_TOP = {"w": "6u", "l": "16.5u"}
-DIVIDER_MID = {"w": "6u", "l": "28.55u"}
-# xrdbot is drawn as five 30.68 um segments in series, so the divider fits under the row
-DIVIDER_BOT_SEGMENT = {"w": "6u", "l": "30.68u"}
+DIVIDER_MID = {"w": "6u", "l": "26.75u"}
+# xrdbot is drawn as five 31.04 um segments in series, so the divider fits under the row
+DIVIDER_BOT_SEGMENT = {"w": "6u", "l": "31.04u"}
 DIVIDER_BOT_SEGMENTS = 5
 
 VCC_BUS = (4.4, 5.4)
