@@ -474,22 +474,29 @@ def code_at_strongest_input(model, trip):
     return search(model, max(SEARCH_INPUTS), trip)[0]
 
 
+def neighbour_code(code, levels):
+    """The next code to run when the crossing that the levels of code give lies more than
+    TRIP_NEIGHBOUR_DB beyond their outputs, else None."""
+    crossing = zero_crossing([(pout, detref) for _, _, pout, detref, _ in levels], 3.0)
+    outputs = [pout for _, _, pout, _, _ in levels]
+    if crossing < min(outputs) - TRIP_NEIGHBOUR_DB and code > 0:
+        return code - 1
+    if crossing > max(outputs) + TRIP_NEIGHBOUR_DB and code < 7:
+        return code + 1
+    return None
+
+
 def circuit_trip(folder, model, transistor, detector, vdig):
     """Trip level on the circuit and the levels it came from. The large-signal points place it
     roughly, and the code whose output lies nearest that is run at the trip inputs; a neighbouring
     code is run as well when the crossing lies beyond the first code's outputs."""
     estimate = zero_crossing([(transistor[point], detector[point]) for point in transistor], 3.0)
-    codes = [trip_code(model, estimate)]
-    levels = trip_results(ngspice(folder, f"trip_code{codes[0]}", trip_deck(codes[0])), vdig)
+    code = trip_code(model, estimate)
+    levels = trip_results(ngspice(folder, f"trip_code{code}", trip_deck(code)), vdig)
+    neighbour = neighbour_code(code, levels)
+    if neighbour is not None:
+        levels += trip_results(ngspice(folder, f"trip_code{neighbour}", trip_deck(neighbour)), vdig)
     crossing = zero_crossing([(pout, detref) for _, _, pout, detref, _ in levels], TRIP_REACH_DB)
-    outputs = [pout for _, _, pout, _, _ in levels]
-    if crossing < min(outputs) - TRIP_NEIGHBOUR_DB and codes[0] > 0:
-        codes.append(codes[0] - 1)
-    elif crossing > max(outputs) + TRIP_NEIGHBOUR_DB and codes[0] < 7:
-        codes.append(codes[0] + 1)
-    if len(codes) > 1:
-        levels += trip_results(ngspice(folder, f"trip_code{codes[1]}", trip_deck(codes[1])), vdig)
-        crossing = zero_crossing([(pout, detref) for _, _, pout, detref, _ in levels], TRIP_REACH_DB)
     return crossing, estimate, levels
 
 

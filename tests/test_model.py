@@ -198,6 +198,26 @@ def test_trip_code_is_nearest_at_the_middle_input():
     assert model.trip_code(table, 20.0) == 7
 
 
+def trip_levels(code, points):
+    return [(code, pin, pout, detref, int(detref > 0)) for pin, (pout, detref) in zip((-5.0, -3.0, -1.0), points)]
+
+
+def test_neighbour_code_past_either_end():
+    # 20 mV/dB over 0 to 1 dBm: zero at 0.5, 1.5 and -0.5 dBm
+    assert model.neighbour_code(5, trip_levels(5, [(0.0, -0.01), (0.5, 0.0), (1.0, 0.01)])) is None
+    assert model.neighbour_code(5, trip_levels(5, [(0.0, -0.03), (0.5, -0.02), (1.0, -0.01)])) == 6
+    assert model.neighbour_code(5, trip_levels(5, [(0.0, 0.01), (0.5, 0.02), (1.0, 0.03)])) == 4
+    # within 0.25 dB past the end, no second run
+    assert model.neighbour_code(5, trip_levels(5, [(0.0, -0.024), (0.5, -0.014), (1.0, -0.004)])) is None
+
+
+def test_neighbour_code_far_past_the_outputs():
+    # a crossing 2 dB past the outputs, beyond the final reach, still asks for the next code
+    assert model.neighbour_code(3, trip_levels(3, [(-2.5, -0.06), (-2.0, -0.05), (-1.5, -0.04)])) == 4
+    assert model.neighbour_code(0, trip_levels(0, [(0.0, 0.01), (0.5, 0.02), (1.0, 0.03)])) is None
+    assert model.neighbour_code(7, trip_levels(7, [(0.0, -0.03), (0.5, -0.02), (1.0, -0.01)])) is None
+
+
 # Figures of the rows
 
 
