@@ -1041,3 +1041,38 @@ rests on leakage and KLU can come back to the large-signal fixture (17 to 25 % o
 and the logic's hold-off of two clock periods in place of four (about 8 CPU minutes). Neither
 was made here, and no second clean-clone run was made after this one.
 
+
+Trip level of the model against the circuit's
+---------------------------------------------
+
+The model's search took its trip level from the detector_mc deck, the detector's schematic driven
+by a pure sine (1.046, 0.963, 1.194 and 0.856 dBm at tt, ss_cold, ss_hot and ff_cold). The circuit
+tripped higher for two reasons. The drawn detector, extracted alone and driven by the same sine,
+trips 0.29 to 0.35 dB above its schematic. In the circuit the amplifier drives it, and near the
+trip the amplifier is compressed, so the detector sees a smaller peak for the same fundamental.
+With the threshold 0.8 dB high, the model's search at ff_cold then chose code 6 where the
+transistors give more than 4 dBm.
+
+The model bench now finds the trip on the circuit (``doc/detector.rst``, Trip level on the
+circuit). With the divider as it was, ``signoff sim`` of the model bench at the four corners gave
+1.713, 1.335, 1.565 and 1.839 dBm, and the calibration row read 4.05 to 4.29 dBm at ff_cold
+(inputs -4 to -1 dBm, code 6, threshold 0.8 dB high), row threshold_trip missed at tt, ss_hot and
+ff_cold, and code6_margin read 0.087 dB at ss_hot.
+
+The window for the trip runs from 0.8 dBm at ss_cold (row threshold_trip) to about 1.45 dBm at
+ff_cold, where code 5 must reach the trip plus 0.8 dB from about -4.25 dBm in, beyond which code 6
+gives more than 4 dBm. The middle resistor of the divider gave way to the bottom one, so that
+tapref and the comparator's common mode stay put:
+
+- 26.45 um (bottom 155.5 um): 1.088, 0.779, 0.960 and 1.226 dBm, ss_cold below 0.8 dBm.
+- 26.75 um (bottom 155.2 um): 1.180, 0.864, 1.046 and 1.311 dBm, kept. The calibration row reads
+  0.42 to 3.48 dBm and code6_margin at least 0.61 dB (ss_hot).
+
+detector_mc and detector_threshold now simulate the drawn detector alone, extracted, and
+detector_mc refers each sample to that deck's own trip at tt with no mismatch, held by the new row
+detector_reference. On the drawn detector of 26.75 um the 30 samples gave a mean of +0.052 dB and
+-0.539 to +0.643 dB at 3 sigma about the mean, in 754 s of CPU at ``-j 8`` against 1382 to 1620 s
+on the schematic in earlier runs, most likely because the eleven bleed units merge into three
+instances in the extraction. The model bench's trip run costs about 90 s of CPU a corner, a
+second code's run as much again, and the planted divider fault runs the bench once more at each
+corner.

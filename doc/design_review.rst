@@ -51,8 +51,8 @@ First review
      - A search target above the saturated output keeps cmp at 0, so every
        search ends at code 7 while the window rows still pass.
      - serious
-     - Target about 1.2 dBm, the search keeps the smallest code that reaches
-       it, final codes printed.
+     - Target 0.86 to 1.31 dBm over the corners, the search keeps the
+       smallest code that reaches it, final codes printed.
      - top and top_switch benches print the final code; rows top_loop_code
        and top_switch_loop_code require it below 7.
    * - R5
@@ -237,10 +237,11 @@ npn13G2 card and the first run's figures.
      - With the target 1 dB below the saturated output, code 6 can stay under
        it at -2 dBm at ss_cold, so the search ends at code 7.
      - minor
-     - The detector's trip level is printed at every corner with no mismatch
-       and held between 0.8 and 1.5 dBm, below the output of code 6.
-     - detector_threshold bench (row threshold_trip), rows top_loop_code and
-       top_switch_loop_code.
+     - The detector's trip level on the circuit is printed at every corner
+       with no mismatch and held between 0.8 and 1.5 dBm, below the output
+       of code 6.
+     - model bench (rows threshold_trip and code6_margin), rows
+       top_loop_code and top_switch_loop_code.
    * - B8
      - The gain range rests on the same 4 to 1 current ratio that gave only
        8.15 to 8.94 dB in the first cut.
@@ -431,3 +432,7 @@ section "The off amplifier's upper devices"). vcas_overshoot and vcas_ringing to
 slow thermal creep for the loop's settling. The Vcas step is now measured
 against the level 0.5 ns after its edge, and the new bench vcas_loop gives the
 regulator's phase margin (row vcas_phase_margin, at least 60 deg).
+
+A later check found that the model's trip, taken from the schematic detector
+driven by a sine, lay 0.4 to 1.0 dB below the circuit's. The model bench now
+measures it on the circuit, and the threshold was lowered.

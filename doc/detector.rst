@@ -1,8 +1,9 @@
 Detector and comparator
 =======================
 
-The detector tells the gain search whether the output that is on has reached the target of 1.2 dBm
-at 32 GHz into 100 ohm differential, which is 0.257 V peak per side at the port. It is a peak
+The detector tells the gain search whether the output that is on has reached the target at 32 GHz
+into 100 ohm differential. With the amplifier's own output driving it, the target lies at 0.86 to
+1.31 dBm over the four corners (row threshold_trip, see Trip level on the circuit). It is a peak
 detector built from four npn13G2 emitter followers, one on each output side (txp, txn, rxp, rxn),
 whose emitters share the hold node ``det``. A replica made of the same four devices, bleed and hold
 gives ``ref`` with no RF applied. A StrongARM comparator on vdig compares the two once per clock
@@ -10,12 +11,12 @@ and sets ``cmp`` when ``det`` is above ``ref``. The threshold comes only from a 
 resistors in a divider from ``vlevel``, so neither supply nor any absolute current or resistance
 sets it.
 
-The detector is drawn (see Layout) and placed in the core, which the whole-circuit and RF benches
-simulate as extracted; the comparator is still a schematic. The simulated figures outside the Layout
-section come from the detector_mc and comparator benches, which simulate the detector's and the
-comparator's schematics alone, in ngspice with the kit models, junction areas on every MOS and
-estimated wire loads in the testbenches. The divider's figures are worked from the netlist,
-``circuits/glenlo_detector.spice``, with the kit's rppd at typical.
+The detector is drawn (see Layout) and placed in the core, which the whole-circuit, RF and model
+benches simulate as extracted, and the comparator is drawn as a cell of its own. The detector_mc
+and detector_threshold benches simulate the drawn detector alone and the drawn comparator, both as
+extracted, driven by a sine from 50 ohm a side, with estimated wire loads in the testbench. The
+comparator bench simulates the drawn comparator alone. The divider's figures are worked from the
+netlist, ``circuits/glenlo_detector.spice``, with the kit's rppd at typical.
 
 Detector
 --------
@@ -48,7 +49,7 @@ replica base        rppd 1 um x 39 um          half a detector base resistor plu
                                                52 kOhm divider; for the present one it is
                                                0.86 kOhm
 divider             rppd 6 um wide, 16.5,      8.6 kOhm, so 151 uA from vlevel at 1.3 V.
-                    28.55 and 153.4 um long    The taps' source resistance is 1.5 kOhm
+                    26.75 and 155.2 um long    The taps' source resistance is 1.5 kOhm
                                                (tapdet) and 0.66 kOhm (tapref), so the
                                                detector's base current at large swings does
                                                not move them. One width keeps the ratio over
@@ -72,26 +73,67 @@ ideality (1.018). At the trip ``det`` equals ``ref``, and both carry the same bl
 * detector: ``Is exp((Vdet_base - Ve)/Vt) (2 I0(A/Vt) + 2) = Ibleed``
 * replica: ``Is exp((Vref_base - Ve)/Vt) + 3 Is exp((Vdet_base - Ve)/Vt) = Ibleed``
 
-so the base levels must differ by ``dV = Vt ln(2 I0(A/Vt) - 1)``. The target puts 0.242 V at the
-base, which gives dV = 0.212, 0.207 and 0.202 V at -40, 27 and 105 C. That drift of 10 mV is about
+so the base levels must differ by ``dV = Vt ln(2 I0(A/Vt) - 1)``. The sine trip at tt puts about
+0.232 V at the base, which gives dV = 0.203, 0.198 and 0.193 V at -40, 27 and 105 C. That drift of 10 mV is about
 0.4 dB from end to end. Had all four replica bases been at ``tapref``, the condition would have
 been ``dV = Vt ln((I0(A/Vt) + 1)/2)``, which gives 0.184, 0.170 and 0.156 V, about 1.2 dB from end
 to end.
 
-The simulated detector rectifies about 17 mV less than this formula predicts, which we put down
-to base and emitter resistance and high injection at the current peaks. We therefore set the ratio
-by simulation at tt (0.147 of vlevel at first), and later shortened the middle resistor from 29.3
-to 28.55 um, which lowers the trip level by 0.18 dB so that the search acts at ss_hot. All three
-resistors have one width, so the ratio follows from the lengths in the netlist (198.45 um in all)::
+The simulated detector rectifies less than this formula predicts, which we put down to base and
+emitter resistance and high injection at the current peaks, so the ratio is set by simulation, on
+the circuit itself (next section). All three resistors have one width, so the ratio follows from
+the lengths in the netlist (198.45 um in all)::
 
-    tapref - tapdet = 28.55 / 198.45 vlevel = 0.144 vlevel   (187 mV at 1.3 V)
+    tapref - tapdet = 26.75 / 198.45 vlevel = 0.135 vlevel   (175 mV at 1.3 V)
     tapref          = 181.95 / 198.45 vlevel = 0.917 vlevel  (1.19 V)
-    tapdet          = 153.4 / 198.45 vlevel = 0.773 vlevel   (1.00 V)
+    tapdet          = 155.2 / 198.45 vlevel = 0.782 vlevel   (1.02 V)
 
-The slope at ``det`` near the target is about 24 mV/dB (22.1 mV/dB at ss_hot, 24.6 mV/dB at
-ff_cold). The threshold follows ``vlevel`` by about 0.08 dB per percent, and the 151 uA that the
-divider draws drops 15 mV across a 100 ohm source (0.09 dB), which the middle resistor's length
-takes into account.
+The middle and bottom resistors trade length, so ``tapref``, and with it ``ref`` and the
+comparator's common mode, stay put when the threshold moves. The slope at ``det`` near the trip
+is about 20 to 23 mV/dB, and the trip moves by about 0.29 dB per um of the middle resistor. The
+threshold follows ``vlevel`` by about 0.08 dB per percent, and the 151 uA that the divider draws
+drops 15 mV across a 100 ohm source (0.09 dB), which the middle resistor's length takes into
+account.
+
+Trip level on the circuit
+-------------------------
+
+Driven by a pure sine, the drawn detector trips at 0.72 to 0.99 dBm over the four corners. Driven
+by the amplifier it trips 0.05 to 0.6 dB higher for the same fundamental, most at ff_cold and least
+at ss_hot. We put this down to the harmonics of the compressed amplifier, which move the peaks
+that the detector follows for a given fundamental. The largest at the pins is the second
+harmonic in common mode (about -19 dBc at ff_cold in the headroom bench), which shifts the peaks
+of both sides alike. So the threshold is placed on the circuit.
+
+The model bench (``benches/model.py``) finds the trip at each corner on the extracted core and
+comparator with the lumped coils. The TX amplifier is held at one code, the input steps through
+-5, -3 and -1 dBm at rising clock edges, and ``det - ref`` is read at the next falling edge, where
+the comparator decides, together with the output's fundamental over the 0.5 ns before it. The
+trip is where ``det - ref`` crosses zero against the output power, and ``cmp`` must agree with the
+sign of ``det - ref`` wherever that is larger than 2 mV. The code is the one whose model output
+at -3 dBm lies nearest a first estimate from the bench's other transistor points, and the next
+code is run as well when the crossing lies more than 0.25 dB beyond the first code's outputs. A
+decision 2.5 ns after a step read within 0.01 dB of one 7.5 ns after it in a scratch run at tt.
+
+The window for the trip is set at two corners. At ss_cold it must stay at 0.8 dBm or more (row
+threshold_trip), so that the searched output stays above 0 dBm with the threshold 0.8 dB low. At
+ff_cold code 6 gives more than 4 dBm from about -4.25 dBm in (3.82, 3.94 and 4.06 dBm at -5, -4.5
+and -4 dBm in a scratch run of the trip deck), so code 5 must reach the trip plus 0.8 dB from
+there on. Code 5 gives 2.25 dBm at -4.25 dBm, which holds the trip at ff_cold to about 1.45 dBm.
+The trip's spread over the corners is 0.45 dB, and the middle resistor of 26.75 um leaves 0.06 dB
+at ss_cold and about 0.13 dB at ff_cold:
+
+========= =========== ======== ============================
+Corner    Trip (dBm)  Code     Sine-driven detector (dBm)
+========= =========== ======== ============================
+tt        1.180       5        0.875
+ss_cold   0.864       5        0.763
+ss_hot    1.046       6        0.994
+ff_cold   1.311       4        0.717
+========= =========== ======== ============================
+
+The trips are the model bench's (``trip_dbm``) and the sine-driven ones detector_threshold's, all
+from ``signoff sim`` on the circuits of commit 4e2d5a8.
 
 Comparator
 ----------
@@ -102,8 +144,8 @@ input pair's drains to ground while ``clk`` is high. A pair of inverters follows
 latch, so ``cmp`` holds through reset and is read by the logic at the next rising edge. ``cmp`` is
 1 when ``inp`` (det) is above ``inn`` (ref).
 
-At the trip the common mode is 0.30 V at ss_cold and 0.41 V at ss_hot (``decision_cm_v`` in
-detector_mc), so the comparator bench decides at 0.29 V and 0.43 V. The PMOS pair still has 0.65 V
+At the trip the common mode is 0.29 V at ss_cold and 0.41 V at ss_hot (``decision_cm_v`` in
+detector_threshold), so the comparator bench decides at 0.29 V and 0.43 V. The PMOS pair still has 0.65 V
 of gate drive at the high end with vdig at 1.08 V.
 
 =================== ========================== ==================================================
@@ -132,13 +174,19 @@ Results
 The benches run in the project's configuration, for example::
 
     signoff sim signoff/glenlo.toml comparator --corner ss_cold
-    signoff sim signoff/glenlo.toml detector_mc --corner ss_cold --samples 0
+    signoff sim signoff/glenlo.toml detector_threshold --corner tt
     signoff sim signoff/glenlo.toml detector_mc --corner tt -j 2
+    signoff sim signoff/glenlo.toml model --corner ff_cold
 
 The first two run without mismatch. The third runs the 30 fixed-seed samples of the
-detector_error row. The datasheet gives their figures at every corner in the rows threshold_trip,
-detector_error, detector_error_mean_budget, detector_error_3sigma_budget,
-comparator_decision_low_cm and comparator_decision_high_cm. The whole-circuit settle bench (row
+detector_error row, each sample's trip referred to ``aref`` in ``benches/detector_mc.sp``, the
+second's trip at tt (row detector_reference holds the two within 0.05 dB). The fourth gives the
+trip on the circuit. The datasheet gives their figures in the rows threshold_trip,
+detector_reference, detector_error, detector_error_mean_budget, detector_error_3sigma_budget,
+comparator_decision_low_cm and comparator_decision_high_cm. The 30 samples gave a mean error of
++0.052 dB and -0.539 to +0.643 dB at 3 sigma about the mean (sigma 0.197 dB) in ``signoff sim
+signoff/glenlo.toml detector_mc --corner tt -j 8`` on the drawn detector of commit 4e2d5a8, inside
+the 0.8 dB budget that the model's search applies either side of the trip. The whole-circuit settle bench (row
 detector_settle) covers the settling with the amplifier and DAC driving the detector.
 
 The detector's load on a port comes from a small-signal AC run of a scratch deck that is not kept
@@ -146,7 +194,7 @@ in ``benches/``. At tt with no drive it gave 7.2 fF and 0.14 to 0.16 mS at txp f
 34.4 GHz. It was run before the divider's last change, which does not touch the base network.
 The four ports are built alike.
 
-One run of comparator takes about 4 s. One sample of detector_mc, eight transients of 6 ns, runs
+One run of comparator takes about 4 s. One sample of detector_mc, seven transients of 6 ns, runs
 at a 2 ps step, which moved the tt trip level by 0.013 dB against 1 ps and takes about 40 % less
 time.
 
@@ -173,7 +221,7 @@ detector's, and so do the two hold capacitors, which sit side by side above the 
 
 Between the row and the hold capacitors are the vcc bus, the ref and det buses on Metal3 and the
 eleven bleed units. Below the base resistors are the tapdet and tapref buses, the tap decoupling
-capacitors and the divider. The 153.4 um bottom resistor of the divider is drawn as five 30.68 um
+capacitors and the divider. The 155.2 um bottom resistor of the divider is drawn as five 31.04 um
 segments in series, which LVS merges back into one device.
 
 =========== =========== ==========================================
@@ -191,7 +239,10 @@ vss         Metal1      bottom rail, left end
 
 The cell has no DRC errors in the kit's KLayout deck and matches the schematic in LVS (Magic and
 netgen). Both were run by ``signoff run`` on an analog configuration for the detector alone, which
-is not in ``signoff/`` yet, and ``signoff extract`` wrote the extracted netlist. The extraction
+is not in ``signoff/``, before the divider's last change; the core's configuration runs both on the
+core with the cell in place. ``make extracted`` has ``signoff extract`` match the cell alone and
+write the netlist that the detector benches simulate (``signoff/extract/glenlo_detector.toml``),
+with the bleed fingers merged. The extraction
 holds 331 fF of wiring capacitance, of which 141 fF is on the circuit's nets and the rest on the
 resistor bodies. Each detector base has 2.2 fF (p) or 2.7 fF (n) to vss, 0.68 fF to its own port
 beside the 97 fF coupling capacitor, 0.86 fF to the other base of its pair and about 0.2 fF to det.
@@ -203,8 +254,6 @@ the extracted cell with 50 uA into ibias draws 472 uA from vcc at tt (424 uA at 
 Not run
 -------
 
-* The extracted detector alone in the detector_mc and comparator benches, which simulate its
-  schematic; in the core it is extracted with the rest.
 * The RX path as the on path (the detector is symmetric, but only TX was driven).
 * Mismatch at corners other than tt, noise of any kind, and sweeps of vlevel, ibias or the clock
   phase against the RF.

@@ -217,28 +217,29 @@ trial codes follow from the same table. A code within 0.01 dB of the
 threshold may be decided either way, and the bench prints a note when that
 happens.
 
-The searches at the nominal threshold (``trip_dbm``, 1.05 dBm at tt) cover
--5 to -1 dBm on both paths. The tt model is compressed enough that all of
-them end on code 5, so on their own they would pass a logic that always
-answered 5. The bench therefore goes on to search TX at -3 dBm eight more
+The searches at the nominal threshold (``trip_dbm``, 1.18 dBm at tt) cover
+-5 to -1 dBm on both paths. The tt model is compressed enough that they end
+on code 5, or code 6 at -5 dBm, so on their own they would pass a logic that
+only ever answered 5 or 6. The bench therefore goes on to search TX at -3 dBm eight more
 times, with the threshold placed in turn below code 0, halfway in dB between
 each pair of neighbouring codes from 0 and 1 up to 5 and 6, and half a step
 above code 7. The expected final codes are then 0 to 7, each once, and every
 threshold lies about 0.8 dB from the nearest output. RX gets the same at
 codes 0 and 7. The thresholds are computed from the model run, so they follow
-a new card without edits. With the tt card they are:
+a new card without edits. With the tt card of ``model/glenlo_tt.inc`` they are
+(``signoff sim signoff/glenlo.toml sar_bench`` on commit 8f49bb9):
 
 =============== ========== ===================
 Threshold, dBm  Final code Searched
 =============== ========== ===================
--6.87           0          TX and RX at -3 dBm
--5.24           1          TX at -3 dBm
--3.62           2          TX at -3 dBm
--1.99           3          TX at -3 dBm
--0.37           4          TX at -3 dBm
-1.24            5          TX at -3 dBm
-2.85            6          TX at -3 dBm
-6.03            7 (none)   TX and RX at -3 dBm
+-8.89           0          TX and RX at -3 dBm
+-7.00           1          TX at -3 dBm
+-5.13           2          TX at -3 dBm
+-3.26           3          TX at -3 dBm
+-1.41           4          TX at -3 dBm
+0.42            5          TX at -3 dBm
+2.23            6          TX at -3 dBm
+5.74            7 (none)   TX and RX at -3 dBm
 =============== ========== ===================
 
 Code 7 is never tried, so a threshold between codes 6 and 7 gives the same
