@@ -59,7 +59,7 @@ test: deps rtl extracted
 # every log, failed runs too, so remove build/crossed to run the set again
 CROSSED_CONFIG := signoff/crossed/glenlo_crossed.toml
 CROSSED_CORNERS := sf fs ss_bcs_rc ff_wcs_rc ff_hot_low ss_cold
-CROSSED_BENCHES := sparams gain_code pout detector_threshold comparator logic_cosim
+CROSSED_BENCHES := sparams gain_code pout model comparator logic_cosim
 CROSSED_LOGS := $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(corner)/$(bench).log))
 
 crossed: deps rtl extracted

@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONDITIONS = ["sf", "fs", "ss_bcs_rc", "ff_wcs_rc", "ff_hot_low", "ss_cold"]
-BENCHES = ["sparams", "gain_code", "pout", "detector_threshold", "comparator", "logic_cosim"]
+BENCHES = ["sparams", "gain_code", "pout", "model", "comparator", "logic_cosim"]
 ROW = re.compile(r"^row (\w+), (met|missed|not measured)[^:]*: (.*)$")
 
 
