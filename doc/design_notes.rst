@@ -1076,3 +1076,21 @@ on the schematic in earlier runs, most likely because the eleven bleed units mer
 instances in the extraction. The model bench's trip run costs about 90 s of CPU a corner, a
 second code's run as much again, and the planted divider fault runs the bench once more at each
 corner.
+
+Sign-off cost with the trip on the circuit
+------------------------------------------
+
+The clean-clone run of commit 553417f (``/usr/bin/time -v bash .ci/run``, empty HOME, 8 cores
+with nothing else running) used 93.5 CPU minutes (5,484 s user and 129 s system) in 17.4
+minutes, and was green: SIGNOFF PASS for all three configurations, the four planted faults
+caught and 136 unit tests passed. The machine's own counters (``/proc/stat``, read before and
+after the run) gave 5,490 s of user and 126 s of system time over the same span. A clean-clone
+run of 8f49bb9 the same way, whose planted divider fault crashed at tt, used 91.7 CPU minutes
+in 16.4 minutes.
+
+Against the 202.2 CPU minutes of 799fe19's run, the changes here account for only part of the
+difference. detector_mc on the extracted detector took 754 s for its 30 samples in a run of its
+own (``-j 8``), against 1382 to 1620 s on the schematic, detector_threshold runs at one corner
+instead of four, and the model bench took 902 to 1107 s at the four corners against 645 s, with
+its planted fault as much again. The rest of the difference was not traced. The same work has
+cost 141 to 214 CPU minutes in earlier clean-clone runs, so the figure varies with the machine.

@@ -37,12 +37,11 @@ lumped schematics outside the core, as the specification asks.
 
 ## Key results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 799fe19
-with an empty HOME, which used 202.2 CPU minutes (user plus system time,
-`/usr/bin/time -v`) in 32.1 minutes on 8 cores with nothing else running. That
-is 2.2 CPU minutes and 2.1 minutes over the budget of 200 CPU minutes and 30
-minutes (`doc/design_notes.rst`, sections Sign-off cost and Model bench's
-operating point at ss_hot). It ran the unit tests (129 passed) and `signoff
+Every figure below comes from one `.ci/run` on a clean clone of commit 553417f
+with an empty HOME, which used 93.5 CPU minutes (user plus system time,
+`/usr/bin/time -v`) in 17.4 minutes on 8 cores with nothing else running,
+inside the budget of 200 CPU minutes and 30 minutes (`doc/design_notes.rst`,
+section Sign-off cost with the trip on the circuit). It ran the unit tests (136 passed) and `signoff
 run` on the three configurations in `signoff/` at the four corners of the
 locked limits: tt (1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot
 (1.4 V, 1.08 V, 105 C) and ff_cold (1.6 V, 1.32 V, -40 C). All three ended
@@ -62,7 +61,9 @@ every corner with its margin, from the same run.
 | Current of the off path | at most 500 uA | 116 uA | tt | extracted core and comparator, coils schematic |
 | Output after the search, -5 to -1 dBm in | 0 to 4 dBm | 0.42 to 3.48 dBm | ss_cold, ss_hot | model |
 | Whole circuit, TX then RX searched, -2 dBm | 0 to 4 dBm | 1.77 dBm | tt | extracted core and comparator, coils schematic, logic in Icarus |
-| Code 6 over the detector's trip, -2 dBm | at least 0.3 dB | 0.46 dB | ss_hot | extracted core and comparator, coils and detector schematic |
+| Detector's trip on the circuit, no mismatch | 0.8 to 1.5 dBm | 0.864 and 1.311 dBm | ss_cold, ff_cold | extracted core and comparator, coils schematic |
+| Detector's threshold error, 30 mismatch samples, mean and 3 sigma about it | -0.8 to 0.8 dB | +0.052 dB, -0.54 to +0.64 dB | tt | extracted detector and comparator |
+| Code 6 over the detector's trip, -2 dBm | at least 0.3 dB | 0.61 dB | ss_hot | extracted core and comparator, coils schematic |
 | Lower Vce and upper Vbc at -40 C and 1.4 V | at least 0.3 V, at most 0.3 V | 0.347 V and 0.235 V | ss_cold, ff_cold | extracted core and comparator, coils schematic |
 | Upper Vce, amplifier on and off, -1 dBm, own rail | at most 1.6 V | 1.329 V and 1.341 V | ff_cold (1.6 V) | extracted core and comparator, coils schematic |
 | ngspice device-rating warnings, headroom and pout runs | at most 0 | 0 | every corner | extracted core and comparator, coils schematic |
@@ -83,11 +84,9 @@ planted faults of `tests/faults/`: a miswired DAC leg, a TX output run under
 the RX output run, a short detector divider resistor and logic that samples
 `cmp` too early.
 
-`signoff run --release` on each configuration, one after the other on an
-otherwise idle machine, gave SIGNOFF PASS for `signoff/glenlo_core.toml`,
-`signoff/glenlo_comparator.toml` and `signoff/glenlo.toml` (commit b7ca8e7,
-whose circuits, benches and configurations are those of 799fe19), the last
-with 42 of 42 rows and 4 of 4 faults.
+`signoff run --release` on each configuration was last made on commit b7ca8e7,
+before the detector's threshold and the model bench's trip level changed, and
+gave SIGNOFF PASS for all three. It has not been made on the present design.
 
 ![S-parameters over the band](doc/sparams.png)
 
@@ -136,7 +135,7 @@ and `signoff`.
 | `make` | builds the logic and runs the whole circuit at tt (TX search, switch to RX, RX search at -2 dBm), printing the output after each search and the final codes |
 | `make test` | the unit tests beside `signoff run` on every configuration in `signoff/`, with the tests' log printed at the end |
 | `make signoff` | `signoff run` on every configuration in `signoff/` alone |
-| `make extracted` | draws the core and the comparator, has `signoff extract` run Magic on each and merges the MOS fingers into `build/extracted/*.merged.spice`, which the benches simulate (`make`, `make test` and `make crossed` run it first) |
+| `make extracted` | draws the core and the comparator, has `signoff extract` run Magic on each, and on the detector alone for the detector benches, and merges the MOS fingers into `build/extracted/*.merged.spice`, which the benches simulate (`make`, `make test` and `make crossed` run it first) |
 | `make layout`, `make layout-png` | the core, its cells and the comparator into `build/layout` with `$PYTHON_EXE`, a Python with the klayout module; `layout-png` also redraws the pictures under `doc/` |
 | `make comparator-offset` | the drawn comparator's input offset with no mismatch, extracted and schematic, at `CORNER`, outside CI |
 | `make model` | compiles the model |
