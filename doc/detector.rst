@@ -98,8 +98,8 @@ account.
 Trip level on the circuit
 -------------------------
 
-Driven by a pure sine, the drawn detector trips at 0.72 to 0.99 dBm over the four corners. Driven
-by the amplifier it trips 0.05 to 0.6 dB higher for the same fundamental, most at ff_cold and least
+Driven by a pure sine, the drawn detector trips at 0.71 to 0.98 dBm over the four corners. Driven
+by the amplifier it trips 0.06 to 0.6 dB higher for the same fundamental, most at ff_cold and least
 at ss_hot. We put this down to the harmonics of the compressed amplifier, which move the peaks
 that the detector follows for a given fundamental. The largest at the pins is the second
 harmonic in common mode (about -19 dBc at ff_cold in the headroom bench), which shifts the peaks
@@ -127,13 +127,14 @@ at ss_cold and about 0.13 dB at ff_cold:
 Corner    Trip (dBm)  Code     Sine-driven detector (dBm)
 ========= =========== ======== ============================
 tt        1.180       5        0.875
-ss_cold   0.864       5        0.763
-ss_hot    1.046       6        0.994
-ff_cold   1.311       4        0.717
+ss_cold   0.864       5        0.752
+ss_hot    1.046       6        0.983
+ff_cold   1.311       4        0.705
 ========= =========== ======== ============================
 
-The trips are the model bench's (``trip_dbm``) and the sine-driven ones detector_threshold's, all
-from ``signoff sim`` on the circuits of commit 4e2d5a8.
+The trips are the model bench's (``trip_dbm``) in the clean-clone run of commit 553417f, and the
+sine-driven ones are detector_threshold's at the four corners in ``signoff sim`` on the same
+circuits.
 
 Comparator
 ----------
