@@ -5,7 +5,7 @@ The locked corners move MOS, HBT and passives in the same direction. We ran each
 shortest testbench once at six conditions where they disagree, to see whether a block that
 meets its rows at the locked corners breaks when its devices are skewed against each other.
 Every figure below comes from the runs of ``signoff/crossed/glenlo_crossed.toml`` named in the
-table, made by one ``make -j3 crossed`` on commit 799fe19: the core (with its input network) and
+table, made by one ``make -j3 crossed`` on commit d605dc9: the core (with its input network) and
 the comparator as drawn and extracted (capacitance only), with the schematic coils around them,
 as in the locked configuration. None of these runs is part of CI.
 
@@ -55,13 +55,15 @@ core, and every condition meets that; the locked row of -6 dB holds everywhere. 
 
 The current with one path on is 20.1 to 24.5 mA at these conditions (a stretch row here, because
 the specification sets the current at the typical corner only), and the off path draws 0.097 to
-0.122 mA, most of it the divider that holds its cascode bases up. The detector's trip level stays
-at 0.96 to 1.17 dBm, inside the 0.8 to 1.5 dBm of row threshold_trip.
+0.122 mA, most of it the divider that holds its cascode bases up. The detector's trip level on the
+circuit (the model bench's ``trip_dbm``) stays at 0.86 to 1.47 dBm, inside the 0.8 to 1.5 dBm of
+row threshold_trip, highest at ``ff_hot_low``. The model's search, which the bench prints and no
+row of this configuration judges, gives 0.42 to 3.57 dBm with the threshold 0.8 dB either side.
 
 What was not run
 ----------------
 
 Only the six benches above were run at these conditions. ``stability``, ``headroom``,
-``vcas_step``, ``settle``, ``detector_mc`` (30 mismatch samples), ``model``, ``top`` and
-``top_switch`` were not run, so stability, headroom, the Vcas loop, settling, threshold error and
-the calibrated output power are not known at the crossed conditions. ``sar_reset`` has no corners.
+``vcas_step``, ``settle``, ``detector_mc`` (30 mismatch samples), ``top`` and ``top_switch`` were
+not run, so stability, headroom, the Vcas loop, settling, threshold error and the whole circuit's
+calibrated output are not known at the crossed conditions. ``sar_reset`` has no corners.
