@@ -84,9 +84,10 @@ planted faults of `tests/faults/`: a miswired DAC leg, a TX output run under
 the RX output run, a short detector divider resistor and logic that samples
 `cmp` too early.
 
-`signoff run --release` on each configuration was last made on commit b7ca8e7,
-before the detector's threshold and the model bench's trip level changed, and
-gave SIGNOFF PASS for all three. It has not been made on the present design.
+`signoff run --release` on each configuration, one after the other on the
+clean clone of commit 553417f (with `make crossed` running beside it), gave
+SIGNOFF PASS for `signoff/glenlo_core.toml`, `signoff/glenlo_comparator.toml`
+and `signoff/glenlo.toml`, the last with 43 of 43 rows and 4 of 4 faults.
 
 ![S-parameters over the band](doc/sparams.png)
 
