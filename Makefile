@@ -83,12 +83,10 @@ layout-png:
 # The core's and the comparator's extracted netlists that the benches simulate: Magic's extraction
 # by signoff, with each MOS's parallel fingers merged into one instance
 extracted: layout
-	signoff extract signoff/extract/glenlo_core.toml glenlo_core
-	python3 layout/merge_parallel.py build/extracted/glenlo_core.spice build/extracted/glenlo_core.merged.spice
-	signoff extract signoff/extract/glenlo_comparator.toml glenlo_comparator
-	python3 layout/merge_parallel.py build/extracted/glenlo_comparator.spice build/extracted/glenlo_comparator.merged.spice
-	signoff extract signoff/extract/glenlo_detector.toml glenlo_detector
-	python3 layout/merge_parallel.py build/extracted/glenlo_detector.spice build/extracted/glenlo_detector.merged.spice
+	for cell in glenlo_core glenlo_comparator glenlo_detector; do \
+	  signoff extract signoff/extract/$$cell.toml $$cell && \
+	  python3 layout/merge_parallel.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
 
 # The drawn comparator's input offset with no mismatch, extracted and schematic, at one corner
 # (not part of CI): make comparator-offset CORNER=ss_hot

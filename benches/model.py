@@ -251,7 +251,7 @@ def trip_deck(code):
     lines = stepped_fixture(times, segments, clock)
     lines += ["save vc vs detref cmp", f"tran 1p {times[-1]}n 0 1p"]
     for index, (code, pin) in enumerate(segments):
-        decision = CLOCK_NS * (index + 1) - 0.05
+        decision = times[index + 1] - CLOCK_NS / 2 - 0.05
         lines += fundamental_measures(round(decision - WINDOW_NS, 3), decision)
         lines += [
             "let dr = 0",
@@ -474,11 +474,16 @@ def code_at_strongest_input(model, trip):
     return search(model, max(SEARCH_INPUTS), trip)[0]
 
 
+def curve(levels):
+    """(pout_dbm, detref_v) of each trip level."""
+    return [(pout, detref) for _, _, pout, detref, _ in levels]
+
+
 def neighbour_code(code, levels):
     """The next code to run when the crossing that the levels of code give lies more than
     TRIP_NEIGHBOUR_DB beyond their outputs, else None."""
-    crossing = zero_crossing([(pout, detref) for _, _, pout, detref, _ in levels], 3.0)
-    outputs = [pout for _, _, pout, _, _ in levels]
+    crossing = zero_crossing(curve(levels), 3.0)
+    outputs = [pout for pout, _ in curve(levels)]
     if crossing < min(outputs) - TRIP_NEIGHBOUR_DB and code > 0:
         return code - 1
     if crossing > max(outputs) + TRIP_NEIGHBOUR_DB and code < 7:
@@ -496,7 +501,7 @@ def circuit_trip(folder, model, transistor, detector, vdig):
     neighbour = neighbour_code(code, levels)
     if neighbour is not None:
         levels += trip_results(ngspice(folder, f"trip_code{neighbour}", trip_deck(neighbour)), vdig)
-    crossing = zero_crossing([(pout, detref) for _, _, pout, detref, _ in levels], TRIP_REACH_DB)
+    crossing = zero_crossing(curve(levels), TRIP_REACH_DB)
     return crossing, estimate, levels
 
 
