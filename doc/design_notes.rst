@@ -1077,6 +1077,13 @@ instances in the extraction. The model bench's trip run costs about 90 s of CPU 
 second code's run as much again, and the planted divider fault runs the bench once more at each
 corner.
 
+The first clean-clone run with the trip on the circuit (8f49bb9) failed the planted divider fault:
+at tt its first trip code (3) put the crossing 1.02 dB above that code's outputs, and the bench
+held the crossing to its 1 dB reach before it ran the next code, so it stopped with no figure,
+which signoff counts as no catch. The next code is now chosen from a crossing allowed 3 dB, and
+only the final crossing over both codes is held to 1 dB; the patched copy then gave a trip of
+-0.565 dBm and a calibrated output of -0.76 dBm at tt.
+
 Sign-off cost with the trip on the circuit
 ------------------------------------------
 

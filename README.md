@@ -73,8 +73,11 @@ every corner with its margin, from the same run.
 The drawn core alone has no DRC errors, matches its schematic in LVS, covers
 100,550 um2 (518.85 um by 193.8 um) and passes its row core_supply; the drawn
 comparator (42.86 um by 47.10 um) does the same, with a decision time at
-1 mV overdrive and 0.29 V of at most 2.01 ns (ss_hot). The comparator's offset
-from its layout, with no mismatch, is 0.015 to 0.039 mV. Of the stretch rows,
+1 mV overdrive and 0.29 V of at most 2.01 ns (ss_hot), all from the same run.
+The comparator's offset from its layout, with no mismatch, is 0.015 to
+0.039 mV on its extraction (`make comparator-offset` at the four corners, on
+the layout of commit 2113660, unchanged since; `doc/design_notes.rst`, section
+Comparator offset from its layout). Of the stretch rows,
 which gate nothing, the ON/OFF ratio of 50 dB is met and the gain flatness of
 2 dB is not (2.66 dB at ff_cold); the attempts are in `doc/design_notes.rst`.
 The targets aimed at beyond the locked rows (S21 10 dB, S11 -7 dB, gain range
