@@ -1093,7 +1093,10 @@ minutes, and was green: SIGNOFF PASS for all three configurations, the four plan
 caught and 136 unit tests passed. The machine's own counters (``/proc/stat``, read before and
 after the run) gave 5,490 s of user and 126 s of system time over the same span. A clean-clone
 run of 8f49bb9 the same way, whose planted divider fault crashed at tt, used 91.7 CPU minutes
-in 16.4 minutes.
+in 16.4 minutes. A clean-clone run of c1933de, whose decks are those of 553417f, with a copy of
+``../shared`` beside the clone, was green with the same figures in 103.7 CPU minutes (6,068 s
+user and 157 s system) and 18.9 minutes, so the same work varies by about a tenth from run to
+run here.
 
 Against the 202.2 CPU minutes of 799fe19's run, the changes here account for only part of the
 difference. detector_mc on the extracted detector took 754 s for its 30 samples in a run of its

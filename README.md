@@ -41,7 +41,9 @@ Every figure below comes from one `.ci/run` on a clean clone of commit 553417f
 with an empty HOME, which used 93.5 CPU minutes (user plus system time,
 `/usr/bin/time -v`) in 17.4 minutes on 8 cores with nothing else running,
 inside the budget of 200 CPU minutes and 30 minutes (`doc/design_notes.rst`,
-section Sign-off cost with the trip on the circuit). It ran the unit tests (136 passed) and `signoff
+section Sign-off cost with the trip on the circuit). A second clean-clone run,
+of commit c1933de with a copy of `../shared` beside it, passed the same way with
+the same figures in 103.7 CPU minutes and 18.9 minutes. It ran the unit tests (136 passed) and `signoff
 run` on the three configurations in `signoff/` at the four corners of the
 locked limits: tt (1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot
 (1.4 V, 1.08 V, 105 C) and ff_cold (1.6 V, 1.32 V, -40 C). All three ended
