@@ -14,6 +14,8 @@ from pathlib import Path
 import numpy as np
 
 PATHS = {0: "TX on, RX off", 1: "RX on, TX off"}
+# the switching bench's two runs, each switching one amplifier off and on again
+SWITCHING = {0: "TX switched off and on again", 1: "RX switched off and on again"}
 CORE = "glenlo_core"
 THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
 GROUND = "vss"
@@ -122,7 +124,7 @@ def kit_sets_r3_vmax(deck: str, source: Path) -> bool:
     return False
 
 
-def soa_figures(folder: Path) -> list[str]:
+def soa_figures(folder: Path, labels: dict[int, str]) -> list[str]:
     log_path = folder / "run.log"
     deck_path = folder / "run.sp"
     log = read_text(log_path)
@@ -144,7 +146,7 @@ def soa_figures(folder: Path) -> list[str]:
             path = int(mark["path"])
             if path in marks:
                 continue
-            if path not in PATHS or path != len(marks):
+            if path not in labels or path != len(marks):
                 raise RatingError(f"{log_path}:{number}: path {path} out of order")
             marks.append(path)
             for instance, limit, rating, value, time in pending:
@@ -176,8 +178,8 @@ def soa_figures(folder: Path) -> list[str]:
             continue
         if WARNING_WORDS.search(line):
             raise RatingError(f"{log_path}:{number}: a warning this script does not know: {line}")
-    if marks != list(PATHS):
-        raise RatingError(f"{log_path}: the paths' marks read {marks}, not {list(PATHS)}: the run did not finish")
+    if marks != list(labels):
+        raise RatingError(f"{log_path}: the paths' marks read {marks}, not {list(labels)}: the run did not finish")
     if pending or r3_pending:
         raise RatingError(f"{log_path}: warnings after the last path's mark")
 
@@ -195,7 +197,7 @@ def soa_figures(folder: Path) -> list[str]:
     for entry in sorted(flagged.values(), key=lambda entry: (entry.path, entry.instance, entry.limit)):
         past = f"past {entry.limit} {entry.rating}".rstrip()
         highest = f", highest {entry.highest:.4f}" if np.isfinite(entry.highest) else ""
-        lines.append(f"soa: path {entry.path} ({PATHS[entry.path]}), {entry.instance} {past}, {entry.count} warnings{highest}, {entry.when()}")
+        lines.append(f"soa: path {entry.path} ({labels[entry.path]}), {entry.instance} {past}, {entry.count} warnings{highest}, {entry.when()}")
     for path, instances in excluded.items():
         if instances:
             names = ", ".join(sorted(set(instances)))
@@ -354,6 +356,7 @@ def thin_oxide_figures(folder: Path) -> list[str]:
 def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--thin-oxide", action="store_true", help="also the thin-oxide devices, from thin_oxide_<path>.raw")
+    parser.add_argument("--switching", action="store_true", help="the switching bench's runs, which name their paths otherwise")
     parser.add_argument("folder", nargs="?", help="the run's folder (default $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
     try:
@@ -363,7 +366,7 @@ def main(argv: list[str]) -> int:
         folder = Path(folder)
         if not folder.is_dir():
             raise RatingError(f"{folder}: no such folder")
-        lines = soa_figures(folder)
+        lines = soa_figures(folder, SWITCHING if arguments.switching else PATHS)
         if arguments.thin_oxide:
             lines += thin_oxide_figures(folder)
     except RatingError as error:

@@ -109,6 +109,15 @@ def test_operating_point_and_paths(tmp_path):
     assert "soa: path 1 (RX on, TX off), q.xdut.xcore.x380.qnpn13g2 past Vce_max 1.6, 1 warnings, highest 1.6100, from 3.000 to 3.000 ns" in lines
 
 
+def test_switching_runs_named(tmp_path):
+    result = post(run_folder(tmp_path, "operating_point.log"), "--switching")
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout) == {"soa_warnings": 5, "soa_devices": 2}
+    lines = result.stdout.splitlines()
+    assert "soa: path 1 (RX switched off and on again), q.xdut.xcore.x380.qnpn13g2 past Vce_max 1.6, 1 warnings, highest 1.6100, from 3.000 to 3.000 ns" in lines
+    assert not any("TX on, RX off" in line for line in lines)
+
+
 # r3_cmc's vmax
 
 
