@@ -8,8 +8,8 @@ Glenlo path switching with the LO present: each amplifier switched off and on ag
 * least 50 ns after its power-down (row switch_off_read), and the run goes on
 * 14 ns after ton, past the overshoot of its turn-on (about 6 ns after its
 * enable at ss_hot). The control block's windows follow toff, ton and the
-* 80 ns run.
-.param first=0 pin_dbm=-1 code=7 toff=4n ton=66n
+* 84 ns run.
+.param first=0 pin_dbm=-1 code=7 toff=4n ton=70n
 .param b2={floor(code/4)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 .param vside={0.5*sqrt(8*100*1e-3*pwr(10,pin_dbm/10))}
 
@@ -76,31 +76,31 @@ foreach path 0 1
   alterparam first=$path
   reset
   save vtp vtn vrp vrn vcu mid cas pu vc vs
-  tran 1p 80n 0 1p
+  tran 1p 84n 0 1p
 
   * every upper device of both amplifiers over the whole run
-  meas tran vtpmax max v(vtp) from=0 to=80n
-  meas tran vtnmax max v(vtn) from=0 to=80n
-  meas tran vrpmax max v(vrp) from=0 to=80n
-  meas tran vrnmax max v(vrn) from=0 to=80n
+  meas tran vtpmax max v(vtp) from=0 to=84n
+  meas tran vtnmax max v(vtn) from=0 to=84n
+  meas tran vrpmax max v(vrp) from=0 to=84n
+  meas tran vrnmax max v(vrn) from=0 to=84n
   let vce_max = max(max(vtpmax, vtnmax), max(vrpmax, vrnmax))
 
   * the amplifier switched off: its power-down, where pu falls through half
   * the rail, and its upper devices while it is off and while it turns on again
   meas tran tpd when v(pu)=0.5 fall=1
   let tpd_ns = 1e9*(tpd - 4n)
-  let read_ns = 1e9*(66n - tpd)
-  meas tran vcuoff max v(vcu) from=4n to=66n
-  meas tran vcuon max v(vcu) from=66n to=80n
-  meas tran vcuend avg v(vcu) from=64n to=66n
-  meas tran midend avg v(mid) from=64n to=66n
-  meas tran casend avg v(cas) from=64n to=66n
+  let read_ns = 1e9*(70n - tpd)
+  meas tran vcuoff max v(vcu) from=4n to=70n
+  meas tran vcuon max v(vcu) from=70n to=84n
+  meas tran vcuend avg v(vcu) from=68n to=70n
+  meas tran midend avg v(mid) from=68n to=70n
+  meas tran casend avg v(cas) from=68n to=70n
 
   * its output before the switch-off and once it is on again
   meas tran vc1 integ v(vc) from=2n to=4n
   meas tran vs1 integ v(vs) from=2n to=4n
-  meas tran vc2 integ v(vc) from=78n to=80n
-  meas tran vs2 integ v(vs) from=78n to=80n
+  meas tran vc2 integ v(vc) from=82n to=84n
+  meas tran vs2 integ v(vs) from=82n to=84n
   let pbefore = 10*log10((2/2n*sqrt(vc1^2+vs1^2))^2/200/1e-3)
   let pafter = 10*log10((2/2n*sqrt(vc2^2+vs2^2))^2/200/1e-3)
 

@@ -724,9 +724,39 @@ def main():
         "The collector swings above the rail, so the highest rail is the worst case.")
     lines += paragraph(
         "In the same runs the amplifier that is off keeps its collectors at the rail, its lower bases low and "
-        "its upper bases at about 0.4 of the rail, while the LO reaches its upper emitters through its lower "
+        "its upper bases at about half the rail, while the LO reaches its upper emitters through its lower "
         "pair. Its upper devices' highest Vce is "
         f"{', '.join(off_rail)} (row upper_vce_off_max).")
+    switching, while_off, turning_on, node, warnings = [], [], [], [], []
+    for corner in corners:
+        log = need(spec / "switch_off" / corner / "run.log", f"switching log at {corner}").read_text()
+        whole = re.findall(r"^upper_vce_max_v = (\S+)$", log, re.MULTILINE)
+        parts = re.findall(r"^path \d: the amplifier switched off, upper Vce at most (\S+) V while off and (\S+) V "
+                           r"while it turns on again$", log, re.MULTILINE)
+        settled = re.findall(r"^path \d: 2 ns before it is switched on again, upper Vce \S+ V, cascode node (\S+) V, ",
+                             log, re.MULTILINE)
+        if len(whole) != 2 or len(parts) != 2 or len(settled) != 2:
+            raise DatasheetError(f"switching log at {corner}: expected the upper Vce, the switched-off amplifier's "
+                                 f"and its cascode node for both runs, found {len(whole)}, {len(parts)} and {len(settled)}")
+        switching.append(f"{number(max(float(value) for value in whole))} V at {corner}")
+        while_off.append(number(max(float(off) for off, _ in parts)))
+        turning_on.append(number(max(float(on) for _, on in parts)))
+        low, high = sorted(float(value) for value in settled)
+        node.append(f"{number(low)} to {number(high)} V" if number(low) != number(high) else f"{number(low)} V")
+        warnings.append(read_log_value(spec / "switch_off" / corner / "post.log", "soa_warnings"))
+    flagged = ("flags nothing" if not any(warnings) else
+               f"gives {', '.join(f'{count:g}' for count in warnings)} warnings at {', '.join(corners)}")
+    lines += paragraph(
+        "A switch-off reaches a state that runs from the operating point do not: the lower pair of the "
+        "amplifier switched off keeps conducting while its bases discharge, and the LO at its bases drives it "
+        "after that, so its upper devices must carry that current with their emitters clear of ground. The "
+        "switching testbench switches each amplifier off and, 62 ns later, on again through its enable, the "
+        "other amplifier switching on and off on the same edges, with code 7 on both paths and a -1 dBm "
+        "input. The highest instantaneous Vce of every upper device over those runs is "
+        f"{', '.join(switching)} (row upper_vce_switch_off, {sources['switch_off']}). The amplifier switched "
+        f"off reaches {', '.join(while_off)} V while it is off and {', '.join(turning_on)} V while it turns on "
+        f"again, at {', '.join(corners)}, and its cascode node sits at {', '.join(node)} 2 ns before it is "
+        f"switched on again. Over these runs ngspice's SOA check {flagged} (row device_rating_warnings_switch).")
     lines += paragraph(
         "The table gives the second harmonic at the output pins in the same runs, against the fundamental at "
         "a pin, for the worse path. The common-mode part is the same at both pins of a port, and a "
@@ -738,7 +768,7 @@ def main():
         for corner in corners)
     lines += paragraph(
         "A path that is off has its bias DAC powered down by its enable, which holds its lower bases low and "
-        "its cascode bases at about 0.4 of the rail through a divider, so it draws about 0.1 mA. The off "
+        "its cascode bases at about half the rail through a divider, so it draws about 0.2 mA. The off "
         f"path's current with the other path on at code 7 and a -2 dBm input is {off} (pout testbench, "
         f"{sources['pout']}).")
 

@@ -829,6 +829,7 @@ DAC_VCC = (DAC_VCC_Y, DAC_VCC_Y + 1.7)
 DAC_PMOS_Y = DAC_VCC[1] + 0.5
 DAC_GAP = 0.6
 DAC_RG1_LENGTH = 12.4
+DAC_ROFF_LENGTH = 12.0
 DAC_QG = {"Nx": 4}
 
 # name, PCell, w, l, ng, strip nets from the left, gate
@@ -972,8 +973,8 @@ def draw_dac_generator(router, x):
     x += 3.0
 
     # xroff from vo down to vcas
-    drawing.device("rppd", {"w": "1u", "l": "25u"}, x, y)
-    router.rise("vo", x + 0.66, y + 25.13, x + 0.95, y + 25.43)
+    drawing.device("rppd", {"w": "1u", "l": "%gu" % DAC_ROFF_LENGTH}, x, y)
+    router.rise("vo", x + 0.66, y + DAC_ROFF_LENGTH + 0.13, x + 0.95, y + DAC_ROFF_LENGTH + 0.43)
     router.rise("vcas", x + 0.05, y - 0.43, x + 0.34, y - 0.13)
     x += 2.5
 
