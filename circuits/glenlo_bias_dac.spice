@@ -87,13 +87,14 @@ xmi2n pds pu vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.36p as=2.72p pd=4.68u p
 * from a low-impedance base
 xmcb vb pdn vss vss sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* With the path off, Vcas is held at about 0.5 of the rail by this switch and
+* With the path off, Vcas is held at about half the rail by this switch and
 * rppd against the multiplier's own rppd. The off lower pair still conducts
 * while its bases discharge, and the LO at its bases drives it after that; the
-* upper devices must carry that current with their emitters clear of ground,
-* which at -40 C takes about 0.6 V of Vbe. At 0.4 of the rail the cascode node
-* sank to 0.02 V at ff_cold and the upper Vce passed vce_max; at 0.5 it stays
-* near 0.2 V. The divider draws about 0.2 mA with the path off.
+* upper devices carry that current with their emitters clear of ground, which
+* at -40 C takes about 0.6 V of Vbe. The cascode node then rests near 0.2 V
+* (6 mV at ss_cold, whose 1.4 V rail leaves the upper Vce under vce_max).
+* xroff, 12 um, sets that level. The off path draws about 0.15 mA, most of it
+* in this divider.
 xmpo vo pu vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.72u
 xroff vo vcas vss rppd w=1u l=12u
 .ends glenlo_bias_dac

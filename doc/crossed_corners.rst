@@ -5,7 +5,7 @@ The locked corners move MOS, HBT and passives in the same direction. We ran each
 shortest testbench once at six conditions where they disagree, to see whether a block that
 meets its rows at the locked corners breaks when its devices are skewed against each other.
 Every figure below comes from the runs of ``signoff/crossed/glenlo_crossed.toml`` named in the
-table, made by one ``make -j3 crossed`` on commit d605dc9: the core (with its input network) and
+table, made by one ``make -j3 crossed`` on commit ca52e84: the core (with its input network) and
 the comparator as drawn and extracted (capacitance only), with the schematic coils around them,
 as in the locked configuration. None of these runs is part of CI.
 
@@ -48,15 +48,15 @@ What missed
 -----------
 
 No locked row was missed at any condition. The only misses are of the s11 target of -8.5 dB,
-which the configuration keeps from the earlier schematic plan: -8.12 dB at ``ff_wcs_rc`` and
+which the configuration keeps from the earlier schematic plan: -8.15 dB at ``ff_wcs_rc`` and
 -7.59 dB at ``ss_cold`` (the locked corner itself). The current plan aims at -7 dB on the extracted
 core, and every condition meets that; the locked row of -6 dB holds everywhere. The s21 target of
 11.5 dB and the pout target of 2.3 dBm are met at every condition.
 
 The current with one path on is 20.1 to 24.5 mA at these conditions (a stretch row here, because
-the specification sets the current at the typical corner only), and the off path draws 0.097 to
-0.122 mA, most of it the divider that holds its cascode bases up. The detector's trip level on the
-circuit (the model bench's ``trip_dbm``) stays at 0.86 to 1.47 dBm, inside the 0.8 to 1.5 dBm of
+the specification sets the current at the typical corner only), and the off path draws 0.122 to
+0.156 mA, most of it the divider that holds its cascode bases up. The detector's trip level on the
+circuit (the model bench's ``trip_dbm``) stays at 0.86 to 1.48 dBm, inside the 0.8 to 1.5 dBm of
 row threshold_trip, highest at ``ff_hot_low``. The model's search, which the bench prints and no
 row of this configuration judges, gives 0.42 to 3.57 dBm with the threshold 0.8 dB either side.
 

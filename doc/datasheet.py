@@ -768,7 +768,7 @@ def main():
         for corner in corners)
     lines += paragraph(
         "A path that is off has its bias DAC powered down by its enable, which holds its lower bases low and "
-        "its cascode bases at about half the rail through a divider, so it draws about 0.2 mA. The off "
+        "its cascode bases at about half the rail through a divider, so it draws about 0.15 mA. The off "
         f"path's current with the other path on at code 7 and a -2 dBm input is {off} (pout testbench, "
         f"{sources['pout']}).")
 

@@ -1104,3 +1104,51 @@ own (``-j 8``), against 1382 to 1620 s on the schematic, detector_threshold runs
 instead of four, and the model bench took 902 to 1107 s at the four corners against 645 s, with
 its planted fault as much again. The rest of the difference was not traced. The same work has
 cost 141 to 214 CPU minutes in earlier clean-clone runs, so the figure varies with the machine.
+
+Upper devices after a switch-off
+--------------------------------
+
+Every row that read the off amplifier started it at the DC operating point, where ngspice found
+its cascode node (lower collectors, upper emitters) near 0.26 V, held by junction leakage. A
+switch-off never reaches that state in the first microseconds. While the lower pair's bases
+discharge it keeps conducting, and after that the LO at its bases drives it; with the cascode
+bases held at about 0.4 of the rail (0.61 V at -40 C) the upper devices could not carry that
+current, so the node sank to about 0 V and the upper devices held the whole rail plus the leaked
+LO. The power-down also starts 6 to 12 ns after en falls, through the DAC's buffer.
+
+The switching bench (``benches/switch_off.sp``, rows upper_vce_switch_off, switch_off_read and
+device_rating_warnings_switch) switches each amplifier off and on again through its enable, the
+enables through kit sg13g2_buf_2 cells on vdig, with the LO at -1 dBm and code 7 on both paths,
+and reads every upper device over the run. On the old off state (``signoff sim`` of switch_off on
+the extracted core of commit edb82a2, 80 ns runs) the upper Vce reached 1.542 V at tt, 1.617 V at
+ss_cold, 1.387 V at ss_hot and 1.674 V at ff_cold, with the node at 0.023 V (ff_cold) and -0.107 V
+(ss_cold) 2 ns before the switch-on, and ngspice's SOA check gave 211,719 warnings at ff_cold and
+1,341 at ss_cold.
+
+The repair raises the off cascode bases to about half the rail, by shortening xroff from 25 to
+12 um (0.63 V at ss_cold, 0.82 V at ff_cold, from the same bench):
+
+- xroff 12 um, 66 ns to the switch-on: upper Vce at most 1.393, 1.519, 1.282 and 1.556 V at tt,
+  ss_cold, ss_hot and ff_cold, no SOA warnings; kept.
+- xroff 8 um, a scratch copy of the deck at ff_cold on path 0 only: 1.458 V while off against
+  1.470 V with 12 um, for more of the divider's current; not taken.
+- KLU in the switching deck: the operating point at ss_cold failed ("timestep too small"), so the
+  deck keeps the default solver, at about a third more CPU time.
+
+The final run (``signoff sim signoff/glenlo.toml switch_off -j 4`` on the extracted core of
+commit ca52e84, 84 ns runs, switched on again at 70 ns) gives 1.391, 1.518, 1.280 and 1.553 V at
+tt, ss_cold, ss_hot and ff_cold, the highest while the amplifier turns on again, no SOA warnings,
+and at least 54.0 ns read after the power-down (ss_cold). The node now rests at 0.21 to 0.24 V 2 ns
+before the switch-on at tt, ss_hot and ff_cold, but still at 6 mV at ss_cold, where the cascode
+bases reach only 0.63 V; there the 1.4 V rail keeps the upper Vce at 1.518 V. The off path's
+current at tt rose from 116 uA to TTOFF (pout bench), and ``make -j3 crossed`` on commit ca52e84
+gives 0.122 to 0.156 mA at the crossed conditions.
+
+The first full run with the repair missed gain_monotonic at ss_cold (-0.84 dB, RX code 5). At
+ss_cold every operating point of the small-signal fixture failed Newton's method, both gmin
+steppings and source stepping, on the old circuit as well, and ngspice's transient fallback
+left states that moved the gain by 0.03 dB, and once by 2 dB, from run to run. Scratch copies of
+the gain deck with itl1=2000, or with 200 gmin and source steps, did not converge either. With
+100 TOhm from every node to ground (``.option rshunt=1e14`` in ``benches/fixture_dc.inc``, 10 fA a
+volt) every point converges by gmin stepping, and the gain at ss_cold is monotonic again (steps of
+at least 0.84 dB; ``signoff sim`` of gain_code at ss_cold and ff_cold).

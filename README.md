@@ -108,7 +108,7 @@ and `signoff/glenlo.toml`, the last with 43 of 43 rows and 4 of 4 faults.
 |---|---|
 | `circuits/glenlo_input_net.spice` | series MIM, shunt rppd, pins for the lumped input coil, DC block and base feed for each amplifier (drawn in the core) |
 | `circuits/glenlo_amp.spice` | cascode (lower pair two Nx = 10 a side, upper three), bias mirror reference, R-C output network with the step-up section's series MIMs |
-| `circuits/glenlo_bias_dac.spice` | 3-bit DAC with geometric NMOS legs and NMOS decoding, PMOS mirror to the base feed, Vbe-multiplier Vcas generator, power-down that holds Vcas at about 0.4 of the rail |
+| `circuits/glenlo_bias_dac.spice` | 3-bit DAC with geometric NMOS legs and NMOS decoding, PMOS mirror to the base feed, Vbe-multiplier Vcas generator, power-down that holds Vcas at about half the rail |
 | `circuits/glenlo_bias_ref.spice` | stacked diodes on the 50 uA pin current that set the DACs' leg and cascode lines, and the detector's bleed reference |
 | `circuits/glenlo_detector.spice` | npn13G2 peak detector on both outputs, replica, threshold divider from vlevel |
 | `circuits/glenlo_comparator.spice` | PMOS-input StrongARM latch and SR latch on 1.2 V |
