@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 PATHS = {0: "TX on, RX off", 1: "RX on, TX off"}
-# the switching bench's two runs, each switching one amplifier off and on again
+# the switching bench: each run switches one amplifier off and on again, and holds that path alone
 SWITCHING = {0: "TX switched off and on again", 1: "RX switched off and on again"}
 CORE = "glenlo_core"
 THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -124,7 +124,7 @@ def kit_sets_r3_vmax(deck: str, source: Path) -> bool:
     return False
 
 
-def soa_figures(folder: Path, labels: dict[int, str]) -> list[str]:
+def soa_figures(folder: Path, labels: dict[int, str], one_path: bool = False) -> list[str]:
     log_path = folder / "run.log"
     deck_path = folder / "run.sp"
     log = read_text(log_path)
@@ -133,7 +133,7 @@ def soa_figures(folder: Path, labels: dict[int, str]) -> list[str]:
     count_r3_vmax = kit_sets_r3_vmax(deck, deck_path)
 
     # the deck echoes "path N" after each path's analysis, so a warning
-    # belongs to the first mark after it
+    # belongs to the first mark after it; a run of one path holds any one of them
     flagged: dict[tuple[int, str, str], Flagged] = {}
     pending: list[tuple[str, str, str, float, str | None]] = []
     r3_pending: list[str] = []
@@ -146,7 +146,8 @@ def soa_figures(folder: Path, labels: dict[int, str]) -> list[str]:
             path = int(mark["path"])
             if path in marks:
                 continue
-            if path not in labels or path != len(marks):
+            out_of_order = bool(marks) if one_path else path != len(marks)
+            if path not in labels or out_of_order:
                 raise RatingError(f"{log_path}:{number}: path {path} out of order")
             marks.append(path)
             for instance, limit, rating, value, time in pending:
@@ -178,7 +179,9 @@ def soa_figures(folder: Path, labels: dict[int, str]) -> list[str]:
             continue
         if WARNING_WORDS.search(line):
             raise RatingError(f"{log_path}:{number}: a warning this script does not know: {line}")
-    if marks != list(labels):
+    if one_path and len(marks) != 1:
+        raise RatingError(f"{log_path}: no path's mark: the run did not finish")
+    if not one_path and marks != list(labels):
         raise RatingError(f"{log_path}: the paths' marks read {marks}, not {list(labels)}: the run did not finish")
     if pending or r3_pending:
         raise RatingError(f"{log_path}: warnings after the last path's mark")
@@ -356,7 +359,7 @@ def thin_oxide_figures(folder: Path) -> list[str]:
 def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--thin-oxide", action="store_true", help="also the thin-oxide devices, from thin_oxide_<path>.raw")
-    parser.add_argument("--switching", action="store_true", help="the switching bench's runs, which name their paths otherwise")
+    parser.add_argument("--switching", action="store_true", help="a run of the switching bench, which holds one path and names it otherwise")
     parser.add_argument("folder", nargs="?", help="the run's folder (default $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
     try:
@@ -366,7 +369,7 @@ def main(argv: list[str]) -> int:
         folder = Path(folder)
         if not folder.is_dir():
             raise RatingError(f"{folder}: no such folder")
-        lines = soa_figures(folder, SWITCHING if arguments.switching else PATHS)
+        lines = soa_figures(folder, SWITCHING if arguments.switching else PATHS, one_path=arguments.switching)
         if arguments.thin_oxide:
             lines += thin_oxide_figures(folder)
     except RatingError as error:

@@ -2,14 +2,15 @@ Glenlo path switching with the LO present: each amplifier switched off and on ag
 .include "$ROOT/circuits/glenlo_core.spice"
 .include "$ROOT/circuits/glenlo.spice"
 
-* first = 0 starts with TX on and switches it off, 1 starts with RX on. Both
-* enables change on one edge at toff and back at ton, as the gain-search logic
-* changes them on a change of sel. The amplifier switched off is read for at
+* first = 0 starts with TX on and switches it off, 1 starts with RX on; the
+* rows run both, one run each. Both enables change on one edge at toff and
+* back at ton, as the gain-search logic changes them on a change of sel. The amplifier switched off is read for at
 * least 50 ns after its power-down (row switch_off_read), and the run goes on
 * 14 ns after ton, past the overshoot of its turn-on (about 6 ns after its
 * enable at ss_hot). The control block's windows follow toff, ton and the
 * 84 ns run.
 .param first=0 pin_dbm=-1 code=7 toff=4n ton=70n
+.csparam run_path={first}
 .param b2={floor(code/4)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 .param vside={0.5*sqrt(8*100*1e-3*pwr(10,pin_dbm/10))}
 
@@ -72,46 +73,41 @@ option method=gear reltol=1e-3
 * ngspice's SOA check for benches/rating_post.py, as in the headroom bench
 option warn=1 maxwarns=1000000
 
-foreach path 0 1
-  alterparam first=$path
-  reset
-  save vtp vtn vrp vrn vcu mid cas pu vc vs
-  tran 1p 84n 0 1p
+save vtp vtn vrp vrn vcu mid cas pu vc vs
+tran 1p 84n 0 1p
 
-  * every upper device of both amplifiers over the whole run
-  meas tran vtpmax max v(vtp) from=0 to=84n
-  meas tran vtnmax max v(vtn) from=0 to=84n
-  meas tran vrpmax max v(vrp) from=0 to=84n
-  meas tran vrnmax max v(vrn) from=0 to=84n
-  let vce_max = max(max(vtpmax, vtnmax), max(vrpmax, vrnmax))
+* every upper device of both amplifiers over the whole run
+meas tran vtpmax max v(vtp) from=0 to=84n
+meas tran vtnmax max v(vtn) from=0 to=84n
+meas tran vrpmax max v(vrp) from=0 to=84n
+meas tran vrnmax max v(vrn) from=0 to=84n
+let vce_max = max(max(vtpmax, vtnmax), max(vrpmax, vrnmax))
 
-  * the amplifier switched off: its power-down, where pu falls through half
-  * the rail, and its upper devices while it is off and while it turns on again
-  meas tran tpd when v(pu)=0.5 fall=1
-  let tpd_ns = 1e9*(tpd - 4n)
-  let read_ns = 1e9*(70n - tpd)
-  meas tran vcuoff max v(vcu) from=4n to=70n
-  meas tran vcuon max v(vcu) from=70n to=84n
-  meas tran vcuend avg v(vcu) from=68n to=70n
-  meas tran midend avg v(mid) from=68n to=70n
-  meas tran casend avg v(cas) from=68n to=70n
+* the amplifier switched off: its power-down, where pu falls through half
+* the rail, and its upper devices while it is off and while it turns on again
+meas tran tpd when v(pu)=0.5 fall=1
+let tpd_ns = 1e9*(tpd - 4n)
+let read_ns = 1e9*(70n - tpd)
+meas tran vcuoff max v(vcu) from=4n to=70n
+meas tran vcuon max v(vcu) from=70n to=84n
+meas tran vcuend avg v(vcu) from=68n to=70n
+meas tran midend avg v(mid) from=68n to=70n
+meas tran casend avg v(cas) from=68n to=70n
 
-  * its output before the switch-off and once it is on again
-  meas tran vc1 integ v(vc) from=2n to=4n
-  meas tran vs1 integ v(vs) from=2n to=4n
-  meas tran vc2 integ v(vc) from=82n to=84n
-  meas tran vs2 integ v(vs) from=82n to=84n
-  let pbefore = 10*log10((2/2n*sqrt(vc1^2+vs1^2))^2/200/1e-3)
-  let pafter = 10*log10((2/2n*sqrt(vc2^2+vs2^2))^2/200/1e-3)
+* its output before the switch-off and once it is on again
+meas tran vc1 integ v(vc) from=2n to=4n
+meas tran vs1 integ v(vs) from=2n to=4n
+meas tran vc2 integ v(vc) from=82n to=84n
+meas tran vs2 integ v(vs) from=82n to=84n
+let pbefore = 10*log10((2/2n*sqrt(vc1^2+vs1^2))^2/200/1e-3)
+let pafter = 10*log10((2/2n*sqrt(vc2^2+vs2^2))^2/200/1e-3)
 
-  echo "path $path"
-  echo "upper_vce_max_v = $&vce_max"
-  echo "powerdown_delay_ns = $&tpd_ns"
-  echo "off_read_ns = $&read_ns"
-  echo "path $path: the amplifier switched off, upper Vce at most $&vcuoff V while off and $&vcuon V while it turns on again"
-  echo "path $path: 2 ns before it is switched on again, upper Vce $&vcuend V, cascode node $&midend V, cascode base $&casend V"
-  echo "path $path: its output $&pbefore dBm before the switch-off, $&pafter dBm 12 to 14 ns after it is switched on again"
-  destroy all
-end
+echo "path $&run_path"
+echo "upper_vce_max_v = $&vce_max"
+echo "powerdown_delay_ns = $&tpd_ns"
+echo "off_read_ns = $&read_ns"
+echo "path $&run_path: the amplifier switched off, upper Vce at most $&vcuoff V while off and $&vcuon V while it turns on again"
+echo "path $&run_path: 2 ns before it is switched on again, upper Vce $&vcuend V, cascode node $&midend V, cascode base $&casend V"
+echo "path $&run_path: its output $&pbefore dBm before the switch-off, $&pafter dBm 12 to 14 ns after it is switched on again"
 .endc
 .end

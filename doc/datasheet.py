@@ -729,7 +729,9 @@ def main():
         f"{', '.join(off_rail)} (row upper_vce_off_max).")
     switching, while_off, turning_on, node, warnings = [], [], [], [], []
     for corner in corners:
-        log = need(spec / "switch_off" / corner / "run.log", f"switching log at {corner}").read_text()
+        # one run for each amplifier switched off (the rows' at = {first = [0, 1]})
+        runs = [spec / "switch_off" / f"{corner}_first_{first}" for first in (0, 1)]
+        log = "".join(need(run / "run.log", f"switching log at {corner}").read_text() for run in runs)
         whole = re.findall(r"^upper_vce_max_v = (\S+)$", log, re.MULTILINE)
         parts = re.findall(r"^path \d: the amplifier switched off, upper Vce at most (\S+) V while off and (\S+) V "
                            r"while it turns on again$", log, re.MULTILINE)
@@ -743,14 +745,14 @@ def main():
         turning_on.append(number(max(float(on) for _, on in parts)))
         low, high = sorted(float(value) for value in settled)
         node.append(f"{number(low)} to {number(high)} V" if number(low) != number(high) else f"{number(low)} V")
-        warnings.append(read_log_value(spec / "switch_off" / corner / "post.log", "soa_warnings"))
+        warnings.append(sum(read_log_value(run / "post.log", "soa_warnings") for run in runs))
     flagged = ("flags nothing" if not any(warnings) else
                f"gives {', '.join(f'{count:g}' for count in warnings)} warnings at {', '.join(corners)}")
     lines += paragraph(
         "A switch-off reaches a state that runs from the operating point do not: the lower pair of the "
         "amplifier switched off keeps conducting while its bases discharge, and the LO at its bases drives it "
         "after that, so its upper devices must carry that current with their emitters clear of ground. The "
-        "switching testbench switches each amplifier off and, 62 ns later, on again through its enable, the "
+        "switching testbench switches each amplifier off and, 66 ns later, on again through its enable, the "
         "other amplifier switching on and off on the same edges, with code 7 on both paths and a -1 dBm "
         "input. The highest instantaneous Vce of every upper device over those runs is "
         f"{', '.join(switching)} (row upper_vce_switch_off, {sources['switch_off']}). The amplifier switched "

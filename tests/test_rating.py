@@ -109,13 +109,19 @@ def test_operating_point_and_paths(tmp_path):
     assert "soa: path 1 (RX on, TX off), q.xdut.xcore.x380.qnpn13g2 past Vce_max 1.6, 1 warnings, highest 1.6100, from 3.000 to 3.000 ns" in lines
 
 
-def test_switching_runs_named(tmp_path):
-    result = post(run_folder(tmp_path, "operating_point.log"), "--switching")
+def test_switching_run_holds_one_path_named(tmp_path):
+    result = post(run_folder(tmp_path, "switching_one_path.log"), "--switching")
     assert result.returncode == 0, result.stderr
-    assert figures_of(result.stdout) == {"soa_warnings": 5, "soa_devices": 2}
+    assert figures_of(result.stdout) == {"soa_warnings": 2, "soa_devices": 1}
     lines = result.stdout.splitlines()
-    assert "soa: path 1 (RX switched off and on again), q.xdut.xcore.x380.qnpn13g2 past Vce_max 1.6, 1 warnings, highest 1.6100, from 3.000 to 3.000 ns" in lines
-    assert not any("TX on, RX off" in line for line in lines)
+    assert "soa: path 1 (RX switched off and on again), q.xdut.xcore.x380.qnpn13g2 past Vce_max 1.6, 2 warnings, highest 1.6200, from 3.000 to 5.000 ns" in lines
+    assert not any("RX on, TX off" in line for line in lines)
+
+
+def test_switching_run_of_two_paths_refused(tmp_path):
+    result = post(run_folder(tmp_path, "operating_point.log"), "--switching")
+    assert result.returncode == 1
+    assert "path 1 out of order" in result.stderr
 
 
 # r3_cmc's vmax
