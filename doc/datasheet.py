@@ -380,7 +380,11 @@ def row_table(rows, corners, values, states, sources, pending):
             row, by_corner = shown_in(row, by_corner)
             label += f" (in {row['unit']}, negative where the path returns current into its rail)"
         if "at" in row:
-            condition = ", ".join(f"{value} {'C' if key == 'temp' else 'V'}" for key, value in row["at"].items())
+            # temperature and supply with their units; any other deck parameter by its name and values
+            condition = ", ".join(
+                f"{value} {'C' if key == 'temp' else 'V'}" if key in ("temp", "vdd")
+                else f"{key} = {' and '.join(str(item) for item in (value if isinstance(value, list) else [value]))}"
+                for key, value in row["at"].items())
             label += f" (run at {condition})"
         if row.get("statistic"):
             label += f" ({row['statistic']} of {row['samples']} samples)"

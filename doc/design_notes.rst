@@ -1141,8 +1141,14 @@ tt, ss_cold, ss_hot and ff_cold, the highest while the amplifier turns on again,
 and at least 54.0 ns read after the power-down (ss_cold). The node now rests at 0.21 to 0.24 V 2 ns
 before the switch-on at tt, ss_hot and ff_cold, but still at 6 mV at ss_cold, where the cascode
 bases reach only 0.63 V; there the 1.4 V rail keeps the upper Vce at 1.518 V. The off path's
-current at tt rose from 116 uA to TTOFF (pout bench), and ``make -j3 crossed`` on commit ca52e84
-gives 0.122 to 0.156 mA at the crossed conditions.
+current at tt rose from 116 uA to 153 uA (pout bench, clean-clone run of 38c515a), and
+``make -j3 crossed`` on commit ca52e84 gives 0.122 to 0.156 mA at the crossed conditions.
+
+The peak at the turn-on moves with the solver's steps. At ff_cold the clean-clone run of 38c515a,
+with one run for each path, gives 1.568 V on path 0 (and a rerun of its deck the same), against
+1.553 V from the deck that ran both paths one after the other (commit ca52e84) and 1.559 V from
+the run of 38c515a's deck with reltol 1e-4 in place of 1e-3 (918 s against 500 s). The
+row is judged on the first, the highest, which leaves 32 mV to vce_max.
 
 The first full run with the repair missed gain_monotonic at ss_cold (-0.84 dB, RX code 5). At
 ss_cold every operating point of the small-signal fixture failed Newton's method, both gmin
@@ -1152,3 +1158,21 @@ the gain deck with itl1=2000, or with 200 gmin and source steps, did not converg
 100 TOhm from every node to ground (``.option rshunt=1e14`` in ``benches/fixture_dc.inc``, 10 fA a
 volt) every point converges by gmin stepping, and the gain at ss_cold is monotonic again (steps of
 at least 0.84 dB; ``signoff sim`` of gain_code at ss_cold and ff_cold).
+
+Sign-off cost with the switching bench
+--------------------------------------
+
+The clean-clone run of commit 38c515a (``/usr/bin/time -v bash .ci/run``, empty HOME, a copy of
+``../shared`` beside the clone, 8 cores with nothing else running) used 161.8 CPU minutes (9,553 s
+user and 155 s system) in 28.2 minutes, and was green: SIGNOFF PASS for all three configurations,
+the four planted faults caught and 138 unit tests passed. On 2 cores the same work needs at least
+81 minutes.
+
+The clean-clone run of 2cea7fe the same way, whose switching deck ran both paths in one ngspice
+run a corner, was green too, in 169.0 CPU minutes (9,982 s user and 156 s system) and 40.2
+minutes, over the 30 minutes on 8 cores. Its run at ss_cold took 1,298 s and started 531 s into
+the benches, behind the runs of the locked rows, so it ended last, 1,839 s in. With one run for
+each path (the rows' ``at = {first = [0, 1]}``) the benches took 1,129 s. The switching bench is
+most of the rise from the 93.5 to 103.7 CPU minutes of the runs of 553417f and c1933de: in the
+run of 2cea7fe its four runs took 766 to 1,298 s each, and ``signoff sim`` of the bench at tt and
+ss_cold alone (``-j 4``, four runs) used 1,686 s of user time.

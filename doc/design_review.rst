@@ -438,5 +438,5 @@ driven by a sine, lay 0.4 to 1.0 dB below the circuit's. The model bench now
 measures it on the circuit, and the threshold was lowered.
 
 A switching bench later found the amplifier just switched off at 1.674 V of
-upper Vce at ff_cold. Its DAC now holds Vcas at about half the rail: 1.553 V
+upper Vce at ff_cold. Its DAC now holds Vcas at about half the rail: 1.568 V
 (row upper_vce_switch_off; notes section "Upper devices after a switch-off").

@@ -37,13 +37,12 @@ lumped schematics outside the core, as the specification asks.
 
 ## Key results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 553417f
-with an empty HOME, which used 93.5 CPU minutes (user plus system time,
-`/usr/bin/time -v`) in 17.4 minutes on 8 cores with nothing else running,
-inside the budget of 200 CPU minutes and 30 minutes (`doc/design_notes.rst`,
-section Sign-off cost with the trip on the circuit). A second clean-clone run,
-of commit c1933de with a copy of `../shared` beside it, passed the same way with
-the same figures in 103.7 CPU minutes and 18.9 minutes. It ran the unit tests (136 passed) and `signoff
+Every figure below comes from one `.ci/run` on a clean clone of commit 38c515a
+with an empty HOME and a copy of `../shared` beside it, which used 161.8 CPU
+minutes (user plus system time, `/usr/bin/time -v`) in 28.2 minutes on 8 cores
+with nothing else running, inside the budget of 200 CPU minutes and 30 minutes
+(`doc/design_notes.rst`, section Sign-off cost with the switching bench). It
+ran the unit tests (138 passed) and `signoff
 run` on the three configurations in `signoff/` at the four corners of the
 locked limits: tt (1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot
 (1.4 V, 1.08 V, 105 C) and ff_cold (1.6 V, 1.32 V, -40 C). All three ended
@@ -53,22 +52,23 @@ every corner with its margin, from the same run.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| S21 at code 7, band, both paths | at least 9 dB | 10.11 dB | ss_hot | extracted core and comparator, coils schematic |
-| S11 at code 7, band | at most -6 dB | -7.01 dB | ss_hot | extracted core and comparator, coils schematic |
+| S21 at code 7, band, both paths | at least 9 dB | 10.12 dB | ss_hot | extracted core and comparator, coils schematic |
+| S11 at code 7, band | at most -6 dB | -7.02 dB | ff_cold | extracted core and comparator, coils schematic |
 | ON/OFF ratio at code 7 | at least 40 dB | 66.3 dB | ss_hot | extracted core and comparator, coils schematic |
 | Rollett K and mu, 1 to 100 GHz, DM and CM, every code | at least 1 | 3.79 and 1.0003 | ff_cold | extracted core and comparator, coils schematic |
 | Output at 32 GHz, -2 dBm in, code 7 | at least 2 dBm | 3.29 dBm | ss_hot | extracted core and comparator, coils schematic |
 | Gain range, code 0 to 7 | at least 8 dB | 9.27 dB | ss_cold | extracted core and comparator, coils schematic |
-| Current, all 1.5 V rails, one path on | at most 28 mA | 23.69 mA | tt | extracted core and comparator, coils schematic |
-| Current of the off path | at most 500 uA | 116 uA | tt | extracted core and comparator, coils schematic |
-| Output after the search, -5 to -1 dBm in | 0 to 4 dBm | 0.42 to 3.48 dBm | ss_cold, ss_hot | model |
+| Current, all 1.5 V rails, one path on | at most 28 mA | 23.73 mA | tt | extracted core and comparator, coils schematic |
+| Current of the off path | at most 500 uA | 153 uA | tt | extracted core and comparator, coils schematic |
+| Output after the search, -5 to -1 dBm in | 0 to 4 dBm | 0.42 to 3.485 dBm | ss_cold, ss_hot | model |
 | Whole circuit, TX then RX searched, -2 dBm | 0 to 4 dBm | 1.77 dBm | tt | extracted core and comparator, coils schematic, logic in Icarus |
-| Detector's trip on the circuit, no mismatch | 0.8 to 1.5 dBm | 0.864 and 1.311 dBm | ss_cold, ff_cold | extracted core and comparator, coils schematic |
+| Detector's trip on the circuit, no mismatch | 0.8 to 1.5 dBm | 0.864 and 1.312 dBm | ss_cold, ff_cold | extracted core and comparator, coils schematic |
 | Detector's threshold error, 30 mismatch samples, mean and 3 sigma about it | -0.8 to 0.8 dB | +0.052 dB, -0.54 to +0.64 dB | tt | extracted detector and comparator |
 | Code 6 over the detector's trip, -2 dBm | at least 0.3 dB | 0.61 dB | ss_hot | extracted core and comparator, coils schematic |
 | Lower Vce and upper Vbc at -40 C and 1.4 V | at least 0.3 V, at most 0.3 V | 0.347 V and 0.235 V | ss_cold, ff_cold | extracted core and comparator, coils schematic |
-| Upper Vce, amplifier on and off, -1 dBm, own rail | at most 1.6 V | 1.329 V and 1.341 V | ff_cold (1.6 V) | extracted core and comparator, coils schematic |
-| ngspice device-rating warnings, headroom and pout runs | at most 0 | 0 | every corner | extracted core and comparator, coils schematic |
+| Upper Vce, amplifier on and off, -1 dBm, own rail | at most 1.6 V | 1.329 V and 1.204 V | ff_cold (1.6 V) | extracted core and comparator, coils schematic |
+| Upper Vce, one amplifier switched off and on again, -1 dBm, own rail | at most 1.6 V | 1.568 V | ff_cold (1.6 V) | extracted core and comparator, coils and enable buffers schematic |
+| ngspice device-rating warnings, headroom, pout and switching runs | at most 0 | 0 | every corner | extracted core and comparator, coils schematic |
 | Thin-oxide MOS, any two terminals | at most 1.32 V | 1.123 V | ss_cold | extracted core and comparator, coils schematic |
 | Vcas regulator's phase margin, both amplifiers | at least 60 deg | 141 deg | ff_cold | extracted core and comparator, coils schematic |
 
@@ -84,7 +84,7 @@ which gate nothing, the ON/OFF ratio of 50 dB is met and the gain flatness of
 2 dB is not (2.66 dB at ff_cold); the attempts are in `doc/design_notes.rst`.
 The targets aimed at beyond the locked rows (S21 10 dB, S11 -7 dB, gain range
 8.8 dB, 2.5 dBm out, code 6 0.3 dB over the trip, 25 mA at tt) are all met,
-S11 and S21 by 0.01 and 0.11 dB at ss_hot. The run also caught the four
+S11 by 0.02 dB at ff_cold and S21 by 0.12 dB at ss_hot. The run also caught the four
 planted faults of `tests/faults/`: a miswired DAC leg, a TX output run under
 the RX output run, a short detector divider resistor and logic that samples
 `cmp` too early.
@@ -93,6 +93,8 @@ the RX output run, a short detector divider resistor and logic that samples
 clean clone of commit 553417f (with `make crossed` running beside it), gave
 SIGNOFF PASS for `signoff/glenlo_core.toml`, `signoff/glenlo_comparator.toml`
 and `signoff/glenlo.toml`, the last with 43 of 43 rows and 4 of 4 faults.
+The release run was not repeated on commit 38c515a, which adds the three rows
+of the switching bench.
 
 ![S-parameters over the band](doc/sparams.png)
 
