@@ -4,11 +4,11 @@ Glenlo path switching with the LO present: each amplifier switched off and on ag
 
 * first = 0 starts with TX on and switches it off, 1 starts with RX on; the
 * rows run both, one run each. Both enables change on one edge at toff and
-* back at ton, as the gain-search logic changes them on a change of sel. The amplifier switched off is read for at
-* least 50 ns after its power-down (row switch_off_read), and the run goes on
-* 14 ns after ton, past the overshoot of its turn-on (about 6 ns after its
-* enable at ss_hot). The control block's windows follow toff, ton and the
-* 84 ns run.
+* back at ton, as the gain-search logic changes them on a change of sel. The
+* amplifier switched off is read for at least 50 ns after its power-down (row
+* switch_off_read), and the run goes on 14 ns after ton, past the overshoot of
+* its turn-on (about 6 ns after its enable at ss_hot). The control block's
+* windows follow toff, ton and the 84 ns run.
 .param first=0 pin_dbm=-1 code=7 toff=4n ton=70n
 .csparam run_path={first}
 .param b2={floor(code/4)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}

@@ -117,6 +117,15 @@ def need(path, what):
     return path
 
 
+def both_paths(log, where, figures):
+    """Each figure's matches in a log that prints it once for each path: {what: pattern} in, lists out."""
+    found = [re.findall(pattern, log, re.MULTILINE) for pattern in figures.values()]
+    if any(len(values) != 2 for values in found):
+        raise DatasheetError(f"{where}: expected {', '.join(figures)} of both paths, "
+                             f"found {', '.join(str(len(values)) for values in found)}")
+    return found
+
+
 # Inputs
 
 def read_rows():
@@ -709,13 +718,10 @@ def main():
     own_rail, off_rail, harmonics = [], [], []
     for corner, entry in zip(corners, corner_entries):
         log = need(spec / "headroom" / corner / "run.log", f"headroom log at {corner} on its own rail").read_text()
-        on = re.findall(r"^upper_vce_max_v = (\S+)$", log, re.MULTILINE)
-        off = re.findall(r"^upper_vce_off_max_v = (\S+)$", log, re.MULTILINE)
-        second = re.findall(r"^path \d: second harmonic at the pins (\S+) dBc common mode, (\S+) dBc differential$",
-                            log, re.MULTILINE)
-        if len(on) != 2 or len(off) != 2 or len(second) != 2:
-            raise DatasheetError(f"headroom log at {corner}: expected the upper Vce, the off amplifier's upper Vce "
-                                 f"and the second harmonic of both paths, found {len(on)}, {len(off)} and {len(second)}")
+        on, off, second = both_paths(log, f"headroom log at {corner}", {
+            "the upper Vce": r"^upper_vce_max_v = (\S+)$",
+            "the off amplifier's upper Vce": r"^upper_vce_off_max_v = (\S+)$",
+            "the second harmonic": r"^path \d: second harmonic at the pins (\S+) dBc common mode, (\S+) dBc differential$"})
         own_rail.append(f"{number(max(float(value) for value in on))} V at {corner} ({entry['vdd']} V)")
         off_rail.append(f"{number(max(float(value) for value in off))} V at {corner}")
         common = max(float(cm) for cm, _ in second)
@@ -736,14 +742,11 @@ def main():
         # one run for each amplifier switched off (the rows' at = {first = [0, 1]})
         runs = [spec / "switch_off" / f"{corner}_first_{first}" for first in (0, 1)]
         log = "".join(need(run / "run.log", f"switching log at {corner}").read_text() for run in runs)
-        whole = re.findall(r"^upper_vce_max_v = (\S+)$", log, re.MULTILINE)
-        parts = re.findall(r"^path \d: the amplifier switched off, upper Vce at most (\S+) V while off and (\S+) V "
-                           r"while it turns on again$", log, re.MULTILINE)
-        settled = re.findall(r"^path \d: 2 ns before it is switched on again, upper Vce \S+ V, cascode node (\S+) V, ",
-                             log, re.MULTILINE)
-        if len(whole) != 2 or len(parts) != 2 or len(settled) != 2:
-            raise DatasheetError(f"switching log at {corner}: expected the upper Vce, the switched-off amplifier's "
-                                 f"and its cascode node for both runs, found {len(whole)}, {len(parts)} and {len(settled)}")
+        whole, parts, settled = both_paths(log, f"switching logs at {corner}", {
+            "the upper Vce": r"^upper_vce_max_v = (\S+)$",
+            "the switched-off amplifier's": r"^path \d: the amplifier switched off, upper Vce at most (\S+) V while off "
+                                            r"and (\S+) V while it turns on again$",
+            "its cascode node": r"^path \d: 2 ns before it is switched on again, upper Vce \S+ V, cascode node (\S+) V, "})
         switching.append(f"{number(max(float(value) for value in whole))} V at {corner}")
         while_off.append(number(max(float(off) for off, _ in parts)))
         turning_on.append(number(max(float(on) for _, on in parts)))
