@@ -1166,7 +1166,8 @@ The clean-clone run of commit 38c515a (``/usr/bin/time -v bash .ci/run``, empty 
 ``../shared`` beside the clone, 8 cores with nothing else running) used 161.8 CPU minutes (9,553 s
 user and 155 s system) in 28.2 minutes, and was green: SIGNOFF PASS for all three configurations,
 the four planted faults caught and 138 unit tests passed. On 2 cores the same work needs at least
-81 minutes.
+81 minutes. A clean-clone run of 58db8e6 the same way, with the same decks and circuits, gave the
+same values of every row in 149.9 CPU minutes (8,850 s user and 147 s system) and 26.1 minutes.
 
 The clean-clone run of 2cea7fe the same way, whose switching deck ran both paths in one ngspice
 run a corner, was green too, in 169.0 CPU minutes (9,982 s user and 156 s system) and 40.2

@@ -41,7 +41,10 @@ Every figure below comes from one `.ci/run` on a clean clone of commit 38c515a
 with an empty HOME and a copy of `../shared` beside it, which used 161.8 CPU
 minutes (user plus system time, `/usr/bin/time -v`) in 28.2 minutes on 8 cores
 with nothing else running, inside the budget of 200 CPU minutes and 30 minutes
-(`doc/design_notes.rst`, section Sign-off cost with the switching bench). It
+(`doc/design_notes.rst`, section Sign-off cost with the switching bench). A
+second clean-clone run the same way, of commit 58db8e6 (the same benches and
+circuits, with the datasheet script and a deck comment tidied), passed with the
+same figures in 149.9 CPU minutes and 26.1 minutes. Each run
 ran the unit tests (138 passed) and `signoff
 run` on the three configurations in `signoff/` at the four corners of the
 locked limits: tt (1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot
