@@ -1159,6 +1159,40 @@ the gain deck with itl1=2000, or with 200 gmin and source steps, did not converg
 volt) every point converges by gmin stepping, and the gain at ss_cold is monotonic again (steps of
 at least 0.84 dB; ``signoff sim`` of gain_code at ss_cold and ff_cold).
 
+Logic setup with the drawn comparator
+-------------------------------------
+
+``flow/constraint.sdc`` budgeted ``cmp`` at 1.65 ns after the falling clock edge, the schematic
+comparator's worst decision time at 1 mV, and was not updated when the comparator was drawn. The
+extracted comparator takes up to 2.116 ns (ss_cold, 0.43 V common mode, row
+comparator_decision_high_cm), which leaves about 0.4 ns of the half period to the code registers.
+With ``cmp`` at 2.12 ns the flow (``signoff sim signoff/glenlo.toml flow`` on commit d4fb5aa)
+gave a setup slack of -0.193 ns at the slow corner, against +0.078 ns at 1.65 ns. The worst path
+ran from ``cmp`` through four gates and a mux into ``code_tx[0]`` (0.72 ns, then 0.18 ns of setup),
+because ``cmp`` chose the decided bit and that bit then went through the next-code logic and the
+register's enable mux.
+
+The repair gives ``cmp`` a path of one gate into the code registers. Each code's next value for
+``cmp`` high, and the bit to set for ``cmp`` low, are computed ahead, and the flip-flops sit in the
+module ``glenlo_sar_code`` (``next | (raise & ~cmp)``), kept apart in synthesis. Attempts, each
+a ``signoff sim`` of the flow bench with ``cmp`` at 2.12 ns:
+
+- Both next values in the RTL with ``cmp`` selecting one, flattened: -0.244 ns. Yosys turned the
+  select back into enables and ABC, which does not know that ``cmp`` comes late, put it five gates
+  deep again.
+- The same select as a mux in a module with ``keep_hierarchy``, for the result and both codes
+  (nine flip-flops): +0.019 ns, with ``cmp`` through two buffers and the mux's select (0.29 ns).
+- The result register dropped, since the decided bits can be read from the searched code: six
+  flip-flops and +0.059 ns.
+- ``next | (raise & ~cmp)`` in place of the mux, which ABC maps to one inverter and
+  ``sg13g2_a21o_1`` entries: +0.157 ns at the slow corner, +0.293 ns at the fast corner, hold
+  +0.295 and +0.124 ns; kept.
+
+The logic behaves as before edge for edge: a scratch Icarus testbench ran the old and new RTL side
+by side for 400,000 periods with random ``sel``, ``cal``, ``cmp`` and resets (13,217 searches) and
+found no output that differed. The planted fault and the early-sample slip of the unit tests now
+change the one line that sets ``decide``.
+
 Sign-off cost with the switching bench
 --------------------------------------
 

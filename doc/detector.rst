@@ -161,13 +161,14 @@ reset switches      1 um x 0.13 um             four of them, about 0.9 kOhm at s
                                                far quicker than the 2.5 ns reset phase
 inverters, latch    1 um and 0.5 um x 0.13 um  small, equal loads on both latch outputs;
                                                ``cmp`` drives one logic input and is read
-                                               2.5 ns after the decision
+                                               2.5 ns after the decision starts
 clock buffer        two inverters              one small gate on the pin
 =================== ========================== ==================================================
 
 The comparator's own offset is 1.8 mV sigma (30 mismatch samples at tt and 0.36 V common mode,
-found by bisection with a scratch deck). Its worst decision with 1 mV of overdrive is 1.65 ns, at
-ss_hot.
+found by bisection with a scratch deck). As drawn and extracted, its worst decision with 1 mV of
+overdrive is 2.116 ns after the falling clock edge, at ss_cold and 0.43 V common mode (row
+comparator_decision_high_cm). The logic's flow budgets ``cmp`` at 2.12 ns for it.
 
 Results
 -------

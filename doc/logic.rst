@@ -29,9 +29,9 @@ done       out       high from the end of a search until the next search or path
 
 Every output comes straight from a flip-flop, so the DAC switches never see a
 glitch. ``sel`` and ``cal`` pass through two-stage synchronizers, because they
-come from outside the clock domain. ``cmp`` is taken directly, since the
-comparator changes it at the falling edge, half a period away from the edge
-that samples it.
+come from outside the clock domain. ``cmp`` is taken without a synchronizer,
+since the comparator decides after the falling edge and the code registers
+sample it on the next rising edge.
 
 Operation
 ---------
@@ -96,6 +96,25 @@ Edge Event
 ``cal`` by eight to nine periods. After a path change the first trial code is
 applied four periods after the enables switch, so the first comparison is
 registered six periods after it.
+
+The drawn comparator uses most of the half period. It decides 1 mV of overdrive
+in up to 2.116 ns after the falling edge (extracted, ss_cold, 0.43 V common
+mode), and ``flow/constraint.sdc`` budgets ``cmp`` at 2.12 ns. That leaves
+about 0.4 ns before the rising edge, so ``cmp`` must reach the code registers
+through one gate. We compute each code's next value for ``cmp`` high, and the
+trial bit to set if ``cmp`` is low, a period ahead. The six code flip-flops sit
+in their own module, ``glenlo_sar_code``, whose only logic is
+``next | (raise & ~cmp)``. It carries ``keep_hierarchy``, because Yosys would
+otherwise merge that gate into the logic before it and put ``cmp`` four or five
+gates deep. The bits already decided are read back from the code register of
+the searched path, so no separate result register is needed.
+
+The flow (``sh benches/flow.sh``, the stock OpenROAD flow of the kit's
+sg13g2_stdcell at 200 MHz with a 5 % derate) gives a setup slack of
++0.157 ns at the slow corner on that path (input buffer, inverter and
+``sg13g2_a21o_1``, 0.39 ns in all), so the logic tolerates a decision of up to
+about 2.27 ns there. Hold is met with +0.124 ns at the fast corner (``signoff
+sim signoff/glenlo.toml flow`` on the repaired RTL).
 
 As an example, the co-simulation test below raises ``cal`` at 31 ns with TX
 selected and gives ``cmp`` as 0, 1 and 0 at the three samples. ``code_tx`` then
@@ -318,18 +337,20 @@ thresholds took 24 s.
 ``tests/test_sar_bench.py`` runs the bench at once on the RTL, on the four
 slips of ``tests/test_rtl.py`` and on the planted fault
 ``tests/faults/sar_sample_first_edge.patch``, which registers ``cmp`` on the
-first edge after a trial code. It took 44 to 51 s on eight cores. The last
-run gave:
+first edge after a trial code. It took 44 to 51 s on eight cores. The test
+checks only that each variant fails. Runs of ``sh benches/sar_bench.sh --rtl
+FILE`` on each variant of the RTL with the code registers of
+``glenlo_sar_code`` gave:
 
 ============== ======== ===============================================
 RTL            failures First checks to fail
 ============== ======== ===============================================
 as designed    0
-early_sample   66       trial codes, ``busy`` and ``done``, detector
+early_sample   68       trial codes, ``busy`` and ``done``, detector
 short_wait     13       the four waits, trial codes
 plain_binary   38       trial codes, final code of 16 searches
 done_not_reset 1        outputs known
-planted fault  66       the same as early_sample
+planted fault  68       the same as early_sample
 ============== ======== ===============================================
 
 With the early slip the final codes still come out right, because the

@@ -33,7 +33,6 @@ module glenlo_sar (
     logic [1:0] wait_count;
     logic [2:0] trial;
     logic       hold;
-    logic [2:0] result;
     logic [2:0] saved;
     logic       request;
 
@@ -59,13 +58,19 @@ module glenlo_sar (
 
     logic       cal_rise;
     logic       start;
-    logic [2:0] decided;
     logic [2:0] next_trial;
+    logic [2:0] decided;
     logic [2:0] next_code;
+    logic       decide;
 
     assign cal_rise   = cal_sync & ~cal_last;
-    assign decided    = cmp ? result : (result | trial);
     assign next_trial = trial >> 1;
+
+    // cmp is taken on the second edge after the trial code was set
+    assign decide = (state == SEARCH) && hold;
+
+    // Bits decided so far: the trial code with the trial bit and those below it clear
+    assign decided = (path ? code_rx : code_tx) & ~(trial | next_trial | (next_trial >> 1));
 
     // Next trial code: bits decided so far, the next bit clear, ones below it
     assign next_code = decided | (next_trial >> 1);
@@ -79,28 +84,67 @@ module glenlo_sar (
         endcase
     end
 
+    // cmp arrives late in the period, as the comparator decides after the
+    // falling edge. Each code's next value is therefore ready beforehand as
+    // the value for cmp high, with the trial bit to raise if cmp is low, so
+    // cmp passes through one gate into the code registers.
+    logic [2:0] code_tx_next, code_rx_next;
+    logic [2:0] raise_tx, raise_rx;
+
+    always_comb begin
+        code_tx_next = code_tx;
+        code_rx_next = code_rx;
+        raise_tx     = 3'b000;
+        raise_rx     = 3'b000;
+
+        if (sel_sync != path) begin
+            // Path change, abandoning any search and restoring the old code
+            if (state == SEARCH) begin
+                if (path) code_rx_next = saved;
+                else      code_tx_next = saved;
+            end
+        end else if (start) begin
+            // First trial code 3'b011
+            if (path) code_rx_next = 3'b011;
+            else      code_tx_next = 3'b011;
+        end else if (decide) begin
+            // cmp high means the output reaches the target, so the trial bit stays clear
+            if (path) begin
+                code_rx_next = next_code;
+                raise_rx     = trial;
+            end else begin
+                code_tx_next = next_code;
+                raise_tx     = trial;
+            end
+        end
+    end
+
+    glenlo_sar_code #(
+        .WIDTH(6),
+        .RESET({CODE_RESET, CODE_RESET})
+    ) codes (
+        .clk,
+        .rst_n,
+        .cmp,
+        .next ({code_tx_next, code_rx_next}),
+        .raise({raise_tx, raise_rx}),
+        .q    ({code_tx, code_rx})
+    );
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state      <= WAIT;
             path       <= 1'b0;
             en_tx      <= 1'b1;
             en_rx      <= 1'b0;
-            code_tx    <= CODE_RESET;
-            code_rx    <= CODE_RESET;
             saved      <= CODE_RESET;
             wait_count <= 2'd0;
             trial      <= 3'b000;
             hold       <= 1'b0;
-            result     <= 3'b000;
             request    <= 1'b0;
             busy       <= 1'b1;
             done       <= 1'b0;
         end else if (sel_sync != path) begin
-            // Path change, abandoning any search and restoring the old code
-            if (state == SEARCH) begin
-                if (path) code_rx <= saved;
-                else      code_tx <= saved;
-            end
             path       <= sel_sync;
             en_tx      <= ~sel_sync;
             en_rx      <= sel_sync;
@@ -110,18 +154,10 @@ module glenlo_sar (
             busy       <= 1'b1;
             done       <= 1'b0;
         end else if (start) begin
-            // First trial code 3'b011
-            if (path) begin
-                saved   <= code_rx;
-                code_rx <= 3'b011;
-            end else begin
-                saved   <= code_tx;
-                code_tx <= 3'b011;
-            end
+            saved   <= path ? code_rx : code_tx;
             state   <= SEARCH;
             trial   <= 3'b100;
             hold    <= 1'b0;
-            result  <= 3'b000;
             request <= 1'b0;
             busy    <= 1'b1;
             done    <= 1'b0;
@@ -141,13 +177,8 @@ module glenlo_sar (
                 SEARCH: begin
                     hold <= ~hold;
 
-                    // cmp is taken on the second edge after the trial code was set
-                    if (hold) begin
-                        result <= decided;
-                        trial  <= next_trial;
-                        if (path) code_rx <= next_code;
-                        else      code_tx <= next_code;
-
+                    if (decide) begin
+                        trial <= next_trial;
                         if (trial == 3'b001) begin
                             state <= IDLE;
                             busy  <= 1'b0;
@@ -159,6 +190,29 @@ module glenlo_sar (
                 default: ;
             endcase
         end
+    end
+
+endmodule
+
+// Code registers, each taking its next value with its raise bit set while
+// cmp is low. Synthesis keeps the module apart, because it would otherwise
+// merge this gate into the logic before it and put cmp several gates deep.
+(* keep_hierarchy *)
+module glenlo_sar_code #(
+    parameter int WIDTH = 1,
+    parameter logic [WIDTH-1:0] RESET = '0
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic             cmp,
+    input  logic [WIDTH-1:0] next,
+    input  logic [WIDTH-1:0] raise,
+    output logic [WIDTH-1:0] q
+);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) q <= RESET;
+        else        q <= next | (raise & {WIDTH{~cmp}});
     end
 
 endmodule

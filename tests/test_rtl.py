@@ -51,8 +51,8 @@ def test_reset(tmp_path):
 # code edge, a three-period wait, a plain binary search and a flag left out of reset
 MUTANTS = {
     "early_sample": (
-        "                    if (hold) begin",
-        "                    if (1'b1) begin",
+        "assign decide = (state == SEARCH) && hold;",
+        "assign decide = (state == SEARCH);",
     ),
     "short_wait": (
         "localparam logic [1:0] WAIT_LAST = 2'd3;",
