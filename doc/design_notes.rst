@@ -1191,7 +1191,9 @@ a ``signoff sim`` of the flow bench with ``cmp`` at 2.12 ns:
 The logic behaves as before edge for edge: a scratch Icarus testbench ran the old and new RTL side
 by side for 400,000 periods with random ``sel``, ``cal``, ``cmp`` and resets (13,217 searches) and
 found no output that differed. The planted fault and the early-sample slip of the unit tests now
-change the one line that sets ``decide``.
+change the one line that sets ``decide``. The clean-clone ``.ci/run`` of commit 68692cc gave
++0.150 ns of setup slack at the slow corner and +0.124 ns of hold slack at the fast corner, and the
+same figure as before for every other row.
 
 Sign-off cost with the switching bench
 --------------------------------------
@@ -1202,6 +1204,8 @@ user and 155 s system) in 28.2 minutes, and was green: SIGNOFF PASS for all thre
 the four planted faults caught and 138 unit tests passed. On 2 cores the same work needs at least
 81 minutes. A clean-clone run of 58db8e6 the same way, with the same decks and circuits, gave the
 same values of every row in 149.9 CPU minutes (8,850 s user and 147 s system) and 26.1 minutes.
+The run of 68692cc, with the logic's setup repair, used 144.3 CPU minutes (8,518 s user and 139 s
+system) in 25.2 minutes.
 
 The clean-clone run of 2cea7fe the same way, whose switching deck ran both paths in one ngspice
 run a corner, was green too, in 169.0 CPU minutes (9,982 s user and 156 s system) and 40.2

@@ -111,10 +111,12 @@ the searched path, so no separate result register is needed.
 
 The flow (``sh benches/flow.sh``, the stock OpenROAD flow of the kit's
 sg13g2_stdcell at 200 MHz with a 5 % derate) gives a setup slack of
-+0.157 ns at the slow corner on that path (input buffer, inverter and
-``sg13g2_a21o_1``, 0.39 ns in all), so the logic tolerates a decision of up to
-about 2.27 ns there. Hold is met with +0.124 ns at the fast corner (``signoff
-sim signoff/glenlo.toml flow`` on the repaired RTL).
++0.150 ns at the slow corner on that path (input buffer, inverter and
+``sg13g2_a21o_1``, 0.38 ns in all), so the logic tolerates a decision of up to
+about 2.27 ns there. The worst hold slack is +0.124 ns, at the fast corner
+(clean-clone ``.ci/run`` of commit 68692cc). A ``signoff sim`` of the flow
+bench on the same RTL gave +0.157 ns of setup slack, because the clock tree
+came out slightly different.
 
 As an example, the co-simulation test below raises ``cal`` at 31 ns with TX
 selected and gives ``cmp`` as 0, 1 and 0 at the three samples. ``code_tx`` then

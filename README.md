@@ -37,14 +37,14 @@ lumped schematics outside the core, as the specification asks.
 
 ## Key results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 38c515a
-with an empty HOME and a copy of `../shared` beside it, which used 161.8 CPU
-minutes (user plus system time, `/usr/bin/time -v`) in 28.2 minutes on 8 cores
+Every figure below comes from one `.ci/run` on a clean clone of commit 68692cc
+with an empty HOME and a copy of `../shared` beside it, which used 144.3 CPU
+minutes (user plus system time, `/usr/bin/time -v`) in 25.2 minutes on 8 cores
 with nothing else running, inside the budget of 200 CPU minutes and 30 minutes
-(`doc/design_notes.rst`, section Sign-off cost with the switching bench). A
-second clean-clone run the same way, of commit 58db8e6 (the same benches and
-circuits, with the datasheet script and a deck comment tidied), passed with the
-same figures in 149.9 CPU minutes and 26.1 minutes. Each run
+(`doc/design_notes.rst`, section Sign-off cost with the switching bench). The
+clean-clone runs of commits 38c515a and 58db8e6, before the logic's setup
+repair, gave the same figure for every row but flow_setup and flow_hold, in
+161.8 and 149.9 CPU minutes. The run
 ran the unit tests (138 passed) and `signoff
 run` on the three configurations in `signoff/` at the four corners of the
 locked limits: tt (1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot
@@ -96,7 +96,7 @@ the RX output run, a short detector divider resistor and logic that samples
 clean clone of commit 553417f (with `make crossed` running beside it), gave
 SIGNOFF PASS for `signoff/glenlo_core.toml`, `signoff/glenlo_comparator.toml`
 and `signoff/glenlo.toml`, the last with 43 of 43 rows and 4 of 4 faults.
-The release run was not repeated on commit 38c515a, which adds the three rows
+The release run was not repeated after commit 38c515a, which adds the three rows
 of the switching bench.
 
 ![S-parameters over the band](doc/sparams.png)
