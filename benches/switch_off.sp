@@ -66,8 +66,8 @@ bvs vs 0 v={off(v(tx_outp)-v(tx_outn), v(rx_outp)-v(rx_outn))*sin(2*pi*32e9*time
 
 .control
 set num_threads=1
-* reltol 1e-3, as in the switching run of the whole circuit: on path 0 at ff_cold it gave an
-* upper Vce peak of 1.568 V, at the turn-on, against 1.559 V with 1e-4, in about half the time
+* reltol 1e-3, as in the switching run of the whole circuit: on path 0 at ff_cold, 1e-4 put the
+* upper Vce peak at the turn-on 9 mV lower and took about twice the time
 option method=gear reltol=1e-3
 
 * ngspice's SOA check for benches/rating_post.py, as in the headroom bench

@@ -63,6 +63,17 @@ MU_WHERE = re.compile(
     re.MULTILINE,
 )
 
+# The model bench prints each search and then its figure, for inputs from -5 to -1 dBm at three thresholds
+SEARCH = re.compile(
+    r"^search: input (\S+) dBm, threshold (low|nominal|high) (\S+) dBm, trials [\d ]+, final code (\d), "
+    r"output \S+ dBm\ncal_pout_dbm = (\S+)$", re.MULTILINE)
+THRESHOLDS = ("low", "nominal", "high")
+# The flow bench prints each library corner's slacks before its figures
+FLOW_CORNER = re.compile(r"^(slow|fast) corner: setup slack (\S+) ns, hold slack (\S+) ns$", re.MULTILINE)
+FLOW_FIGURES = {"flow_setup": "setup", "flow_hold": "hold"}
+CMP_DELAY = re.compile(r"^set_input_delay (\S+) -clock \[get_clocks \{clk\}\] -clock_fall -max -add_delay "
+                       r"\[get_ports \{cmp\}\]$", re.MULTILINE)
+
 # The pout bench prints the off path's current in mA with its sign, which reads better in uA
 SHOWN_UNITS = {"current_off": (1000, "uA")}
 
@@ -75,7 +86,8 @@ PORTS = [
     ("vdig", "supply", "1.08 to 1.32 V", "comparator and logic"),
     ("vss", "ground", "", ""),
     ("iref", "in", "50 uA into the pin, constant over temperature", "bias reference"),
-    ("vlevel", "in", "DC, about 1.3 V", "replica input, sets the output-power target"),
+    ("vlevel", "in", "1.30 V DC through 100 ohm; the output target moves about 0.08 dB per percent of vlevel",
+     "replica input, sets the output-power target"),
     ("code_tx[2:0], en_tx, code_rx[2:0], en_rx", "in", "1.2 V CMOS", "DAC codes and path enables, driven by the gain search"),
     ("clk", "in", "200 MHz, 1.2 V", "comparator clock"),
     ("cmp", "out", "1.2 V CMOS", "1 when the detected output is above the target"),
@@ -251,6 +263,65 @@ def model_points(spec, corner):
     return points
 
 
+def same_values(found, recorded, where):
+    """The figures read from a log against those of values.csv, to the four decimals that both print."""
+    if sorted({round(value, 4) for value in found}) != sorted({round(value, 4) for value in recorded}):
+        raise DatasheetError(f"{where}: the log's figures {sorted(set(found))} are not the run's values "
+                             f"{sorted(set(recorded))}")
+
+
+def calibration_cells(spec, corners, recorded):
+    """The calibration row at each corner, split by the threshold that each search ran with."""
+    cells, steps = {}, set()
+    for corner in corners:
+        log = need(spec / "model" / corner / "command.log", "model bench log").read_text()
+        found = SEARCH.findall(log)
+        if sorted({threshold for _, threshold, _, _, _ in found}) != sorted(THRESHOLDS):
+            raise DatasheetError(f"model bench {corner}: expected searches at the thresholds {', '.join(THRESHOLDS)}")
+        same_values([float(value) for *_, value in found], recorded.get(corner, []), f"model bench {corner}")
+        parts = []
+        for threshold in THRESHOLDS:
+            outputs = [float(value) for _, name, _, _, value in found if name == threshold]
+            codes = sorted({int(code) for _, name, _, code, _ in found if name == threshold})
+            code_text = f"code {codes[0]}" if len(codes) == 1 else f"codes {codes[0]} to {codes[-1]}"
+            parts.append(f"{threshold}: {number(min(outputs))} to {number(max(outputs))}, {code_text}")
+        cells[corner] = "; ".join(parts)
+        levels = {name: float(level) for _, name, level, _, _ in found}
+        steps.update({round(levels["nominal"] - levels["low"], 2), round(levels["high"] - levels["nominal"], 2)})
+    if len(steps) != 1:
+        raise DatasheetError(f"model bench: the thresholds lie {sorted(steps)} dB from the nominal, not one step either side")
+    label = (f" (at each corner the outputs and final codes of the searches with the threshold {number(steps.pop())} dB "
+             "low, nominal and as much high)")
+    return {"cells": cells, "label": label}
+
+
+def flow_details(spec, values):
+    """The flow rows' slack at each of the flow's own library corners, and the cmp delay that the run budgeted."""
+    folders = [path for path in need(spec / "flow", "flow run folder").iterdir() if path.is_dir()]
+    if len(folders) != 1:
+        raise DatasheetError(f"{spec / 'flow'}: expected the flow's one run folder, found {len(folders)}")
+    folder = folders[0]
+    found = FLOW_CORNER.findall(need(folder / "command.log", "flow log").read_text())
+    if sorted(corner for corner, _, _ in found) != ["fast", "slow"]:
+        raise DatasheetError(f"{folder / 'command.log'}: expected one slow and one fast corner line")
+    delays = {match for sdc in folder.glob("results/*/*/*/*.sdc") for match in CMP_DELAY.findall(sdc.read_text())}
+    if len(delays) != 1:
+        raise DatasheetError(f"{folder}: expected one cmp input delay in the flow's constraints, found {len(delays)}")
+    delay = float(delays.pop())
+    details = {}
+    for name, kind in FLOW_FIGURES.items():
+        slack = {corner: float(setup if kind == "setup" else hold) for corner, setup, hold in found}
+        same_values([min(slack.values())], values.get(name, {}).get(folder.name, []), f"{folder}, {name}")
+        worst = min(slack, key=slack.get)
+        details[name] = {
+            "cells": {folder.name: f"{number(slack['slow'])} (slow), {number(slack['fast'])} (fast)"},
+            "margin": f"{slack[worst]:+.3g} ns ({worst} library corner)",
+            "label": " (one flow run, which times the kit's slow and fast library corners"
+                     + (f"; cmp budgeted {number(delay)} ns after the falling clock edge)" if kind == "setup" else ")"),
+        }
+    return details
+
+
 def mu_lowest(spec, corner):
     """Where the stability bench found its lowest mu at one corner, and that two-port's terms there."""
     folder = need(spec / "stability" / corner, "stability run folder")
@@ -378,7 +449,7 @@ def paragraph(text):
     return [text, ""]
 
 
-def row_table(rows, corners, values, states, sources, pending):
+def row_table(rows, corners, values, states, sources, pending, details):
     header = ["Row", "Limit"] + corners + ["Worst margin", "Source", "State"]
     body = []
     for row in rows:
@@ -416,7 +487,13 @@ def row_table(rows, corners, values, states, sources, pending):
             source = "not run"
         places = places_for(row, by_corner)
         cells = [corner_cell(row, by_corner.get(corner, []), places) for corner in corners]
-        body.append([label, limit_text(row)] + cells + [worst_margin(row, by_corner), source, state])
+        least = worst_margin(row, by_corner)
+        if name in details:
+            shown_cells = details[name].get("cells", {})
+            cells = [shown_cells.get(corner, cell) for corner, cell in zip(corners, cells)]
+            least = details[name].get("margin", least)
+            label += details[name].get("label", "")
+        body.append([label, limit_text(row)] + cells + [least, source, state])
     return list_table(header, body, [30, 10] + [7] * len(corners) + [10, 9, 12])
 
 
@@ -654,15 +731,19 @@ def main():
 
     stretch = [row for row in locked if row.get("stretch")]
     lines += heading("Rows of the specification", "-")
-    lines += row_table([row for row in locked if not row.get("stretch")], corners, values, states, sources, pending)
+    details = flow_details(spec, values)
+    if has_model_bench:
+        details["calibration"] = calibration_cells(spec, corners, values.get("calibration", {}))
+    lines += row_table([row for row in locked if not row.get("stretch")], corners, values, states, sources, pending,
+                       details)
     lines += heading("Rows of the project", "-")
     lines += paragraph("These rows check that the loop acts in every whole-circuit run, and hold the detector, "
                        "the comparator and the logic to the numbers that the loop needs.")
-    lines += row_table(own, corners, values, states, sources, pending)
+    lines += row_table(own, corners, values, states, sources, pending, details)
 
     lines += heading("Stretch rows")
     lines += paragraph("Stretch rows are reported and gate nothing.")
-    lines += row_table(stretch, corners, values, states, sources, pending)
+    lines += row_table(stretch, corners, values, states, sources, pending, details)
 
     lines += heading("Not met")
     unmet = [row["name"] for row in locked + own
@@ -715,29 +796,24 @@ def main():
             "transmission takes part in setting it.")
 
     lines += heading("Cascode and off path")
-    own_rail, off_rail, harmonics = [], [], []
+    harmonics = []
     for corner, entry in zip(corners, corner_entries):
         log = need(spec / "headroom" / corner / "run.log", f"headroom log at {corner} on its own rail").read_text()
-        on, off, second = both_paths(log, f"headroom log at {corner}", {
-            "the upper Vce": r"^upper_vce_max_v = (\S+)$",
-            "the off amplifier's upper Vce": r"^upper_vce_off_max_v = (\S+)$",
+        (second,) = both_paths(log, f"headroom log at {corner}", {
             "the second harmonic": r"^path \d: second harmonic at the pins (\S+) dBc common mode, (\S+) dBc differential$"})
-        own_rail.append(f"{number(max(float(value) for value in on))} V at {corner} ({entry['vdd']} V)")
-        off_rail.append(f"{number(max(float(value) for value in off))} V at {corner}")
         common = max(float(cm) for cm, _ in second)
         differential = max(float(dm) for _, dm in second)
         harmonics.append([corner, f"{entry['vdd']} V", f"{common:.1f}", f"{differential:.1f}"])
     lines += paragraph(
-        f"With code 7 and a -1 dBm input, the highest instantaneous Vce of the upper devices of both "
-        f"amplifiers, each corner on its own rail, is {', '.join(own_rail)} (row upper_vce_max, headroom "
-        f"testbench, {sources['headroom']}), against the kit's vce_max of {VCE_MAX_V} V for npn13G2. "
-        "The collector swings above the rail, so the highest rail is the worst case.")
+        "With code 7 and a -1 dBm input, row upper_vce_max gives the highest instantaneous Vce of the upper "
+        f"devices of both amplifiers, each corner on its own rail (headroom testbench, {sources['headroom']}), "
+        f"against the kit's vce_max of {VCE_MAX_V} V for npn13G2. The collector swings above the rail, so the "
+        "highest rail is the worst case.")
     lines += paragraph(
         "In the same runs the amplifier that is off keeps its collectors at the rail, its lower bases low and "
         "its upper bases at about half the rail, while the LO reaches its upper emitters through its lower "
-        "pair. Its upper devices' highest Vce is "
-        f"{', '.join(off_rail)} (row upper_vce_off_max).")
-    switching, while_off, turning_on, node, warnings = [], [], [], [], []
+        "pair. Row upper_vce_off_max gives its upper devices' highest Vce.")
+    while_off, turning_on, at_turn_on, node, warnings = [], [], [], [], []
     for corner in corners:
         # one run for each amplifier switched off (the rows' at = {first = [0, 1]})
         runs = [spec / "switch_off" / f"{corner}_first_{first}" for first in (0, 1)]
@@ -747,39 +823,41 @@ def main():
             "the switched-off amplifier's": r"^path \d: the amplifier switched off, upper Vce at most (\S+) V while off "
                                             r"and (\S+) V while it turns on again$",
             "its cascode node": r"^path \d: 2 ns before it is switched on again, upper Vce \S+ V, cascode node (\S+) V, "})
-        switching.append(f"{number(max(float(value) for value in whole))} V at {corner}")
+        same_values([max(float(value) for value in whole)],
+                    [max(values.get("upper_vce_switch_off", {}).get(corner, [math.nan]))], f"switching logs at {corner}")
         while_off.append(number(max(float(off) for off, _ in parts)))
         turning_on.append(number(max(float(on) for _, on in parts)))
+        at_turn_on.append(turning_on[-1] == number(max(float(value) for value in whole)))
         low, high = sorted(float(value) for value in settled)
         node.append(f"{number(low)} to {number(high)} V" if number(low) != number(high) else f"{number(low)} V")
         warnings.append(sum(read_log_value(run / "post.log", "soa_warnings") for run in runs))
     flagged = ("flags nothing" if not any(warnings) else
                f"gives {', '.join(f'{count:g}' for count in warnings)} warnings at {', '.join(corners)}")
+    if all(at_turn_on):
+        phases = (f"At every corner that highest Vce comes while the amplifier switched off turns on again. While "
+                  f"it is off, it reaches {', '.join(while_off)} V")
+    else:
+        phases = (f"The amplifier switched off reaches {', '.join(while_off)} V while it is off and "
+                  f"{', '.join(turning_on)} V while it turns on again")
     lines += paragraph(
         "A switch-off reaches a state that runs from the operating point do not: the lower pair of the "
         "amplifier switched off keeps conducting while its bases discharge, and the LO at its bases drives it "
         "after that, so its upper devices must carry that current with their emitters clear of ground. The "
         "switching testbench switches each amplifier off and, 66 ns later, on again through its enable, the "
         "other amplifier switching on and off on the same edges, with code 7 on both paths and a -1 dBm "
-        "input. The highest instantaneous Vce of every upper device over those runs is "
-        f"{', '.join(switching)} (row upper_vce_switch_off, {sources['switch_off']}). The amplifier switched "
-        f"off reaches {', '.join(while_off)} V while it is off and {', '.join(turning_on)} V while it turns on "
-        f"again, at {', '.join(corners)}, and its cascode node sits at {', '.join(node)} 2 ns before it is "
-        f"switched on again. Over these runs ngspice's SOA check {flagged} (row device_rating_warnings_switch).")
+        "input. Row upper_vce_switch_off gives the highest instantaneous Vce of every upper device over those "
+        f"runs ({sources['switch_off']}). {phases} at {', '.join(corners)}, and its cascode node sits at "
+        f"{', '.join(node)} 2 ns before it is switched on again. Over these runs ngspice's SOA check {flagged} "
+        "(row device_rating_warnings_switch).")
     lines += paragraph(
         "The table gives the second harmonic at the output pins in the same runs, against the fundamental at "
         "a pin, for the worse path. The common-mode part is the same at both pins of a port, and a "
         "differential mixer input rejects it.")
     lines += list_table(["Corner", "Rail", "Common mode (dBc)", "Differential (dBc)"], harmonics, [10, 6, 19, 20])
-    scale, unit = SHOWN_UNITS["current_off"]
-    off = ", ".join(
-        f"{scale * read_log_value(spec / 'pout' / corner / 'run.log', 'i_off_ma'):.3g} {unit} at {corner}"
-        for corner in corners)
     lines += paragraph(
         "A path that is off has its bias DAC powered down by its enable, which holds its lower bases low and "
-        "its cascode bases at about half the rail through a divider, so it draws about 0.15 mA. The off "
-        f"path's current with the other path on at code 7 and a -2 dBm input is {off} (pout testbench, "
-        f"{sources['pout']}).")
+        "its cascode bases at about half the rail through a divider. Row current_off gives the off path's "
+        f"current with the other path on at code 7 and a -2 dBm input (pout testbench, {sources['pout']}).")
 
     lines += heading("Plots")
     if arguments.no_model:

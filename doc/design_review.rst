@@ -438,9 +438,9 @@ driven by a sine, lay 0.4 to 1.0 dB below the circuit's. The model bench now
 measures it on the circuit, and the threshold was lowered.
 
 A switching bench later found the amplifier just switched off at 1.674 V of
-upper Vce at ff_cold. Its DAC now holds Vcas at about half the rail: 1.568 V
-(row upper_vce_switch_off; notes section "Upper devices after a switch-off").
+upper Vce at ff_cold. Its DAC now holds Vcas at about half the rail, and row
+upper_vce_switch_off is met (notes section "Upper devices after a switch-off").
 
-The logic's flow budgeted cmp at 1.65 ns, not the drawn comparator's 2.116 ns, and
-missed setup by 0.193 ns at the slow corner. cmp now reaches its registers through
-one gate (notes section "Logic setup with the drawn comparator").
+The logic's flow budgeted cmp at the schematic comparator's decision time; at
+the drawn one's it missed setup by 0.193 ns (slow corner). cmp now reaches its
+registers through one gate (notes section "Logic setup with the drawn comparator").

@@ -98,9 +98,8 @@ account.
 Trip level on the circuit
 -------------------------
 
-Driven by a pure sine, the drawn detector trips at 0.71 to 0.98 dBm over the four corners. Driven
-by the amplifier it trips 0.06 to 0.6 dB higher for the same fundamental, most at ff_cold and least
-at ss_hot. We put this down to the harmonics of the compressed amplifier, which move the peaks
+Driven by the amplifier, the drawn detector trips 0.06 to 0.6 dB higher for the same fundamental
+than driven by a pure sine, most at ff_cold and least at ss_hot. We put this down to the harmonics of the compressed amplifier, which move the peaks
 that the detector follows for a given fundamental. The largest at the pins is the second
 harmonic in common mode (about -19 dBc at ff_cold in the headroom bench), which shifts the peaks
 of both sides alike. So the threshold is placed on the circuit.
@@ -120,21 +119,23 @@ threshold_trip), so that the searched output stays above 0 dBm with the threshol
 ff_cold code 6 gives more than 4 dBm from about -4.25 dBm in (3.82, 3.94 and 4.06 dBm at -5, -4.5
 and -4 dBm in a scratch run of the trip deck), so code 5 must reach the trip plus 0.8 dB from
 there on. Code 5 gives 2.25 dBm at -4.25 dBm, which holds the trip at ff_cold to about 1.45 dBm.
-The trip's spread over the corners is 0.45 dB, and the middle resistor of 26.75 um leaves 0.06 dB
-at ss_cold and about 0.13 dB at ff_cold:
+The trip spreads over about 0.45 dB of that 0.65 dB window, and the middle resistor of 26.75 um
+puts it inside the window at every corner. The trip at each corner is row threshold_trip, which
+the README and the datasheet give. The model bench runs it at one code a corner, and the same
+circuits driven by a pure sine trip lower:
 
-========= =========== ======== ============================
-Corner    Trip (dBm)  Code     Sine-driven detector (dBm)
-========= =========== ======== ============================
-tt        1.180       5        0.875
-ss_cold   0.864       5        0.752
-ss_hot    1.046       6        0.983
-ff_cold   1.311       4        0.705
-========= =========== ======== ============================
+========= ======== ==================================
+Corner    Code     Sine-driven detector (dBm)
+========= ======== ==================================
+tt        5        0.875
+ss_cold   5        0.752
+ss_hot    6        0.983
+ff_cold   4        0.705
+========= ======== ==================================
 
-The trips are the model bench's (``trip_dbm``) in the clean-clone run of commit 553417f, and the
-sine-driven ones are detector_threshold's at the four corners in ``signoff sim`` on the same
-circuits.
+The codes are those of the model bench's trip runs in the clean-clone run of commit 68692cc, and
+the sine-driven trips are detector_threshold's at the four corners in ``signoff sim`` on the
+circuits of commit 553417f (the detector cell and that bench are unchanged since).
 
 Comparator
 ----------
@@ -166,9 +167,9 @@ clock buffer        two inverters              one small gate on the pin
 =================== ========================== ==================================================
 
 The comparator's own offset is 1.8 mV sigma (30 mismatch samples at tt and 0.36 V common mode,
-found by bisection with a scratch deck). As drawn and extracted, its worst decision with 1 mV of
-overdrive is 2.116 ns after the falling clock edge, at ss_cold and 0.43 V common mode (row
-comparator_decision_high_cm). The logic's flow budgets ``cmp`` at 2.12 ns for it.
+found by bisection with a scratch deck). Its decision time with 1 mV of overdrive, as drawn and
+extracted, is held by rows comparator_decision_low_cm and comparator_decision_high_cm, and the
+logic's flow budgets ``cmp`` at the worst of them (``doc/logic.rst``).
 
 Results
 -------
@@ -185,11 +186,11 @@ detector_error row, each sample's trip referred to ``aref`` in ``benches/detecto
 second's trip at tt (row detector_reference holds the two within 0.05 dB). The fourth gives the
 trip on the circuit. The datasheet gives their figures in the rows threshold_trip,
 detector_reference, detector_error, detector_error_mean_budget, detector_error_3sigma_budget,
-comparator_decision_low_cm and comparator_decision_high_cm. The 30 samples gave a mean error of
-+0.052 dB and -0.539 to +0.643 dB at 3 sigma about the mean (sigma 0.197 dB) in ``signoff sim
-signoff/glenlo.toml detector_mc --corner tt -j 8`` on the drawn detector of commit 4e2d5a8, inside
-the 0.8 dB budget that the model's search applies either side of the trip. The whole-circuit settle bench (row
-detector_settle) covers the settling with the amplifier and DAC driving the detector.
+comparator_decision_low_cm and comparator_decision_high_cm. The mean and the 3 sigma of the 30
+samples' errors are held within the 0.8 dB budget that the model's search applies either side of
+the trip (rows detector_error_mean_budget and detector_error_3sigma_budget). The whole-circuit
+settle bench (row detector_settle) covers the settling with the amplifier and DAC driving the
+detector.
 
 The detector's load on a port comes from a small-signal AC run of a scratch deck that is not kept
 in ``benches/``. At tt with no drive it gave 7.2 fF and 0.14 to 0.16 mS at txp from 29.15 to

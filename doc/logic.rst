@@ -97,26 +97,26 @@ Edge Event
 applied four periods after the enables switch, so the first comparison is
 registered six periods after it.
 
-The drawn comparator uses most of the half period. It decides 1 mV of overdrive
-in up to 2.116 ns after the falling edge (extracted, ss_cold, 0.43 V common
-mode), and ``flow/constraint.sdc`` budgets ``cmp`` at 2.12 ns. That leaves
-about 0.4 ns before the rising edge, so ``cmp`` must reach the code registers
-through one gate. We compute each code's next value for ``cmp`` high, and the
-trial bit to set if ``cmp`` is low, a period ahead. The six code flip-flops sit
-in their own module, ``glenlo_sar_code``, whose only logic is
-``next | (raise & ~cmp)``. It carries ``keep_hierarchy``, because Yosys would
-otherwise merge that gate into the logic before it and put ``cmp`` four or five
-gates deep. The bits already decided are read back from the code register of
-the searched path, so no separate result register is needed.
+The drawn comparator uses most of the half period. ``flow/constraint.sdc``
+budgets ``cmp`` at 2.12 ns after the falling edge, the extracted comparator's
+worst decision time at 1 mV of overdrive (row comparator_decision_high_cm)
+rounded up. That leaves about 0.4 ns before the rising edge, so ``cmp`` must
+reach the code registers through one gate. We compute each code's next value
+for ``cmp`` high, and the trial bit to set if ``cmp`` is low, a period ahead.
+The six code flip-flops sit in their own module, ``glenlo_sar_code``, whose
+only logic is ``next | (raise & ~cmp)``. It carries ``keep_hierarchy``, because
+Yosys would otherwise merge that gate into the logic before it and put ``cmp``
+four or five gates deep. The bits already decided are read back from the code
+register of the searched path, so no separate result register is needed.
 
 The flow (``sh benches/flow.sh``, the stock OpenROAD flow of the kit's
-sg13g2_stdcell at 200 MHz with a 5 % derate) gives a setup slack of
-+0.150 ns at the slow corner on that path (input buffer, inverter and
-``sg13g2_a21o_1``, 0.38 ns in all), so the logic tolerates a decision of up to
-about 2.27 ns there. The worst hold slack is +0.124 ns, at the fast corner
-(clean-clone ``.ci/run`` of commit 68692cc). A ``signoff sim`` of the flow
-bench on the same RTL gave +0.157 ns of setup slack, because the clock tree
-came out slightly different.
+sg13g2_stdcell at 200 MHz with a 5 % derate) times that path (input buffer,
+inverter and ``sg13g2_a21o_1``, 0.38 ns in all) as the worst for setup at the
+slow corner, so the logic tolerates a decision later than the budget by the
+setup slack there. The setup and hold slacks are rows flow_setup and
+flow_hold, which the README and the datasheet give for the slow and the fast
+corner. They move by a few picoseconds from one flow run to the next on the
+same RTL, because the clock tree comes out slightly differently.
 
 As an example, the co-simulation test below raises ``cal`` at 31 ns with TX
 selected and gives ``cmp`` as 0, 1 and 0 at the three samples. ``code_tx`` then

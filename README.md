@@ -63,10 +63,14 @@ every corner with its margin, from the same run.
 | Gain range, code 0 to 7 | at least 8 dB | 9.27 dB | ss_cold | extracted core and comparator, coils schematic |
 | Current, all 1.5 V rails, one path on | at most 28 mA | 23.73 mA | tt | extracted core and comparator, coils schematic |
 | Current of the off path | at most 500 uA | 153 uA | tt | extracted core and comparator, coils schematic |
-| Output after the search, -5 to -1 dBm in | 0 to 4 dBm | 0.42 to 3.485 dBm | ss_cold, ss_hot | model |
+| Output after the search, -5 to -1 dBm in, threshold nominal and 0.8 dB either side | 0 to 4 dBm | 0.42 to 3.485 dBm | ss_cold, ss_hot | model |
+| The same at ff_cold with the threshold 0.8 dB high | 0 to 4 dBm | 2.189 to 2.514 dBm, code 5 | ff_cold | model |
 | Whole circuit, TX then RX searched, -2 dBm | 0 to 4 dBm | 1.77 dBm | tt | extracted core and comparator, coils schematic, logic in Icarus |
 | Detector's trip on the circuit, no mismatch | 0.8 to 1.5 dBm | 0.864 and 1.312 dBm | ss_cold, ff_cold | extracted core and comparator, coils schematic |
 | Detector's threshold error, 30 mismatch samples, mean and 3 sigma about it | -0.8 to 0.8 dB | +0.052 dB, -0.54 to +0.64 dB | tt | extracted detector and comparator |
+| Comparator decision time after the falling clock edge, 1 mV overdrive, 0.29 and 0.43 V common mode | at most 2.5 ns | 2.116 ns | ss_cold, 0.43 V | extracted comparator |
+| Logic setup slack, 200 MHz, cmp 2.12 ns after the falling clock edge | at least 0 ns | +0.150 ns | slow library corner | OpenROAD flow |
+| Logic hold slack | at least 0 ns | +0.124 ns | fast library corner | OpenROAD flow |
 | Code 6 over the detector's trip, -2 dBm | at least 0.3 dB | 0.61 dB | ss_hot | extracted core and comparator, coils schematic |
 | Lower Vce and upper Vbc at -40 C and 1.4 V | at least 0.3 V, at most 0.3 V | 0.347 V and 0.235 V | ss_cold, ff_cold | extracted core and comparator, coils schematic |
 | Upper Vce, amplifier on and off, -1 dBm, own rail | at most 1.6 V | 1.329 V and 1.204 V | ff_cold (1.6 V) | extracted core and comparator, coils schematic |
@@ -77,8 +81,8 @@ every corner with its margin, from the same run.
 
 The drawn core alone has no DRC errors, matches its schematic in LVS, covers
 100,550 um2 (518.85 um by 193.8 um) and passes its row core_supply; the drawn
-comparator (42.86 um by 47.10 um) does the same, with a decision time at
-1 mV overdrive and 0.29 V of at most 2.01 ns (ss_hot), all from the same run.
+comparator (42.86 um by 47.10 um) does the same, with its decision time at
+1 mV overdrive and 0.29 V as its row, all in the same run.
 The comparator's offset from its layout, with no mismatch, is 0.015 to
 0.039 mV on its extraction (`make comparator-offset` at the four corners, on
 the layout of commit 2113660, unchanged since; `doc/design_notes.rst`, section
