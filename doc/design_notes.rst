@@ -1205,7 +1205,8 @@ the four planted faults caught and 138 unit tests passed. On 2 cores the same wo
 81 minutes. A clean-clone run of 58db8e6 the same way, with the same decks and circuits, gave the
 same values of every row in 149.9 CPU minutes (8,850 s user and 147 s system) and 26.1 minutes.
 The run of 68692cc, with the logic's setup repair, used 144.3 CPU minutes (8,518 s user and 139 s
-system) in 25.2 minutes.
+system) in 25.2 minutes, and the run of fcf7b31, whose decks differ only in one comment, gave
+the same value for every row in 136.6 CPU minutes (8,063 s user and 134 s system) and 23.9 minutes.
 
 The clean-clone run of 2cea7fe the same way, whose switching deck ran both paths in one ngspice
 run a corner, was green too, in 169.0 CPU minutes (9,982 s user and 156 s system) and 40.2

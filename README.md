@@ -37,17 +37,15 @@ lumped schematics outside the core, as the specification asks.
 
 ## Key results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 68692cc
-with an empty HOME and a copy of `../shared` beside it, which used 144.3 CPU
-minutes (user plus system time, `/usr/bin/time -v`) in 25.2 minutes on 8 cores
+Every figure below comes from one `.ci/run` on a clean clone of commit fcf7b31
+with an empty HOME and a copy of `../shared` beside it, which used 136.6 CPU
+minutes (user plus system time, `/usr/bin/time -v`) in 23.9 minutes on 8 cores
 with nothing else running, inside the budget of 200 CPU minutes and 30 minutes
 (`doc/design_notes.rst`, section Sign-off cost with the switching bench). The
-clean-clone runs of commits 38c515a and 58db8e6, before the logic's setup
-repair, gave the same figure for every row but flow_setup and flow_hold, in
-161.8 and 149.9 CPU minutes. The run
-ran the unit tests (138 passed) and `signoff
-run` on the three configurations in `signoff/` at the four corners of the
-locked limits: tt (1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot
+clean-clone run of commit 68692cc, whose circuits, decks and logic differ only
+in one comment of the switching deck, gave the same value for every row in
+144.3 CPU minutes. The run ran the unit tests (138 passed) and `signoff run` on
+the three configurations in `signoff/` at the four corners of the locked limits: tt (1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot
 (1.4 V, 1.08 V, 105 C) and ff_cold (1.6 V, 1.32 V, -40 C). All three ended
 SIGNOFF PASS, with the four planted faults caught and nothing in
 `signoff/pending`. The datasheet, `doc/datasheet.rst`, gives every row at
