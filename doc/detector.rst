@@ -99,10 +99,11 @@ Trip level on the circuit
 -------------------------
 
 Driven by the amplifier, the drawn detector trips 0.06 to 0.6 dB higher for the same fundamental
-than driven by a pure sine, most at ff_cold and least at ss_hot. We put this down to the harmonics of the compressed amplifier, which move the peaks
-that the detector follows for a given fundamental. The largest at the pins is the second
-harmonic in common mode (about -19 dBc at ff_cold in the headroom bench), which shifts the peaks
-of both sides alike. So the threshold is placed on the circuit.
+than driven by a pure sine, most at ff_cold and least at ss_hot. We put this down to the harmonics
+of the compressed amplifier, which move the peaks that the detector follows for a given
+fundamental. The largest at the pins is the second harmonic in common mode (about -19 dBc at
+ff_cold in the headroom bench), which shifts the peaks of both sides alike. So the threshold is
+placed on the circuit.
 
 The model bench (``benches/model.py``) finds the trip at each corner on the extracted core and
 comparator with the lumped coils. The TX amplifier is held at one code, the input steps through

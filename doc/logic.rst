@@ -115,8 +115,9 @@ inverter and ``sg13g2_a21o_1``, 0.38 ns in all) as the worst for setup at the
 slow corner, so the logic tolerates a decision later than the budget by the
 setup slack there. The setup and hold slacks are rows flow_setup and
 flow_hold, which the datasheet gives at the slow and the fast corner and the
-README at the worse of the two. They move by a few picoseconds from one flow run to the next on the
-same RTL, because the clock tree comes out slightly differently.
+README at the worse of the two. They move by a few picoseconds from one flow
+run to the next on the same RTL, because the clock tree comes out slightly
+differently.
 
 As an example, the co-simulation test below raises ``cal`` at 31 ns with TX
 selected and gives ``cmp`` as 0, 1 and 0 at the three samples. ``code_tx`` then

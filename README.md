@@ -45,11 +45,12 @@ with nothing else running, inside the budget of 200 CPU minutes and 30 minutes
 clean-clone run of commit 68692cc, whose circuits, decks and logic differ only
 in one comment of the switching deck, gave the same value for every row in
 144.3 CPU minutes. The run ran the unit tests (138 passed) and `signoff run` on
-the three configurations in `signoff/` at the four corners of the locked limits: tt (1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot
-(1.4 V, 1.08 V, 105 C) and ff_cold (1.6 V, 1.32 V, -40 C). All three ended
-SIGNOFF PASS, with the four planted faults caught and nothing in
-`signoff/pending`. The datasheet, `doc/datasheet.rst`, gives every row at
-every corner with its margin, from the same run.
+the three configurations in `signoff/` at the four corners of the locked
+limits: tt (1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot (1.4 V,
+1.08 V, 105 C) and ff_cold (1.6 V, 1.32 V, -40 C). All three ended SIGNOFF
+PASS, with the four planted faults caught and nothing in `signoff/pending`. The
+datasheet, `doc/datasheet.rst`, gives every row at every corner with its
+margin, from the same run.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
