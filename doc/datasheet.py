@@ -22,6 +22,8 @@ from PIL import Image, PngImagePlugin  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import flow_figures  # noqa: E402
 from glenlo import rf  # noqa: E402
 
 DOC = ROOT / "doc"
@@ -68,8 +70,6 @@ SEARCH = re.compile(
     r"^search: input (\S+) dBm, threshold (low|nominal|high) (\S+) dBm, trials [\d ]+, final code (\d), "
     r"output \S+ dBm\ncal_pout_dbm = (\S+)$", re.MULTILINE)
 THRESHOLDS = ("low", "nominal", "high")
-# The flow bench prints each library corner's slacks before its figures
-FLOW_CORNER = re.compile(r"^(slow|fast) corner: setup slack (\S+) ns, hold slack (\S+) ns$", re.MULTILINE)
 FLOW_FIGURES = {"flow_setup": "setup", "flow_hold": "hold"}
 CMP_DELAY = re.compile(r"^set_input_delay (\S+) -clock \[get_clocks \{clk\}\] -clock_fall -max -add_delay "
                        r"\[get_ports \{cmp\}\]$", re.MULTILINE)
@@ -301,16 +301,14 @@ def flow_details(spec, values):
     if len(folders) != 1:
         raise DatasheetError(f"{spec / 'flow'}: expected the flow's one run folder, found {len(folders)}")
     folder = folders[0]
-    found = FLOW_CORNER.findall(need(folder / "command.log", "flow log").read_text())
-    if sorted(corner for corner, _, _ in found) != ["fast", "slow"]:
-        raise DatasheetError(f"{folder / 'command.log'}: expected one slow and one fast corner line")
+    found = flow_figures.corner_slack(folder / "reports" / flow_figures.RUN / "6_corner_slack.rpt")
     delays = {match for sdc in folder.glob("results/*/*/*/*.sdc") for match in CMP_DELAY.findall(sdc.read_text())}
     if len(delays) != 1:
         raise DatasheetError(f"{folder}: expected one cmp input delay in the flow's constraints, found {len(delays)}")
     delay = float(delays.pop())
     details = {}
     for name, kind in FLOW_FIGURES.items():
-        slack = {corner: float(setup if kind == "setup" else hold) for corner, setup, hold in found}
+        slack = {corner: found[kind, corner] for corner in flow_figures.CORNERS}
         same_values([min(slack.values())], values.get(name, {}).get(folder.name, []), f"{folder}, {name}")
         worst = min(slack, key=slack.get)
         details[name] = {
@@ -876,5 +874,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (DatasheetError, rf.RfDataError) as error:
+    except (DatasheetError, rf.RfDataError, flow_figures.FlowError) as error:
         sys.exit(f"datasheet: {error}")
