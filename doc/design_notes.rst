@@ -1195,6 +1195,21 @@ change the one line that sets ``decide``. The clean-clone ``.ci/run`` of commit 
 +0.150 ns of setup slack at the slow corner and +0.124 ns of hold slack at the fast corner, and the
 same figure as before for every other row.
 
+Substrate taps out of reach of the DAC's enable
+-----------------------------------------------
+
+LU.b asks that every part of the N+ Activ outside the NWell lie within 20 um of a substrate tie.
+The DAC's enable NMOS xmen has four 24 um fingers, and the only substrate taps near it were those
+of the vss rail below the NMOS row, so its top 5.2 um (in the core, the two parts at x = 73.93
+to 77.53 um, y = 33.8 to 39.0 um and its mirror image) were more than 20 um from any tie. The
+kit's deck keeps the device's N+ Activ as one shape and flags it only when no part of it is in
+reach, so the drc check of the sign-off passed. ``layout/glenlo_core.py`` now puts one more
+substrate tap beside xmen at y = 11.5 um, between the ThickGateOx and xrpu, with a Metal1 strip
+down to the rail. The cell keeps its size, and the core passes the sign-off's drc, lvs and pex
+(``signoff run signoff/glenlo_core.toml --only drc,lvs,pex``) and the kit's deck run on its own
+(``run_drc.py --no_density``). A script run by hand that takes every part of the N+ Activ outside
+the NWell, less the ties grown by 20 um, found nothing left in any of the six drawn cells.
+
 Sign-off cost with the switching bench
 --------------------------------------
 

@@ -947,6 +947,13 @@ def draw_dac_nmos_row(router):
     for name, pcell, width, length, fingers, nets, gate in DAC_POWER_DOWN:
         x = dac_nmos(router, x, pcell, width, length, fingers, nets, gate)
     drawing.box("ThickGateOx", left - 0.27, -0.52, x - DAC_GAP, 5.0)
+
+    # xmen is 24 um tall, so its top is more than 20 um from the rail's taps (LU.b, read for
+    # each part of the N+ Activ): one more tap beside it at mid-height, between the ThickGateOx
+    # and xrpu's implants, on a Metal1 strip down to the rail
+    tap_x, tap_y = x + 0.1, 11.5
+    drawing.device("ptap1", {"w": "1u", "l": "1u"}, tap_x, tap_y)
+    drawing.box("Metal1", tap_x + 0.25, DAC_VSS[1], tap_x + 0.75, tap_y + 0.5)
     return x + 2.0
 
 
