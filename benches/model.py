@@ -172,9 +172,9 @@ def stepped_fixture(times, segments, clock):
     envelope = [f"{side_amplitude(pin):.6g}" for _, pin in segments]
     return [
         '.include "$ROOT/benches/fixture_supplies.inc"',
-        # With KLU the operating point failed at ss_hot (gmin and source stepping both, at code
-        # 0 and at code 7), and a gmin of 0.1 nS, 0.1 nA at 1 V, lets it converge
-        ".option klu gmin=1e-10",
+        # ngspice's default solver: with KLU, the operating point of code 7's deck at ss_hot does
+        # not converge on the extracted core (gmin and source stepping both fail, with a gmin of
+        # 0.1 nS too; doc/design_notes.rst, section Model bench's operating point at ss_hot)
         f"vc2 c2s 0 {pwl(times, bits[2])}",
         f"vc1 c1s 0 {pwl(times, bits[1])}",
         f"vc0 c0s 0 {pwl(times, bits[0])}",

@@ -1016,6 +1016,17 @@ code6_margin 2.4588 dB and model_match 0.0868 dB with it, against 2.4588 and 0.0
 1 TOhm shunts, and all four corners ran (``signoff sim`` of the model bench, commit 9128b8c's
 deck).
 
+The substrate tap beside the DAC's xmen (section Substrate taps out of reach of the DAC's enable)
+changed the extracted core only in a few wiring capacitances, and the first clean-clone run with it
+failed the model bench at ss_hot again: code 7's deck did not converge, with KLU and the gmin of
+0.1 nS (dynamic and true gmin stepping and source stepping all failed). The same deck with the
+previous extraction converged, and so did the new one with a gmin of 1 nS, 0.3 nS or 10 pS, or with
+1 TOhm from every node to ground: with KLU, whether this operating point converges hangs on
+changes that do not touch the circuit. ngspice's default solver converged with no gmin set, in
+63 s of CPU time against about 45 s with KLU, and its three amplitudes differed by less than
+0.003% from those of the previous extraction with KLU. The model bench's stepped decks now use the default solver and the default gmin, and the
+model bench ran at all four corners (``signoff sim`` of the model bench, each corner on its own).
+
 The first clean-clone run after that then failed the large-signal fixture's benches (headroom,
 pout and vcas_step) at ss_cold in the same way, on path 1: ngspice named the cascode node and the
 cascode base of the amplifier that is off as singular, because that node is held only by junction
