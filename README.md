@@ -37,16 +37,14 @@ lumped schematics outside the core, as the specification asks.
 
 ## Key results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit fcf7b31
-with an empty HOME and a copy of `../shared` beside it, which used 136.6 CPU
-minutes (user plus system time, `/usr/bin/time -v`) in 23.9 minutes on 8 cores
-with nothing else running, inside the budget of 200 CPU minutes and 30 minutes
-(`doc/design_notes.rst`, section Sign-off cost with the switching bench). The
-clean-clone run of commit 68692cc, whose circuits, decks and logic differ only
-in one comment of the switching deck, gave the same value for every row in
-144.3 CPU minutes. The run ran the unit tests (138 passed) and `signoff run` on
-the three configurations in `signoff/` at the four corners of the locked
-limits: tt (1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot (1.4 V,
+Every figure below comes from one `.ci/run` on a clean clone of commit 0f8fc4e
+with an empty HOME and a copy of `../shared` beside it, which used 181.1 CPU
+minutes (user plus system time, `/usr/bin/time -v`) in 32.0 minutes on 8 cores
+with nothing else running: inside the budget of 200 CPU minutes, and 2.0
+minutes over the aim of 30 minutes (`doc/design_notes.rst`, section Sign-off
+cost with the switching bench). The run ran the unit tests (138 passed) and
+`signoff run` on the three configurations in `signoff/` at the four corners of
+the locked limits: tt (1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot (1.4 V,
 1.08 V, 105 C) and ff_cold (1.6 V, 1.32 V, -40 C). All three ended SIGNOFF
 PASS, with the four planted faults caught and nothing in `signoff/pending`. The
 datasheet, `doc/datasheet.rst`, gives every row at every corner with its
@@ -65,7 +63,7 @@ margin, from the same run.
 | Output after the search, -5 to -1 dBm in, threshold nominal and 0.8 dB either side | 0 to 4 dBm | 0.42 to 3.485 dBm | ss_cold, ss_hot | model |
 | The same at ff_cold with the threshold 0.8 dB high | 0 to 4 dBm | 2.189 to 2.514 dBm, code 5 | ff_cold | model |
 | Whole circuit, TX then RX searched, -2 dBm | 0 to 4 dBm | 1.77 dBm | tt | extracted core and comparator, coils schematic, logic in Icarus |
-| Detector's trip on the circuit, no mismatch | 0.8 to 1.5 dBm | 0.864 and 1.312 dBm | ss_cold, ff_cold | extracted core and comparator, coils schematic |
+| Detector's trip on the circuit, no mismatch | 0.8 to 1.5 dBm | 0.864 and 1.311 dBm | ss_cold, ff_cold | extracted core and comparator, coils schematic |
 | Detector's threshold error, 30 mismatch samples, mean and 3 sigma about it | -0.8 to 0.8 dB | +0.052 dB, -0.54 to +0.64 dB | tt | extracted detector and comparator |
 | Comparator decision time after the falling clock edge, 1 mV overdrive, 0.29 and 0.43 V common mode | at most 2.5 ns | 2.116 ns | ss_cold, 0.43 V | extracted comparator |
 | Logic setup slack, 200 MHz, cmp 2.12 ns after the falling clock edge | at least 0 ns | +0.150 ns | slow library corner | OpenROAD flow |
@@ -81,7 +79,11 @@ margin, from the same run.
 The drawn core alone has no DRC errors, matches its schematic in LVS, covers
 100,550 um2 (518.85 um by 193.8 um) and passes its row core_supply; the drawn
 comparator (42.86 um by 47.10 um) does the same, with its decision time at
-1 mV overdrive and 0.29 V as its row, all in the same run.
+1 mV overdrive and 0.29 V as its row, all in the same run. The kit's deck
+flags an N+ Activ shape for LU.b only when no part of it lies within 20 um of
+a substrate tie; a script run by hand on the layouts of commit e40065e, which
+takes every part of the N+ Activ outside the NWell less the ties grown by
+20 um, found no part out of reach in any drawn cell. It is not part of CI.
 The comparator's offset from its layout, with no mismatch, is 0.015 to
 0.039 mV on its extraction (`make comparator-offset` at the four corners, on
 the layout of commit 2113660, unchanged since; `doc/design_notes.rst`, section
