@@ -1021,11 +1021,12 @@ changed the extracted core only in a few wiring capacitances, and the first clea
 failed the model bench at ss_hot again: code 7's deck did not converge, with KLU and the gmin of
 0.1 nS (dynamic and true gmin stepping and source stepping all failed). The same deck with the
 previous extraction converged, and so did the new one with a gmin of 1 nS, 0.3 nS or 10 pS, or with
-1 TOhm from every node to ground: with KLU, whether this operating point converges hangs on
-changes that do not touch the circuit. ngspice's default solver converged with no gmin set, in
-63 s of CPU time against about 45 s with KLU, and its three amplitudes differed by less than
-0.003% from those of the previous extraction with KLU. The model bench's stepped decks now use the default solver and the default gmin, and the
-model bench ran at all four corners (``signoff sim`` of the model bench, each corner on its own).
+1 TOhm from every node to ground: with KLU, whether this operating point converges hangs on changes
+that do not touch the circuit. ngspice's default solver converged with no gmin set, in 63 s of CPU
+time against about 45 s with KLU, and its three amplitudes differed by less than 0.003% from those
+of the previous extraction with KLU. The model bench's stepped decks now use the default solver and
+the default gmin, and the model bench ran at all four corners (``signoff sim`` of the model bench,
+each corner on its own).
 
 The first clean-clone run after that then failed the large-signal fixture's benches (headroom,
 pout and vcas_step) at ss_cold in the same way, on path 1: ngspice named the cascode node and the
@@ -1234,21 +1235,21 @@ The run of 68692cc, with the logic's setup repair, used 144.3 CPU minutes (8,518
 system) in 25.2 minutes, and the run of fcf7b31, whose decks differ only in one comment, gave
 the same value for every row in 136.6 CPU minutes (8,063 s user and 134 s system) and 23.9 minutes.
 
-The clean-clone run of 0f8fc4e the same way, with the substrate tap beside the DAC's xmen and
-the model bench's stepped decks without KLU, was green in 181.1 CPU minutes (10,707 s user and
-159 s system) and 32.0 minutes, 2.0 minutes over the aim of 30. The run of e40065e just before
-it, with the tap and still with KLU, failed at the model bench's ss_hot deck and used 148.4 CPU
-minutes in 27.2 minutes. Both ran the same decks on the same extraction except the model bench,
-and in the run of 0f8fc4e those benches took longer from their first file to their last: the
-four logic_cosim runs 1,083 to 1,088 s against 880 to 885 s, top 299 to 370 s against 259 to
-292 s, and the switching runs up to a tenth longer. KLU is not what grew: ``signoff sim`` of the
-model bench at tt alone, on an idle machine and the same extraction, used 261 s of user time
-without KLU and 273 s with it. Against fcf7b31's run the model rows and the calibration's searched outputs moved by at most
-0.0021 dB (model_match 0.1571 dB at ff_cold against 0.155 dB, threshold_trip 1.311 against
-1.312 dBm at ff_cold, code6_margin 0.6059 against 0.6061 dB at ss_hot). Of upper_vce_off_max's
-two values at ss_cold, which both read 1.132 V there, one now reads 1.089 V; headroom_vbc's lower
-value at ss_cold reads 0.1918 V against 0.1917 V, and the switch-off's cascode node at ss_cold
-0.005499 V against 0.0055 V. The other rows of the datasheet read as before.
+The clean-clone run of 0f8fc4e the same way, with the substrate tap beside the DAC's xmen and the
+model bench's stepped decks without KLU, was green in 181.1 CPU minutes (10,707 s user and 159 s
+system) and 32.0 minutes, 2.0 minutes over the aim of 30. The run of e40065e just before it, with
+the tap and still with KLU, failed at the model bench's ss_hot deck and used 148.4 CPU minutes in
+27.2 minutes. Both ran the same decks on the same extraction except the model bench, and in the run
+of 0f8fc4e those benches took longer from their first file to their last: the four logic_cosim runs
+1,083 to 1,088 s against 880 to 885 s, top 299 to 370 s against 259 to 292 s, and the switching
+runs up to a tenth longer. KLU is not what grew: ``signoff sim`` of the model bench at tt alone, on
+an idle machine and the same extraction, used 261 s of user time without KLU and 273 s with it.
+Against fcf7b31's run the model rows and the calibration's searched outputs moved by at most 0.0021
+dB (model_match 0.1571 dB at ff_cold against 0.155 dB, threshold_trip 1.311 against 1.312 dBm at
+ff_cold, code6_margin 0.6059 against 0.6061 dB at ss_hot). Of upper_vce_off_max's two values at
+ss_cold, which both read 1.132 V there, one now reads 1.089 V; headroom_vbc's lower value at
+ss_cold reads 0.1918 V against 0.1917 V, and the switch-off's cascode node at ss_cold 0.005499 V
+against 0.0055 V. The other rows of the datasheet read as before.
 
 The clean-clone run of 2cea7fe the same way, whose switching deck ran both paths in one ngspice
 run a corner, was green too, in 169.0 CPU minutes (9,982 s user and 156 s system) and 40.2

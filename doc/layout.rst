@@ -150,15 +150,14 @@ at a 1 um pitch, one for each net. Every NMOS-row terminal rises to its track on
 PMOS terminal drops to its track on Metal4, so columns from the two rows never meet, whatever
 the order of the tracks. Sources on vss and vcc go straight down on Metal1 to their rails.
 
-The PMOS row has a tapped vcc rail below and above it, because the top of xmpv's 20 um fingers
-is more than 20 um from the lower taps (LU.a). The two rails are joined at the left end, and the
-lower one runs the full width to reach xrpu. In the same way, xmen's 24 um fingers reach more than
-20 um above the vss rail's taps (LU.b, which asks it of every part of the N+ Activ), so one more
-substrate tap stands beside xmen at mid-height, between the ThickGateOx and xrpu, on a Metal1
-strip down to the rail. Both thick-oxide groups are drawn under one
-ThickGateOx shape each, because the PCells' own shapes leave gaps under 0.86 um (TGO.e). The
-resistors sit 0.5 um above the vss rail, clear of their bottom contacts (M1.b), and xrfeed has
-two vias a terminal for its 0.8 to 2.5 mA.
+The PMOS row has a tapped vcc rail below and above it, because the top of xmpv's 20 um fingers is
+more than 20 um from the lower taps (LU.a). The two rails are joined at the left end, and the lower
+one runs the full width to reach xrpu. In the same way, xmen's 24 um fingers reach more than 20 um
+above the vss rail's taps (LU.b, which asks it of every part of the N+ Activ), so one more
+substrate tap stands beside xmen at mid-height, between the ThickGateOx and xrpu, on a Metal1 strip
+down to the rail. Both thick-oxide groups are drawn under one ThickGateOx shape each, because the
+PCells' own shapes leave gaps under 0.86 um (TGO.e). The resistors sit 0.5 um above the vss rail,
+clear of their bottom contacts (M1.b), and xrfeed has two vias a terminal for its 0.8 to 2.5 mA.
 
 ============================= =========== ==================================
 Port                          Layer       Place
