@@ -1242,14 +1242,21 @@ the tap and still with KLU, failed at the model bench's ss_hot deck and used 148
 27.2 minutes. Both ran the same decks on the same extraction except the model bench, and in the run
 of 0f8fc4e those benches took longer from their first file to their last: the four logic_cosim runs
 1,083 to 1,088 s against 880 to 885 s, top 299 to 370 s against 259 to 292 s, and the switching
-runs up to a tenth longer. KLU is not what grew: ``signoff sim`` of the model bench at tt alone, on
-an idle machine and the same extraction, used 261 s of user time without KLU and 273 s with it.
-Against fcf7b31's run the model rows and the calibration's searched outputs moved by at most 0.0021
-dB (model_match 0.1571 dB at ff_cold against 0.155 dB, threshold_trip 1.311 against 1.312 dBm at
-ff_cold, code6_margin 0.6059 against 0.6061 dB at ss_hot). Of upper_vce_off_max's two values at
-ss_cold, which both read 1.132 V there, one now reads 1.089 V; headroom_vbc's lower value at
-ss_cold reads 0.1918 V against 0.1917 V, and the switch-off's cascode node at ss_cold 0.005499 V
-against 0.0055 V. The other rows of the datasheet read as before.
+runs up to a tenth longer. ``signoff sim`` of the model bench at tt alone, on the idle machine and
+the same extraction, used 261 s of user time without KLU before these runs, 273 s with KLU after
+the run of 0f8fc4e, and 300 s without KLU after the run of 8320cb7 below, the two runs without KLU
+with the same figures: the machine slowed over these runs, and KLU's absence costs the model bench
+little or nothing. Against fcf7b31's run the model rows and the calibration's searched outputs
+moved by at most 0.0021 dB (model_match 0.1571 dB at ff_cold against 0.155 dB, threshold_trip 1.311
+against 1.312 dBm at ff_cold, code6_margin 0.6059 against 0.6061 dB at ss_hot). Of
+upper_vce_off_max's two values at ss_cold, which both read 1.132 V there, one now reads 1.089 V;
+headroom_vbc's lower value at ss_cold reads 0.1918 V against 0.1917 V, and the switch-off's cascode
+node at ss_cold 0.005499 V against 0.0055 V. The other rows of the datasheet read as before.
+
+The clean-clone run of 8320cb7 the same way, with the same circuits, decks and logic as 0f8fc4e,
+was green with the same values.csv in 194.5 CPU minutes (11,493 s user and 174 s system) and 35.7
+minutes, with the same benches longer again (logic_cosim 1,123 to 1,127 s). At the machine's speed
+then, the same work is within 3% of the budget of 200 CPU minutes.
 
 The clean-clone run of 2cea7fe the same way, whose switching deck ran both paths in one ngspice
 run a corner, was green too, in 169.0 CPU minutes (9,982 s user and 156 s system) and 40.2

@@ -42,13 +42,16 @@ with an empty HOME and a copy of `../shared` beside it, which used 181.1 CPU
 minutes (user plus system time, `/usr/bin/time -v`) in 32.0 minutes on 8 cores
 with nothing else running: inside the budget of 200 CPU minutes, and 2.0
 minutes over the aim of 30 minutes (`doc/design_notes.rst`, section Sign-off
-cost with the switching bench). The run ran the unit tests (138 passed) and
-`signoff run` on the three configurations in `signoff/` at the four corners of
-the locked limits: tt (1.5 V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C),
-ss_hot (1.4 V, 1.08 V, 105 C) and ff_cold (1.6 V, 1.32 V, -40 C). All three
-ended SIGNOFF PASS, with the four planted faults caught and nothing in
-`signoff/pending`. The datasheet, `doc/datasheet.rst`, gives every row at every
-corner with its margin, from the same run.
+cost with the switching bench). The clean-clone run of commit 8320cb7, with the
+same circuits, decks and logic, gave the same value for every row in 194.5 CPU
+minutes and 35.7 minutes, on a machine that had become slower. The run of
+0f8fc4e ran the unit tests (138 passed) and `signoff run` on the three
+configurations in `signoff/` at the four corners of the locked limits: tt (1.5
+V, 1.2 V, 27 C), ss_cold (1.4 V, 1.08 V, -40 C), ss_hot (1.4 V, 1.08 V, 105 C)
+and ff_cold (1.6 V, 1.32 V, -40 C). All three ended SIGNOFF PASS, with the four
+planted faults caught and nothing in `signoff/pending`. The datasheet,
+`doc/datasheet.rst`, gives every row at every corner with its margin, from the
+same run.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
